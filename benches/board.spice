@@ -1,0 +1,27 @@
+* almond-line board
+.subckt board P1 P2 RF_IN RF_OUT VDD PD_DRIVE PD TRIM0_DRIVE TRIM1_DRIVE TRIM2_DRIVE TRIM3_DRIVE
++ TRIM0 TRIM1 TRIM2 TRIM3
+
+* input coupling and pad
+Cblock_in P1 RF_IN 47p
+Cpad_in RF_IN 0 100f
+
+* output pad, bias choke and coupling
+* The choke's parallel resistance gives Q 30 at 2 GHz (30 * 2*pi * 2 GHz * 100 nH).
+Cpad_out RF_OUT 0 100f
+Rchoke_dc VDD choke 1
+Lchoke choke RF_OUT 100n
+Rchoke_q choke RF_OUT 37.7k
+Cblock_out RF_OUT P2 47p
+
+* mixer input capacitance
+* The mixer's 50 ohm is port 2 itself, or the deck's load resistor.
+Cmixer P2 0 150f
+
+* control drivers
+Rpd PD_DRIVE PD 1k
+Rtrim0 TRIM0_DRIVE TRIM0 1k
+Rtrim1 TRIM1_DRIVE TRIM1 1k
+Rtrim2 TRIM2_DRIVE TRIM2 1k
+Rtrim3 TRIM3_DRIVE TRIM3 1k
+.ends board

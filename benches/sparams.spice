@@ -1,0 +1,35 @@
+almond-line S-parameters
+.include ../circuit/almond_line.spice
+.include board.spice
+
+* supply, controls and ports
+VDD vdd 0 {vdd}
+Vpd pd_drive 0 dc 0
+Vtrim0 trim0_drive 0 dc 0
+Vtrim1 trim1_drive 0 dc 0
+Vtrim2 trim2_drive 0 dc 0
+Vtrim3 trim3_drive 0 dc 0
+Vport1 p1 0 dc 0 ac 1 portnum 1 z0 50
+Vport2 p2 0 dc 0 ac 0 portnum 2 z0 50
+
+Xboard p1 p2 rf_in rf_out vdd pd_drive pd trim0_drive trim1_drive trim2_drive trim3_drive
++ trim0 trim1 trim2 trim3 board
+Xdut rf_in rf_out vdd 0 pd trim0 trim1 trim2 trim3 almond_line
+
+.include trim_search.inc
+
+.control
+* sweep the two-port
+set sweep_points = 100
+sp lin $sweep_points 1e8 1e10
+wrdata sparams.txt s_1_1 s_2_1 s_1_2 s_2_2
+echo "$sweep_points 1e8 1e10" > sweep.txt
+destroy all
+
+* settle and read the supply
+tran 2n 1u
+meas tran supply_current avg i(vdd) from=0.8u to=1u
+let supply_mw = -supply_current*v(vdd)[0]*1e3
+echo "supply_mw = $&supply_mw"
+.endc
+.end

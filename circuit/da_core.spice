@@ -1,0 +1,92 @@
+* Distributed amplifier core
+.subckt da_core G1 G2 G3 G4 D1 D2 D3 D4 GT DT VGB VCAS PD PDB VSS
+
+* Gain cells
+* Every device is W 160 um in 16 fingers of 10 um at L 0.15 um, which gives about 4 mA and
+* 38 mS at VGS 0.85 V. The bottom and top devices are the same size so that the one-eighth
+* replica in gate_bias tracks them.
+XB1 M1 G1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
+XT1 D1 VCAS M1 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
+XB2 M2 G2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
+XT2 D2 VCAS M2 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
+XB3 M3 G3 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
+XT3 D3 VCAS M3 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
+XB4 M4 G4 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
+XT4 D4 VCAS M4 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
+
+* Gate line padding
+* 433 fF brings each gate node to Cg = 685 fF with the cell's 232 fF and 20 fF of wiring
+XCG1 G1 VSS sky130_fd_pr__cap_mim_m3_1 w=14.56 l=14.56
+XCG2 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=14.56 l=14.56
+XCG3 G3 VSS sky130_fd_pr__cap_mim_m3_1 w=14.56 l=14.56
+XCG4 G4 VSS sky130_fd_pr__cap_mim_m3_1 w=14.56 l=14.56
+
+* Drain line padding
+* 847 fF brings each drain node to Cd = 979 fF with the cell's 112 fF and 20 fF of wiring
+XCD1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=20.43 l=20.43
+XCD2 D2 VSS sky130_fd_pr__cap_mim_m3_1 w=20.43 l=20.43
+XCD3 D3 VSS sky130_fd_pr__cap_mim_m3_1 w=20.43 l=20.43
+XCD4 D4 VSS sky130_fd_pr__cap_mim_m3_1 w=20.43 l=20.43
+
+* Gate termination RG
+* Four 188 ohm devices give 47 ohm, below 50 ohm to offset the low-band rise of the lines
+XRG1 GT VGB VSS sky130_fd_pr__res_high_po w=5.73 l=2.04
+XRG2 GT VGB VSS sky130_fd_pr__res_high_po w=5.73 l=2.04
+XRG3 GT VGB VSS sky130_fd_pr__res_high_po w=5.73 l=2.04
+XRG4 GT VGB VSS sky130_fd_pr__res_high_po w=5.73 l=2.04
+
+* VGB decap
+* 30 pF in six 5 pF plates keeps VGB quiet below 0.5 GHz behind RG
+XCB1 VGB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCB2 VGB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCB3 VGB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCB4 VGB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCB5 VGB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCB6 VGB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* Drain termination RD
+XRD1 DT DTB VSS sky130_fd_pr__res_high_po w=5.73 l=2.04
+XRD2 DT DTB VSS sky130_fd_pr__res_high_po w=5.73 l=2.04
+XRD3 DT DTB VSS sky130_fd_pr__res_high_po w=5.73 l=2.04
+XRD4 DT DTB VSS sky130_fd_pr__res_high_po w=5.73 l=2.04
+
+* Drain DC block
+* 20 pF keeps the choke's DC out of RD
+XCT1 DTB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCT2 DTB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCT3 DTB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCT4 DTB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* VCAS decaps
+* 3 pF at every cell through 50 ohm, which damps the cascode gates above the band
+XRC1 VCAS VC1 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRC1B VCAS VC1 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+XCC1 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+XRC2 VCAS VC2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRC2B VCAS VC2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+XCC2 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+XRC3 VCAS VC3 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRC3B VCAS VC3 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+XCC3 VC3 VSS sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+XRC4 VCAS VC4 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRC4B VCAS VC4 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+XCC4 VC4 VSS sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+
+* VGB discharge in PD
+* L 2 um limits the pull-down to about 0.5 mA, so the cells ramp down over about 100 ns
+* and the off-chip choke has no step to kick against
+XPG VGB PD VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+
+* VGB-low detect
+* The inverter runs from PD, so it is dead while the amplifier is on. Its trip point sits
+* near 0.5 V, below the cells' threshold, because the PMOS is long and the NMOS wide.
+XPE VLOW VGB PD PD sky130_fd_pr__pfet_01v8 l=4 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNE VLOW VGB VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Clear VLOW at PD release, because the PMOS alone leaves it near its threshold
+XNR VLOW PDB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VCAS pull-down
+* Weak on purpose, about 30 uA, because the cells are already off when it turns on
+XPC VCAS VLOW VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends da_core

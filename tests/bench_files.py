@@ -1,0 +1,53 @@
+# Run folder writers for tests
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+TRIM_TABLE = [(code, 4.6 + 0.33 * code) for code in range(16)]
+TRIM_CODE = 7
+
+
+def write_wrdata(path, scale, *vectors):
+    """Write vectors the way ngspice wrdata does: the scale repeated beside each vector."""
+    lines = []
+    for index, x in enumerate(scale):
+        fields = []
+        for vector in vectors:
+            value = vector[index]
+            if np.iscomplexobj(vector):
+                fields += [x, value.real, value.imag]
+            else:
+                fields += [x, value]
+        lines.append(" " + " ".join(f"{field: .8e}" for field in fields) + " \n")
+    Path(path).write_text("".join(lines))
+
+
+def write_trim(folder, table=TRIM_TABLE, code=TRIM_CODE):
+    Path(folder, "trim_search.txt").write_text(
+        "".join(f"{entry} {gain:.6g}\n" for entry, gain in table))
+    Path(folder, "trim_code.txt").write_text(f"{code}\n")
+
+
+def run_post(folder, *arguments, environment=True):
+    env = dict(os.environ)
+    env.pop("SIGNOFF_DIR", None)
+    if environment:
+        env["SIGNOFF_DIR"] = str(folder)
+    result = subprocess.run([sys.executable, "-m", "almond_line.post", *arguments],
+                            cwd=ROOT, env=env, capture_output=True, text=True)
+    print(result.stderr.strip())
+    return result
+
+
+def figures(result):
+    values = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
