@@ -16,7 +16,7 @@ BAND_POINTS = 301
 FLATNESS_DB = 0.2
 CELL_GM = 27e-3
 
-# Gate cutoff scan, limited by count
+# Scan the gate cutoff by count
 SCAN_START = 6e9
 SCAN_STEP = 10e6
 SCAN_COUNT = 901
@@ -59,14 +59,15 @@ def gate_peaking(line, freq):
 
 
 def uniform_gain(line, freq, gm=CELL_GM, stages=STAGES):
-    """Equation 2.7: both lines alike."""
+    """Equation 2.7 of "Design of a Distributed Amplifier in SiGe 0.35 um Technology for
+    Ultra Wide Band", section 2.5, with both lines alike."""
     theta = propagation(line, freq)
     return (-stages * gm / 2 * gate_peaking(line, freq) * line.impedance
             * np.exp(-stages * theta))
 
 
 def staggered_gain(gate, drain, freq, gm=CELL_GM, stages=STAGES):
-    """Equation 2.8: gate and drain lines with their own cutoffs."""
+    """Equation 2.8 of the same section, with gate and drain lines at their own cutoffs."""
     theta_gate = propagation(gate, freq)
     theta_drain = propagation(drain, freq)
     delta = theta_gate - theta_drain
@@ -125,9 +126,11 @@ def derive():
 def spice_params(values):
     gate, drain = values["gate"], values["drain"]
     return "\n".join([
-        f".param lg={gate.inductance * 1e9:.3f}n cg={gate.capacitance * 1e12:.3f}p",
-        f".param ld={drain.inductance * 1e9:.3f}n cd={drain.capacitance * 1e12:.3f}p",
-        f"* rg={gate.resistance:.2f} rd={drain.resistance:.2f} (series R of lg and ld)",
+        f".param lg={gate.inductance * 1e9:.4g}n lg_half={gate.inductance * 0.5e9:.4g}n "
+        f"cg={gate.capacitance * 1e12:.4g}p",
+        f".param ld={drain.inductance * 1e9:.4g}n ld_half={drain.inductance * 0.5e9:.4g}n "
+        f"cd={drain.capacitance * 1e12:.4g}p",
+        f"* rg={gate.resistance:.3g} rd={drain.resistance:.3g} (series R of lg and ld)",
     ])
 
 

@@ -3,30 +3,30 @@
 
 .subckt almond_line RF_IN RF_OUT VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3
 
-* Gate line
+* Build the gate line
 * Lg = 1.713 nH and Cg = 0.685 pF give 50 ohm and a 9.29 GHz cutoff
-XLG0 RF_IN G1 line_inductor l=0.8565n
+XLG0 RF_IN G1 line_inductor l=0.8566n
 XLG1 G1 G2 line_inductor l=1.713n
 XLG2 G2 G3 line_inductor l=1.713n
 XLG3 G3 G4 line_inductor l=1.713n
-XLG4 G4 GT line_inductor l=0.8565n
+XLG4 G4 GT line_inductor l=0.8566n
 
-* Drain line
+* Build the drain line
 * Ld = 2.447 nH and Cd = 0.979 pF give 50 ohm and a 6.50 GHz cutoff, 0.7 of the gate line's
-XLD0 DT D1 line_inductor l=1.2235n
+XLD0 DT D1 line_inductor l=1.224n
 XLD1 D1 D2 line_inductor l=2.447n
 XLD2 D2 D3 line_inductor l=2.447n
 XLD3 D3 D4 line_inductor l=2.447n
-XLD4 D4 RF_OUT line_inductor l=1.2235n
+XLD4 D4 RF_OUT line_inductor l=1.224n
 
-* Blocks
+* Place the blocks
 XCORE G1 G2 G3 G4 D1 D2 D3 D4 GT DT VGB VCAS PD PDB VSS da_core
 XREF VDD VSS PD PDB VBP bias_ref
 XDAC VDD VSS VBP PD TRIM0 TRIM1 TRIM2 TRIM3 IG IC trim_dac
 XGATE IG VGB VCAS VSS gate_bias
 XCASC IC VCAS VSS cascode_bias
 
-* Wire loads
+* Add the wire loads
 * Estimated at about 0.1 fF/um of route. Line taps run about 200 um from the spirals
 * outside the core, the bias nets up to 300 um across it, and the termination taps about 100 um.
 CWG1 G1 VSS 20f

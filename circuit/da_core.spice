@@ -1,7 +1,7 @@
 * Distributed amplifier core
 .subckt da_core G1 G2 G3 G4 D1 D2 D3 D4 GT DT VGB VCAS PD PDB VSS
 
-* Gain cells
+* Build the gain cells
 * Every device is W 160 um in 16 fingers of 10 um at L 0.15 um, which gives about 4 mA and
 * 38 mS at VGS 0.85 V. The bottom and top devices are the same size so that the one-eighth
 * replica in gate_bias tracks them.
@@ -14,28 +14,28 @@ XT3 D3 VCAS M3 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=46.4 as=46.4 pd
 XB4 M4 G4 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
 XT4 D4 VCAS M4 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
 
-* Gate line padding
+* Pad the gate nodes
 * 433 fF brings each gate node to Cg = 685 fF with the cell's 232 fF and 20 fF of wiring
 XCG1 G1 VSS sky130_fd_pr__cap_mim_m3_1 w=14.56 l=14.56
 XCG2 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=14.56 l=14.56
 XCG3 G3 VSS sky130_fd_pr__cap_mim_m3_1 w=14.56 l=14.56
 XCG4 G4 VSS sky130_fd_pr__cap_mim_m3_1 w=14.56 l=14.56
 
-* Drain line padding
+* Pad the drain nodes
 * 847 fF brings each drain node to Cd = 979 fF with the cell's 112 fF and 20 fF of wiring
 XCD1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=20.43 l=20.43
 XCD2 D2 VSS sky130_fd_pr__cap_mim_m3_1 w=20.43 l=20.43
 XCD3 D3 VSS sky130_fd_pr__cap_mim_m3_1 w=20.43 l=20.43
 XCD4 D4 VSS sky130_fd_pr__cap_mim_m3_1 w=20.43 l=20.43
 
-* Gate termination RG
+* Terminate the gate line
 * Four 188 ohm devices give 47 ohm, below 50 ohm to offset the low-band rise of the lines
 XRG1 GT VGB VSS sky130_fd_pr__res_high_po w=5.73 l=2.04
 XRG2 GT VGB VSS sky130_fd_pr__res_high_po w=5.73 l=2.04
 XRG3 GT VGB VSS sky130_fd_pr__res_high_po w=5.73 l=2.04
 XRG4 GT VGB VSS sky130_fd_pr__res_high_po w=5.73 l=2.04
 
-* VGB decap
+* Decouple VGB
 * 30 pF in six 5 pF plates keeps VGB quiet below 0.5 GHz behind RG
 XCB1 VGB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCB2 VGB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -44,21 +44,22 @@ XCB4 VGB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCB5 VGB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCB6 VGB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* Drain termination RD
+* Terminate the drain line
 XRD1 DT DTB VSS sky130_fd_pr__res_high_po w=5.73 l=2.04
 XRD2 DT DTB VSS sky130_fd_pr__res_high_po w=5.73 l=2.04
 XRD3 DT DTB VSS sky130_fd_pr__res_high_po w=5.73 l=2.04
 XRD4 DT DTB VSS sky130_fd_pr__res_high_po w=5.73 l=2.04
 
-* Drain DC block
+* Block DC behind RD
 * 20 pF keeps the choke's DC out of RD
 XCT1 DTB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCT2 DTB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCT3 DTB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCT4 DTB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* VCAS decaps
-* 3 pF at every cell through 50 ohm, which damps the cascode gates above the band
+* Decouple VCAS at each cell
+* 3 pF at every cell through 50 ohm. The resistor damps the decap against the inductance of
+* the VCAS route, which the schematic does not model.
 XRC1 VCAS VC1 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
 XRC1B VCAS VC1 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
 XCC1 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
@@ -72,12 +73,13 @@ XRC4 VCAS VC4 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
 XRC4B VCAS VC4 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
 XCC4 VC4 VSS sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 
-* VGB discharge in PD
-* L 2 um limits the pull-down to about 0.5 mA, so the cells ramp down over about 100 ns
-* and the off-chip choke has no step to kick against
-XPG VGB PD VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* Discharge VGB in PD
+* Keep this pull-down near 0.12 mA at VGB 0.8 V. The replica in gate_bias already sinks its
+* own 0.5 mA from VGB once IG stops, and a stronger switch would steepen the current ramp
+* that the off-chip choke kicks against.
+XPG VGB PD VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* VGB-low detect
+* Detect VGB below threshold
 * The inverter runs from PD, so it is dead while the amplifier is on. Its trip point sits
 * near 0.5 V, below the cells' threshold, because the PMOS is long and the NMOS wide.
 XPE VLOW VGB PD PD sky130_fd_pr__pfet_01v8 l=4 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -85,7 +87,7 @@ XNE VLOW VGB VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=1 ad=2.32 as=2.32 pd=1
 * Clear VLOW at PD release, because the PMOS alone leaves it near its threshold
 XNR VLOW PDB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VCAS pull-down
+* Pull VCAS down late
 * Weak on purpose, about 30 uA, because the cells are already off when it turns on
 XPC VCAS VLOW VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
