@@ -1,0 +1,44 @@
+CORNER ?= tt_27
+VENV ?= venv
+PYTHON ?= $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+CONFIG := signoff/almond_line.toml
+RUNS := build/signoff/almond_line.sim
+
+.PHONY: sparams noise wake trim headroom lines test check venv
+
+venv:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q numpy scipy scikit-rf matplotlib pytest
+
+sparams:
+	signoff sim $(CONFIG) sparams --corner $(CORNER)
+	mkdir -p build
+	cp $(RUNS).sparams/spec/sparams/$(CORNER)/almond_line.s2p build/almond_line_$(CORNER).s2p
+	$(PYTHON) -m almond_line.readback build/almond_line_$(CORNER).s2p
+
+noise wake:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+trim:
+	for corner in tt_27 ss_m40 ff_85; do \
+	  signoff sim $(CONFIG) trim --corner $$corner --samples 0 || exit 1; \
+	  mkdir -p build/trim/$$corner; \
+	  cp $(RUNS).trim/spec/trim/$$corner/trim_*.txt build/trim/$$corner/; done
+	$(PYTHON) -m almond_line.procedure build/trim
+
+headroom:
+	signoff sim benches/headroom.toml headroom --corner $(CORNER) --schematic
+	grep -E '^code |^[0-9]+ [0-9.e+-]+ ' build/signoff/headroom.sim.headroom/spec/headroom/$(CORNER)/run.log
+
+lines:
+	$(PYTHON) -m almond_line.stagger --plot doc/plots/stagger.png
+
+test:
+	$(PYTHON) -m pytest -q
+
+check: test
+	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; done
+	@echo "signoff/pending:"
+	@cat signoff/pending
