@@ -15,47 +15,48 @@ XB4 M4 G4 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=46.4 as=46.4 pd=
 XT4 D4 VCAS M4 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
 
 * Pad the gate nodes
-* 433 fF brings each gate node to Cg = 685 fF with the cell's 232 fF and 20 fF of wiring
-XCG1 G1 VSS sky130_fd_pr__cap_mim_m3_1 w=14.56 l=14.56
-XCG2 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=14.56 l=14.56
-XCG3 G3 VSS sky130_fd_pr__cap_mim_m3_1 w=14.56 l=14.56
-XCG4 G4 VSS sky130_fd_pr__cap_mim_m3_1 w=14.56 l=14.56
+* 111 fF brings each gate node to Cg = 363 fF with the cell's 232 fF and 20 fF of wiring.
+* The cell carries most of the line capacitance, so the MIM corner moves the line less.
+XCG1 G1 VSS sky130_fd_pr__cap_mim_m3_1 w=7.28 l=7.28
+XCG2 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=7.28 l=7.28
+XCG3 G3 VSS sky130_fd_pr__cap_mim_m3_1 w=7.28 l=7.28
+XCG4 G4 VSS sky130_fd_pr__cap_mim_m3_1 w=7.28 l=7.28
 
 * Pad the drain nodes
-* 847 fF brings each drain node to Cd = 979 fF with the cell's 112 fF and 20 fF of wiring
-XCD1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=20.43 l=20.43
-XCD2 D2 VSS sky130_fd_pr__cap_mim_m3_1 w=20.43 l=20.43
-XCD3 D3 VSS sky130_fd_pr__cap_mim_m3_1 w=20.43 l=20.43
-XCD4 D4 VSS sky130_fd_pr__cap_mim_m3_1 w=20.43 l=20.43
+* 409 fF brings each drain node to Cd = 541 fF with the cell's 112 fF and 20 fF of wiring
+XCD1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
+XCD2 D2 VSS sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
+XCD3 D3 VSS sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
+XCD4 D4 VSS sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
 
 * Terminate the gate line
-* Four 188 ohm devices give 47 ohm, below 50 ohm to offset the low-band rise of the lines
-XRG1 GT VGB VSS sky130_fd_pr__res_high_po w=5.73 l=2.04
-XRG2 GT VGB VSS sky130_fd_pr__res_high_po w=5.73 l=2.04
-XRG3 GT VGB VSS sky130_fd_pr__res_high_po w=5.73 l=2.04
-XRG4 GT VGB VSS sky130_fd_pr__res_high_po w=5.73 l=2.04
+* Four 245 ohm devices give 61 ohm, chosen with the lines so that the two passive extremes
+* tilt the band by equal and opposite amounts
+XRG1 GT VGB VSS sky130_fd_pr__res_high_po w=5.73 l=3.04
+XRG2 GT VGB VSS sky130_fd_pr__res_high_po w=5.73 l=3.04
+XRG3 GT VGB VSS sky130_fd_pr__res_high_po w=5.73 l=3.04
+XRG4 GT VGB VSS sky130_fd_pr__res_high_po w=5.73 l=3.04
 
 * Decouple VGB
-* 30 pF in six 5 pF plates keeps VGB quiet below 0.5 GHz behind RG
-XCB1 VGB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCB2 VGB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCB3 VGB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCB4 VGB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCB5 VGB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCB6 VGB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 10.8 pF is part of the termination below 1 GHz. Its reactance falls at the MIM-high
+* corner while RG rises, which trims the low-band gain that the passive corners move.
+XCB1 VGB VSS sky130_fd_pr__cap_mim_m3_1 w=51.9 l=51.9
+XCB2 VGB VSS sky130_fd_pr__cap_mim_m3_1 w=51.9 l=51.9
 
 * Terminate the drain line
-XRD1 DT DTB VSS sky130_fd_pr__res_high_po w=5.73 l=2.04
-XRD2 DT DTB VSS sky130_fd_pr__res_high_po w=5.73 l=2.04
-XRD3 DT DTB VSS sky130_fd_pr__res_high_po w=5.73 l=2.04
-XRD4 DT DTB VSS sky130_fd_pr__res_high_po w=5.73 l=2.04
+* Four 243 ohm devices give 61 ohm
+XRD1 DT DTB VSS sky130_fd_pr__res_high_po w=5.73 l=3.00
+XRD2 DT DTB VSS sky130_fd_pr__res_high_po w=5.73 l=3.00
+XRD3 DT DTB VSS sky130_fd_pr__res_high_po w=5.73 l=3.00
+XRD4 DT DTB VSS sky130_fd_pr__res_high_po w=5.73 l=3.00
 
 * Block DC behind RD
-* 20 pF keeps the choke's DC out of RD
-XCT1 DTB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCT2 DTB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCT3 DTB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCT4 DTB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 27.5 pF keeps the choke's DC out of RD
+XCT1 DTB VSS sky130_fd_pr__cap_mim_m3_1 w=52.3 l=52.3
+XCT2 DTB VSS sky130_fd_pr__cap_mim_m3_1 w=52.3 l=52.3
+XCT3 DTB VSS sky130_fd_pr__cap_mim_m3_1 w=52.3 l=52.3
+XCT4 DTB VSS sky130_fd_pr__cap_mim_m3_1 w=52.3 l=52.3
+XCT5 DTB VSS sky130_fd_pr__cap_mim_m3_1 w=52.3 l=52.3
 
 * Decouple VCAS at each cell
 * 3 pF at every cell through 50 ohm. The resistor damps the decap against the inductance of
