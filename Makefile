@@ -32,7 +32,7 @@ headroom:
 	grep -E '^code |^[0-9]+ [0-9.e+-]+ ' build/signoff/headroom.sim.headroom/spec/headroom/$(CORNER)/run.log
 
 lines:
-	$(PYTHON) -m almond_line.stagger --plot doc/plots/stagger.png
+	$(PYTHON) -m almond_line.stagger --centre --plot doc/plots/stagger.png
 
 test:
 	$(PYTHON) -m pytest -q

@@ -137,6 +137,19 @@ class _Nodal:
         self.matrix[self.index[out], self.index[control]] += gm
 
 
+def _check(design):
+    for name in ("gate_inductance", "drain_inductance", "gate_termination", "drain_termination",
+                 "gate_decap", "drain_block", "replica_resistance", "output_resistance",
+                 "cascode_pole", "gate_end", "drain_end"):
+        value = getattr(design, name)
+        if not np.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} must be positive and finite, not {value}")
+    for name in ("gate_padding", "drain_padding", "gate_device", "drain_device", "wire", "end_wire"):
+        value = getattr(design, name)
+        if not np.isfinite(value) or value < 0:
+            raise ValueError(f"{name} must not be negative, not {value}")
+
+
 def _build(design, omega):
     gates = [f"g{k}" for k in range(1, STAGES + 1)]
     drains = [f"d{k}" for k in range(1, STAGES + 1)]
@@ -184,7 +197,10 @@ def _build(design, omega):
 
 def sparameters(design, freq):
     """S-matrix (n, 2, 2) between 50 ohm ports, from nodal analysis at each frequency."""
+    _check(design)
     freq = np.atleast_1d(np.asarray(freq, dtype=float))
+    if freq.ndim != 1 or not np.all(np.isfinite(freq)) or np.any(freq <= 0):
+        raise ValueError("frequencies must be positive and finite")
     s = np.empty((len(freq), 2, 2), dtype=complex)
     for n, f in enumerate(freq):
         net = _build(design, 2 * np.pi * f)

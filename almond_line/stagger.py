@@ -6,6 +6,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from almond_line import network
+
 Z0 = 50.0
 STAGES = 4
 STAGGER = 0.7
@@ -149,7 +151,118 @@ def report(values):
     return "\n".join(lines)
 
 
-def plot(values, path):
+# Centre the band between the passive corners
+# Bounds of gate cutoff (Hz), gate and drain Z0 (ohm), RG and RD (ohm), VGB decap and drain
+# block (F). The drain cutoff stays at STAGGER of the gate's.
+CENTRE_BOUNDS = ((8e9, 13e9), (40.0, 75.0), (40.0, 75.0), (20.0, 150.0), (20.0, 150.0),
+                 (1e-12, 40e-12), (1e-12, 50e-12))
+CENTRE_SEED = 1
+CENTRE_GENERATIONS = 30
+CENTRE_POPULATION = 12
+CENTRE_POINTS = 31
+MATCH_LIMIT_DB = -10.0
+RIPPLE_LIMIT_DB = 2.0
+S21_MIN_LIMIT_DB = 5.5
+TRIM_TARGET_DB = 7.0
+TRIM_ERROR_DB = 0.25
+MIN_PADDING = 50e-15
+
+
+def design_from(vector, stagger=STAGGER):
+    """Core values for one point of the search: cutoffs and Z0 set L and the padding."""
+    gate_cutoff, gate_z0, drain_z0, gate_termination, drain_termination, decap, block = vector
+    gate = line_for_cutoff(gate_cutoff, z0=gate_z0)
+    drain = line_for_cutoff(stagger * gate_cutoff, z0=drain_z0)
+    cell = network.Design(0, 0, 0, 0, 0, 0, 0, 0)
+    return network.Design(
+        gate_inductance=gate.inductance,
+        drain_inductance=drain.inductance,
+        gate_padding=gate.capacitance - cell.gate_device - cell.wire,
+        drain_padding=drain.capacitance - cell.drain_device - cell.wire,
+        gate_termination=gate_termination,
+        drain_termination=drain_termination,
+        gate_decap=decap,
+        drain_block=block)
+
+
+def corner_figures(design, points=CENTRE_POINTS):
+    """Ripple, S21 minimum, S11 and S22 maxima (dB) and gm at each corner, gm trimmed at 2 GHz."""
+    freq = np.linspace(BAND[0], BAND[1], points)
+    figures = {}
+    for corner in network.CORNERS:
+        trimmed = network.trim_gm(network.at_corner(design, corner), target_db=TRIM_TARGET_DB)
+        s = network.sparameters(trimmed, freq)
+        s21 = gain_db(s[:, 1, 0])
+        figures[corner.name] = {
+            "ripple_db": float(s21.max() - s21.min()),
+            "s21_min_db": float(s21.min()),
+            "s11_max_db": float(gain_db(s[:, 0, 0]).max()),
+            "s22_max_db": float(gain_db(s[:, 1, 1]).max()),
+            "gm_ms": trimmed.gm * 1e3,
+        }
+    return figures
+
+
+def centre_cost(vector):
+    """Worst margin to the ripple and S21-minimum limits over the corners, with penalties."""
+    design = design_from(vector)
+    penalty = 0.0
+    for padding in (design.gate_padding, design.drain_padding):
+        penalty += max(0.0, MIN_PADDING - padding) * 1e13
+    worst = -np.inf
+    for figure in corner_figures(design).values():
+        # Leave half a trim step below 7 dB for the code search
+        worst = max(worst, figure["ripple_db"] - RIPPLE_LIMIT_DB,
+                    S21_MIN_LIMIT_DB + TRIM_ERROR_DB - figure["s21_min_db"])
+        penalty += max(0.0, figure["s11_max_db"] - MATCH_LIMIT_DB)
+        penalty += max(0.0, figure["s22_max_db"] - MATCH_LIMIT_DB)
+    return worst + penalty
+
+
+def centre():
+    """Search the cutoffs, Z0, terminations and low-band reactances over the five corners."""
+    from scipy.optimize import differential_evolution
+
+    result = differential_evolution(
+        centre_cost, CENTRE_BOUNDS, seed=CENTRE_SEED, maxiter=CENTRE_GENERATIONS,
+        popsize=CENTRE_POPULATION, tol=1e-6, polish=True)
+    return result.x, design_from(result.x)
+
+
+def mim_side(capacitance, plates=1, density=2e-15, shrink=0.15):
+    """Side (um) of each of plates square cap_mim_m3_1 plates for a total capacitance."""
+    return float(np.sqrt(capacitance / plates / density) - shrink)
+
+
+def high_po_length(resistance, devices=4, width=5.73):
+    """Length (um) of each of devices parallel res_high_po for a total resistance."""
+    head = 345.8312 / (width + 0.1558)
+    body = resistance * devices - head
+    return float(body * width / 325.0 - 0.247)
+
+
+def centre_report(vector, design):
+    gate_cutoff = vector[0]
+    lines = [
+        f"centred over {len(network.CORNERS)} corners: S11 and S22 at most {MATCH_LIMIT_DB:g} dB, "
+        f"stagger {STAGGER}",
+        f"gate  {gate_cutoff / 1e9:6.3f} GHz  Z0 {vector[1]:5.1f} ohm  L {design.gate_inductance * 1e9:.4g} nH  "
+        f"padding {design.gate_padding * 1e15:.0f} fF (w = l = {mim_side(design.gate_padding):.2f} um)",
+        f"drain {STAGGER * gate_cutoff / 1e9:6.3f} GHz  Z0 {vector[2]:5.1f} ohm  L {design.drain_inductance * 1e9:.4g} nH  "
+        f"padding {design.drain_padding * 1e15:.0f} fF (w = l = {mim_side(design.drain_padding):.2f} um)",
+        f"RG {design.gate_termination:.1f} ohm (4 x l = {high_po_length(design.gate_termination):.2f} um)  "
+        f"RD {design.drain_termination:.1f} ohm (4 x l = {high_po_length(design.drain_termination):.2f} um)",
+        f"VGB decap {design.gate_decap * 1e12:.2f} pF (2 x {mim_side(design.gate_decap, 2):.1f} um)  "
+        f"drain block {design.drain_block * 1e12:.2f} pF (5 x {mim_side(design.drain_block, 5):.1f} um)",
+        f"{'corner':8} {'ripple':>7} {'S21 min':>8} {'S11 max':>8} {'S22 max':>8} {'gm mS':>6}",
+    ]
+    for name, figure in corner_figures(design).items():
+        lines.append(f"{name:8} {figure['ripple_db']:7.2f} {figure['s21_min_db']:8.2f} "
+                     f"{figure['s11_max_db']:8.2f} {figure['s22_max_db']:8.2f} {figure['gm_ms']:6.1f}")
+    return "\n".join(lines)
+
+
+def plot(values, path, centred=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -161,7 +274,9 @@ def plot(values, path):
     gate_lossless, drain_lossless = line_pair(gate.cutoff, lossy=False)
 
     # Draw the four responses
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=90)
+    panels = 2 if centred is not None else 1
+    figure, grid = plt.subplots(1, panels, figsize=(6.4 * panels, 4.0), dpi=90, squeeze=False)
+    axes = grid[0, 0]
     axes.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.92", label="band")
     axes.plot(freq / 1e9, gain_db(staggered_gain(gate, drain, freq)), "C0",
               label=f"staggered {gate.cutoff / 1e9:.1f}/{drain.cutoff / 1e9:.1f} GHz, lossy")
@@ -179,6 +294,23 @@ def plot(values, path):
     axes.set_ylim(4, 14)
     axes.grid(True, alpha=0.4)
     axes.legend(loc="upper left", fontsize=8)
+
+    # Draw the centred core at the corners
+    if centred is not None:
+        axes = grid[0, 1]
+        freq = np.linspace(0.1e9, 6e9, 300)
+        axes.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.92", label="band")
+        for corner, style in zip(network.CORNERS, ("k", "C1--", "C2--", "C1", "C2")):
+            trimmed = network.trim_gm(network.at_corner(centred, corner), target_db=TRIM_TARGET_DB)
+            s21 = gain_db(network.sparameters(trimmed, freq)[:, 1, 0])
+            label = f"{corner.name} (R x{corner.resistor:.2f}, C x{corner.capacitor:.2f})"
+            axes.plot(freq / 1e9, s21, style, label=label)
+        axes.set_xlabel("frequency (GHz)")
+        axes.set_ylabel("|S21| (dB)")
+        axes.set_title("Centred core, nodal model, gm trimmed to 7 dB at 2 GHz")
+        axes.set_ylim(4, 12)
+        axes.grid(True, alpha=0.4)
+        axes.legend(loc="upper right", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
@@ -188,12 +320,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m almond_line.stagger",
                                      description="Derive the gate and drain line values.")
     parser.add_argument("--plot", metavar="PNG", help="write the S21 comparison to this file")
+    parser.add_argument("--centre", action="store_true",
+                        help="also centre the core over the five corners (about a minute)")
     args = parser.parse_args(argv)
 
     values = derive()
     print(report(values))
+    centred = None
+    if args.centre:
+        print(f"centring over the corners: {CENTRE_GENERATIONS} generations, seed {CENTRE_SEED}",
+              flush=True)
+        vector, centred = centre()
+        print(centre_report(vector, centred))
     if args.plot:
-        plot(values, args.plot)
+        plot(values, args.plot, centred)
         print(f"wrote {args.plot}")
     return 0
 

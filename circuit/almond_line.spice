@@ -4,20 +4,20 @@
 .subckt almond_line RF_IN RF_OUT VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3
 
 * Build the gate line
-* Lg = 1.840 nH and Cg = 0.363 pF give 71 ohm and a 12.3 GHz cutoff
-XLG0 RF_IN G1 line_inductor l=0.9199n
-XLG1 G1 G2 line_inductor l=1.840n
-XLG2 G2 G3 line_inductor l=1.840n
-XLG3 G3 G4 line_inductor l=1.840n
-XLG4 G4 GT line_inductor l=0.9199n
+* Lg = 1.835 nH and Cg = 0.363 pF give 71 ohm and a 12.3 GHz cutoff
+XLG0 RF_IN G1 line_inductor l=0.9175n
+XLG1 G1 G2 line_inductor l=1.835n
+XLG2 G2 G3 line_inductor l=1.835n
+XLG3 G3 G4 line_inductor l=1.835n
+XLG4 G4 GT line_inductor l=0.9175n
 
 * Build the drain line
-* Ld = 2.518 nH and Cd = 0.541 pF give 68 ohm and an 8.63 GHz cutoff, 0.7 of the gate line's
-XLD0 DT D1 line_inductor l=1.259n
-XLD1 D1 D2 line_inductor l=2.518n
-XLD2 D2 D3 line_inductor l=2.518n
-XLD3 D3 D4 line_inductor l=2.518n
-XLD4 D4 RF_OUT line_inductor l=1.259n
+* Ld = 2.511 nH and Cd = 0.541 pF give 68 ohm and an 8.64 GHz cutoff, 0.7 of the gate line's
+XLD0 DT D1 line_inductor l=1.256n
+XLD1 D1 D2 line_inductor l=2.511n
+XLD2 D2 D3 line_inductor l=2.511n
+XLD3 D3 D4 line_inductor l=2.511n
+XLD4 D4 RF_OUT line_inductor l=1.256n
 
 * Place the blocks
 XCORE G1 G2 G3 G4 D1 D2 D3 D4 GT DT VGB VCAS PD PDB VSS da_core

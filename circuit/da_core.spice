@@ -17,17 +17,17 @@ XT4 D4 VCAS M4 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=46.4 as=46.4 pd
 * Pad the gate nodes
 * 111 fF brings each gate node to Cg = 363 fF with the cell's 232 fF and 20 fF of wiring.
 * The cell carries most of the line capacitance, so the MIM corner moves the line less.
-XCG1 G1 VSS sky130_fd_pr__cap_mim_m3_1 w=7.28 l=7.28
-XCG2 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=7.28 l=7.28
-XCG3 G3 VSS sky130_fd_pr__cap_mim_m3_1 w=7.28 l=7.28
-XCG4 G4 VSS sky130_fd_pr__cap_mim_m3_1 w=7.28 l=7.28
+XCG1 G1 VSS sky130_fd_pr__cap_mim_m3_1 w=7.27 l=7.27
+XCG2 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=7.27 l=7.27
+XCG3 G3 VSS sky130_fd_pr__cap_mim_m3_1 w=7.27 l=7.27
+XCG4 G4 VSS sky130_fd_pr__cap_mim_m3_1 w=7.27 l=7.27
 
 * Pad the drain nodes
 * 409 fF brings each drain node to Cd = 541 fF with the cell's 112 fF and 20 fF of wiring
-XCD1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
-XCD2 D2 VSS sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
-XCD3 D3 VSS sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
-XCD4 D4 VSS sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
+XCD1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=14.13 l=14.13
+XCD2 D2 VSS sky130_fd_pr__cap_mim_m3_1 w=14.13 l=14.13
+XCD3 D3 VSS sky130_fd_pr__cap_mim_m3_1 w=14.13 l=14.13
+XCD4 D4 VSS sky130_fd_pr__cap_mim_m3_1 w=14.13 l=14.13
 
 * Terminate the gate line
 * Four 245 ohm devices give 61 ohm, chosen with the lines so that the two passive extremes
@@ -40,8 +40,8 @@ XRG4 GT VGB VSS sky130_fd_pr__res_high_po w=5.73 l=3.04
 * Decouple VGB
 * 10.8 pF is part of the termination below 1 GHz. Its reactance falls at the MIM-high
 * corner while RG rises, which trims the low-band gain that the passive corners move.
-XCB1 VGB VSS sky130_fd_pr__cap_mim_m3_1 w=51.9 l=51.9
-XCB2 VGB VSS sky130_fd_pr__cap_mim_m3_1 w=51.9 l=51.9
+XCB1 VGB VSS sky130_fd_pr__cap_mim_m3_1 w=51.8 l=51.8
+XCB2 VGB VSS sky130_fd_pr__cap_mim_m3_1 w=51.8 l=51.8
 
 * Terminate the drain line
 * Four 243 ohm devices give 61 ohm
