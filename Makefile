@@ -5,7 +5,11 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/almond_line.toml
 RUNS := build/signoff/almond_line.sim
 
-.PHONY: sparams noise wake trim headroom lines test check venv
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+LAYOUT := build/layout/da_core.gds
+
+.PHONY: sparams noise wake trim headroom lines test check venv layout layout-plot drc lvs pex
 
 venv:
 	python3 -m venv $(VENV)
@@ -33,6 +37,23 @@ headroom:
 
 lines:
 	$(PYTHON) -m almond_line.stagger --plot doc/plots/stagger.png
+
+layout:
+	rm -f $(LAYOUT)
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/da_core.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	grep -E '^(MIM|core|da_core:)' build/layout.log
+	@if grep -q -E '^(Error|invalid command|can.t read)' build/layout.log; then grep -E '^(Error|invalid command|can.t read)' build/layout.log; exit 1; fi
+	test -s $(LAYOUT)
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) doc/plots/da_core_layout.png
+
+drc lvs: layout
+	signoff run signoff/da_core.toml --only $@
+
+pex: layout
+	signoff extract $(CONFIG) da_core
 
 test:
 	$(PYTHON) -m pytest -q
