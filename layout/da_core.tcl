@@ -27,9 +27,9 @@ set ct_l 50
 set ct_count 4
 
 # VCAS decap at each cell
-# The damping resistors are drawn 0.51 um long, because at 0.5 um the generator's body
-# is under the kit's 0.35 um minimum for res_high_po.
-set rc_l 0.51
+# Keep the schematic's 0.5 um until it says 0.51 um: the generator draws a 0.5 um resistor
+# with a 0.34 um body, which Magic's P+poly.1a refuses.
+set rc_l 0.5
 set rc_count 2
 set cc_w 38.6
 set cc_l 38.6

@@ -6,17 +6,18 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-# Layers drawn, bottom up, as (layer, datatype, colour)
+# Layers drawn, as (layer, datatype, colour, filled)
+# The MIM plates and their metals are drawn as outlines so that the cells under them show.
 LAYERS = [
-    (64, 20, 0x8fbc8f),
-    (65, 20, 0x2e8b57),
-    (66, 20, 0xd03030),
-    (67, 20, 0x8a6fd0),
-    (68, 20, 0x3070e0),
-    (69, 20, 0xe0a030),
-    (70, 20, 0x30b0b0),
-    (89, 44, 0xe040a0),
-    (71, 20, 0x907050),
+    (89, 44, 0xc02080, False),
+    (71, 20, 0x907050, False),
+    (70, 20, 0x30a0a0, False),
+    (69, 20, 0xe0a030, True),
+    (68, 20, 0x3070e0, True),
+    (67, 20, 0x8a6fd0, True),
+    (66, 20, 0xd03030, True),
+    (65, 20, 0x2e8b57, True),
+    (64, 20, 0x8fbc8f, True),
 ]
 MIM = (89, 44)
 
@@ -59,12 +60,13 @@ def main():
 
     # Draw the layers
     view.clear_layers()
-    for layer, datatype, colour in LAYERS:
+    for layer, datatype, colour, filled in LAYERS:
         node = lay.LayerProperties()
         node.source = f"{layer}/{datatype}@1"
         node.fill_color = colour
         node.frame_color = colour
-        node.dither_pattern = 1 if (layer, datatype) == MIM else 0
+        node.dither_pattern = 0 if filled else 1
+        node.width = 1 if filled else 2
         view.insert_layer(view.end_layers(), node)
     view.max_hier()
     view.zoom_box(box.enlarged(2, 2))

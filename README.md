@@ -17,7 +17,7 @@ almond-line is a four-stage distributed amplifier hard macro for the receive fro
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), at the trimmed code that each bench finds itself, from one `signoff run signoff/almond_line.toml` on this tree. The mismatch row is 20 fixed-seed samples at tt_27.
+Every figure below is from the schematic, from a run made before da_core was drawn, at the trimmed code that each bench finds itself, from one `signoff run signoff/almond_line.toml` on this tree. The mismatch row is 20 fixed-seed samples at tt_27.
 
 | Row | Limit | tt_27 | ss_m40 | ff_85 |
 |---|---|---|---|---|
@@ -63,6 +63,10 @@ The first command builds the Python environment and writes the S-parameters of t
 | `trim` | the code search at each corner and the procedure a tester follows |
 | `headroom CORNER=...` | VCAS, VDD − VCAS and the smallest VDS − VDSAT of the cells, replica, stack and DAC outputs at codes 0 to 15 (schematic only, outside CI) |
 | `lines` | the stagger derivation, its printed line values and doc/plots/stagger.png |
+| `layout` | da_core drawn by layout/da_core.tcl in batch Magic, written to build/layout/da_core.gds, with the MIM area of every capacitor and the core size |
+| `layout-plot` | doc/plots/da_core_layout.png, drawn from the GDS with KLayout |
+| `drc`, `lvs` | the layout, then that check of signoff/da_core.toml |
+| `pex` | the layout, then build/extracted/da_core.spice, the netlist that every row simulates |
 | `test` | the Python tests |
 | `check` | the tests, then `signoff run` on every configuration, then the pending list |
 
@@ -73,6 +77,7 @@ The first command builds the Python environment and writes the S-parameters of t
 | circuit/ | one SPICE subcircuit a block, and the top level almond_line.spice |
 | benches/ | the board, the plain ngspice decks and the shared trim search |
 | almond_line/ | the measurement package and the stagger derivation |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the Magic script that draws da_core and the script that plots it |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | the tests, their generated cases and the planted faults |
 | doc/ | the design review table, the design failures and the plots |
