@@ -1,7 +1,9 @@
 """Plot of the drawn da_core."""
 
 import argparse
+import struct
 import sys
+import zlib
 
 import klayout.db as db
 import klayout.lay as lay
@@ -29,6 +31,18 @@ def mim_areas(layout, top):
         return []
     region = db.Region(top.begin_shapes_rec(index)).merged()
     return sorted((polygon.area() * layout.dbu ** 2 for polygon in region.each()), reverse=True)
+
+
+def tag_png(path, text):
+    """Add a Software text chunk after the PNG header."""
+    with open(path, "rb") as handle:
+        data = handle.read()
+    body = b"Software\0" + text.encode("latin-1")
+    chunk = struct.pack(">I", len(body)) + b"tEXt" + body
+    chunk += struct.pack(">I", zlib.crc32(b"tEXt" + body) & 0xFFFFFFFF)
+    end = 8 + 8 + struct.unpack(">I", data[8:12])[0] + 4
+    with open(path, "wb") as handle:
+        handle.write(data[:end] + chunk + data[end:])
 
 
 def main():
@@ -71,6 +85,7 @@ def main():
     view.max_hier()
     view.zoom_box(box.enlarged(2, 2))
     view.save_image(args.png, args.pixels, args.pixels)
+    tag_png(args.png, "layout/plot_layout.py (make layout-plot) with KLayout")
     print(f"plot_layout: wrote {args.png}")
 
 
