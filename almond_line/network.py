@@ -32,13 +32,16 @@ class Design:
     gate_decap: float
     drain_block: float
     gm: float = 27e-3
-    gate_device: float = 232e-15
-    drain_device: float = 112e-15
-    wire: float = 20e-15
+    # Fitted to the sparams bench on the extracted core at tt_27
+    gate_device: float = 244e-15
+    drain_device: float = 72e-15
+    # Extracted in the drawn core, plus about 10 fF of route from its edge to each spiral
+    gate_wire: float = 36e-15
+    drain_wire: float = 84e-15
     end_wire: float = 10e-15
     replica_resistance: float = 300.0
     output_resistance: float = 20e3
-    cascode_pole: float = 10e9
+    cascode_pole: float = 11.4e9
     gate_end: float = 0.5
     drain_end: float = 0.5
 
@@ -77,14 +80,14 @@ def kit_corner(name, corner, temp, pole):
     return Corner(name, termination_scale(corner, temp), 1 + corner * MIM_CORNER, pole)
 
 
-# The pole scales were fitted to the sparams bench's roll-off from 2 to 3.5 GHz at each corner
+# The pole scales were fitted to the sparams bench on the extracted core at each corner
 TYPICAL = kit_corner("tt_27", 0, 27.0, 1.0)
 CORNERS = (
     TYPICAL,
-    kit_corner("ss_m40", 1, -40.0, 0.975),
-    kit_corner("ff_85", -1, 85.0, 1.125),
-    kit_corner("ss_85", 1, 85.0, 0.975),
-    kit_corner("ff_m40", -1, -40.0, 1.2),
+    kit_corner("ss_m40", 1, -40.0, 0.953),
+    kit_corner("ff_85", -1, 85.0, 1.172),
+    kit_corner("ss_85", 1, 85.0, 0.91),
+    kit_corner("ff_m40", -1, -40.0, 1.256),
 )
 
 
@@ -144,7 +147,8 @@ def _check(design):
         value = getattr(design, name)
         if not np.isfinite(value) or value <= 0:
             raise ValueError(f"{name} must be positive and finite, not {value}")
-    for name in ("gate_padding", "drain_padding", "gate_device", "drain_device", "wire", "end_wire"):
+    for name in ("gate_padding", "drain_padding", "gate_device", "drain_device", "gate_wire", "drain_wire",
+                 "end_wire"):
         value = getattr(design, name)
         if not np.isfinite(value) or value < 0:
             raise ValueError(f"{name} must not be negative, not {value}")
@@ -187,8 +191,8 @@ def _build(design, omega):
 
     # Cells
     for gate, drain in zip(gates, drains):
-        net.capacitor(gate, None, design.gate_device + design.wire + design.gate_padding)
-        net.capacitor(drain, None, design.drain_device + design.wire + design.drain_padding)
+        net.capacitor(gate, None, design.gate_device + design.gate_wire + design.gate_padding)
+        net.capacitor(drain, None, design.drain_device + design.drain_wire + design.drain_padding)
         net.resistor(drain, None, design.output_resistance)
         # The cascode's inner node rolls the cell's current off above the band
         net.transconductance(gate, drain, design.gm / (1 + 1j * omega / (2 * np.pi * design.cascode_pole)))

@@ -177,8 +177,8 @@ def design_from(vector, stagger=STAGGER):
     return network.Design(
         gate_inductance=gate.inductance,
         drain_inductance=drain.inductance,
-        gate_padding=gate.capacitance - cell.gate_device - cell.wire,
-        drain_padding=drain.capacitance - cell.drain_device - cell.wire,
+        gate_padding=gate.capacitance - cell.gate_device - cell.gate_wire,
+        drain_padding=drain.capacitance - cell.drain_device - cell.drain_wire,
         gate_termination=gate_termination,
         drain_termination=drain_termination,
         gate_decap=decap,

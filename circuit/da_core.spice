@@ -15,63 +15,64 @@ XB4 M4 G4 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=46.4 as=46.4 pd=
 XT4 D4 VCAS M4 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
 
 * Pad the gate nodes
-* 111 fF brings each gate node to Cg = 363 fF with the cell's 232 fF and 20 fF of wiring.
-* The cell carries most of the line capacitance, so the MIM corner moves the line less.
-XCG1 G1 VSS sky130_fd_pr__cap_mim_m3_1 w=7.27 l=7.27
-XCG2 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=7.27 l=7.27
-XCG3 G3 VSS sky130_fd_pr__cap_mim_m3_1 w=7.27 l=7.27
-XCG4 G4 VSS sky130_fd_pr__cap_mim_m3_1 w=7.27 l=7.27
+* 72 fF brings each gate node to Cg = 352 fF with the cell's 244 fF and 36 fF of wiring.
+* The cell and its wiring carry most of the line capacitance, so the MIM corner moves the
+* line less.
+XCG1 G1 VSS sky130_fd_pr__cap_mim_m3_1 w=5.84 l=5.84
+XCG2 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=5.84 l=5.84
+XCG3 G3 VSS sky130_fd_pr__cap_mim_m3_1 w=5.84 l=5.84
+XCG4 G4 VSS sky130_fd_pr__cap_mim_m3_1 w=5.84 l=5.84
 
 * Pad the drain nodes
-* 409 fF brings each drain node to Cd = 541 fF with the cell's 112 fF and 20 fF of wiring
-XCD1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=14.13 l=14.13
-XCD2 D2 VSS sky130_fd_pr__cap_mim_m3_1 w=14.13 l=14.13
-XCD3 D3 VSS sky130_fd_pr__cap_mim_m3_1 w=14.13 l=14.13
-XCD4 D4 VSS sky130_fd_pr__cap_mim_m3_1 w=14.13 l=14.13
+* 371 fF brings each drain node to Cd = 526 fF with the cell's 72 fF and 84 fF of wiring
+XCD1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=13.46 l=13.46
+XCD2 D2 VSS sky130_fd_pr__cap_mim_m3_1 w=13.46 l=13.46
+XCD3 D3 VSS sky130_fd_pr__cap_mim_m3_1 w=13.46 l=13.46
+XCD4 D4 VSS sky130_fd_pr__cap_mim_m3_1 w=13.46 l=13.46
 
 * Terminate the gate line
-* Four 245 ohm devices give 61 ohm, chosen with the lines so that the two passive extremes
+* Four 252 ohm devices give 63 ohm, chosen with the lines so that the two passive extremes
 * tilt the band by equal and opposite amounts
-XRG1 GT VGB VSS sky130_fd_pr__res_high_po w=5.73 l=3.04
-XRG2 GT VGB VSS sky130_fd_pr__res_high_po w=5.73 l=3.04
-XRG3 GT VGB VSS sky130_fd_pr__res_high_po w=5.73 l=3.04
-XRG4 GT VGB VSS sky130_fd_pr__res_high_po w=5.73 l=3.04
+XRG1 GT VGB VSS sky130_fd_pr__res_high_po w=5.73 l=3.15
+XRG2 GT VGB VSS sky130_fd_pr__res_high_po w=5.73 l=3.15
+XRG3 GT VGB VSS sky130_fd_pr__res_high_po w=5.73 l=3.15
+XRG4 GT VGB VSS sky130_fd_pr__res_high_po w=5.73 l=3.15
 
 * Decouple VGB
-* 10.8 pF is part of the termination below 1 GHz. Its reactance falls at the MIM-high
+* 15.5 pF is part of the termination below 1 GHz. Its reactance falls at the MIM-high
 * corner while RG rises, which trims the low-band gain that the passive corners move.
-XCB1 VGB VSS sky130_fd_pr__cap_mim_m3_1 w=51.8 l=51.8
-XCB2 VGB VSS sky130_fd_pr__cap_mim_m3_1 w=51.8 l=51.8
+XCB1 VGB VSS sky130_fd_pr__cap_mim_m3_1 w=62.1 l=62.1
+XCB2 VGB VSS sky130_fd_pr__cap_mim_m3_1 w=62.1 l=62.1
 
 * Terminate the drain line
-* Four 243 ohm devices give 61 ohm
-XRD1 DT DTB VSS sky130_fd_pr__res_high_po w=5.73 l=3.00
-XRD2 DT DTB VSS sky130_fd_pr__res_high_po w=5.73 l=3.00
-XRD3 DT DTB VSS sky130_fd_pr__res_high_po w=5.73 l=3.00
-XRD4 DT DTB VSS sky130_fd_pr__res_high_po w=5.73 l=3.00
+* Four 254 ohm devices give 64 ohm
+XRD1 DT DTB VSS sky130_fd_pr__res_high_po w=5.73 l=3.2
+XRD2 DT DTB VSS sky130_fd_pr__res_high_po w=5.73 l=3.2
+XRD3 DT DTB VSS sky130_fd_pr__res_high_po w=5.73 l=3.2
+XRD4 DT DTB VSS sky130_fd_pr__res_high_po w=5.73 l=3.2
 
 * Block DC behind RD
-* 27.5 pF keeps the choke's DC out of RD
-XCT1 DTB VSS sky130_fd_pr__cap_mim_m3_1 w=52.3 l=52.3
-XCT2 DTB VSS sky130_fd_pr__cap_mim_m3_1 w=52.3 l=52.3
-XCT3 DTB VSS sky130_fd_pr__cap_mim_m3_1 w=52.3 l=52.3
-XCT4 DTB VSS sky130_fd_pr__cap_mim_m3_1 w=52.3 l=52.3
-XCT5 DTB VSS sky130_fd_pr__cap_mim_m3_1 w=52.3 l=52.3
+* 38.4 pF keeps the choke's DC out of RD
+XCT1 DTB VSS sky130_fd_pr__cap_mim_m3_1 w=61.8 l=61.8
+XCT2 DTB VSS sky130_fd_pr__cap_mim_m3_1 w=61.8 l=61.8
+XCT3 DTB VSS sky130_fd_pr__cap_mim_m3_1 w=61.8 l=61.8
+XCT4 DTB VSS sky130_fd_pr__cap_mim_m3_1 w=61.8 l=61.8
+XCT5 DTB VSS sky130_fd_pr__cap_mim_m3_1 w=61.8 l=61.8
 
 * Decouple VCAS at each cell
 * 3 pF at every cell through 50 ohm. The resistor damps the decap against the inductance of
 * the VCAS route, which the schematic does not model.
-XRC1 VCAS VC1 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRC1B VCAS VC1 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRC1 VCAS VC1 VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRC1B VCAS VC1 VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
 XCC1 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
-XRC2 VCAS VC2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRC2B VCAS VC2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRC2 VCAS VC2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRC2B VCAS VC2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
 XCC2 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
-XRC3 VCAS VC3 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRC3B VCAS VC3 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRC3 VCAS VC3 VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRC3B VCAS VC3 VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
 XCC3 VC3 VSS sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
-XRC4 VCAS VC4 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRC4B VCAS VC4 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRC4 VCAS VC4 VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRC4B VCAS VC4 VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
 XCC4 VC4 VSS sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 
 * Discharge VGB in PD

@@ -6,30 +6,30 @@ set cell_nf 16
 set cell_l 0.15
 
 # Line padding
-set cg_w 14.56
-set cg_l 14.56
-set cd_w 20.43
-set cd_l 20.43
+set cg_w 5.84
+set cg_l 5.84
+set cd_w 13.46
+set cd_l 13.46
 
 # Gate termination and VGB decap
 set res_w 5.73
-set rg_l 2.04
+set rg_l 3.15
 set rg_count 4
-set cb_w 50
-set cb_l 50
-set cb_count 6
+set cb_w 62.1
+set cb_l 62.1
+set cb_count 2
 
 # Drain termination and DC block
-set rd_l 2.04
+set rd_l 3.2
 set rd_count 4
-set ct_w 50
-set ct_l 50
-set ct_count 4
+set ct_w 61.8
+set ct_l 61.8
+set ct_count 5
 
 # VCAS decap at each cell
-# Keep the schematic's 0.5 um until it says 0.51 um: the generator draws a 0.5 um resistor
-# with a 0.34 um body, which Magic's P+poly.1a refuses.
-set rc_l 0.5
+# Draw 0.51 um, because the generator draws a 0.5 um resistor with a 0.34 um body, which
+# Magic's P+poly.1a refuses
+set rc_l 0.51
 set rc_count 2
 set cc_w 38.6
 set cc_l 38.6

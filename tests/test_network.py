@@ -31,7 +31,7 @@ def test_short_lines_give_the_resistive_gain():
     short = network.Design(
         gate_inductance=1e-15, drain_inductance=1e-15, gate_padding=0, drain_padding=0,
         gate_termination=50.0, drain_termination=50.0, gate_decap=1.0, drain_block=1.0,
-        gm=10e-3, gate_device=0, drain_device=0, wire=0, end_wire=0,
+        gm=10e-3, gate_device=0, drain_device=0, gate_wire=0, drain_wire=0, end_wire=0,
         replica_resistance=1e9, output_resistance=1e12, cascode_pole=1e15)
     s21 = network.sparameters(short, 1e9)[0, 1, 0]
     assert abs(s21) == pytest.approx(2 * 4 * 10e-3 * 25.0 * 0.5, rel=0.03)
