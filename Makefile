@@ -58,7 +58,7 @@ pex: layout
 test:
 	$(PYTHON) -m pytest -q
 
-check: test
+check: test layout
 	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; done
 	@echo "signoff/pending:"
