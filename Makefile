@@ -4,8 +4,10 @@ PYTHON ?= $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/almond_line.toml
 RUNS := build/signoff/almond_line.sim
+RECORDS := build/records
 
 .PHONY: sparams noise wake trim headroom lines test check venv
+.PHONY: crossings mismatch headroom-corners wake-coupling
 
 venv:
 	python3 -m venv $(VENV)
@@ -30,6 +32,11 @@ trim:
 headroom:
 	signoff sim benches/headroom.toml headroom --corner $(CORNER) --schematic
 	grep -E '^code |^[0-9]+ [0-9.e+-]+ ' build/signoff/headroom.sim.headroom/spec/headroom/$(CORNER)/run.log
+
+crossings mismatch headroom-corners wake-coupling:
+	mkdir -p $(RECORDS)
+	$(PYTHON) -m almond_line.sweeps $@ --out $(RECORDS)/$@ > $(RECORDS)/$@.md; \
+	  status=$$?; cat $(RECORDS)/$@.md; exit $$status
 
 lines:
 	$(PYTHON) -m almond_line.stagger --plot doc/plots/stagger.png

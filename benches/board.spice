@@ -1,9 +1,10 @@
 * almond-line board
+.param cblock_in=47p
 .subckt board P1 P2 RF_IN RF_OUT VDD PD_DRIVE PD TRIM0_DRIVE TRIM1_DRIVE TRIM2_DRIVE TRIM3_DRIVE
 + TRIM0 TRIM1 TRIM2 TRIM3
 
 * input coupling and pad
-Cblock_in P1 RF_IN 47p
+Cblock_in P1 RF_IN {cblock_in}
 Cpad_in RF_IN 0 100f
 
 * output pad, bias choke and coupling

@@ -23,9 +23,15 @@ Xdut rf_in rf_out vdd 0 pd trim0 trim1 trim2 trim3 almond_line
 
 .include trim_search.inc
 
+* record length
+* A coupling capacitor larger than the bench's 47 pF needs a longer record,
+* so that the tone settles before the final 50 ns window.
+.param wake_stop=1010n
+.csparam wake_stop={wake_stop}
+
 .control
 * release PD with the tone applied
-tran 20p 1010n 0 20p
+tran 20p $&wake_stop 0 20p
 linearize v(p2)
 wrdata wake.txt v(p2)
 .endc

@@ -1,0 +1,257 @@
+# Records outside CI
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from almond_line import trim
+from almond_line.errors import MeasurementError
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+VERDICT_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
+HEADROOM_HEADER = "code vcas_v vdd_minus_vcas_v nfet_margin_mv dac_margin_mv"
+SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>[0-9]+)$")
+
+# Figures quoted for each bench
+BENCH_FIGURES = {
+    "sparams": ("code", "s21_min_db", "s21_ripple_db", "s11_max_db", "s22_max_db",
+                "k_min", "delta_max", "supply_mw"),
+    "startup": ("iref_ua",),
+    "trim": ("code", "s21_2g_db", "s21_code0_db", "s21_code15_db"),
+    "powerdown": ("code", "ipd_ua", "rf_out_peak_mv", "vdg_max_v"),
+    "headroom": ("nfet_margin_min_mv",),
+    "wake": ("code", "wake_ns", "tone_gain_db"),
+}
+
+# Schematic budgets of the architecture, tighter than the specification's limits
+BUDGETS = (
+    ("sparams", "s21_ripple_db", None, 1.7),
+    ("sparams", "s21_min_db", 5.8, None),
+    ("trim", "code", 1, 14),
+)
+
+
+def parse_number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def read_figures(folder, names):
+    """Return {name: value} for each name printed as 'name = number' in run.log or post.log."""
+    folder = Path(folder)
+    run_log = folder / "run.log"
+    if not run_log.is_file():
+        raise MeasurementError(f"{run_log}: file not found")
+
+    # Collect the wanted names from both logs
+    found = {}
+    for path in (run_log, folder / "post.log"):
+        if not path.is_file():
+            continue
+        for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+            match = FIGURE_LINE.match(line)
+            if not match or match.group(1) not in names:
+                continue
+            name = match.group(1)
+            value = parse_number(match.group(2), f"{path}:{number}")
+            if name in found and found[name] != value:
+                raise MeasurementError(
+                    f"{path}:{number}: {name} printed again with another value "
+                    f"({found[name]:.6g}, then {value:.6g})")
+            found[name] = value
+
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"{folder}: no figure {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def read_verdicts(text, where):
+    """Return {row: status} from the 'row NAME, STATUS: ...' lines that signoff sim printed."""
+    verdicts = {}
+    place = re.compile(rf"\bat {re.escape(where)}\b")
+    for line in text.splitlines():
+        if not line.startswith("row "):
+            continue
+        match = VERDICT_LINE.match(line)
+        if not match:
+            raise MeasurementError(f"verdict line not understood: {line!r}")
+        name, status, rest = match.groups()
+        status = status.strip()
+
+        # A row that was not measured gives its reason in place of the corner
+        if status.startswith(("met ", "missed ")) and not place.search(rest):
+            raise MeasurementError(f"row {name} was not judged at {where}: {line!r}")
+        if name in verdicts:
+            raise MeasurementError(f"row {name} is judged twice at {where}")
+        verdicts[name] = status
+    if not verdicts:
+        raise MeasurementError(f"no row was judged at {where}")
+    return verdicts
+
+
+def budget_misses(bench, figures):
+    """Return a description of each schematic budget that the figures miss."""
+    misses = []
+    for budget_bench, name, low, high in BUDGETS:
+        if budget_bench != bench:
+            continue
+        if name not in figures:
+            raise MeasurementError(f"{bench} has no figure {name} for its budget")
+        value = figures[name]
+        if low is not None and value < low:
+            misses.append(f"{name} {format_value(name, value)} below {low:g}")
+        if high is not None and value > high:
+            misses.append(f"{name} {format_value(name, value)} above {high:g}")
+    return misses
+
+
+def format_value(name, value):
+    if name == "code":
+        return f"{value:.0f}"
+    return f"{value:.3g}"
+
+
+def read_headroom(path):
+    """Return {code: (vcas, vdd_minus_vcas, nfet_margin_mv, dac_margin_mv)} from the deck's table."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file not found")
+    lines = path.read_text(errors="replace").splitlines()
+    headers = [index for index, line in enumerate(lines) if line.strip() == HEADROOM_HEADER]
+    if len(headers) != 1:
+        raise MeasurementError(f"{path}: {len(headers)} headroom table headers, expected one")
+    start = headers[0]
+
+    # Keep the lines of five numbers that start with a code
+    rows = {}
+    for number, line in enumerate(lines[start + 1:], start=start + 2):
+        fields = line.split()
+        if len(fields) != 5 or not fields[0].isdigit():
+            continue
+        code = trim.parse_code(fields[0], f"{path}:{number}")
+        values = tuple(parse_number(field, f"{path}:{number}") for field in fields[1:])
+        if code in rows:
+            raise MeasurementError(f"{path}:{number}: code {code} appears twice")
+        rows[code] = values
+
+    missing = [code for code in trim.CODES if code not in rows]
+    if missing:
+        raise MeasurementError(f"{path}: headroom table lacks codes {missing}")
+    return rows
+
+
+def lowest_code(rows, column):
+    """Return (value, code) of the smallest entry of a column; a tie goes to the lower code."""
+    if not rows:
+        raise MeasurementError("no codes to pick from")
+    code = min(sorted(rows), key=lambda key: rows[key][column])
+    return rows[code][column], code
+
+
+def headroom_summary(rows):
+    nfet, nfet_code = lowest_code(rows, 2)
+    dac, dac_code = lowest_code(rows, 3)
+    vcas = [values[0] for values in rows.values()]
+    return {
+        "nfet_margin_min_mv": nfet,
+        "nfet_code": nfet_code,
+        "dac_margin_min_mv": dac,
+        "dac_code": dac_code,
+        "vcas_min_v": min(vcas),
+        "vcas_max_v": max(vcas),
+    }
+
+
+def read_samples(folder, corner, count):
+    """Return [(table, kept)] of the trim search in each mismatch sample's run folder."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasurementError(f"{folder}: folder not found")
+    found = {}
+    for path in folder.iterdir():
+        match = SAMPLE_FOLDER.match(path.name)
+        if match and match.group("corner") == corner:
+            found[int(match.group("sample"))] = path
+    if sorted(found) != list(range(1, count + 1)):
+        raise MeasurementError(
+            f"{folder}: expected samples 1 to {count} at {corner}, found {sorted(found)}")
+
+    samples = []
+    for sample in sorted(found):
+        table = trim.read_search(found[sample] / "trim_search.txt")
+        kept = trim.check_search(table, trim.read_kept(found[sample] / "trim_code.txt"))
+        samples.append((table, kept))
+    return samples
+
+
+def mismatch_summary(samples):
+    """Return the code range, S21 after trim and S21 at code 0 over the samples."""
+    if len(samples) < 2:
+        raise MeasurementError(f"{len(samples)} samples, a spread needs at least 2")
+    codes, trimmed, code0 = [], [], []
+    for table, kept in samples:
+        gains = trim.complete(table)
+        codes.append(kept)
+        trimmed.append(gains[kept])
+        code0.append(gains[0])
+    return {
+        "samples": len(samples),
+        "code_min": min(codes),
+        "code_max": max(codes),
+        "s21_2g_min_db": min(trimmed),
+        "s21_2g_max_db": max(trimmed),
+        "s21_code0_min_db": min(code0),
+        "s21_code0_max_db": max(code0),
+        "s21_code0_sigma_db": float(np.std(code0, ddof=1)),
+    }
+
+
+def worst_corner(wake_ns):
+    """Return the corner with the longest wake-up; a tie goes to the corner listed first."""
+    if not wake_ns:
+        raise MeasurementError("no wake-up figures to pick from")
+    worst = None
+    for corner, value in wake_ns.items():
+        if not math.isfinite(value):
+            raise MeasurementError(f"wake-up at {corner} is not finite")
+        if worst is None or value > wake_ns[worst]:
+            worst = corner
+    return worst
+
+
+def round_picofarads(farads):
+    """Round a capacitance to three significant figures in pF."""
+    picofarads = farads * 1e12
+    digits = 2 - int(math.floor(math.log10(picofarads)))
+    return round(picofarads, digits) * 1e-12
+
+
+def bisect_largest(meets, low, high, steps):
+    """Return (largest passing, smallest failing, trials) of a geometric bisection by count.
+
+    low must pass and high must fail; meets(capacitance) runs one trial.
+    """
+    if not 0 < low < high:
+        raise MeasurementError(f"bisection bounds {low:g} and {high:g} are not increasing")
+    if steps < 1:
+        raise MeasurementError("a bisection needs at least one step")
+    trials = []
+    for _ in range(steps):
+        middle = round_picofarads(math.sqrt(low * high))
+        if not low < middle < high:
+            break
+        passed = bool(meets(middle))
+        trials.append((middle, passed))
+        if passed:
+            low = middle
+        else:
+            high = middle
+    return low, high, trials

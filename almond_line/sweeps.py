@@ -1,0 +1,389 @@
+# Corner crossings and records outside CI
+
+import argparse
+import math
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+from almond_line import records
+from almond_line.errors import MeasurementError
+
+CONFIG = "signoff/almond_line.toml"
+LIMITS = "signoff/almond_line.limits.toml"
+CROSSINGS = "benches/crossings.toml"
+HEADROOM = "benches/headroom.toml"
+CORNERS = ("tt_27", "ss_m40", "ff_85", "ss_85", "ff_m40")
+JOBS = 3
+
+CROSSING_BENCHES = ("sparams", "startup", "trim", "powerdown")
+MISMATCH_CORNERS = ("ff_m40", "ss_85")
+MISMATCH_SAMPLES = 20
+
+# Wake-up against the input coupling capacitor
+COUPLING = (47e-12, 220e-12, 1e-9)
+WAKE_BUDGET_NS = 500.0
+BISECTION_STEPS = 6
+BENCH_RECORD_NS = 1010.0
+RECORD_NS_PER_PF = 5.0
+
+
+def progress(message):
+    print(f"sweeps: {message}", file=sys.stderr, flush=True)
+
+
+def signoff_command(config, benches, corners, out, samples=None, schematic=False, at=(), jobs=1):
+    command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners),
+               "-j", str(jobs), "--out", str(out)]
+    if samples is not None:
+        command += ["--samples", str(samples)]
+    if schematic:
+        command.append("--schematic")
+    for name, value in at:
+        command += ["--at", f"{name}={value}"]
+    return command
+
+
+def run_signoff(command, log):
+    """Run signoff sim, keep its output in log and return it.
+
+    signoff sim exits with 1 when a row is missed, which a record keeps; any other failure stops.
+    """
+    log = Path(log)
+    log.parent.mkdir(parents=True, exist_ok=True)
+    progress(" ".join(command))
+    start = time.monotonic()
+    try:
+        result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                text=True, check=False)
+    except OSError as error:
+        raise MeasurementError(f"{command[0]} could not start: {error}") from None
+    log.write_text(result.stdout)
+    progress(f"exit {result.returncode} after {time.monotonic() - start:.0f} s, log in {log}")
+    if result.returncode not in (0, 1):
+        raise MeasurementError(f"{' '.join(command)} exited with {result.returncode}; see {log}")
+    return result.stdout
+
+
+def own_corners(path):
+    """Return the [[corner]] entries written in the file itself, not in its includes."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file not found")
+    try:
+        corners = tomllib.loads(path.read_text()).get("corner", [])
+    except tomllib.TOMLDecodeError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    if not corners:
+        raise MeasurementError(f"{path}: no [[corner]] entries")
+    return corners
+
+
+def describe_corner(corner):
+    passives = corner.get("res", "typical")
+    if corner.get("cap", passives) != passives:
+        passives = f"res {passives}, cap {corner['cap']}"
+    return f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, passives {passives}"
+
+
+def read_rows(paths):
+    """Return {row: [[spec]] entry} from the files themselves, not from their includes."""
+    rows = {}
+    for path in map(Path, paths):
+        if not path.is_file():
+            raise MeasurementError(f"{path}: file not found")
+        try:
+            entries = tomllib.loads(path.read_text()).get("spec", [])
+        except tomllib.TOMLDecodeError as error:
+            raise MeasurementError(f"{path}: {error}") from None
+        for entry in entries:
+            rows[entry["name"]] = entry
+    return rows
+
+
+def row_note(entry):
+    """Return a note for a row that binds at fewer corners or gates nothing, else None."""
+    if entry.get("stretch"):
+        return "stretch"
+    if "corners" in entry:
+        return "bound at " + ", ".join(entry["corners"])
+    return None
+
+
+def format_verdicts(verdicts, rows):
+    groups = {}
+    for name, status in verdicts.items():
+        note = row_note(rows[name]) if name in rows else "not in the configuration"
+        label = f"{name} ({note})" if note else name
+        groups.setdefault(status.split(" on the ")[0], []).append(label)
+    return "; ".join(f"{status}: {', '.join(names)}" for status, names in groups.items())
+
+
+def format_figures(figures):
+    return ", ".join(f"{name} {records.format_value(name, value)}" for name, value in figures.items())
+
+
+def crossings(out):
+    out = Path(out)
+    corners = own_corners(CROSSINGS)
+    names = [corner["name"] for corner in corners]
+    rows = read_rows([LIMITS, CONFIG])
+    logs = {}
+
+    # Run the judged benches one crossing at a time, so each verdict names its crossing
+    for name in names:
+        command = signoff_command(CROSSINGS, CROSSING_BENCHES, [name], out / name,
+                                  samples=0, jobs=JOBS)
+        logs[name] = run_signoff(command, out / f"{name}.log")
+
+    # Run the headroom deck on the schematic, whose device names it probes
+    command = signoff_command(CROSSINGS, ["headroom"], names, out / "headroom",
+                              schematic=True, jobs=JOBS)
+    run_signoff(command, out / "headroom.log")
+
+    # Print one table
+    failures = 0
+    print("| Crossing | Corner | Bench | Figures (schematic) | Rows | Budgets |")
+    print("|---|---|---|---|---|---|")
+    for corner in corners:
+        name = corner["name"]
+        try:
+            verdicts = records.read_verdicts(logs[name], name)
+        except MeasurementError as error:
+            verdicts = {}
+            failures += 1
+            progress(f"{name}: {error}")
+        for bench in CROSSING_BENCHES + ("headroom",):
+            root = out / ("headroom" if bench == "headroom" else name)
+            folder = root / "spec" / bench / name
+            try:
+                figures = records.read_figures(folder, records.BENCH_FIGURES[bench])
+                if bench == "headroom":
+                    summary = records.headroom_summary(records.read_headroom(folder / "run.log"))
+                    check_headroom(figures, summary, folder)
+                    figures["dac_margin_min_mv"] = summary["dac_margin_min_mv"]
+                text = format_figures(figures)
+                misses = records.budget_misses(bench, figures)
+            except MeasurementError as error:
+                failures += 1
+                text, misses = f"not measured ({error})", []
+            judged = {row: status for row, status in verdicts.items()
+                      if row in rows and rows[row]["figure"].split(".")[0] == bench}
+            budget_text = "missed: " + ", ".join(misses) if misses else (
+                "met" if any(entry[0] == bench for entry in records.BUDGETS) else "")
+            print(f"| {name} | {describe_corner(corner)} | {bench} | {text} | "
+                  f"{format_verdicts(judged, rows)} | {budget_text} |")
+            if any(not status.startswith(("met", "missed")) for status in judged.values()):
+                failures += 1
+        unknown = [row for row in verdicts if row not in rows]
+        if unknown:
+            failures += 1
+            progress(f"{name}: rows {', '.join(unknown)} are in neither {LIMITS} nor {CONFIG}")
+    print()
+    print("Rows are the specification's (signoff/almond_line.limits.toml) and the project's "
+          "own (signoff/almond_line.toml), judged by signoff sim at each crossing. "
+          "Budgets are the schematic budgets of the architecture (ripple at most 1.7 dB, "
+          "S21 minimum at least 5.8 dB, trimmed code 1 to 14).")
+    return failures
+
+
+def check_headroom(figures, summary, folder):
+    """Refuse a table whose smallest margin differs from the one the deck printed."""
+    printed = figures["nfet_margin_min_mv"]
+    if not math.isclose(printed, summary["nfet_margin_min_mv"], rel_tol=1e-4, abs_tol=1e-3):
+        raise MeasurementError(
+            f"{folder}: the deck printed nfet_margin_min_mv = {printed:.6g}, but its table "
+            f"gives {summary['nfet_margin_min_mv']:.6g}")
+
+
+def mismatch(out):
+    out = Path(out)
+    failures = 0
+    results = {}
+    for corner in MISMATCH_CORNERS:
+        command = signoff_command(CONFIG, ["trim"], [corner], out / corner,
+                                  samples=MISMATCH_SAMPLES, jobs=JOBS)
+        log = run_signoff(command, out / f"{corner}.log")
+        try:
+            samples = records.read_samples(out / corner / "spec" / "trim", corner,
+                                           MISMATCH_SAMPLES)
+            results[corner] = (records.mismatch_summary(samples),
+                               records.read_verdicts(log, corner).get("trim_mismatch", "not judged"))
+        except MeasurementError as error:
+            failures += 1
+            progress(f"{corner}: {error}")
+
+    print(f"| Corner | Samples | Codes used | S21 at 2 GHz after trim (dB) | "
+          f"S21 at code 0 (dB) | Sigma at code 0 (dB) | Row trim_mismatch |")
+    print("|---|---|---|---|---|---|---|")
+    for corner in MISMATCH_CORNERS:
+        if corner not in results:
+            print(f"| {corner} | not measured | | | | | |")
+            continue
+        summary, verdict = results[corner]
+        print(f"| {corner} | {summary['samples']} | {summary['code_min']} to {summary['code_max']} | "
+              f"{summary['s21_2g_min_db']:.2f} to {summary['s21_2g_max_db']:.2f} | "
+              f"{summary['s21_code0_min_db']:.2f} to {summary['s21_code0_max_db']:.2f} | "
+              f"{summary['s21_code0_sigma_db']:.2f} | {verdict} |")
+    print()
+    print(f"Schematic, {MISMATCH_SAMPLES} fixed-seed samples a corner; the sigma is the sample "
+          "standard deviation.")
+    return failures
+
+
+def headroom_corners(out):
+    out = Path(out)
+    command = signoff_command(HEADROOM, ["headroom"], CORNERS, out, schematic=True, jobs=JOBS)
+    run_signoff(command, out.parent / f"{out.name}.log")
+
+    failures = 0
+    print("| Corner | Cells, replica, stack: smallest VDS - VDSAT (mV) | At code | "
+          "DAC outputs: smallest VSD - VSDSAT (mV) | At code | VCAS over the codes (V) |")
+    print("|---|---|---|---|---|---|")
+    for corner in CORNERS:
+        folder = out / "spec" / "headroom" / corner
+        try:
+            figures = records.read_figures(folder, records.BENCH_FIGURES["headroom"])
+            summary = records.headroom_summary(records.read_headroom(folder / "run.log"))
+            check_headroom(figures, summary, folder)
+        except MeasurementError as error:
+            failures += 1
+            print(f"| {corner} | not measured ({error}) | | | | |")
+            continue
+        print(f"| {corner} | {summary['nfet_margin_min_mv']:.0f} | {summary['nfet_code']} | "
+              f"{summary['dac_margin_min_mv']:.0f} | {summary['dac_code']} | "
+              f"{summary['vcas_min_v']:.3f} to {summary['vcas_max_v']:.3f} |")
+    print()
+    print("Schematic, DC operating point at each code 0 to 15, no signal swing.")
+    return failures
+
+
+def record_ns(capacitance):
+    """Return the transient length for a coupling capacitor, 1010 ns at the bench's 47 pF.
+
+    IG slews the capacitor, so the wake-up grows by about 3 to 4.5 ns a pF over the corners.
+    """
+    extra = max(0.0, capacitance * 1e12 - 47.0) * RECORD_NS_PER_PF
+    return BENCH_RECORD_NS + 10 * math.ceil(extra / 10)
+
+
+def spice_farads(capacitance):
+    return f"{capacitance * 1e12:.4g}p"
+
+
+def wake_run(out, corners, capacitance):
+    """Run the wake bench at the corners with one coupling capacitor; return {corner: figures}."""
+    value, stop = spice_farads(capacitance), f"{record_ns(capacitance):g}n"
+    command = signoff_command(CONFIG, ["wake"], corners, out,
+                              at=[("cblock_in", value), ("wake_stop", stop)], jobs=JOBS)
+    run_signoff(command, Path(f"{out}.log"))
+    results = {}
+    for corner in corners:
+        folder = Path(out) / "spec" / "wake" / f"{corner}_cblock_in_{value}_wake_stop_{stop}"
+        try:
+            results[corner] = records.read_figures(folder, records.BENCH_FIGURES["wake"])
+        except MeasurementError as error:
+            progress(f"{corner} with {value}: {error}")
+            results[corner] = None
+    return results
+
+
+def wake_coupling(out):
+    out = Path(out)
+    failures = 0
+    table = {}
+    for capacitance in COUPLING:
+        table[capacitance] = wake_run(out / f"cblock_{spice_farads(capacitance)}", CORNERS,
+                                      capacitance)
+    failures += sum(figures is None for runs in table.values() for figures in runs.values())
+
+    print("| Coupling | Record (ns) | " + " | ".join(CORNERS) + " |")
+    print("|---|---|" + "---|" * len(CORNERS))
+    for capacitance, runs in table.items():
+        cells = []
+        for corner in CORNERS:
+            figures = runs[corner]
+            if figures is None:
+                cells.append("not measured")
+                continue
+            mark = "" if figures["wake_ns"] <= WAKE_BUDGET_NS else " (over)"
+            cells.append(f"{figures['wake_ns']:.0f}{mark}")
+        print(f"| {spice_farads(capacitance)}F | {record_ns(capacitance):g} | "
+              + " | ".join(cells) + " |")
+    print()
+    print(f"wake_ns in ns, schematic, at each corner's own trimmed code; over marks a wake-up "
+          f"above {WAKE_BUDGET_NS:g} ns.")
+
+    # Search the worst corner at 220 pF for the largest capacitor that meets the budget
+    middle = {corner: figures["wake_ns"] for corner, figures in table[COUPLING[1]].items()
+              if figures is not None}
+    if len(middle) != len(CORNERS):
+        progress("the 220 pF runs are incomplete, so the worst corner is unknown")
+        return failures + 1
+    worst = records.worst_corner(middle)
+    low_ns = table[COUPLING[0]][worst]["wake_ns"] if table[COUPLING[0]][worst] else math.inf
+    high_ns = table[COUPLING[-1]][worst]["wake_ns"] if table[COUPLING[-1]][worst] else math.inf
+    print()
+    if low_ns > WAKE_BUDGET_NS:
+        print(f"At {worst}, the worst corner, even {spice_farads(COUPLING[0])}F misses "
+              f"{WAKE_BUDGET_NS:g} ns.")
+        return failures
+    if high_ns <= WAKE_BUDGET_NS:
+        print(f"At {worst}, the worst corner, {spice_farads(COUPLING[-1])}F meets "
+              f"{WAKE_BUDGET_NS:g} ns; no search was needed.")
+        return failures
+
+    trials_ns = []
+
+    def meets(capacitance):
+        runs = wake_run(out / f"bisect_{len(trials_ns) + 1}", [worst], capacitance)
+        if runs[worst] is None:
+            raise MeasurementError(f"the wake bench failed with {spice_farads(capacitance)}F")
+        trials_ns.append(runs[worst]["wake_ns"])
+        return runs[worst]["wake_ns"] <= WAKE_BUDGET_NS
+
+    try:
+        largest, smallest, trials = records.bisect_largest(meets, COUPLING[0], COUPLING[-1],
+                                                           BISECTION_STEPS)
+    except MeasurementError as error:
+        progress(str(error))
+        return failures + 1
+    print(f"| Step | Coupling at {worst} | wake_ns | Meets {WAKE_BUDGET_NS:g} ns |")
+    print("|---|---|---|---|")
+    for step, ((capacitance, passed), wake_ns) in enumerate(zip(trials, trials_ns), start=1):
+        print(f"| {step} | {spice_farads(capacitance)}F | {wake_ns:.0f} | "
+              f"{'yes' if passed else 'no'} |")
+    print()
+    print(f"Largest coupling capacitor meeting {WAKE_BUDGET_NS:g} ns at {worst}: "
+          f"{spice_farads(largest)}F ({spice_farads(smallest)}F misses), schematic, "
+          f"{len(trials)} bisection steps.")
+    return failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m almond_line.sweeps",
+                                     description="Run a record outside CI and print its table.")
+    parser.add_argument("record", choices=["crossings", "mismatch", "headroom-corners",
+                                           "wake-coupling"])
+    parser.add_argument("--out", required=True, help="folder for the runs, under build/")
+    arguments = parser.parse_args(argv)
+
+    start = time.monotonic()
+    run = {"crossings": crossings, "mismatch": mismatch, "headroom-corners": headroom_corners,
+           "wake-coupling": wake_coupling}[arguments.record]
+    try:
+        failures = run(arguments.out)
+    except MeasurementError as error:
+        print(f"sweeps: error: {error}", file=sys.stderr, flush=True)
+        return 1
+    progress(f"{arguments.record} took {time.monotonic() - start:.0f} s")
+    if failures:
+        print(f"sweeps: {failures} runs gave no figure or verdict", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
