@@ -206,6 +206,7 @@ def mismatch_summary(samples):
         "samples": len(samples),
         "code_min": min(codes),
         "code_max": max(codes),
+        "range_ends": sum(code in (trim.CODES[0], trim.CODES[-1]) for code in codes),
         "s21_2g_min_db": min(trimmed),
         "s21_2g_max_db": max(trimmed),
         "s21_code0_min_db": min(code0),

@@ -210,6 +210,7 @@ def test_mismatch_known_answer(tmp_path):
     summary = records.mismatch_summary(samples)
     assert summary["samples"] == 2
     assert (summary["code_min"], summary["code_max"]) == (7, 9)
+    assert summary["range_ends"] == 0
     assert math.isclose(summary["s21_2g_min_db"], 7.05)
     assert math.isclose(summary["s21_2g_max_db"], 7.15)
     assert (summary["s21_code0_min_db"], summary["s21_code0_max_db"]) == (4.0, 6.0)
@@ -230,6 +231,15 @@ def test_mismatch_in_both_orders(tmp_path, order):
     summary = records.mismatch_summary(samples)
     assert (summary["s21_code0_min_db"], summary["s21_code0_max_db"]) == (3.0, 6.5)
     assert (summary["code_min"], summary["code_max"]) == (2, 13)
+    assert summary["range_ends"] == 0
+
+
+def test_mismatch_counts_range_ends():
+    print("checking samples kept at code 0 or 15 are counted as the range used up")
+    table = [(code, 4.0 + 0.4 * code) for code in range(16)]
+    samples = [(table, 7), ([(code, 7.3 + 0.4 * code) for code in range(16)], 0),
+               ([(code, 0.5 + 0.4 * code) for code in range(16)], 15)]
+    assert records.mismatch_summary(samples)["range_ends"] == 2
 
 
 def test_mismatch_missing_sample_fails(tmp_path):

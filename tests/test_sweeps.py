@@ -177,7 +177,7 @@ def test_mismatch_table(fake_signoff, capsys):
     print("checking the mismatch table: code 0 from 3.1 to 5.0 dB, sigma 0.59 dB")
     assert sweeps.mismatch(fake_signoff) == 0
     out = capsys.readouterr().out
-    assert "| ff_m40 | 20 | 6 to 11 | 6.85 to 7.15 | 3.10 to 5.00 | 0.59 | met on the schematic |" \
+    assert "| ff_m40 | 20 | 6 to 11 | 0 | 6.85 to 7.15 | 3.10 to 5.00 | 0.59 | met on the schematic |" \
         in out
     assert "| ss_85 | 20 |" in out
 
