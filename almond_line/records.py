@@ -16,8 +16,8 @@ SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>[0-9]+)$")
 
 # Figures quoted for each bench
 BENCH_FIGURES = {
-    "sparams": ("code", "s21_min_db", "s21_ripple_db", "s11_max_db", "s22_max_db",
-                "k_min", "delta_max", "supply_mw"),
+    "sparams": ("code", "s21_min_db", "s21_min_ghz", "s21_max_ghz", "s21_ripple_db",
+                "s11_max_db", "s22_max_db", "k_min", "delta_max", "supply_mw"),
     "startup": ("iref_ua",),
     "trim": ("code", "s21_2g_db", "s21_code0_db", "s21_code15_db"),
     "powerdown": ("code", "ipd_ua", "rf_out_peak_mv", "vdg_max_v"),

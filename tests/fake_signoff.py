@@ -61,7 +61,7 @@ def main():
             folder = out / "spec" / bench / (corner + suffix)
             if bench == "sparams":
                 write(folder, "code = 6\nsupply_mw = 15.7\n",
-                      "s21_min_db = 6.61\ns21_ripple_db = 1.92\ns11_max_db = -15.3\n"
+                      "s21_min_db = 6.61\ns21_min_ghz = 3.5\ns21_max_ghz = 0.5\ns21_ripple_db = 1.92\ns11_max_db = -15.3\n"
                       "s22_max_db = -15.3\nk_min = 102\ndelta_max = 0.736\n")
                 print(f"row s21_min, met on the schematic: 6.61 dB (at least 5.5) at {corner}")
                 print(f"row s21_ripple, met on the schematic: 1.92 dB (at most 2) at {corner}")
