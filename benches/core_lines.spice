@@ -2,10 +2,10 @@ almond-line core line-node capacitance
 .include ../circuit/da_core.spice
 .include ../circuit/almond_line.spice
 
-* bias at the trimmed code of tt_27
+* bias at the trimmed code of tt_27 (code 8)
 VDD vdd 0 {vdd}
-Vvgb vgb_set 0 0.78
-Vvcas vcas 0 1.01
+Vvgb vgb_set 0 0.76
+Vvcas vcas 0 1.10
 Vpd pd 0 0
 Vpdb pdb 0 {vdd}
 Rvgb vgb_set vgb 10

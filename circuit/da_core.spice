@@ -2,9 +2,10 @@
 .subckt da_core G1 G2 G3 G4 D1 D2 D3 D4 GT DT VGB VCAS PD PDB VSS
 
 * Build the gain cells
-* Every device is W 160 um in 16 fingers of 10 um at L 0.15 um, which gives about 4 mA and
-* 38 mS at VGS 0.85 V. The bottom and top devices are the same size so that the one-eighth
-* replica in gate_bias tracks them.
+* Every device is W 160 um in 16 fingers of 10 um at L 0.15 um. At tt_27 and its trimmed
+* code 8 a cell runs 1.43 mA with gm 19.5 mS at VGS 0.76 V, and the bottom device sits
+* 0.26 V above VDSAT (operating point of the sparams bench, --schematic, at code 8). The
+* bottom and top devices are the same size so that the quarter replica in gate_bias tracks them.
 XB1 M1 G1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
 XT1 D1 VCAS M1 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
 XB2 M2 G2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28

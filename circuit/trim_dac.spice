@@ -6,7 +6,7 @@
 * bias_ref, so one unit carries unit_w/80 of Iref. Every IG and IC leg scales with it.
 * Rescale this one number to move the whole trim range (S21 moves about 0.65 dB for
 * 10 % of unit_w near code 0). An IC unit is a quarter of an IG unit.
-.param unit_w=19
+.param unit_w=10
 .param cas_w={0.25*unit_w}
 
 * Invert PD
