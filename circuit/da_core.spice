@@ -6,14 +6,15 @@
 * code 8 a cell runs 1.43 mA with gm 19.5 mS at VGS 0.76 V, and the bottom device sits
 * 0.26 V above VDSAT (operating point of the sparams bench, --schematic, at code 8). The
 * bottom and top devices are the same size so that the quarter replica in gate_bias tracks them.
-XB1 M1 G1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
-XT1 D1 VCAS M1 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
-XB2 M2 G2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
-XT2 D2 VCAS M2 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
-XB3 M3 G3 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
-XT3 D3 VCAS M3 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
-XB4 M4 G4 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
-XT4 D4 VCAS M4 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
+* Junction areas are those of the drawn fingers, which share their diffusion.
+XB1 M1 G1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=26.4 as=26.4 pd=165.3 ps=165.3
+XT1 D1 VCAS M1 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=26.4 as=26.4 pd=165.3 ps=165.3
+XB2 M2 G2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=26.4 as=26.4 pd=165.3 ps=165.3
+XT2 D2 VCAS M2 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=26.4 as=26.4 pd=165.3 ps=165.3
+XB3 M3 G3 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=26.4 as=26.4 pd=165.3 ps=165.3
+XT3 D3 VCAS M3 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=26.4 as=26.4 pd=165.3 ps=165.3
+XB4 M4 G4 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=26.4 as=26.4 pd=165.3 ps=165.3
+XT4 D4 VCAS M4 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=26.4 as=26.4 pd=165.3 ps=165.3
 
 * Pad the gate nodes
 * 72 fF brings each gate node to Cg = 352 fF with the cell's 244 fF and 36 fF of wiring.

@@ -7,4 +7,31 @@ The first whole amplifier trimmed to code 0 at tt_27 (6.74 dB, 11.5 dB at code 1
 RF_OUT rises 59 to 62 mV above VDD when PD is asserted (schematic, signoff run, limit 50 mV). In PD the DAC legs open at once, so IG stops and the replica itself discharges VGB in about 40 ns, faster than the limited pull-down in da_core, and the 100 nH choke drives the cells' current step into RF_OUT. The VGB pull-down was already cut to about 0.12 mA, which took the figure from 166 mV to about 100 mV on a stand-in bias chain. A scratch run with IG fading over about 150 ns gave 20 mV, so the fix is a slow release of VBP or of the IG legs in PD. This row is still open.
 
 ## Triode replica with a low VCAS
-The plan set VCAS near 1.05 V. With the 160 µm cell at about 4 mA, VGS is about 0.85 V and the top device's body effect is large, so 1.05 V leaves the bottom device in triode. The cascode stack was sized for about 1.2 V at tt_27, and `make headroom` shows at least 157 mV of VDS − VDSAT on every cell, replica and stack device at tt_27 over codes 0 to 15.
+The plan set VCAS near 1.05 V. With the 160 µm cell at about 4 mA, VGS is about 0.85 V and the top device's body effect is large, so 1.05 V leaves the bottom device in triode. The cascode stack was sized for about 1.2 V at tt_27. That figure was made on the first amplifier; the margins of the present circuit are in doc/corners.md.
+
+## Band tilt at the passive corners
+The first whole amplifier's ripple reached 2.15 dB at ss_85 (limit 2 dB), from 9.0 dB at 0.5 GHz down to 6.9 dB at 3.5 GHz, and S21 fell to 5.74 dB at 0.6 GHz at ff_85 (sparams bench, schematic). Below about 1 GHz the lines are short, so the gain is set by the terminations against the 50 Ω ports, while in mid-band it is set by the lines' own impedance. res_high_po and cap_mim_m3_1 move together in the kit's corners, so at the high extreme the terminations rise by up to 16 % (with the body's temperature coefficient at 85 °C) while the padded lines' impedance falls, and the trim at 2 GHz cannot remove the tilt. Three attempts were made with the nodal model of almond_line/network.py, each checked on the sparams bench at the five corners.
+
+1. Terminations and cutoffs centred with 50 Ω lines: the model's best worst-corner ripple was 1.91 dB with S11 held at −12 dB.
+2. Higher line impedance (about 60 Ω) with less MIM padding, S11 held at −11 dB: 1.81 dB.
+3. 70 to 73 Ω lines, whose gate line is mostly cell and wiring capacitance, with the VGB decap and the drain block chosen as part of the low-band termination and S11 relaxed to −10 dB: 1.74 dB in the model, and 1.68 dB (ss_85) and 1.71 dB (ff_m40) on the extracted core (`signoff run signoff/almond_line.toml`).
+
+Smaller DC blocks on their own (10 pF behind RD and at VGB) made the low band worse, so that candidate was dropped. The architecture's schematic budget of 1.7 dB is missed by up to 0.01 dB at ff_m40 on the extracted core, and the locked row (at most 2 dB) is met with 0.29 dB of margin. The remaining tilt is the termination spread itself, which no combination of the kit's resistors and capacitors removes.
+
+## Extracted core ran faster than the schematic
+The first extraction of the re-centred core gave 2.13 dB of ripple at ff_m40, 0.3 dB more than the schematic (sparams bench, extracted). The schematic's ad and as give each 160 µm device 46 µm² of drain, while the drawn fingers share their diffusion and have about half that, so the drain line was lighter and its cutoff higher than designed. The nodal model's cell capacitances and pole were refitted to the extracted core at each corner (gate 244 fF, drain 72 fF, rms error 0.05 to 0.1 dB from 0.3 to 5 GHz), the extracted in-core wiring (about 30 fF on a gate node and 75 fF on a drain node) replaced the 20 fF estimate, and the lines were centred again.
+
+## VCAS damping resistor under the poly minimum
+The kit's generator draws a 0.5 µm res_high_po with a 0.34 µm body, which Magic's P+poly.1a rule refuses (0.35 µm). The VCAS damping resistors are 0.51 µm long in the schematic and the layout, which passes DRC and LVS.
+
+## PD fade that did not fade
+The first slow release of the DAC in PD used a MOS capacitor with its gate at VSS, so it added no capacitance. The delay was 2 ns and RF_OUT rose 63 to 87 mV above VDD at PD entry (powerdown bench). The gate now sits on the delay node, and the legs open about 160 ns after PD rises. RF_OUT now stays within 19 mV of VDD at every corner (ff_m40 worst, extracted core).
+
+## Trim range used up by the reference resistor
+With res_high_po in the constant-gm reference, S21 at code 0 spanned 2.4 to 7.3 dB over the five corners, and 20 mismatch samples at ff_m40 reached 8.20 dB at code 0 with a sigma of 0.45 dB (trim bench). The reference resistor is now res_generic_nd, 0.5 µm wide, whose narrow body follows the FET corner in the kit's model and partly offsets its sheet corner. A 1 µm wide one had only cut the span to 4.6 dB, because its temperature coefficient lifts the cold corners. The PMOS mirror was enlarged to 80/1 µm at four times the current, after a 20/1 µm one doubled the reference's offset, and the replica became a quarter cell. The DAC became two segments (TRIM[2:0] add 1, 2 and 4 units to 10, and TRIM3 adds a second copy and 9 more), so the steps stay between 0.35 and 0.72 dB. The five corners now trim at codes 6 to 9, and 20 samples at ff_m40 and ss_85 use codes 5 to 7 and 9 to 10. Note that the narrow resistor's help comes from kit modelling, which gives it no mismatch.
+
+## Slow wake with long DAC units
+DAC units at L 2 µm put about 25 pF on VBP, which the reference took about 700 ns to pull down, so wake-up took 616 to 842 ns (wake bench). The units are 1 µm long, the reference runs four times the current, and the start-up sense device is longer, because the short one switched the injector off while the loop still carried almost no current.
+
+## Stack at twice the cell's current density
+With the larger replica, the IC ratio was left as it was, so the cascode stack ran at twice the cell's current density, VCAS reached 1.45 V and the DAC's margin fell to 64 mV at ss_m40 and code 15 (`make headroom`). An IC unit is now a quarter of an IG unit.
