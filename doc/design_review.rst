@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work. This table keeps each finding with its failing case, its severity, the fix that the design carries, and the test or run in this repository that covers it. A run marked *not yet run* belongs to a part that does not exist yet.
+The plan was reviewed before design work (R1 to R10), and the first whole amplifier after it (R11 to R16). This table keeps each finding with its failing case, its severity, the fix that the design carries, and the test or run in this repository that covers it. A run marked *not yet run* belongs to a part that does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -26,17 +26,17 @@ The plan was reviewed before design work. This table keeps each finding with its
      - Ripple exceeds 2 dB at ss_m40 with 50 Ω terminations and a 5.5 GHz drain cutoff
      - high
      - Drain cutoff 6.5 GHz, gate 9.3 GHz, terminations about 47 Ω
-     - sparams bench: s21_ripple and s21_min at every corner; the forced-termination run at tt_27 is not yet run
+     - sparams bench: s21_ripple and s21_min at every corner. The forced-termination run was replaced by the crossings tt_27_high and tt_27_low of ``make crossings``, which move the terminations with the MIM (doc/corners.md)
    * - R4
      - A fixed stack current lets the bottom device's margin fall to about 50 mV at code 15
      - medium
      - IC is a scaled copy of the IG units, switched by the same bits
-     - ``make headroom CORNER=...`` over codes 0 to 15; run at tt_27 only, ss_m40 and the cold low-supply crossing not yet run
+     - ``make headroom-corners`` at the five corners and ``make crossings`` at the six crossings, over codes 0 to 15 (doc/corners.md)
    * - R5
      - Two stacked diodes set VCAS near 1.5 V at ss_m40 and starve the PMOS leg and the replica cascode
      - medium
      - Wide-swing stack (a diode over a triode device) and a replica closed from its top drain
-     - ``make headroom``; the short bias-chain transient at ss_m40 and 1.7 V is not yet run
+     - ``make headroom-corners`` (VCAS over the codes at each corner); the short bias-chain transient at ss_m40 and 1.7 V is not run, and the headroom table stands in for it
    * - R6
      - The in-bench trim search runs with PD asserted and picks an arbitrary code
      - medium
@@ -46,12 +46,12 @@ The plan was reviewed before design work. This table keeps each finding with its
      - Wake-up grows with the external input coupling capacitor (220 pF gives about 600 ns)
      - medium
      - The locked row keeps the 47 pF bench block; the datasheet will give the largest capacitor that meets 500 ns
-     - wake bench with 47 pF at every corner; the 220 pF and 1 nF runs are not yet run
+     - wake bench with 47 pF at every corner; ``make wake-coupling`` with 47 pF, 220 pF and 1 nF at the five corners (doc/corners.md)
    * - R8
      - PD cuts 16 to 21 mA in a few ns, and the choke rings RF_OUT up by 0.5 to 0.7 V
      - medium
      - Limited VGB discharge in da_core and a VCAS pull-down that waits for VGB to fall
-     - powerdown bench: rows vdg_max (met) and rf_out_peak (missed, 61.9 mV at ff_85, on signoff/pending)
+     - powerdown bench: rows vdg_max and rf_out_peak at every corner (see R13)
    * - R9
      - A Touchstone file cut at a line boundary passes the read-back
      - medium
@@ -61,4 +61,34 @@ The plan was reviewed before design work. This table keeps each finding with its
      - The MIM budget of 45 pF is too small for the decaps and padding
      - medium
      - Budget about 75 pF and 40,000 µm²
-     - The core holds about 67 pF of MIM in its netlist; the layout script's area report is not yet run
+     - ``make layout`` and ``make layout-plot`` print the MIM area of each capacitor and the core size (33,630 µm² of MIM in a 293 × 322 µm core)
+   * - R11
+     - The passive corners tilt the band: ripple 2.15 dB at ss_85, and S21 down to 5.74 dB at 0.6 GHz at ff_85, with 0.12 dB of ripple margin left at ss_m40
+     - high
+     - The lines are centred over the five corners by the nodal model in ``make lines``, with the stagger held at 0.7: 73 and 70 Ω lines at 12.4 and 8.7 GHz, whose gate line is mostly cell and wiring capacitance, 63 and 64 Ω terminations, and the VGB decap (15.5 pF) and drain block (38.4 pF) as part of the low-band termination. The architecture's S11 and S22 budget of −12 dB was traded for −10 dB to do it. Ripple is at most 1.71 dB and S21 at least 5.98 dB on the extracted core, so the 1.7 dB ripple budget is missed by 0.01 dB at ff_m40 after three recorded attempts (doc/failures.md)
+     - sparams bench at the five corners on the extracted core; ``make crossings``; doc/plots/stagger.png shows the model at both passive extremes
+   * - R12
+     - ff_m40 trims at code 0, and mismatch samples there reach 8.20 dB at code 0
+     - high
+     - res_generic_nd reference resistor, a larger PMOS mirror and a quarter-cell replica (sigma of S21 at code 0 from 0.45 to 0.30 dB), and a two-segment DAC whose steps stay between 0.35 and 0.72 dB. The five corners trim at codes 6 to 9
+     - trim bench at the five corners and 20 samples at tt_27 in CI; ``make mismatch`` at ff_m40 and ss_85 (codes 5 to 7 and 9 to 10)
+   * - R13
+     - RF_OUT rises 57.6 to 68.3 mV above VDD at PD entry
+     - medium
+     - The DAC's unit gates rise through about 100 kΩ in PD, and the legs open about 160 ns after PD, so IG fades over about 100 ns
+     - row rf_out_peak at every corner (at most 18.7 mV, ff_m40)
+   * - R14
+     - Wake-up is a slew of IG into the coupling capacitor, so 220 pF takes about 600 ns
+     - medium
+     - The replica became a quarter cell, which doubles IG and brings wake-up with the 47 pF block to 142 to 202 ns. No fast-charge driver was added. The largest coupling capacitor that meets 500 ns is recorded for the datasheet
+     - ``make wake-coupling`` (doc/corners.md)
+   * - R15
+     - S21 rises about 5 dB above the band at 100 MHz
+     - low
+     - None in the circuit. S21 at 0.1 GHz is now 9.5 to 10 dB, because the drain block grew to 38.4 pF. The datasheet will show S21 from 0.1 to 10 GHz
+     - the datasheet's S-parameter plot, not yet made
+   * - R16
+     - The cells' comments give a bias that the trimmed part does not run
+     - low
+     - The comment beside the cells gives 1.43 mA, 19.5 mS and VGS 0.76 V at tt_27's trimmed code 8
+     - the operating point of the sparams bench at tt_27 (--schematic, code 8)

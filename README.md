@@ -1,6 +1,6 @@
 # almond-line
 
-almond-line is a four-stage distributed amplifier hard macro for the receive front end of an ultra-wideband radio on SKY130. It gives 7 dB of trimmed, flat gain from 0.5 to 3.5 GHz between 50 Ω ports, ahead of an on-chip mixer, with a power-down pin, a defined wake-up and a 4-bit bias trim. Four nfet_01v8 cascode cells sit between an artificial gate line and an artificial drain line. The drain line's cutoff (6.5 GHz) is staggered to 0.7 of the gate line's (9.3 GHz), so that the gain stays flat to the band edge instead of peaking near cutoff. A constant-gm reference, a binary-weighted PMOS current DAC and a diode replica set the cells' current, and the trim code removes the spread of process, supply, temperature and mismatch.
+almond-line is a four-stage distributed amplifier hard macro for the receive front end of an ultra-wideband radio on SKY130. It gives 7 dB of trimmed, flat gain from 0.5 to 3.5 GHz between 50 Ω ports, ahead of an on-chip mixer, with a power-down pin, a defined wake-up and a 4-bit bias trim. Four nfet_01v8 cascode cells sit between an artificial gate line and an artificial drain line. The drain line's cutoff (8.7 GHz) is staggered to 0.7 of the gate line's (12.4 GHz), so that the gain stays flat to the band edge instead of peaking near cutoff. The lines (73 and 70 Ω) and their terminations are centred between the kit's two passive extremes, because res_high_po and cap_mim_m3_1 move together and tilt the band. A constant-gm reference, a two-segment PMOS current DAC and a diode replica set the cells' current, and the trim code removes the spread of process, supply, temperature and mismatch. The core (da_core) is drawn in Magic and every row is simulated on its extraction.
 
 ```
  RF_IN ─┬─ Lg/2 ─ G1 ─ Lg ─ G2 ─ Lg ─ G3 ─ Lg ─ G4 ─ Lg/2 ─ GT ── RG ── VGB
@@ -17,34 +17,32 @@ almond-line is a four-stage distributed amplifier hard macro for the receive fro
 
 ## Results
 
-Every figure below is from the schematic, from a run made before da_core was drawn, at the trimmed code that each bench finds itself, from one `signoff run signoff/almond_line.toml` on this tree. The mismatch row is 20 fixed-seed samples at tt_27.
+Each cell gives the figure on the extracted core first and on the schematic in parentheses, at the trimmed code that each bench finds itself. The extracted figures are from `signoff run signoff/almond_line.toml` on this tree, in which da_core is the netlist that Magic extracts from build/layout/da_core.gds and the bias blocks are their schematics. The schematic figures are from `signoff sim signoff/almond_line.toml sparams noise trim wake powerdown startup --schematic`. Note that the schematic of da_core has no in-core wiring (about 30 fF on each gate node and 75 fF on each drain node in the extraction), because the wire-load estimates that the extraction now covers were removed. The schematic's drain line is therefore lighter than the drawn one, and its ripple at ff_m40 (2.19 dB) is not a sign-off figure.
 
-| Row | Limit | tt_27 | ss_m40 | ff_85 |
-|---|---|---|---|---|
-| Trimmed code | | 5 | 11 | 1 |
-| S21 at 2 GHz after trim | 6.25 to 7.75 dB | 6.97 | 7.12 | 6.82 |
-| S21 at 2 GHz after trim, 20 mismatch samples | 6.25 to 7.75 dB | 6.84 to 7.22 | | |
-| S21 minimum, 0.5 to 3.5 GHz | at least 5.5 dB | 6.62 | 6.84 | 5.74 |
-| S21 ripple, 0.5 to 3.5 GHz | at most 2 dB | 0.72 | 1.88 | 1.12 |
-| S11 maximum in band | at most −7 dB | −15.0 | −13.3 | −16.6 |
-| S22 maximum in band | at most −7 dB | −15.2 | −12.9 | −15.5 |
-| Noise figure at 2 GHz | at most 7.5 dB | 4.82 | 4.03 | 5.59 |
-| Rollett K, 0.1 to 10 GHz | above 1 | 74 | 108 | 53 |
-| \|Δ\|, 0.1 to 10 GHz | below 1 | 0.74 | 0.78 | 0.67 |
-| Wake-up | at most 500 ns | 229 | 256 | 207 |
-| Tone gain in transient | at least 5.5 dB | 6.98 | 7.11 | 6.82 |
-| Supply power | at most 50 mW at tt_27 | 19.9 | | |
-| Power-down current (stretch) | at most 5 µA at ff_85 | | | 0.23 |
-| Bias start-up current | at least 10 µA | 525 | 347 | 779 |
-| Cascode drain to gate at PD entry | at most 1.95 V | 1.80 | 1.70 | 1.90 |
-| RF_OUT above VDD at PD entry | at most 50 mV | 60.1 (missed) | 59.0 (missed) | 61.9 (missed) |
-| Model S21 error, input P1dB (stretch) | 0.5 dB, −12 dBm | not built | | |
+| Row | Limit | tt_27 | ss_m40 | ff_85 | ss_85 | ff_m40 |
+|---|---|---|---|---|---|---|
+| Trimmed code | | 8 (8) | 9 (8) | 8 (8) | 9 (8) | 6 (6) |
+| S21 at 2 GHz after trim | 6.25 to 7.75 dB | 6.78 (7.07) | 7.14 (7.00) | 6.75 (6.85) | 7.02 (6.89) | 7.09 (7.09) |
+| S21 minimum, 0.5 to 3.5 GHz | at least 5.5 dB | 6.56 (6.78) | 6.56 (6.51) | 5.98 (5.95) | 6.35 (6.28) | 6.08 (5.99) |
+| S21 ripple, 0.5 to 3.5 GHz | at most 2 dB | 0.29 (0.41) | 1.37 (0.97) | 1.26 (1.75) | 1.68 (1.29) | 1.71 (2.19) |
+| S11 maximum in band | at most −7 dB | −11.9 (−10.9) | −10.9 (−10.9) | −10.4 (−9.4) | −10.4 (−10.4) | −10.1 (−9.1) |
+| S22 maximum in band | at most −7 dB | −12.8 (−11.8) | −11.9 (−11.8) | −10.9 (−9.6) | −11.4 (−11.3) | −10.2 (−9.0) |
+| Noise figure at 2 GHz | at most 7.5 dB | 5.16 (5.17) | 4.22 (4.33) | 5.90 (5.97) | 5.67 (5.79) | 4.37 (4.45) |
+| Rollett K, 0.1 to 10 GHz | above 1 | 25 (36) | 32 (53) | 18 (24) | 32 (53) | 18 (34) |
+| \|Δ\|, 0.1 to 10 GHz | below 1 | 0.13 (0.12) | 0.15 (0.14) | 0.12 (0.11) | 0.16 (0.15) | 0.12 (0.12) |
+| Wake-up (ns) | at most 500 ns | 172 (170) | 202 (218) | 142 (140) | 174 (186) | 199 (196) |
+| Tone gain in transient | at least 5.5 dB | 6.77 (7.04) | 7.17 (6.99) | 6.72 (6.80) | 7.01 (6.87) | 7.07 (7.05) |
+| Supply power (mW) | at most 50 mW at tt_27 | 12.1 (12.1) |  |  |  |  |
+| Power-down current, stretch (µA) | at most 5 µA at ff_85 |  |  | 0.31 (0.31) |  |  |
+| Bias start-up current (µA) | at least 10 µA | 655 (655) | 535 (535) | 755 (755) | 693 (693) | 578 (578) |
+| Cascode drain to gate at PD entry (V) | at most 1.95 V | 1.80 (1.80) | 1.70 (1.70) | 1.90 (1.90) | 1.69 (1.70) | 1.90 (1.90) |
+| RF_OUT above VDD at PD entry (mV) | at most 50 mV | 9.0 (9.2) | 9.7 (9.5) | 9.2 (9.2) | 6.7 (6.0) | 18.7 (18.8) |
 
-`build/signoff/almond_line/spec/table.md` holds every figure of the run. The rows that are not met, and the parts not built yet, are listed in signoff/pending.
+S21 at 2 GHz after trim over 20 fixed-seed mismatch samples at tt_27 is 6.69 to 7.32 dB on the extracted core (6.74 to 7.28 dB on the schematic), against 6.25 to 7.75 dB. `build/signoff/almond_line/spec/table.md` holds every figure of the run. The model rows (model S21 error, and the stretch input P1dB) are not built yet, and are listed with everything else that is open in signoff/pending. The drawn core passes `signoff run signoff/da_core.toml` (DRC, LVS, extraction, its area of 94,239 µm² and the stagger of its line nodes), and the records made outside CI are in doc/corners.md.
 
 ## Set-up
 
-You need ngspice, the SKY130 PDK under $PDK_ROOT, Python 3 with venv, GNU make, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+You need ngspice, Magic, the SKY130 PDK under $PDK_ROOT, Python 3.11 or later with venv, GNU make, and `signoff`, the project's sign-off command. `make layout-plot` also needs a Python with KLayout's module ($PYTHON_EXE). Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 ```
 make venv && make sparams CORNER=tt_27
@@ -62,13 +60,17 @@ The first command builds the Python environment and writes the S-parameters of t
 | `wake CORNER=...` | PD released with a 100 ps edge, time until the 2 GHz tone settles within 1 dB |
 | `trim` | the code search at each corner and the procedure a tester follows |
 | `headroom CORNER=...` | VCAS, VDD − VCAS and the smallest VDS − VDSAT of the cells, replica, stack and DAC outputs at codes 0 to 15 (schematic only, outside CI) |
-| `lines` | the stagger derivation, its printed line values and doc/plots/stagger.png |
+| `lines` | the stagger derivation, the centring of the lines and terminations over the five corners with the nodal model (about a minute), its printed values and doc/plots/stagger.png |
 | `layout` | da_core drawn by layout/da_core.tcl in batch Magic, written to build/layout/da_core.gds, with the MIM area of every capacitor and the core size |
 | `layout-plot` | doc/plots/da_core_layout.png, drawn from the GDS with KLayout |
 | `drc`, `lvs` | the layout, then that check of signoff/da_core.toml |
 | `pex` | the layout, then build/extracted/da_core.spice, the netlist that every row simulates |
+| `crossings` | each block's shortest bench at the six crossings of benches/crossings.toml, outside CI |
+| `mismatch` | the trim bench with 20 mismatch samples at ff_m40 and ss_85, outside CI |
+| `headroom-corners` | `make headroom` at the five corners, outside CI |
+| `wake-coupling` | wake-up with 47 pF, 220 pF and 1 nF of input coupling at the five corners, and the largest capacitor that meets 500 ns, outside CI (about 20 minutes) |
 | `test` | the Python tests |
-| `check` | the tests, then `signoff run` on every configuration, then the pending list |
+| `check` | the tests, the layout, then `signoff run` on every configuration, then the pending list |
 
 ## Layout of the repository
 
@@ -80,4 +82,4 @@ The first command builds the Python environment and writes the S-parameters of t
 | layout/ | the Magic script that draws da_core and the script that plots it |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | the tests, their generated cases and the planted faults |
-| doc/ | the design review table, the design failures and the plots |
+| doc/ | the design review table, the design failures, the corner records and the plots |
