@@ -168,15 +168,16 @@ def read_samples(folder, corner, count):
 
 
 def mismatch_summary(samples):
-    """Return the code range, S21 after trim and S21 at code 0 over the samples."""
+    """Return the code range, S21 after trim, S21 at code 0 and the largest step over the samples."""
     if len(samples) < 2:
         raise MeasurementError(f"{len(samples)} samples, a spread needs at least 2")
-    codes, trimmed, code0 = [], [], []
+    codes, trimmed, code0, steps = [], [], [], []
     for table, kept in samples:
         gains = trim.complete(table)
         codes.append(kept)
         trimmed.append(gains[kept])
         code0.append(gains[0])
+        steps.append(max(gains[code + 1] - gains[code] for code in trim.CODES[:-1]))
     return {
         "samples": len(samples),
         "code_min": min(codes),
@@ -187,6 +188,7 @@ def mismatch_summary(samples):
         "s21_code0_min_db": min(code0),
         "s21_code0_max_db": max(code0),
         "s21_code0_sigma_db": float(np.std(code0, ddof=1)),
+        "step_max_db": max(steps),
     }
 
 

@@ -178,18 +178,18 @@ def mismatch(out):
             progress(f"{corner}: {error}")
 
     print(f"| Corner | Samples | Codes used | At code 0 or 15 | S21 at 2 GHz after trim (dB) | "
-          f"S21 at code 0 (dB) | Sigma at code 0 (dB) |")
-    print("|---|---|---|---|---|---|---|")
+          f"S21 at code 0 (dB) | Sigma at code 0 (dB) | Largest step (dB) |")
+    print("|---|---|---|---|---|---|---|---|")
     for corner in MISMATCH_CORNERS:
         if corner not in results:
-            print(f"| {corner} | not measured | | | | | |")
+            print(f"| {corner} | not measured | | | | | | |")
             continue
         summary, verdict = results[corner]
         print(f"| {corner} | {summary['samples']} | {summary['code_min']} to {summary['code_max']} | "
               f"{summary['range_ends']} | "
               f"{summary['s21_2g_min_db']:.2f} to {summary['s21_2g_max_db']:.2f} | "
               f"{summary['s21_code0_min_db']:.2f} to {summary['s21_code0_max_db']:.2f} | "
-              f"{summary['s21_code0_sigma_db']:.2f} |")
+              f"{summary['s21_code0_sigma_db']:.2f} | {summary['step_max_db']:.2f} |")
     print()
     print(f"{MISMATCH_SAMPLES} fixed-seed samples a corner; the sigma is the sample standard "
           "deviation. signoff sim's own lines on the row trim_mismatch:")

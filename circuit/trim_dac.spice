@@ -72,12 +72,14 @@ XCN2B cna2 TRIM3 cnb2 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=
 XCN2C cnb2 en VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Legs
-* TRIM[2:0] add 1, 2 and 4 units to a base of 10. TRIM3 adds a second copy of those bits
-* and a base of 9, so the codes run 10 to 17 units, then 19 to 33. Each step is 0.5 to
-* 1 dB of current, where a linear DAC's would shrink 3.5 to 1 and run out of range.
+* TRIM[2:0] add 1, 2 and 4 units to a base of 10.5. TRIM3 adds a second copy of those bits
+* and a base of 8.5, so the codes run 10.5 to 17.5 units, then 19 to 33. Every step is 5.7
+* to 10.5 % of current, where a linear DAC's would shrink from 12.5 to 4.5 % and run out of
+* range. The half units keep the steps at codes 0 to 1 and 7 to 8 under 0.75 dB of S21
+* with mismatch.
 * Longer units would match better, but they load VBP and slow the reference at wake-up.
 
-* Lower base, ten units on while enabled
+* Lower base, ten and a half units on while enabled
 XUGB1 dgB1 vbpu VDD VDD sky130_fd_pr__pfet_01v8 l=1 w={unit_w} nf=2 ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+1.16} ps={2*unit_w+1.16}
 XSGB1 IG off dgB1 VDD sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XUGB2 dgB2 vbpu VDD VDD sky130_fd_pr__pfet_01v8 l=1 w={unit_w} nf=2 ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+1.16} ps={2*unit_w+1.16}
@@ -118,6 +120,10 @@ XUCB9 dcB9 vbpu VDD VDD sky130_fd_pr__pfet_01v8 l=1 w={cas_w} nf=2 ad={0.29*cas_
 XSCB9 IC off dcB9 VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XUCB10 dcB10 vbpu VDD VDD sky130_fd_pr__pfet_01v8 l=1 w={cas_w} nf=2 ad={0.29*cas_w} as={0.29*cas_w} pd={2*cas_w+1.16} ps={2*cas_w+1.16}
 XSCB10 IC off dcB10 VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUGB11 dgB11 vbpu VDD VDD sky130_fd_pr__pfet_01v8 l=1 w={0.5*unit_w} nf=1 ad={0.145*unit_w} as={0.145*unit_w} pd={unit_w+0.58} ps={unit_w+0.58}
+XSGB11 IG off dgB11 VDD sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XUCB11 dcB11 vbpu VDD VDD sky130_fd_pr__pfet_01v8 l=1 w={0.5*cas_w} nf=1 ad={0.145*cas_w} as={0.145*cas_w} pd={cas_w+0.58} ps={cas_w+0.58}
+XSCB11 IC off dcB11 VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * TRIM0 legs, 1 unit
 XUG01 dg01 vbpu VDD VDD sky130_fd_pr__pfet_01v8 l=1 w={unit_w} nf=2 ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+1.16} ps={2*unit_w+1.16}
@@ -153,7 +159,7 @@ XSC23 IC swa2 dc23 VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 p
 XUC24 dc24 vbpu VDD VDD sky130_fd_pr__pfet_01v8 l=1 w={cas_w} nf=2 ad={0.29*cas_w} as={0.29*cas_w} pd={2*cas_w+1.16} ps={2*cas_w+1.16}
 XSC24 IC swa2 dc24 VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Upper base, nine units on TRIM3
+* Upper base, eight and a half units on TRIM3
 XUGH1 dgH1 vbpu VDD VDD sky130_fd_pr__pfet_01v8 l=1 w={unit_w} nf=2 ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+1.16} ps={2*unit_w+1.16}
 XSGH1 IG swb dgH1 VDD sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XUGH2 dgH2 vbpu VDD VDD sky130_fd_pr__pfet_01v8 l=1 w={unit_w} nf=2 ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+1.16} ps={2*unit_w+1.16}
@@ -170,7 +176,7 @@ XUGH7 dgH7 vbpu VDD VDD sky130_fd_pr__pfet_01v8 l=1 w={unit_w} nf=2 ad={0.29*uni
 XSGH7 IG swb dgH7 VDD sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XUGH8 dgH8 vbpu VDD VDD sky130_fd_pr__pfet_01v8 l=1 w={unit_w} nf=2 ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+1.16} ps={2*unit_w+1.16}
 XSGH8 IG swb dgH8 VDD sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XUGH9 dgH9 vbpu VDD VDD sky130_fd_pr__pfet_01v8 l=1 w={unit_w} nf=2 ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+1.16} ps={2*unit_w+1.16}
+XUGH9 dgH9 vbpu VDD VDD sky130_fd_pr__pfet_01v8 l=1 w={0.5*unit_w} nf=1 ad={0.145*unit_w} as={0.145*unit_w} pd={unit_w+0.58} ps={unit_w+0.58}
 XSGH9 IG swb dgH9 VDD sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XUCH1 dcH1 vbpu VDD VDD sky130_fd_pr__pfet_01v8 l=1 w={cas_w} nf=2 ad={0.29*cas_w} as={0.29*cas_w} pd={2*cas_w+1.16} ps={2*cas_w+1.16}
 XSCH1 IC swb dcH1 VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -188,7 +194,7 @@ XUCH7 dcH7 vbpu VDD VDD sky130_fd_pr__pfet_01v8 l=1 w={cas_w} nf=2 ad={0.29*cas_
 XSCH7 IC swb dcH7 VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XUCH8 dcH8 vbpu VDD VDD sky130_fd_pr__pfet_01v8 l=1 w={cas_w} nf=2 ad={0.29*cas_w} as={0.29*cas_w} pd={2*cas_w+1.16} ps={2*cas_w+1.16}
 XSCH8 IC swb dcH8 VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XUCH9 dcH9 vbpu VDD VDD sky130_fd_pr__pfet_01v8 l=1 w={cas_w} nf=2 ad={0.29*cas_w} as={0.29*cas_w} pd={2*cas_w+1.16} ps={2*cas_w+1.16}
+XUCH9 dcH9 vbpu VDD VDD sky130_fd_pr__pfet_01v8 l=1 w={0.5*cas_w} nf=1 ad={0.145*cas_w} as={0.145*cas_w} pd={cas_w+0.58} ps={cas_w+0.58}
 XSCH9 IC swb dcH9 VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * TRIM0 legs with TRIM3, 1 unit

@@ -180,6 +180,7 @@ def test_mismatch_known_answer(tmp_path):
     assert math.isclose(summary["s21_2g_max_db"], 7.15)
     assert (summary["s21_code0_min_db"], summary["s21_code0_max_db"]) == (4.0, 6.0)
     assert math.isclose(summary["s21_code0_sigma_db"], math.sqrt(2))
+    assert math.isclose(summary["step_max_db"], 0.35)
 
 
 @pytest.mark.parametrize("order", ["forward", "reversed"])
@@ -197,6 +198,15 @@ def test_mismatch_in_both_orders(tmp_path, order):
     assert (summary["s21_code0_min_db"], summary["s21_code0_max_db"]) == (3.0, 6.5)
     assert (summary["code_min"], summary["code_max"]) == (2, 13)
     assert summary["range_ends"] == 0
+    assert math.isclose(summary["step_max_db"], 0.3)
+
+
+def test_mismatch_finds_the_largest_step():
+    print("checking one 0.9 dB step among 0.4 dB steps is found, in either sample order")
+    smooth = [(code, 4.0 + 0.4 * code) for code in range(16)]
+    jump = [(code, 4.0 + 0.4 * code + (0.5 if code >= 8 else 0.0)) for code in range(16)]
+    for samples in ([(smooth, 7), (jump, 6)], [(jump, 6), (smooth, 7)]):
+        assert math.isclose(records.mismatch_summary(samples)["step_max_db"], 0.9)
 
 
 def test_mismatch_counts_range_ends():
