@@ -72,7 +72,7 @@ What the crossings show:
 - Every locked row and every budget is met at the six crossings. The worst ripple is 1.53 dB (ff_85_1v7_high) and the lowest S21 is 5.90 dB (ss_m40_1v9_low).
 - ff_85_1v7_high trims at code 14, the last code inside the budget, with S21 at code 0 of −0.29 dB. There the fast transistors meet the high resistor corner at 85 °C and 1.7 V, so the reference current is at its lowest and the trim uses the top of its range.
 - The DAC outputs keep 90 mV at ff_85_1v7_low and code 15, the least of the crossings, and code 15 is not used there (the crossing trims at code 9).
-- RF_OUT stays within 16 mV of VDD at PD entry, and the start-up draws at least 495 µA.
+- RF_OUT stays within 16 mV of VDD at PD entry, and the start-up draws at least 504 µA.
 
 ## Mismatch at the ends of the trim range
 
