@@ -70,8 +70,8 @@ The plan was reviewed before design work (R1 to R10), and the first whole amplif
    * - R12
      - ff_m40 trims at code 0, and mismatch samples there reach 8.20 dB at code 0
      - high
-     - res_generic_nd reference resistor, a larger PMOS mirror and a quarter-cell replica (sigma of S21 at code 0 from 0.45 to 0.30 dB), and a two-segment DAC whose steps stay between 0.35 and 0.72 dB. The five corners trim at codes 6 to 9
-     - trim bench at the five corners and 20 samples at tt_27 in CI; ``make mismatch`` at ff_m40 and ss_85 (codes 5 to 7 and 9 to 10)
+     - res_generic_nd reference resistor, a larger PMOS mirror and a quarter-cell replica (sigma of S21 at code 0 from 0.45 to 0.30 dB), and a two-segment DAC with half-unit bases, whose largest step over the mismatch samples is 0.70 dB. The five corners trim at codes 5 to 9
+     - trim bench at the five corners and 20 samples at tt_27 in CI; ``make mismatch`` at ff_m40 and ss_85 (codes 4 to 6 and 9 to 10, largest step 0.70 dB)
    * - R13
      - RF_OUT rises 57.6 to 68.3 mV above VDD at PD entry
      - medium

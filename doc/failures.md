@@ -28,10 +28,13 @@ The kit's generator draws a 0.5 µm res_high_po with a 0.34 µm body, which Magi
 The first slow release of the DAC in PD used a MOS capacitor with its gate at VSS, so it added no capacitance. The delay was 2 ns and RF_OUT rose 63 to 87 mV above VDD at PD entry (powerdown bench). The gate now sits on the delay node, and the legs open about 160 ns after PD rises. RF_OUT now stays within 19 mV of VDD at every corner (ff_m40 worst, extracted core).
 
 ## Trim range used up by the reference resistor
-With res_high_po in the constant-gm reference, S21 at code 0 spanned 2.4 to 7.3 dB over the five corners, and 20 mismatch samples at ff_m40 reached 8.20 dB at code 0 with a sigma of 0.45 dB (trim bench). The reference resistor is now res_generic_nd, 0.5 µm wide, whose narrow body follows the FET corner in the kit's model and partly offsets its sheet corner. A 1 µm wide one had only cut the span to 4.6 dB, because its temperature coefficient lifts the cold corners. The PMOS mirror was enlarged to 80/1 µm at four times the current, after a 20/1 µm one doubled the reference's offset, and the replica became a quarter cell. The DAC became two segments (TRIM[2:0] add 1, 2 and 4 units to 10, and TRIM3 adds a second copy and 9 more), so the steps stay between 0.35 and 0.72 dB. The five corners now trim at codes 6 to 9, and 20 samples at ff_m40 and ss_85 use codes 5 to 7 and 9 to 10. Note that the narrow resistor's help comes from kit modelling, which gives it no mismatch.
+With res_high_po in the constant-gm reference, S21 at code 0 spanned 2.4 to 7.3 dB over the five corners, and 20 mismatch samples at ff_m40 reached 8.20 dB at code 0 with a sigma of 0.45 dB (trim bench). The reference resistor is now res_generic_nd, 0.5 µm wide, whose narrow body follows the FET corner in the kit's model and partly offsets its sheet corner. A 1 µm wide one had only cut the span to 4.6 dB, because its temperature coefficient lifts the cold corners. The PMOS mirror was enlarged to 80/1 µm at four times the current, after a 20/1 µm one doubled the reference's offset, and the replica became a quarter cell. The DAC became two segments (TRIM[2:0] add 1, 2 and 4 units to a base, and TRIM3 adds a second copy and a second base), so its steps no longer shrink with the code. The five corners now trim at codes 5 to 9, and 20 samples at ff_m40 and ss_85 use codes 4 to 6 and 9 to 10 (`make mismatch`). Note that the narrow resistor's help comes from kit modelling, which gives it no mismatch.
 
 ## Slow wake with long DAC units
 DAC units at L 2 µm put about 25 pF on VBP, which the reference took about 700 ns to pull down, so wake-up took 616 to 842 ns (wake bench). The units are 1 µm long, the reference runs four times the current, and the start-up sense device is longer, because the short one switched the injector off while the loop still carried almost no current.
 
 ## Stack at twice the cell's current density
 With the larger replica, the IC ratio was left as it was, so the cascode stack ran at twice the cell's current density, VCAS reached 1.45 V and the DAC's margin fell to 64 mV at ss_m40 and code 15 (`make headroom`). An IC unit is now a quarter of an IG unit.
+
+## Trim steps over 0.75 dB with mismatch
+With whole-unit bases of 10 and 9, the steps from code 0 to 1 (10 % of current) and from 7 to 8 (11.8 %) reached 0.78 dB in 20 mismatch samples at ff_m40, and 0.77 dB at tt_27 (trim bench, extracted core). At the cells' low current density S21 moves about 0.07 dB for each percent of current. Half units in both bases (10.5 and 8.5 units) keep every step at 10.5 % or less, and the largest step over the samples is now 0.70 dB.
