@@ -154,6 +154,13 @@ def _check(design):
             raise ValueError(f"{name} must not be negative, not {value}")
 
 
+def _line(net, chain, inductance, end):
+    """Sections of a line between the nodes of chain, the first and last end times as long."""
+    for k, (a, b) in enumerate(zip(chain, chain[1:])):
+        value = inductance * end if k in (0, STAGES) else inductance
+        net.inductor(a, b, value, series_resistance(value))
+
+
 def _build(design, omega):
     gates = [f"g{k}" for k in range(1, STAGES + 1)]
     drains = [f"d{k}" for k in range(1, STAGES + 1)]
@@ -170,21 +177,14 @@ def _build(design, omega):
     net.capacitor("p2", None, MIXER)
 
     # Gate line and its termination
-    lg, ld = design.gate_inductance, design.drain_inductance
-    chain = ["in", *gates, "gt"]
-    for k, (a, b) in enumerate(zip(chain, chain[1:])):
-        inductance = lg * design.gate_end if k in (0, STAGES) else lg
-        net.inductor(a, b, inductance, series_resistance(inductance))
+    _line(net, ["in", *gates, "gt"], design.gate_inductance, design.gate_end)
     net.resistor("gt", "vgb", design.gate_termination)
     net.capacitor("vgb", None, design.gate_decap)
     net.resistor("vgb", None, design.replica_resistance)
     net.capacitor("gt", None, design.end_wire)
 
     # Drain line and its termination
-    chain = ["dt", *drains, "out"]
-    for k, (a, b) in enumerate(zip(chain, chain[1:])):
-        inductance = ld * design.drain_end if k in (0, STAGES) else ld
-        net.inductor(a, b, inductance, series_resistance(inductance))
+    _line(net, ["dt", *drains, "out"], design.drain_inductance, design.drain_end)
     net.resistor("dt", "dtb", design.drain_termination)
     net.capacitor("dtb", None, design.drain_block)
     net.capacitor("dt", None, design.end_wire)
