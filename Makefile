@@ -17,17 +17,17 @@ venv:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q numpy scipy scikit-rf matplotlib pytest
 
-sparams:
+sparams: $(LAYOUT)
 	signoff sim $(CONFIG) sparams --corner $(CORNER)
 	mkdir -p build
 	cp $(RUNS).sparams/spec/sparams/$(CORNER)/almond_line.s2p build/almond_line_$(CORNER).s2p
 	$(PYTHON) -m almond_line.readback build/almond_line_$(CORNER).s2p
 
-noise wake:
+noise wake: $(LAYOUT)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-trim:
-	for corner in tt_27 ss_m40 ff_85; do \
+trim: $(LAYOUT)
+	for corner in tt_27 ss_m40 ff_85 ss_85 ff_m40; do \
 	  signoff sim $(CONFIG) trim --corner $$corner --samples 0 || exit 1; \
 	  mkdir -p build/trim/$$corner; \
 	  cp $(RUNS).trim/spec/trim/$$corner/trim_*.txt build/trim/$$corner/; done
@@ -36,6 +36,8 @@ trim:
 headroom:
 	signoff sim benches/headroom.toml headroom --corner $(CORNER) --schematic
 	grep -E '^code |^[0-9]+ [0-9.e+-]+ ' build/signoff/headroom.sim.headroom/spec/headroom/$(CORNER)/run.log
+
+crossings mismatch wake-coupling: $(LAYOUT)
 
 crossings mismatch headroom-corners wake-coupling:
 	mkdir -p $(RECORDS)
@@ -47,6 +49,9 @@ lines:
 
 layout:
 	rm -f $(LAYOUT)
+	$(MAKE) --no-print-directory $(LAYOUT)
+
+$(LAYOUT): layout/da_core.tcl
 	mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/da_core.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	grep -E '^(MIM|core|da_core:)' build/layout.log

@@ -6,7 +6,7 @@ from pathlib import Path
 from almond_line.errors import MeasurementError
 from almond_line.trim import check_search, read_kept, read_search
 
-CORNERS = ("tt_27", "ss_m40", "ff_85")
+CORNERS = ("tt_27", "ss_m40", "ff_85", "ss_85", "ff_m40")
 
 STEPS = """\
 Trim procedure (one part at a time):
@@ -28,7 +28,7 @@ def main(argv=None):
     folder = Path(argv[0])
 
     # Summarise each corner's search
-    print("Schematic trim search at each corner:")
+    print("Trim search at each corner (da_core extracted, bias blocks schematic):")
     print(f"  {'corner':8s} {'code':>4s} {'S21 dB':>7s} {'code 0':>7s} {'code 15':>7s}")
     try:
         for corner in CORNERS:

@@ -17,28 +17,28 @@ almond-line is a four-stage distributed amplifier hard macro for the receive fro
 
 ## Results
 
-Each cell gives the figure on the extracted core first and on the schematic in parentheses, at the trimmed code that each bench finds itself. The extracted figures are from `signoff run signoff/almond_line.toml` on this tree, in which da_core is the netlist that Magic extracts from build/layout/da_core.gds and the bias blocks are their schematics. The schematic figures are from `signoff sim signoff/almond_line.toml sparams noise trim wake powerdown startup --schematic`. Note that the schematic of da_core has no in-core wiring (about 30 fF on each gate node and 75 fF on each drain node in the extraction), because the wire-load estimates that the extraction now covers were removed. The schematic's drain line is therefore lighter than the drawn one, and its ripple at ff_m40 (2.19 dB) is not a sign-off figure.
+Each cell gives the figure on the extracted core first and on the schematic in parentheses, at the trimmed code that each bench finds itself. The extracted figures are from `signoff run signoff/almond_line.toml` on this tree, in which da_core is the netlist that Magic extracts from build/layout/da_core.gds and the bias blocks are their schematics. The schematic figures are from `signoff sim signoff/almond_line.toml sparams noise trim wake powerdown startup --schematic`. Note that the schematic of da_core has no in-core wiring (about 30 fF on each gate node and 75 fF on each drain node in the extraction), because the wire-load estimates that the extraction now covers were removed. The schematic's drain line is therefore lighter than the drawn one, and its ripple at ff_m40 (2.18 dB) is not a sign-off figure.
 
 | Row | Limit | tt_27 | ss_m40 | ff_85 | ss_85 | ff_m40 |
 |---|---|---|---|---|---|---|
-| Trimmed code | | 8 (8) | 9 (8) | 8 (8) | 9 (8) | 6 (6) |
-| S21 at 2 GHz after trim | 6.25 to 7.75 dB | 6.78 (7.07) | 7.14 (7.00) | 6.75 (6.85) | 7.02 (6.89) | 7.09 (7.09) |
-| S21 minimum, 0.5 to 3.5 GHz | at least 5.5 dB | 6.56 (6.78) | 6.56 (6.51) | 5.98 (5.95) | 6.35 (6.28) | 6.08 (5.99) |
-| S21 ripple, 0.5 to 3.5 GHz | at most 2 dB | 0.29 (0.41) | 1.37 (0.97) | 1.26 (1.75) | 1.68 (1.29) | 1.71 (2.19) |
+| Trimmed code | | 8 (8) | 9 (8) | 8 (8) | 9 (8) | 5 (5) |
+| S21 at 2 GHz after trim | 6.25 to 7.75 dB | 6.78 (7.07) | 7.14 (7.00) | 6.76 (6.85) | 7.02 (6.89) | 6.87 (6.86) |
+| S21 minimum, 0.5 to 3.5 GHz | at least 5.5 dB | 6.56 (6.78) | 6.56 (6.51) | 5.98 (5.95) | 6.35 (6.28) | 5.87 (5.76) |
+| S21 ripple, 0.5 to 3.5 GHz | at most 2 dB | 0.29 (0.41) | 1.37 (0.97) | 1.26 (1.75) | 1.68 (1.29) | 1.70 (2.18) |
 | S11 maximum in band | at most −7 dB | −11.9 (−10.9) | −10.9 (−10.9) | −10.4 (−9.4) | −10.4 (−10.4) | −10.1 (−9.1) |
 | S22 maximum in band | at most −7 dB | −12.8 (−11.8) | −11.9 (−11.8) | −10.9 (−9.6) | −11.4 (−11.3) | −10.2 (−9.0) |
-| Noise figure at 2 GHz | at most 7.5 dB | 5.16 (5.17) | 4.22 (4.33) | 5.90 (5.97) | 5.67 (5.79) | 4.37 (4.45) |
-| Rollett K, 0.1 to 10 GHz | above 1 | 25 (36) | 32 (53) | 18 (24) | 32 (53) | 18 (34) |
+| Noise figure at 2 GHz | at most 7.5 dB | 5.16 (5.17) | 4.22 (4.33) | 5.90 (5.97) | 5.67 (5.79) | 4.42 (4.50) |
+| Rollett K, 0.1 to 10 GHz | above 1 | 25 (36) | 32 (53) | 18 (24) | 32 (53) | 19 (35) |
 | \|Δ\|, 0.1 to 10 GHz | below 1 | 0.13 (0.12) | 0.15 (0.14) | 0.12 (0.11) | 0.16 (0.15) | 0.12 (0.12) |
-| Wake-up (ns) | at most 500 ns | 172 (170) | 202 (218) | 142 (140) | 174 (186) | 199 (196) |
-| Tone gain in transient | at least 5.5 dB | 6.77 (7.04) | 7.17 (6.99) | 6.72 (6.80) | 7.01 (6.87) | 7.07 (7.05) |
+| Wake-up (ns) | at most 500 ns | 172 (170) | 202 (218) | 142 (140) | 174 (186) | 206 (203) |
+| Tone gain in transient | at least 5.5 dB | 6.77 (7.04) | 7.17 (6.99) | 6.72 (6.80) | 7.01 (6.87) | 6.85 (6.83) |
 | Supply power (mW) | at most 50 mW at tt_27 | 12.1 (12.1) |  |  |  |  |
 | Power-down current, stretch (µA) | at most 5 µA at ff_85 |  |  | 0.31 (0.31) |  |  |
-| Bias start-up current (µA) | at least 10 µA | 655 (655) | 535 (535) | 755 (755) | 693 (693) | 578 (578) |
+| Bias start-up current (µA) | at least 10 µA | 668 (668) | 545 (545) | 770 (770) | 706 (706) | 589 (589) |
 | Cascode drain to gate at PD entry (V) | at most 1.95 V | 1.80 (1.80) | 1.70 (1.70) | 1.90 (1.90) | 1.69 (1.70) | 1.90 (1.90) |
-| RF_OUT above VDD at PD entry (mV) | at most 50 mV | 9.0 (9.2) | 9.7 (9.5) | 9.2 (9.2) | 6.7 (6.0) | 18.7 (18.8) |
+| RF_OUT above VDD at PD entry (mV) | at most 50 mV | 9.0 (9.2) | 9.6 (9.5) | 9.2 (9.2) | 6.7 (6.0) | 18.3 (18.4) |
 
-S21 at 2 GHz after trim over 20 fixed-seed mismatch samples at tt_27 is 6.69 to 7.32 dB on the extracted core (6.74 to 7.28 dB on the schematic), against 6.25 to 7.75 dB. `build/signoff/almond_line/spec/table.md` holds every figure of the run. The model rows (model S21 error, and the stretch input P1dB) are not built yet, and are listed with everything else that is open in signoff/pending. The drawn core passes `signoff run signoff/da_core.toml` (DRC, LVS, extraction, its area of 94,239 µm² and the stagger of its line nodes), and the records made outside CI are in doc/corners.md.
+S21 at 2 GHz after trim over 20 fixed-seed mismatch samples at tt_27 is 6.69 to 7.31 dB on the extracted core (6.70 to 7.28 dB on the schematic), against 6.25 to 7.75 dB. `build/signoff/almond_line/spec/table.md` holds every figure of the run. The model rows (model S21 error, and the stretch input P1dB) are not built yet, and are listed with everything else that is open in signoff/pending. The drawn core passes `signoff run signoff/da_core.toml` (DRC, LVS, extraction, its area of 94,239 µm² and the stagger of its line nodes), and the records made outside CI are in doc/corners.md.
 
 ## Set-up
 

@@ -14,9 +14,9 @@ The first whole amplifier's ripple reached 2.15 dB at ss_85 (limit 2 dB), from 9
 
 1. Terminations and cutoffs centred with 50 Ω lines: the model's best worst-corner ripple was 1.91 dB with S11 held at −12 dB.
 2. Higher line impedance (about 60 Ω) with less MIM padding, S11 held at −11 dB: 1.81 dB.
-3. 70 to 73 Ω lines, whose gate line is mostly cell and wiring capacitance, with the VGB decap and the drain block chosen as part of the low-band termination and S11 relaxed to −10 dB: 1.74 dB in the model, and 1.68 dB (ss_85) and 1.71 dB (ff_m40) on the extracted core (`signoff run signoff/almond_line.toml`).
+3. 70 to 73 Ω lines, whose gate line is mostly cell and wiring capacitance, with the VGB decap and the drain block chosen as part of the low-band termination and S11 relaxed to −10 dB: 1.70 dB in the model, and 1.68 dB (ss_85) and 1.70 dB (ff_m40) on the extracted core (`signoff run signoff/almond_line.toml`).
 
-Smaller DC blocks on their own (10 pF behind RD and at VGB) made the low band worse, so that candidate was dropped. The architecture's schematic budget of 1.7 dB is missed by up to 0.01 dB at ff_m40 on the extracted core, and the locked row (at most 2 dB) is met with 0.29 dB of margin. The remaining tilt is the termination spread itself, which no combination of the kit's resistors and capacitors removes.
+Smaller DC blocks on their own (10 pF behind RD and at VGB) made the low band worse, so that candidate was dropped. On the extracted core the ripple is at most 1.70 dB (ff_m40), which holds the 0.3 dB of margin to the locked 2 dB that the architecture's budget set aside for the drawn core, but leaves nothing below the budget itself. The remaining tilt is the termination spread itself, which no combination of the kit's resistors and capacitors removes.
 
 ## Extracted core ran faster than the schematic
 The first extraction of the re-centred core gave 2.13 dB of ripple at ff_m40, 0.3 dB more than the schematic (sparams bench, extracted). The schematic's ad and as give each 160 µm device 46 µm² of drain, while the drawn fingers share their diffusion and have about half that, so the drain line was lighter and its cutoff higher than designed. The nodal model's cell capacitances and pole were refitted to the extracted core at each corner (gate 244 fF, drain 72 fF, rms error 0.05 to 0.1 dB from 0.3 to 5 GHz), the extracted in-core wiring (about 30 fF on a gate node and 75 fF on a drain node) replaced the 20 fF estimate, and the lines were centred again.
