@@ -12,7 +12,6 @@ from almond_line import records
 from almond_line.errors import MeasurementError
 
 CONFIG = "signoff/almond_line.toml"
-LIMITS = "signoff/almond_line.limits.toml"
 CROSSINGS = "benches/crossings.toml"
 HEADROOM = "benches/headroom.toml"
 CORNERS = ("tt_27", "ss_m40", "ff_85", "ss_85", "ff_m40")
