@@ -278,8 +278,8 @@ def wake_coupling(out):
         print(f"| {spice_farads(capacitance)}F | {record_ns(capacitance):g} | "
               + " | ".join(cells) + " |")
     print()
-    print(f"wake_ns in ns, schematic, at each corner's own trimmed code; over marks a wake-up "
-          f"above {WAKE_BUDGET_NS:g} ns.")
+    print(f"wake_ns in ns, da_core extracted and the bias blocks schematic, at each corner's "
+          f"own trimmed code; over marks a wake-up above {WAKE_BUDGET_NS:g} ns.")
 
     # Search the worst corner at 220 pF for the largest capacitor that meets the budget
     middle = {corner: figures["wake_ns"] for corner, figures in table[COUPLING[1]].items()
@@ -322,7 +322,7 @@ def wake_coupling(out):
               f"{'yes' if passed else 'no'} |")
     print()
     print(f"Largest coupling capacitor meeting {WAKE_BUDGET_NS:g} ns at {worst}: "
-          f"{spice_farads(largest)}F ({spice_farads(smallest)}F misses), schematic, "
+          f"{spice_farads(largest)}F ({spice_farads(smallest)}F misses), da_core extracted, "
           f"{len(trials)} bisection steps.")
     return failures
 

@@ -80,7 +80,7 @@ The plan was reviewed before design work (R1 to R10), and the first whole amplif
    * - R14
      - Wake-up is a slew of IG into the coupling capacitor, so 220 pF takes about 600 ns
      - medium
-     - The replica became a quarter cell, which doubles IG and brings wake-up with the 47 pF block to 142 to 202 ns. No fast-charge driver was added. The largest coupling capacitor that meets 500 ns is recorded for the datasheet
+     - The replica became a quarter cell, which doubles IG and brings wake-up with the 47 pF block to 142 to 202 ns. No fast-charge driver was added, so 220 pF still takes 536 to 821 ns. The largest coupling capacitor that meets 500 ns is 128 pF (ff_m40), recorded for the datasheet
      - ``make wake-coupling`` (doc/corners.md)
    * - R15
      - S21 rises about 5 dB above the band at 100 MHz

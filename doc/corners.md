@@ -13,11 +13,11 @@ Each target runs `signoff sim` on the project's own benches, at most three simul
 | `make crossings` | sparams, startup, trim and powerdown at each crossing of benches/crossings.toml, then headroom at each | 104 s |
 | `make mismatch` | the trim bench with 20 mismatch samples at ff_m40 and at ss_85 | 70 s |
 | `make headroom-corners` | `make headroom` at tt_27, ss_m40, ff_85, ss_85 and ff_m40 | 6 s |
-| `make wake-coupling` | the wake bench with 47 pF, 220 pF and 1 nF of input coupling at the five corners, then a 6-step search at the worst corner | WAKE_TIME |
+| `make wake-coupling` | the wake bench with 47 pF, 220 pF and 1 nF of input coupling at the five corners, then a 6-step search at the worst corner | 65 min |
 
 Start the targets with the project's venv first on PATH (the Makefile puts $(VENV)/bin there, so `make crossings VENV=/path/to/venv` also works).
 
-The crossings, mismatch and headroom tables below were made on commit ece837b, whose circuit is the one signed off in the README, and the wake-up tables on the same circuit.
+The crossings, mismatch and headroom tables below were made on commit ece837b, whose circuit is the one signed off in the README, and the wake-up tables on the same circuit (commit ece837b and later, whose changes touch no circuit or bench).
 
 ## Crossings
 
@@ -101,7 +101,32 @@ The cells, replica and stack keep at least 113 mV (ss_m40, code 0). The DAC outp
 
 ## Wake-up and the input coupling capacitor
 
-WAKE_SECTION
+At PD release IG alone charges the input coupling capacitor through RG, together with the VGB decap, so the wake-up grows with the capacitor outside the chip. The board's coupling capacitor is the parameter cblock_in (benches/board.spice, 47 pF by default, which the locked wake row uses), and the wake bench's record length is the parameter wake_stop (1010 ns by default). `make wake-coupling` runs
+
+```
+signoff sim signoff/almond_line.toml wake --corner tt_27,ss_m40,ff_85,ss_85,ff_m40 --at cblock_in=C --at wake_stop=T
+```
+
+for each capacitor, with a record of 1010 ns at 47 pF that grows by 5 ns for each further pF, so that the tone settles before the last 50 ns window that the wake measurement averages. It then takes the corner with the longest wake-up at 220 pF and searches it for the largest capacitor that meets 500 ns, by 6 geometric bisection steps between 47 pF and 1 nF, with every step rounded to three digits.
+
+| Coupling | Record (ns) | tt_27 | ss_m40 | ff_85 | ss_85 | ff_m40 |
+|---|---|---|---|---|---|---|
+| 47 pF | 1010 | 172 | 202 | 142 | 174 | 206 |
+| 220 pF | 1880 | 641 (over) | 743 (over) | 536 (over) | 586 (over) | 821 (over) |
+| 1 nF | 5780 | 2751 (over) | 3181 (over) | 2306 (over) | 2444 (over) | 3596 (over) |
+
+The figures are wake_ns in ns, each at the corner's own trimmed code, and "over" marks a wake-up above 500 ns. The search at ff_m40 took these steps:
+
+| Step | Coupling at ff_m40 | wake_ns | Meets 500 ns |
+|---|---|---|---|
+| 1 | 217 pF | 810 | no |
+| 2 | 101 pF | 398 | yes |
+| 3 | 148 pF | 565 | no |
+| 4 | 122 pF | 472 | yes |
+| 5 | 134 pF | 516 | no |
+| 6 | 128 pF | 494 | yes |
+
+With the bench's 47 pF every corner wakes within 142 to 206 ns. With 220 pF every corner misses 500 ns (536 to 821 ns), so the architecture's budget of 500 ns with 220 pF (Budgets) is not met, and 1 nF takes 2.3 to 3.6 µs. ff_m40 is the worst corner, because it trims at the lowest code, where IG is smallest. There the wake-up grows by about 3.6 ns for each pF, and the largest coupling capacitor that meets 500 ns is 128 pF (134 pF takes 516 ns). The quarter-cell replica doubled IG, which took this figure from 83 pF on the first amplifier. A fast charge of VGB at release is not built.
 
 ## Cases that miss a row
 
