@@ -7,12 +7,9 @@ from dataclasses import dataclass
 import numpy as np
 
 from almond_line import network
+from almond_line.network import STAGES, Z0, series_resistance
 
-Z0 = 50.0
-STAGES = 4
 STAGGER = 0.7
-Q_FREQUENCY = 3e9
-Q_FACTOR = 8.0
 BAND = (0.5e9, 3.5e9)
 BAND_POINTS = 301
 FLATNESS_DB = 0.2
@@ -34,10 +31,6 @@ class Line:
     @property
     def impedance(self):
         return np.sqrt(self.inductance / self.capacitance)
-
-
-def series_resistance(inductance):
-    return 2 * np.pi * Q_FREQUENCY * inductance / Q_FACTOR
 
 
 def line_for_cutoff(cutoff, z0=Z0, lossy=True):
