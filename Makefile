@@ -10,7 +10,7 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 LAYOUT := build/layout/da_core.gds
 
-.PHONY: sparams noise wake trim headroom lines test check venv layout layout-plot drc lvs pex
+.PHONY: sparams noise wake trim headroom lines test check venv layout layout-plot drc lvs pex model-check
 .PHONY: crossings mismatch headroom-corners wake-coupling
 
 venv:
@@ -25,6 +25,10 @@ sparams: $(LAYOUT)
 
 noise wake: $(LAYOUT)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+model-check: $(LAYOUT)
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	$(PYTHON) -m almond_line.model_bench compare $(RUNS).model/spec/model/$(CORNER)
 
 trim: $(LAYOUT)
 	for corner in tt_27 ss_m40 ff_85 ss_85 ff_m40; do \
