@@ -5,6 +5,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/almond_line.toml
 RUNS := build/signoff/almond_line.sim
 RECORDS := build/records
+TRIM := build/trim
 
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -27,11 +28,9 @@ noise wake: $(LAYOUT)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 trim: $(LAYOUT)
-	for corner in tt_27 ss_m40 ff_85 ss_85 ff_m40; do \
-	  signoff sim $(CONFIG) trim --corner $$corner --samples 0 || exit 1; \
-	  mkdir -p build/trim/$$corner; \
-	  cp $(RUNS).trim/spec/trim/$$corner/trim_*.txt build/trim/$$corner/; done
-	$(PYTHON) -m almond_line.procedure build/trim
+	signoff sim $(CONFIG) trim --corner tt_27,ss_m40,ff_85,ss_85,ff_m40 --samples 0 -j 2 --out $(TRIM)/corners
+	signoff sim $(CONFIG) trim --corner tt_27 --samples 20 -j 2 --out $(TRIM)/mismatch
+	$(PYTHON) -m almond_line.procedure $(TRIM)
 
 headroom:
 	signoff sim benches/headroom.toml headroom --corner $(CORNER) --schematic
