@@ -233,3 +233,58 @@ def bisect_largest(meets, low, high, steps):
         else:
             high = middle
     return low, high, trials
+
+
+def drift_folder(root, corner, code, temperature):
+    """Return the run folder of one held-code run.
+
+    signoff sim names the folder after the corner and its --at values in name order, with
+    numbers written as floats (tt_1v8_typ_drift_code_8.0_temp_-40.0).
+    """
+    return Path(root) / "spec" / "drift" / f"{corner}_drift_code_{float(code)}_temp_{float(temperature)}"
+
+
+def read_drift(root, corner, code, temperatures):
+    """Return {temperature: S21 at 2 GHz} of the held-code runs of one corner."""
+    if not temperatures:
+        raise MeasurementError(f"{corner}: no temperatures to read")
+    s21 = {}
+    for temperature in temperatures:
+        folder = drift_folder(root, corner, code, temperature)
+        figures = read_figures(folder, ("code", "s21_2g_db"))
+
+        # Refuse a run whose pins held another code
+        if abs(figures["code"] - code) > 0.01:
+            raise MeasurementError(
+                f"{folder}: the pins held code {figures['code']:g}, not {code}")
+        s21[temperature] = figures["s21_2g_db"]
+    return s21
+
+
+def drift_summary(s21, trimmed_db, trim_temperature, target=trim.TARGET_DB, tolerance=0.01):
+    """Return the excursion from target over temperature at a held code.
+
+    The run at the trim temperature must give the S21 that the trim search kept within
+    tolerance, which shows that the held code is the trimmed one. A tie in the excursion goes
+    to the lower temperature.
+    """
+    if trim_temperature not in s21:
+        raise MeasurementError(f"no run at the trim temperature of {trim_temperature:g} C")
+    if abs(s21[trim_temperature] - trimmed_db) > tolerance:
+        raise MeasurementError(
+            f"S21 at {trim_temperature:g} C is {s21[trim_temperature]:.4g} dB at the held code, "
+            f"but the trim search kept {trimmed_db:.4g} dB")
+    worst = None
+    for temperature in sorted(s21):
+        excursion = abs(s21[temperature] - target)
+        if worst is None or excursion > worst[0]:
+            worst = (excursion, temperature)
+    shifts = [value - s21[trim_temperature] for value in s21.values()]
+    return {
+        "excursion_db": worst[0],
+        "excursion_temp": worst[1],
+        "s21_min_db": min(s21.values()),
+        "s21_max_db": max(s21.values()),
+        "rise_db": max(shifts),
+        "fall_db": -min(shifts),
+    }

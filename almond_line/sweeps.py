@@ -8,18 +8,25 @@ import time
 import tomllib
 from pathlib import Path
 
-from almond_line import records
+from almond_line import records, trim
 from almond_line.errors import MeasurementError
 
 CONFIG = "signoff/almond_line.toml"
 CROSSINGS = "benches/crossings.toml"
 HEADROOM = "benches/headroom.toml"
+DRIFT = "benches/drift.toml"
 CORNERS = ("tt_27", "ss_m40", "ff_85", "ss_85", "ff_m40")
 JOBS = 3
 
 CROSSING_BENCHES = ("sparams", "startup", "trim", "powerdown")
 MISMATCH_CORNERS = ("ff_m40", "ss_85")
 MISMATCH_SAMPLES = 20
+
+# Held code over temperature
+DRIFT_TEMPERATURES = (-40, 0, 27, 55, 85)
+DRIFT_TRIM_TEMPERATURE = 27
+DRIFT_JOBS = 2
+TRIM_WINDOW_DB = 0.75
 
 # Wake-up against the input coupling capacitor
 COUPLING = (47e-12, 220e-12, 1e-9)
@@ -80,11 +87,16 @@ def own_corners(path):
     return corners
 
 
-def describe_corner(corner):
+def passive_words(corner):
     passives = corner.get("res", "typical")
     if corner.get("cap", passives) != passives:
         passives = f"res {passives}, cap {corner['cap']}"
-    return f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, passives {passives}"
+    return passives
+
+
+def describe_corner(corner):
+    return (f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, "
+            f"passives {passive_words(corner)}")
 
 
 def row_lines(log):
@@ -327,17 +339,83 @@ def wake_coupling(out):
     return failures
 
 
+def drift_record(out):
+    out = Path(out)
+    corners = own_corners(DRIFT)
+    names = [corner["name"] for corner in corners]
+    for corner in corners:
+        if corner["temp"] != DRIFT_TRIM_TEMPERATURE:
+            raise MeasurementError(f"{DRIFT}: {corner['name']} is at {corner['temp']:g} C, "
+                                   f"but the trim is made at {DRIFT_TRIM_TEMPERATURE} C")
+
+    # Trim every corner at 27 C
+    command = signoff_command(DRIFT, ["trim"], names, out / "trim", samples=0, jobs=DRIFT_JOBS)
+    run_signoff(command, out / "trim.log")
+
+    # Hold each corner's code over temperature
+    failures = 0
+    results = {}
+    temperatures = ",".join(str(temperature) for temperature in DRIFT_TEMPERATURES)
+    for name in names:
+        try:
+            folder = out / "trim" / "spec" / "trim" / name
+            table = trim.read_search(folder / "trim_search.txt")
+            code = trim.check_search(table, trim.read_kept(folder / "trim_code.txt"))
+            command = signoff_command(DRIFT, ["drift"], [name], out / name,
+                                      at=[("drift_code", code), ("temp", temperatures)],
+                                      jobs=DRIFT_JOBS)
+            run_signoff(command, out / f"{name}.log")
+            s21 = records.read_drift(out / name, name, code, DRIFT_TEMPERATURES)
+            summary = records.drift_summary(s21, dict(table)[code], DRIFT_TRIM_TEMPERATURE)
+            results[name] = (code, s21, summary)
+        except MeasurementError as error:
+            failures += 1
+            progress(f"{name}: {error}")
+
+    # Print one table
+    low, high = trim.TARGET_DB - TRIM_WINDOW_DB, trim.TARGET_DB + TRIM_WINDOW_DB
+    columns = " | ".join(f"S21 at {temperature} C (dB)" for temperature in DRIFT_TEMPERATURES)
+    print(f"| Corner | Process and passives | Code | {columns} | "
+          f"Largest excursion from {trim.TARGET_DB:g} dB | Within {low:g} to {high:g} dB |")
+    print("|---|---|---|" + "---|" * len(DRIFT_TEMPERATURES) + "---|---|")
+    outside = []
+    for corner in corners:
+        name = corner["name"]
+        if name not in results:
+            print(f"| {name} | {corner['process']}, passives {passive_words(corner)} | not measured |"
+                  + " |" * (len(DRIFT_TEMPERATURES) + 2))
+            continue
+        code, s21, summary = results[name]
+        within = low <= summary["s21_min_db"] and summary["s21_max_db"] <= high
+        if not within:
+            outside.append(name)
+        cells = " | ".join(f"{s21[temperature]:.2f}" for temperature in DRIFT_TEMPERATURES)
+        print(f"| {name} | {corner['process']}, passives {passive_words(corner)} | {code} | {cells} | "
+              f"{summary['excursion_db']:.2f} at {summary['excursion_temp']} C | "
+              f"{'yes' if within else 'no'} |")
+    print()
+    print(f"VDD {corners[0]['vdd']:g} V. Each corner was trimmed at {DRIFT_TRIM_TEMPERATURE} C "
+          "by the trim bench, then held at that code by the drift bench. da_core extracted, "
+          "the bias blocks schematic.")
+    for name, (code, s21, summary) in results.items():
+        print(f"    {name}: from its {DRIFT_TRIM_TEMPERATURE} C value S21 rises by at most "
+              f"{summary['rise_db']:.2f} dB and falls by at most {summary['fall_db']:.2f} dB")
+    if outside:
+        print(f"Outside {low:g} to {high:g} dB at some temperature: {', '.join(outside)}")
+    return failures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m almond_line.sweeps",
                                      description="Run a record outside CI and print its table.")
     parser.add_argument("record", choices=["crossings", "mismatch", "headroom-corners",
-                                           "wake-coupling"])
+                                           "wake-coupling", "drift"])
     parser.add_argument("--out", required=True, help="folder for the runs, under build/")
     arguments = parser.parse_args(argv)
 
     start = time.monotonic()
     run = {"crossings": crossings, "mismatch": mismatch, "headroom-corners": headroom_corners,
-           "wake-coupling": wake_coupling}[arguments.record]
+           "wake-coupling": wake_coupling, "drift": drift_record}[arguments.record]
     try:
         failures = run(arguments.out)
     except MeasurementError as error:

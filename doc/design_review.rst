@@ -92,3 +92,8 @@ The plan was reviewed before design work (R1 to R10), and the first whole amplif
      - low
      - The comment beside the cells gives 1.43 mA, 19.5 mS and VGS 0.76 V at tt_27's trimmed code 8
      - the operating point of the sparams bench at tt_27 (--schematic, code 8)
+   * - R17
+     - A part trimmed at 27 °C keeps its code at every temperature. With ff transistors and low passives at 1.8 V it trims to code 7 and 6.74 dB, then falls to 6.09 dB at 85 °C, outside 6.25 to 7.75 dB, and rises to 7.56 dB at −40 °C. Typical parts stay within 6.59 to 7.25 dB and ss parts with high passives within 7.15 to 7.29 dB
+     - high
+     - None in the circuit yet. The locked row trims each corner at its own temperature and is met, but a held code does not remove the temperature drift of the fast corner. The trim procedure rejects a part that keeps code 0 or 15, whose S21 at 27 °C need not be near 7 dB. Holding the window needs a bias whose gain tracks less with temperature at the fast corner, or a code that the application changes with temperature
+     - ``make drift`` at 27 °C, then −40, 0, 27, 55 and 85 °C at the held code, on the extracted core (Corners and crossings, Fixed-code drift over temperature)

@@ -14,6 +14,7 @@ Each target runs `signoff sim` on the project's own benches, at most three simul
 | `make mismatch` | the trim bench with 20 mismatch samples at ff_m40 and at ss_85 | 70 s |
 | `make headroom-corners` | `make headroom` at tt_27, ss_m40, ff_85, ss_85 and ff_m40 | 6 s |
 | `make wake-coupling` | the wake bench with 47 pF, 220 pF and 1 nF of input coupling at the five corners, then a 6-step search at the worst corner | 65 min |
+| `make drift` | the trim bench at 27 °C at the three corners of benches/drift.toml, then the drift bench at each corner's code from −40 to 85 °C | 31 s |
 
 Start the targets with the project's venv first on PATH (the Makefile puts $(VENV)/bin there, so `make crossings VENV=/path/to/venv` also works).
 
@@ -128,6 +129,25 @@ The figures are wake_ns in ns, each at the corner's own trimmed code, and "over"
 
 With the bench's 47 pF every corner wakes within 142 to 206 ns. With 220 pF every corner misses 500 ns (536 to 821 ns), so the architecture's budget of 500 ns with 220 pF (Budgets) is not met, and 1 nF takes 2.3 to 3.6 µs. ff_m40 is the worst corner, because it trims at the lowest code, where IG is smallest. There the wake-up grows by about 3.6 ns for each pF, and the largest coupling capacitor that meets 500 ns is 128 pF (134 pF takes 516 ns). The quarter-cell replica doubled IG, which took this figure from 83 pF on the first amplifier. A fast charge of VGB at release is not built.
 
+## Fixed-code drift over temperature
+
+On the tester a part is trimmed once, at 27 °C and 1.8 V, and it then keeps that code at every temperature. The locked corners do not show what this costs, because each bench trims at its corner's own temperature. `make drift` trims the three corners of benches/drift.toml at 27 °C and then holds each corner's code over temperature:
+
+```
+signoff sim benches/drift.toml trim --corner tt_1v8_typ,ss_1v8_high,ff_1v8_low --samples 0
+signoff sim benches/drift.toml drift --corner CORNER --at drift_code=CODE --at temp=-40,0,27,55,85
+```
+
+The corners pair the transistors with the passives as the locked corners do (ss with high, ff with low), and all run at 1.8 V. The drift bench (benches/drift.spice) sets TRIM[3:0] from the parameter drift_code, reads the code back from the pins and measures S21 at 2 GHz as the trim search does. The record refuses a run whose pins hold another code, or whose S21 at 27 °C differs from the trim search's by more than 0.01 dB. da_core is the extracted layout and the bias blocks are their schematics. The table was made on the circuit of commit 2ab3bbe, the one signed off in the README.
+
+| Corner | Process and passives | Code | S21 at -40 C (dB) | S21 at 0 C (dB) | S21 at 27 C (dB) | S21 at 55 C (dB) | S21 at 85 C (dB) | Largest excursion from 7 dB | Within 6.25 to 7.75 dB |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_1v8_typ | tt, passives typical | 8 | 7.25 | 6.93 | 6.78 | 6.66 | 6.59 | 0.41 at 85 C | yes |
+| ss_1v8_high | ss, passives high | 9 | 7.29 | 7.23 | 7.21 | 7.19 | 7.15 | 0.29 at -40 C | yes |
+| ff_1v8_low | ff, passives low | 7 | 7.56 | 7.25 | 6.74 | 6.36 | 6.09 | 0.91 at 85 C | no |
+
+At a held code S21 falls as the part warms. The ss part with high passives moves by only 0.14 dB from −40 to 85 °C and the typical part by 0.67 dB, but the ff part with low passives moves by 1.48 dB, 0.82 dB above its 27 °C value when cold and 0.65 dB below it when hot. That part leaves the window at 85 °C (6.09 dB, against 6.25 dB) although it trims to 6.74 dB at 27 °C. The drift alone is larger than the 0.75 dB half-window, so a part whose 27 °C S21 is not close to 7 dB can leave the window at either end of temperature. The trim procedure therefore rejects a part that keeps code 0 or 15. The review table lists the ff case as R17. Only 1.8 V was run, and S21 is measured at 2 GHz alone.
+
 ## Cases that miss a row
 
-No record above misses a locked or project row, and no crossing misses a budget. The review table (doc/design_review.rst, R11 and R14) lists what is left: the ripple at ff_m40 sits at the 1.7 dB budget on the extracted core, and the wake-up budget with 220 pF of coupling is discussed under wake-up.
+No record above misses a locked or project row, and no crossing misses a budget. The fixed-code drift record leaves the trim window at 85 °C with ff transistors and low passives, which is not a locked row, because the locked row trims each corner at its own temperature (R17). The review table (doc/design_review.rst, R11 and R14) lists what is left: the ripple at ff_m40 sits at the 1.7 dB budget on the extracted core, and the wake-up budget with 220 pF of coupling is discussed under wake-up.
