@@ -5,13 +5,14 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/almond_line.toml
 RUNS := build/signoff/almond_line.sim
 RECORDS := build/records
+TRIM := build/trim
 
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 LAYOUT := build/layout/da_core.gds
 
 .PHONY: sparams noise wake trim headroom lines test check venv layout layout-plot drc lvs pex model-check
-.PHONY: crossings mismatch headroom-corners wake-coupling
+.PHONY: crossings mismatch headroom-corners wake-coupling drift
 
 venv:
 	python3 -m venv $(VENV)
@@ -31,19 +32,17 @@ model-check: $(LAYOUT)
 	$(PYTHON) -m almond_line.model_bench compare $(RUNS).model/spec/model/$(CORNER)
 
 trim: $(LAYOUT)
-	for corner in tt_27 ss_m40 ff_85 ss_85 ff_m40; do \
-	  signoff sim $(CONFIG) trim --corner $$corner --samples 0 || exit 1; \
-	  mkdir -p build/trim/$$corner; \
-	  cp $(RUNS).trim/spec/trim/$$corner/trim_*.txt build/trim/$$corner/; done
-	$(PYTHON) -m almond_line.procedure build/trim
+	signoff sim $(CONFIG) trim --corner tt_27,ss_m40,ff_85,ss_85,ff_m40 --samples 0 -j 2 --out $(TRIM)/corners
+	signoff sim $(CONFIG) trim --corner tt_27 --samples 20 -j 2 --out $(TRIM)/mismatch
+	$(PYTHON) -m almond_line.procedure $(TRIM)
 
 headroom:
 	signoff sim benches/headroom.toml headroom --corner $(CORNER) --schematic
 	grep -E '^code |^[0-9]+ [0-9.e+-]+ ' build/signoff/headroom.sim.headroom/spec/headroom/$(CORNER)/run.log
 
-crossings mismatch wake-coupling: $(LAYOUT)
+crossings mismatch wake-coupling drift: $(LAYOUT)
 
-crossings mismatch headroom-corners wake-coupling:
+crossings mismatch headroom-corners wake-coupling drift:
 	mkdir -p $(RECORDS)
 	$(PYTHON) -m almond_line.sweeps $@ --out $(RECORDS)/$@ > $(RECORDS)/$@.md; \
 	  status=$$?; cat $(RECORDS)/$@.md; exit $$status
