@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 LAYOUT := build/layout/da_core.gds
 
 .PHONY: sparams noise wake trim headroom lines test check venv layout layout-plot drc lvs pex
-.PHONY: crossings mismatch headroom-corners wake-coupling
+.PHONY: crossings mismatch headroom-corners wake-coupling plots datasheet-table
 
 venv:
 	python3 -m venv $(VENV)
@@ -43,6 +43,12 @@ crossings mismatch headroom-corners wake-coupling:
 	mkdir -p $(RECORDS)
 	$(PYTHON) -m almond_line.sweeps $@ --out $(RECORDS)/$@ > $(RECORDS)/$@.md; \
 	  status=$$?; cat $(RECORDS)/$@.md; exit $$status
+
+plots: $(LAYOUT)
+	$(PYTHON) -m almond_line.plots --out build/plots
+
+datasheet-table:
+	$(PYTHON) -m almond_line.datasheet_table --values build/signoff/almond_line/spec/values.csv
 
 lines:
 	$(PYTHON) -m almond_line.stagger --centre --plot doc/plots/stagger.png
