@@ -1,0 +1,122 @@
+# almond-line datasheet
+
+almond-line is a four-stage distributed amplifier hard macro on SKY130. It gives 7 dB of trimmed, flat gain from 0.5 to 3.5 GHz between 50 Ω ports, and is meant to sit ahead of an on-chip mixer in the receive front end of an ultra-wideband radio. The input signal travels down an artificial gate line, four nfet_01v8 cascode cells add their currents to an artificial drain line, and the forward waves add in phase at RF_OUT. The drain line's cutoff is staggered to 0.7 of the gate line's, so the gain stays flat up to the band edge instead of peaking near cutoff. A constant-gm reference, a 4-bit PMOS current DAC and a diode replica set the cells' current, and the trim code TRIM[3:0] removes the spread of process, supply, temperature and mismatch. A power-down pin cuts every bias branch.
+
+The macro needs three parts on your board: a 100 nH bias choke from VDD to RF_OUT, which carries the drain current of the cells, and a coupling capacitor at each RF port.
+
+Every figure here comes from the extracted layout. In these runs da_core is simulated as the netlist that Magic extracts from the drawn core, and the bias blocks (bias_ref, trim_dac, gate_bias and cascode_bias) as their schematics. Every figure is at the trimmed code that each testbench finds for itself at its corner.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| RF_IN | input | DC at the gate-line bias (VGB), set inside the macro | gate-line input, 50 Ω. It must be AC-coupled. |
+| RF_OUT | output | DC at VDD through the off-chip choke | drain-line output, 50 Ω. The choke feeds the cells' drain current here. |
+| VDD | supply | 1.7 to 1.9 V | supply of the bias blocks. The choke returns to the same rail. |
+| VSS | ground | 0 V | ground of the cells, terminations and bias |
+| PD | input | CMOS, VSS or VDD | power-down, active high |
+| TRIM[3:0] | input | CMOS, VSS or VDD | bias trim code, TRIM3 is the MSB. A higher code gives more cell current and more gain. |
+
+## Supply and control levels
+
+The macro runs from 1.7 to 1.9 V between −40 and 85 °C, and is signed off at five corners that move the transistors, the supply, the temperature and the passives together (tt_27, ss_m40, ff_85, ss_85 and ff_m40). At tt_27 it draws 12.1 mW, the drain current through the choke included (row power in the results table below).
+
+PD and TRIM[3:0] drive the gates of 1.8 V core devices inside the macro. PD feeds the inverters and start-up switches of bias_ref, the enable gate and delay of trim_dac and the VGB pull-down in da_core, and each TRIM bit feeds a NAND gate that switches its DAC legs. They are therefore CMOS inputs referred to VDD. Drive a low to VSS and a high to VDD, and never above VDD. None of these pins has a pull-up or pull-down inside the macro, so you must drive every one of them, because a floating bit leaves the bias current undefined. The testbenches drive each control pin through 1 kΩ from a source that switches between 0 V and VDD, and PD with a 100 ps edge. Hold the trim code steady while the amplifier is in use, since every bench changes it only between analyses.
+
+The self-biased reference starts by itself on a slow supply ramp with PD low. The startup testbench ramps VDD over 20 µs, and the bias chain then draws at least 545 µA at every corner (row startup).
+
+## Power-down and wake-up
+
+When PD is asserted, the reference is cut, its mirror gate is pulled to VDD and its start-up is disabled. The DAC's unit currents fade over about 100 ns before its legs open, and VGB is discharged through a limited current before VCAS is pulled low. This slow ramp-down is deliberate, because a sudden stop of the drain current would let the off-chip choke kick RF_OUT well above VDD. With the slow ramp-down, RF_OUT rises at most 18.3 mV above VDD and the cascode drain-to-gate voltage stays at or below 1.90 V (rows rf_out_peak and vdg_max). In power-down the macro draws 0.31 µA at ff_85, against the specification's stretch limit of 5 µA (row pd_current, from the powerdown testbench, which reads the current 2 µs after PD rises).
+
+When PD is released, the bias chain restarts and IG recharges the input coupling capacitor, together with the VGB decoupling capacitor, through the gate termination. The wake-up time is measured from the PD release (a 100 ps edge) until the 2 GHz output tone stays within 1 dB of its final level. The wake testbench applies a −30 dBm tone through the board's 47 pF input coupling capacitor. The table below gives the wake-up times that `signoff run signoff/almond_line.toml` measured on the extracted core.
+
+| Input coupling | tt_27 | ss_m40 | ff_85 | ss_85 | ff_m40 | Run |
+|---|---|---|---|---|---|---|
+| 47 pF | 172 ns | 202 ns | 142 ns | 174 ns | 206 ns | `signoff run signoff/almond_line.toml` |
+| 220 pF | 641 ns | 743 ns | 536 ns | 586 ns | 821 ns | `make wake-coupling` |
+
+Note that the wake-up grows with the input coupling capacitor that you place on the board. ff_m40 is the slowest corner, because it trims at the lowest code and so has the smallest IG. There the wake-up grows by about 3.6 ns for each pF, and the largest input coupling capacitor that meets 500 ns is 128 pF (134 pF takes 516 ns). These figures are from `make wake-coupling` on the extracted core, which runs the wake testbench with the board's capacitor set by `--at cblock_in=C` and then searches ff_m40 in six bisection steps (Corners and crossings, section Wake-up and the input coupling capacitor). To keep the wake-up within 500 ns at every corner, use an input coupling capacitor of at most 128 pF. With 220 pF every corner misses 500 ns.
+
+## Board
+
+The testbenches place the macro on the board model below, and every figure of the whole amplifier in this datasheet includes it. The S-parameters are referred to the two 50 Ω ports of the board, so the coupling capacitors, the pads and the mixer's input capacitance are inside the two-port.
+
+| Part | Value | Placed | Note |
+|---|---|---|---|
+| Input coupling capacitor | 47 pF | from port 1 to RF_IN | sets the wake-up, see above |
+| RF_IN pad | 100 fF | RF_IN to ground | |
+| Bias choke | 100 nH, Q 30 at 2 GHz | VDD to RF_OUT | 1 Ω of DC resistance in series, 37.7 kΩ in parallel for the Q |
+| RF_OUT pad | 100 fF | RF_OUT to ground | |
+| Output coupling capacitor | 47 pF | RF_OUT to the mixer input | |
+| Mixer input | 50 Ω in parallel with 150 fF | mixer input to ground | the 50 Ω is port 2 itself, or the load resistor of a transient testbench |
+| Control drivers | 1 kΩ in series | at PD and each TRIM bit | |
+
+## Results
+
+The table gives every row of the specification at the five corners, from `signoff run signoff/almond_line.toml` on this tree followed by `make datasheet-table`. The worst margin is the distance from the worst figure to the nearer bound of its limit, and is positive when the row is met. The mismatch row (trim_mismatch) runs 20 fixed-seed samples at tt_27, and its cell gives their range. Stretch rows are printed and gate nothing. The two rows of the Verilog-A model (model_s21 and the stretch row p1db) are not measured, because the model is not built yet. Note that signoff's own table labels these figures "on the schematic", because the bias blocks are simulated as their schematics, while da_core is its extraction.
+
+| Row | Limit | tt_27 | ss_m40 | ff_85 | ss_85 | ff_m40 | Worst margin |
+|---|---|---|---|---|---|---|---|
+| s21_min | at least 5.5 dB | 6.56 | 6.56 | 5.98 | 6.35 | 5.87 | 0.366 dB (ff_m40) |
+| s21_ripple | at most 2 dB | 0.286 | 1.37 | 1.26 | 1.68 | 1.70 | 0.301 dB (ff_m40) |
+| s11_max | at most −7 dB | −11.9 | −10.9 | −10.4 | −10.4 | −10.1 | 3.10 dB (ff_m40) |
+| s22_max | at most −7 dB | −12.8 | −11.9 | −10.9 | −11.4 | −10.2 | 3.17 dB (ff_m40) |
+| nf_2g | at most 7.5 dB | 5.16 | 4.22 | 5.90 | 5.67 | 4.42 | 1.60 dB (ff_85) |
+| k_min | at least 1 | 25.5 | 31.8 | 18.1 | 31.7 | 18.9 | 17.1 (ff_85) |
+| delta_max | at most 1 | 0.134 | 0.152 | 0.119 | 0.161 | 0.120 | 0.839 (ss_85) |
+| trim | 6.25 to 7.75 dB | 6.78 | 7.14 | 6.76 | 7.02 | 6.87 | 0.505 dB (ff_85) |
+| trim_mismatch | 6.25 to 7.75 dB | 6.69 to 7.31 (20 samples) |  |  |  |  | 0.435 dB (tt_27 sample 16) |
+| wake | at most 500 ns | 172 | 202 | 142 | 174 | 206 | 294 ns (ff_m40) |
+| gain_tt | at least 5.5 dB | 6.77 |  |  |  |  | 1.27 dB (tt_27) |
+| gain | at least 5.5 dB | 6.77 | 7.17 | 6.72 | 7.01 | 6.85 | 1.22 dB (ff_85) |
+| power | at most 50 mW | 12.1 |  |  |  |  | 37.9 mW (tt_27) |
+| startup | at least 10 uA | 668 | 545 | 770 | 706 | 589 | 535 uA (ss_m40) |
+| model_s21 | at most 0.5 dB | not measured | not measured | not measured | not measured | not measured | not measured |
+| p1db (stretch) | at least −12 dBm | not measured | not measured | not measured | not measured | not measured | not measured |
+| pd_current (stretch) | at most 5 uA |  |  | 0.308 |  |  | 4.69 uA (ff_85) |
+| vdg_max | at most 1.95 V | 1.80 | 1.70 | 1.90 | 1.69 | 1.90 | 0.0500 V (ff_m40) |
+| rf_out_peak | at most 50 mV | 8.99 | 9.65 | 9.16 | 6.70 | 18.3 | 31.7 mV (ff_m40) |
+
+| Row | What it measures |
+|---|---|
+| s21_min, s21_ripple | lowest S21, and highest less lowest S21, from 0.5 to 3.5 GHz |
+| s11_max, s22_max | highest S11 and S22 from 0.5 to 3.5 GHz |
+| nf_2g | noise figure at 2 GHz from .noise, referred to 290 K |
+| k_min, delta_max | lowest Rollett K and highest \|Δ\| from 0.1 to 10 GHz |
+| trim, trim_mismatch | S21 at 2 GHz at the code nearest 7 dB, at the corners and over the mismatch samples |
+| wake | wake-up time after the PD release, as defined above |
+| gain_tt, gain | gain of the 2 GHz tone in transient after wake-up |
+| power | supply power, the drain current through the choke included |
+| startup | current drawn by the bias chain after a slow supply ramp with PD low |
+| model_s21, p1db | model S21 at 2 GHz against the transistors, and the input 1 dB compression point on the model |
+| pd_current | supply current with PD high |
+| vdg_max, rf_out_peak | cascode drain-to-gate voltage, and RF_OUT above VDD, during PD entry |
+
+## Plots
+
+`make plots` runs `signoff sim benches/datasheet.toml sparams noise noise_band trim wake --corner tt_27,ss_m40,ff_85,ss_85,ff_m40 -j 2 --samples 0` into build/plots/runs and draws every plot below from those runs. All of them are on the extracted core, at each corner's own trimmed code. The whole target takes about 7 minutes.
+
+![S21 from 0.1 to 10 GHz](plots/sparams_s21.png)
+
+S21 stays between 5.87 dB (ff_m40) and 8.03 dB (ss_85) over the band. Below the band it rises, to 9.5 to 10.0 dB at 0.1 GHz, so your mixer sees more gain there than in the band.
+
+![S11 from 0.1 to 10 GHz](plots/sparams_s11.png)
+
+S11 stays at or below −10.1 dB in the band, and rises to −3.4 to −3.8 dB at 0.1 GHz, below the band.
+
+![S22 from 0.1 to 10 GHz](plots/sparams_s22.png)
+
+S22 stays at or below −10.2 dB in the band, and rises steeply above 8 GHz, near the drain line's cutoff.
+
+![Noise figure from 0.5 to 3.5 GHz](plots/noise_figure.png)
+
+The noise figure is 3.6 to 6.7 dB over the band, highest at ff_85 at the low band edge. It comes from a swept copy of the noise testbench (benches/noise_band.spice) with the same noiseless source and load and the source's noise added at 290 K. At 2 GHz the sweep gives the noise testbench's own figure at every corner to within 0.0001 dB (the rings), which `make plots` checks and prints. The specification's limit of 7.5 dB applies at 2 GHz.
+
+![Wake-up envelope](plots/wake_envelope.png)
+
+The plot gives the amplitude of the 2 GHz output tone, fitted over each period, against the time after PD is released. The dot on each curve marks its wake-up time, which matches the wake row at every corner, well inside the 500 ns limit.
+
+![S21 at 2 GHz against the trim code](plots/trim_codes.png)
+
+S21 at 2 GHz rises with every code at every corner, by 0.34 to 0.68 dB a step, and each corner keeps the code nearest 7 dB (rings). The five corners keep codes 5 to 9, which leaves codes to spare at both ends of the range.
