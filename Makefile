@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 LAYOUT := build/layout/da_core.gds
 
 .PHONY: sparams noise wake trim headroom lines test check venv layout layout-plot drc lvs pex model-check
-.PHONY: crossings mismatch headroom-corners wake-coupling drift plots datasheet-table
+.PHONY: crossings mismatch headroom-corners wake-coupling drift plots datasheet-table linearity
 
 venv:
 	python3 -m venv $(VENV)
@@ -26,6 +26,11 @@ sparams: $(LAYOUT)
 
 noise wake: $(LAYOUT)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+linearity: $(LAYOUT)
+	mkdir -p $(RECORDS)
+	$(PYTHON) -m almond_line.model_bench linearity $(RECORDS)/linearity > $(RECORDS)/linearity.md; \
+	  status=$$?; cat $(RECORDS)/linearity.md; exit $$status
 
 model-check: $(LAYOUT)
 	signoff sim $(CONFIG) model --corner $(CORNER)

@@ -24,6 +24,7 @@ TONE_STOP = 20e-9
 TONE_PERIODS = 10
 TONE_LEVELS_DBM = (-30, -20, -16, -14, -12, -11, -10, -9, -8, -7, -6, -5, -4, -3, -2, -1, 0,
                    1, 2, 3, 4, 5, 6, 8, 10)
+TRANSISTOR_LEVELS_DBM = (-30, -12, -8, -6, -4, -3, -2, -1, 0, 1, 2, 3, 4, 6)
 TERMINATION_TOP = 4e9
 RELEASE = 10.1e-9
 
@@ -94,6 +95,68 @@ def tone_runs(amplitudes):
                  f"wrdata tone_{index:02d}.txt v(p2)",
                  "destroy all"]
     return "\n".join(runs)
+
+
+def tone_gains(folder, amplitudes):
+    """Gain of the 2 GHz tone at each level, from the tone records of a run."""
+    gains = []
+    for index, amplitude in enumerate(amplitudes):
+        time, output = model_fit.read_transfer(folder / f"tone_{index:02d}.txt").T
+        gains.append(20 * math.log10(2 * model_fit.fundamental(time, output, TONE, TONE_PERIODS)
+                                     / amplitude))
+    return gains
+
+
+def transistor_tones():
+    """Step the tone through the trimmed transistors, a record too long for every run."""
+    folder = Path(environment("SIGNOFF_DIR"))
+    values = {"header": environment("SIGNOFF_HEADER"), "netlist": environment("SIGNOFF_NETLIST"),
+              "root": ROOT}
+    amplitudes = [model_fit.amplitude_for(level) for level in TRANSISTOR_LEVELS_DBM]
+    progress(f"stepping the tone through the transistors at {environment('SIGNOFF_CORNER')}")
+    simulate(folder, "tones", fill(DECKS / "tones.spice", dict(values, tones=tone_runs(amplitudes))))
+    code = trim.check_search(trim.read_search(folder / "trim_search.txt"),
+                             trim.read_kept(folder / "trim_code.txt"))
+    gains = tone_gains(folder, amplitudes)
+    for level, gain in zip(TRANSISTOR_LEVELS_DBM, gains):
+        progress(f"{level:+d} dBm: {gain:.3f} dB")
+    print(f"code = {code}")
+    print(f"small_signal_tone_gain_db = {gains[0]:.4f}")
+    print(f"p1db_transistors_dbm = {model_fit.compression_point(TRANSISTOR_LEVELS_DBM, gains):.3f}")
+    return 0
+
+
+CORNERS = ("tt_27", "ss_m40", "ff_85", "ss_85", "ff_m40")
+
+
+def printed(log, name):
+    """Return the value that a command bench printed as 'name = number' in its log."""
+    values = [line.split("=", 1)[1] for line in model_fit.read_text(log).splitlines()
+              if line.startswith(f"{name} = ")]
+    if len(values) != 1:
+        raise MeasurementError(f"{log}: expected one '{name} = ...' line, found {len(values)}")
+    return model_fit.parse_number(values[0].strip(), log)
+
+
+def linearity(out):
+    """Run the model and the transistors' tones at the five corners and compare P1dB."""
+    from almond_line import sweeps
+
+    out = Path(out)
+    command = sweeps.signoff_command("benches/linearity.toml", ["model", "tones"], CORNERS, out,
+                                     samples=0, jobs=2)
+    sweeps.run_signoff(command, out.with_suffix(".log"))
+    print("| Corner | Code | Model P1dB (dBm) | Transistors P1dB (dBm) | Model less transistors (dB) |")
+    print("|---|---|---|---|---|")
+    for corner in CORNERS:
+        model_log = out / "spec" / "model" / corner / "command.log"
+        tones_log = out / "spec" / "tones" / corner / "command.log"
+        code = int(printed(tones_log, "code"))
+        if int(printed(model_log, "code")) != code:
+            raise MeasurementError(f"{corner}: the model and the tones kept different codes")
+        model, transistors = printed(model_log, "p1db_in_dbm"), printed(tones_log, "p1db_transistors_dbm")
+        print(f"| {corner} | {code} | {model:.1f} | {transistors:.1f} | {model - transistors:+.1f} |")
+    return 0
 
 
 def extract(folder, netlist, vdd):
@@ -219,11 +282,7 @@ def main():
 
     # Compare and compress
     model_db = model_fit.read_single(folder / "model_s21.txt")
-    gains = []
-    for index, amplitude in enumerate(amplitudes):
-        time, output = model_fit.read_transfer(folder / f"tone_{index:02d}.txt").T
-        gains.append(20 * math.log10(2 * model_fit.fundamental(time, output, TONE, TONE_PERIODS)
-                                     / amplitude))
+    gains = tone_gains(folder, amplitudes)
     p1db = model_fit.compression_point(TONE_LEVELS_DBM, gains)
 
     for name, value in report.items():
@@ -267,8 +326,13 @@ if __name__ == "__main__":
     try:
         if len(sys.argv) == 3 and sys.argv[1] == "compare":
             sys.exit(compare(sys.argv[2]))
+        if sys.argv[1:] == ["tones"]:
+            sys.exit(transistor_tones())
+        if len(sys.argv) == 3 and sys.argv[1] == "linearity":
+            sys.exit(linearity(sys.argv[2]))
         if len(sys.argv) != 1:
-            print("usage: python -m almond_line.model_bench [compare RUN_FOLDER]", file=sys.stderr)
+            print("usage: python -m almond_line.model_bench [compare RUN_FOLDER | tones | linearity OUT]",
+                  file=sys.stderr)
             sys.exit(2)
         sys.exit(main())
     except MeasurementError as error:

@@ -165,10 +165,14 @@ def fit_termination(freq, admittance, wire_cap, shunt_conductance=True):
         error = (model(values) - impedance) / np.abs(impedance)
         return np.concatenate([error.real, error.imag])
 
-    # Start from the high-frequency resistance and the low-frequency reactance
-    start = np.log([max(impedance[-1].real, 1e-3),
-                    max(-1 / (omega[0] * impedance[0].imag), 1e-15), 1e-4])
-    fit = optimize.least_squares(residual, start)
+    # Start from the top resistance, the bottom shunt and the median reactance, at three scales
+    resistance = max(impedance[-1].real, 1e-3)
+    conductance = 1 / max(impedance[0].real - resistance, 1e-3) if shunt_conductance else 1.0
+    estimates = -1 / (omega * (impedance - resistance).imag)
+    capacitance = float(np.median(estimates[estimates > 0])) if np.any(estimates > 0) else 1e-12
+    fit = min((optimize.least_squares(residual, np.log([resistance, capacitance * scale,
+                                                        conductance]))
+               for scale in (0.3, 1.0, 3.0)), key=lambda result: result.cost)
     values = np.exp(fit.x)
     if not shunt_conductance:
         values[2] = 0.0

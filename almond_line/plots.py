@@ -15,7 +15,7 @@ from almond_line.wrdata import read_wrdata
 
 CONFIG = "benches/datasheet.toml"
 CORNERS = ("tt_27", "ss_m40", "ff_85", "ss_85", "ff_m40")
-BENCHES = ("sparams", "noise", "noise_band", "trim", "wake")
+BENCHES = ("sparams", "noise", "noise_band", "trim", "wake", "model")
 JOBS = 2
 PLOTS = Path("doc/plots")
 
@@ -127,6 +127,19 @@ def read_wake(folder):
     return after, amplitude, wake_time
 
 
+def read_model(folder):
+    """Return the frequencies and S21 of the transistors and of the model at the kept code."""
+    folder = Path(folder)
+    freq, transistors = read_wrdata(folder / "s21_band.txt", complex_values=True)
+    model_freq, model = read_wrdata(folder / "model_s21_band.txt", complex_values=True)
+    if len(freq) != len(model_freq) or not np.allclose(freq, model_freq, rtol=1e-9):
+        raise MeasurementError(f"{folder}: the two S21 sweeps have different frequencies")
+    log = folder / "command.log"
+    if not log.is_file() or "s21_error_db = " not in log.read_text(errors="replace"):
+        raise MeasurementError(f"{log}: the model bench did not finish")
+    return freq, picks.decibels(transistors[:, 0]), picks.decibels(model[:, 0])
+
+
 def check_codes(codes):
     """Refuse benches that kept different codes at one corner."""
     for corner, kept in codes.items():
@@ -139,7 +152,7 @@ def check_codes(codes):
 def collect(out):
     """Read and check every run folder; return the data of each plot by corner."""
     data = {"sparams": {}, "noise_band": {}, "noise_2g": {}, "bench_nf": {}, "trim": {},
-            "wake": {}}
+            "wake": {}, "model": {}}
     codes = {}
     for corner in CORNERS:
         codes[corner] = {}
@@ -156,6 +169,7 @@ def collect(out):
             run_folder(out, "noise", corner), ("nf_2g_db",))["nf_2g_db"]
         data["trim"][corner] = read_trim(run_folder(out, "trim", corner))
         data["wake"][corner] = read_wake(run_folder(out, "wake", corner))
+        data["model"][corner] = read_model(run_folder(out, "model", corner))
         progress(f"{corner}: read and checked {', '.join(BENCHES)}")
     data["codes"] = check_codes(codes)
     return data
@@ -290,6 +304,24 @@ def plot_trim(data, row, path):
     return save(plt, figure, path)
 
 
+def plot_model(data, codes, path):
+    plt, figure, axes = new_figure()
+    shade_band(axes)
+    for corner in CORNERS:
+        freq, transistors, model = data[corner]
+        axes.semilogx(freq / 1e9, transistors, color=COLOURS[corner], linewidth=1.4,
+                      label=f"{corner}, code {codes[corner]}")
+        axes.semilogx(freq / 1e9, model, color=COLOURS[corner], linewidth=1.2, linestyle="--")
+    axes.plot([], [], color="black", linewidth=1.4, label="transistors, extracted core")
+    axes.plot([], [], color="black", linewidth=1.2, linestyle="--", label="Verilog-A model")
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("S21 (dB)")
+    axes.set_ylim(-5, 12)
+    axes.set_title("S21 of the model against the transistors, model bench")
+    legend(axes, "lower left")
+    return save(plt, figure, path)
+
+
 def draw(data, plots):
     rows = limits()
     codes = data["codes"]
@@ -305,6 +337,7 @@ def draw(data, plots):
                    plots / "noise_figure.png"),
         plot_wake(data["wake"], codes, rows["wake"], plots / "wake_envelope.png"),
         plot_trim(data["trim"], rows["trim"], plots / "trim_codes.png"),
+        plot_model(data["model"], codes, plots / "model_s21.png"),
     ]
 
 
