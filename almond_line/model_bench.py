@@ -26,6 +26,7 @@ TONE_LEVELS_DBM = (-30, -20, -16, -14, -12, -11, -10, -9, -8, -7, -6, -5, -4, -3
                    1, 2, 3, 4, 5, 6, 8, 10)
 TRANSISTOR_LEVELS_DBM = (-30, -12, -8, -6, -4, -3, -2, -1, 0, 1, 2, 3, 4, 6)
 TERMINATION_TOP = 4e9
+GDS_FREQUENCY = 100e6
 RELEASE = 10.1e-9
 
 
@@ -171,6 +172,11 @@ def extract(folder, netlist, vdd):
     freq, matrix = model_fit.read_ports(folder)
     at_tone = model_fit.at_frequency(freq, matrix, TONE)
     cell = model_fit.cell_parameters(at_tone, TONE)
+
+    # Read the output conductance low in the band, because at GHz the cascode's feedback can
+    # make the drain's real part negative
+    low_band = model_fit.cell_parameters(model_fit.at_frequency(freq, matrix, GDS_FREQUENCY),
+                                         GDS_FREQUENCY)
     index = model_fit.PORTS.index
     pad_gate = model_fit.pad_capacitance(at_tone, TONE, index("padg"))
     pad_drain = model_fit.pad_capacitance(at_tone, TONE, index("padd"))
@@ -211,7 +217,7 @@ def extract(folder, netlist, vdd):
         "r_gate": cell["gate_loss"] / (2 * math.pi * TONE * cell_cgs) ** 2,
         "cgd": cell["cgd"],
         "cds": cell["c_drain_node"] - pad_drain - core_wires["D1"],
-        "gds": cell["gds"],
+        "gds": low_band["gds"],
         "tau_cell": cell["tau_cell"],
         "i_spec": law["i_spec"],
         "v_th": law["v_th"],
@@ -231,7 +237,7 @@ def extract(folder, netlist, vdd):
     parameters["tau_bias"] = tau_bias
     parameters["i_bias"] = operating["supply_current"] - sum(currents)
 
-    for name in ("cgs", "cds", "i_bias"):
+    for name in ("cgs", "cds", "gds", "i_bias"):
         if parameters[name] <= 0:
             raise MeasurementError(f"extracted {name} = {parameters[name]:.4g} is not positive")
     report = {

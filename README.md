@@ -42,7 +42,7 @@ S21 at 2 GHz after trim over 20 fixed-seed mismatch samples at tt_27 is 6.69 to 
 
 ## Set-up
 
-You need ngspice, Magic, the SKY130 PDK under $PDK_ROOT, Python 3.11 or later with venv, GNU make, and `signoff`, the project's sign-off command. `make layout-plot` also needs a Python with KLayout's module ($PYTHON_EXE). Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+You need ngspice, OpenVAF (to compile the Verilog-A model), Magic, the SKY130 PDK under $PDK_ROOT, Python 3.11 or later with venv, GNU make, and `signoff`, the project's sign-off command. `make layout-plot` also needs a Python with KLayout's module ($PYTHON_EXE). Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 ```
 make venv && make sparams CORNER=tt_27
@@ -58,7 +58,8 @@ The first command builds the Python environment and writes the S-parameters of t
 | `sparams CORNER=...` | S11, S21, S22, Rollett K and \|Δ\| from 0.1 to 10 GHz, written as Touchstone and read back |
 | `noise CORNER=...` | noise figure at 2 GHz from .noise, referred to 290 K |
 | `wake CORNER=...` | PD released with a 100 ps edge, time until the 2 GHz tone settles within 1 dB |
-| `trim` | the code search at each corner and the procedure a tester follows |
+| `trim` | the code search at the five corners and over 20 mismatch samples at tt_27, then the procedure a tester follows |
+| `model-check CORNER=...` | the model bench at one corner, then S21 of the transistors and of the Verilog-A model side by side |
 | `headroom CORNER=...` | VCAS, VDD − VCAS and the smallest VDS − VDSAT of the cells, replica, stack and DAC outputs at codes 0 to 15 (schematic only, outside CI) |
 | `lines` | the stagger derivation, the centring of the lines and terminations over the five corners with the nodal model (about a minute), its printed values and doc/plots/stagger.png |
 | `layout` | da_core drawn by layout/da_core.tcl in batch Magic, written to build/layout/da_core.gds, with the MIM area of every capacitor and the core size |
@@ -69,6 +70,10 @@ The first command builds the Python environment and writes the S-parameters of t
 | `mismatch` | the trim bench with 20 mismatch samples at ff_m40 and ss_85, outside CI |
 | `headroom-corners` | `make headroom` at the five corners, outside CI |
 | `wake-coupling` | wake-up with 47 pF, 220 pF and 1 nF of input coupling at the five corners, and the largest capacitor that meets 500 ns, outside CI (about 20 minutes) |
+| `drift` | a part trimmed at 27 °C held at its code from −40 to 85 °C, for tt, ss and ff transistors with their passives, outside CI |
+| `linearity` | input P1dB at 2 GHz of the model and of the trimmed transistors at the five corners, outside CI (about 30 minutes) |
+| `plots` | the datasheet's plots in doc/plots, from their own runs at the five corners (about 10 minutes) |
+| `datasheet-table` | the datasheet's table of every row, from the last `signoff run` |
 | `test` | the Python tests |
 | `check` | the tests, the layout, then `signoff run` on every configuration, then the pending list |
 
@@ -77,9 +82,10 @@ The first command builds the Python environment and writes the S-parameters of t
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block, and the top level almond_line.spice |
-| benches/ | the board, the plain ngspice decks and the shared trim search |
-| almond_line/ | the measurement package and the stagger derivation |
+| benches/ | the board, the plain ngspice decks, the shared trim search and the model bench's decks |
+| model/ | the Verilog-A model of the macro |
+| almond_line/ | the measurement package, the model bench, the plots and the stagger derivation |
 | layout/ | the Magic script that draws da_core and the script that plots it |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | the tests, their generated cases and the planted faults |
-| doc/ | the design review table, the design failures, the corner records and the plots |
+| doc/ | the datasheet, the design review table, the design failures, the corner records and the plots |

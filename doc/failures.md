@@ -38,3 +38,15 @@ With the larger replica, the IC ratio was left as it was, so the cascode stack r
 
 ## Trim steps over 0.75 dB with mismatch
 With whole-unit bases of 10 and 9, the steps from code 0 to 1 (10 % of current) and from 7 to 8 (11.8 %) reached 0.78 dB in 20 mismatch samples at ff_m40, and 0.77 dB at tt_27 (trim bench, extracted core). At the cells' low current density S21 moves about 0.07 dB for each percent of current. Half units in both bases (10.5 and 8.5 units) keep every step at 10.5 % or less, and the largest step over the samples is now 0.70 dB.
+
+## Model without a current ceiling
+The first cell law of the Verilog-A model was the softplus square law alone. Fitted over ±0.25 V around VGB, it held the transfer curve, but the model's 2 GHz tone gain fell only 0.02 dB at +10 dBm, and the output swung to −7.6 V (model bench, tt_27). The cell's current does not keep rising as a square: above VGB + 0.2 V the cascode node falls and the bottom device leaves saturation, so the drain current bends towards a ceiling (8.0 mA at +0.2 V, 13.2 mA at +0.4 V in the fixture's DC sweep). A velocity-saturation term that bends the law to linear could not follow this and fitted with 15 % rms error. The law is now the square law limited by a ceiling, i = i_sq/(1 + i_sq/i_max), fitted over ±0.45 V with 1.7 % rms error.
+
+## Model gain 0.2 dB high at every frequency
+The first model gave 6.99 dB at 2 GHz against the transistors' 6.78 dB at tt_27, with the same 0.2 dB offset from 0.1 to 3.5 GHz (`make model-check CORNER=tt_27`). The model took its wiring from the extracted core alone, but the top level adds 10 fF of estimated route to every line node, which lowers the gate line's impedance. The bench now reads those loads from circuit/almond_line.spice as well. The cells' gate loss was also missing: the fixture gives 0.083 mS at 2 GHz on each gate node, about 10 Ω behind the cell's 230 fF, and four such nodes take about 0.1 dB off the gate wave. With both, the model is within 0.04 dB at tt_27.
+
+## Termination fit stuck at the fast corner
+The gate-end fit of R into C and G started from the reactance at 1 MHz, where the replica's conductance dominates, and at ff_m40 and at code 15 it stopped 60 to 75 % away from the simulated impedance, so the model bench failed there (model bench). The fit now starts from the median reactance of the sweep at three scales and keeps the best, and it ends within 1 % at every corner.
+
+## Line slips that the trim hides
+Slips in the line wiring of the top level were tried as the model's planted fault on the model bench at tt_27. A drain section with the gate line's inductance moved the model's S21 error from 0.11 to 0.16 dB, a gate tap on a stub to 0.50 dB and two swapped drain taps to 0.39 dB, because the trim search restores the transistors' S21 at 2 GHz and the model follows the code that it keeps. None of these fails the model's row with margin, so the planted fault is the drain taps listed from the output end (tests/faults/reversed_drain_taps.patch). The transistors then reach the window only at code 15 at tt_27 (6.68 dB), while the model gives 10.1 dB at that code.
