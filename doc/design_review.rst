@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work (R1 to R10), and the first whole amplifier after it (R11 to R16). This table keeps each finding with its failing case, its severity, the fix that the design carries, and the test or run in this repository that covers it. A run marked *not yet run* belongs to a part that does not exist yet.
+The plan was reviewed before design work (R1 to R10), the first whole amplifier after it (R11 to R16), and the trimmed part and its model after the core was drawn (R17 to R19). This table keeps each finding with its failing case, its severity, the fix that the design carries, and the test or run in this repository that covers it. A run marked *not yet run* belongs to a part that does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -76,17 +76,17 @@ The plan was reviewed before design work (R1 to R10), and the first whole amplif
      - RF_OUT rises 57.6 to 68.3 mV above VDD at PD entry
      - medium
      - The DAC's unit gates rise through about 100 kΩ in PD, and the legs open about 160 ns after PD, so IG fades over about 100 ns
-     - row rf_out_peak at every corner (at most 18.7 mV, ff_m40)
+     - row rf_out_peak at every corner (at most 18.3 mV, ff_m40)
    * - R14
      - Wake-up is a slew of IG into the coupling capacitor, so 220 pF takes about 600 ns
      - medium
-     - The replica became a quarter cell, which doubles IG and brings wake-up with the 47 pF block to 142 to 202 ns. No fast-charge driver was added, so 220 pF still takes 536 to 821 ns. The largest coupling capacitor that meets 500 ns is 128 pF (ff_m40), recorded for the datasheet
+     - The replica became a quarter cell, which doubles IG and brings wake-up with the 47 pF block to 142 to 206 ns. No fast-charge driver was added, so 220 pF still takes 536 to 821 ns. The largest coupling capacitor that meets 500 ns is 128 pF (ff_m40), recorded for the datasheet
      - ``make wake-coupling`` (doc/corners.md)
    * - R15
      - S21 rises about 5 dB above the band at 100 MHz
      - low
-     - None in the circuit. S21 at 0.1 GHz is now 9.5 to 10 dB, because the drain block grew to 38.4 pF. The datasheet will show S21 from 0.1 to 10 GHz
-     - the datasheet's S-parameter plot, not yet made
+     - None in the circuit. S21 at 0.1 GHz is now 9.5 to 10 dB, because the drain block grew to 38.4 pF. The datasheet shows S21 from 0.1 to 10 GHz and tells the user so
+     - ``make plots``, doc/plots/sparams_s21.png, whose 0.1 GHz points read 9.5 to 10.0 dB
    * - R16
      - The cells' comments give a bias that the trimmed part does not run
      - low
@@ -97,3 +97,8 @@ The plan was reviewed before design work (R1 to R10), and the first whole amplif
      - high
      - None in the circuit yet. The locked row trims each corner at its own temperature and is met, but a held code does not remove the temperature drift of the fast corner. The trim procedure rejects a part that keeps code 0 or 15, whose S21 at 27 °C need not be near 7 dB. Holding the window needs a bias whose gain tracks less with temperature at the fast corner, or a code that the application changes with temperature
      - ``make drift`` at 27 °C, then −40, 0, 27, 55 and 85 °C at the held code, on the extracted core (Corners and crossings, Fixed-code drift over temperature)
+   * - R18
+     - At PD release VGB overshoots to 1.26 V (ff_85) to 1.54 V (ss_m40) 62 to 107 ns after the edge, then settles. IG charges the VGB decap while VCAS is still low, so the replica's cascode is off and cannot hold VGB
+     - low
+     - None. Wake-up stays within 142 to 206 ns and the tone gain after it is met, but the cells' current peak during the overshoot, which the choke carries, was not measured. Starting VCAS ahead of IG or clamping VGB would remove it
+     - the model bench's settling run at every corner (settling.txt, extracted core). The model's VGB settles without the overshoot, and the datasheet says so

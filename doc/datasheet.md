@@ -54,7 +54,7 @@ The testbenches place the macro on the board model below, and every figure of th
 
 ## Results
 
-The table gives every row of the specification at the five corners, from `signoff run signoff/almond_line.toml` on this tree followed by `make datasheet-table`. The worst margin is the distance from the worst figure to the nearer bound of its limit, and is positive when the row is met. The mismatch row (trim_mismatch) runs 20 fixed-seed samples at tt_27, and its cell gives their range. Stretch rows are printed and gate nothing. The two rows of the Verilog-A model (model_s21 and the stretch row p1db) are not measured, because the model is not built yet. Note that signoff's own table labels these figures "on the schematic", because the bias blocks are simulated as their schematics, while da_core is its extraction.
+The table gives every row of the specification at the five corners, from `signoff run signoff/almond_line.toml` on this tree followed by `make datasheet-table`, which generates the table from that run. The run ended SIGNOFF PASS. The worst margin is the distance from the worst figure to the nearer bound of its limit, and is positive when the row is met. The mismatch row (trim_mismatch) runs 20 fixed-seed samples at tt_27, and its cell gives their range. Stretch rows are printed and gate nothing. The two model rows (model_s21 and the stretch row p1db) come from the Verilog-A model, and every other row from the extracted core. Note that signoff's own table labels these figures "on the schematic", because the bias blocks are simulated as their schematics, while da_core is its extraction.
 
 | Row | Limit | tt_27 | ss_m40 | ff_85 | ss_85 | ff_m40 | Worst margin |
 |---|---|---|---|---|---|---|---|
@@ -72,8 +72,8 @@ The table gives every row of the specification at the five corners, from `signof
 | gain | at least 5.5 dB | 6.77 | 7.17 | 6.72 | 7.01 | 6.85 | 1.22 dB (ff_85) |
 | power | at most 50 mW | 12.1 |  |  |  |  | 37.9 mW (tt_27) |
 | startup | at least 10 uA | 668 | 545 | 770 | 706 | 589 | 535 uA (ss_m40) |
-| model_s21 | at most 0.5 dB | not measured | not measured | not measured | not measured | not measured | not measured |
-| p1db (stretch) | at least −12 dBm | not measured | not measured | not measured | not measured | not measured | not measured |
+| model_s21 | at most 0.5 dB | 0.00130 | 0.00850 | 0.0271 | 0.0201 | 0.000400 | 0.473 dB (ff_85) |
+| p1db (stretch) | at least −12 dBm | 2.22 | −1.52 | 5.09 | 0.268 | 5.64 | 10.5 dBm (ss_m40) |
 | pd_current (stretch) | at most 5 uA |  |  | 0.308 |  |  | 4.69 uA (ff_85) |
 | vdg_max | at most 1.95 V | 1.80 | 1.70 | 1.90 | 1.69 | 1.90 | 0.0500 V (ff_m40) |
 | rf_out_peak | at most 50 mV | 8.99 | 9.65 | 9.16 | 6.70 | 18.3 | 31.7 mV (ff_m40) |
@@ -93,9 +93,92 @@ The table gives every row of the specification at the five corners, from `signof
 | pd_current | supply current with PD high |
 | vdg_max, rf_out_peak | cascode drain-to-gate voltage, and RF_OUT above VDD, during PD entry |
 
+## Trim procedure
+
+Every part must be trimmed once on the tester, and the kept code is then driven on TRIM[3:0] in your application. `make trim` prints the procedure below together with the codes that the five corners and the mismatch samples keep.
+
+| Condition | Value |
+|---|---|
+| Supply | VDD 1.8 V |
+| Temperature | 27 °C, part soaked |
+| PD | low |
+| Ports | 50 Ω source at RF_IN and 50 Ω load at RF_OUT, both AC-coupled, 47 pF at the input |
+| Stimulus | 2 GHz continuous wave, −30 dBm available at RF_IN |
+| Measured | S21 at 2 GHz, referred to the package pins |
+
+The −30 dBm input is 18 dB below the specification's least input P1dB (−12 dBm) and about 29 dB below the model's lowest (−1.5 dBm at ss_m40), so the part is measured in small signal.
+
+1. Apply VDD with PD low and TRIM[3:0] at 0, and wait 1 µs for the bias to settle.
+2. Step TRIM[3:0] from code 0 to 15 (TRIM3 is the MSB). After each step, wait 1 µs and measure S21 at 2 GHz.
+3. Reject the part if S21 moves by less than 2 dB over the 16 codes, because the amplifier was then off.
+4. Keep the code whose S21 is nearest 7.0 dB. If two codes are equally near, keep the lower one.
+5. Reject the part if S21 at the kept code lies outside 6.25 to 7.75 dB.
+6. Reject the part if the kept code is 0 or 15, even inside the window. Its best code may lie outside the range, so its S21 at 27 °C need not be within half a step of 7 dB, and the drift at a held code (below) can then take it out of the window.
+7. Record the kept code with the part, and drive TRIM[3:0] with it at every temperature.
+
+The five corners keep codes 8, 9, 8, 9 and 5 (tt_27, ss_m40, ff_85, ss_85, ff_m40), and the 20 mismatch samples at tt_27 keep code 8 (9 samples) or 9 (11 samples), all from `make trim` on the extracted core. The records of `make mismatch` give codes 4 to 6 over 20 samples at ff_m40 and 9 to 10 at ss_85. No corner or sample keeps code 0 or 15, so the range has at least four codes to spare at each end.
+
+## Drift at a fixed code
+
+A part keeps the code that it was trimmed to at 27 °C, while the signed-off trim rows trim each corner at its own temperature. `make drift` trims three parts at 27 °C and 1.8 V and holds each code from −40 to 85 °C (extracted core, Corners and crossings, section Fixed-code drift over temperature).
+
+| Transistors and passives | Code | −40 °C | 0 °C | 27 °C | 55 °C | 85 °C |
+|---|---|---|---|---|---|---|
+| tt, typical | 8 | 7.25 dB | 6.93 dB | 6.78 dB | 6.66 dB | 6.59 dB |
+| ss, high | 9 | 7.29 dB | 7.23 dB | 7.21 dB | 7.19 dB | 7.15 dB |
+| ff, low | 7 | 7.56 dB | 7.25 dB | 6.74 dB | 6.36 dB | 6.09 dB |
+
+S21 at 2 GHz falls as the part warms. A typical part stays within 6.59 to 7.25 dB and a slow part within 7.15 to 7.29 dB, but a fast part with low passives moves by 1.48 dB and falls to 6.09 dB at 85 °C, below the 6.25 dB of the trimmed window. If your system needs 7 ± 0.75 dB over the whole temperature range, you must retrim a fast part with temperature or keep the amplifier above its 85 °C loss. This drift is open in the design review as R17. Only 1.8 V was run, and S21 was measured at 2 GHz alone.
+
+## Verilog-A model
+
+model/almond_line.va models the whole macro between RF_IN, RF_OUT, VDD, VSS, PD and TRIM[3:0], so that you can simulate a receiver without the transistors. Compile it with OpenVAF and load it in ngspice:
+
+```
+openvaf model/almond_line.va -o almond_line.osdi
+```
+
+```
+.control
+pre_osdi almond_line.osdi
+.endc
+Namp rf_in rf_out vdd 0 pd trim0 trim1 trim2 trim3 almond_line_model
+.include model_card.txt
+```
+
+The model holds the same lumped gate and drain lines as the circuit, each inductor with its fixed series resistance (Q 8 at 3 GHz), and four cells on them. Each cell has its gate resistance and Cgs, Cgd, Cds and an output conductance, and its drain current follows a square law from weak to strong inversion, limited by a current ceiling that the cascode sets, with one pole for the cascode node. This law sets both the small-signal gm at the bias and the compression. The gate line ends in RG to VGB, which is held by the bias through its own conductance and decoupled, and the drain line ends in RD and its DC block. PD and each TRIM bit are decoded against VDD/2 through smooth switches, the code selects VGB from a table of the 16 codes, and VGB settles after PD is released through two RC stages. The model draws the bias chain's own current from VDD, and the cells' current flows through the off-chip choke as in the circuit.
+
+Every parameter comes from block simulations at the same corner and trimmed code, made by the model bench (`python3 -m almond_line.model_bench`, a command bench of signoff/almond_line.toml). Nothing is typed in from an earlier run.
+
+| Parameters | Taken from |
+|---|---|
+| lg, ld, r_per_henry | circuit/almond_line.spice and circuit/line_inductor.spice |
+| cgs, r_gate, cgd, cds, tau_cell | admittances of the biased, extracted core at 2 GHz, less the pads and wiring |
+| gds | the same admittances at 100 MHz |
+| i_spec, v_th, v_slope, i_max | the first cell's DC transfer over VGB ± 0.45 V, held to its current and gm at the bias |
+| cpad_g, cpad_d | a lone MIM capacitor of each pad size in the same run |
+| cwire_* | the extracted core's wiring to VSS and the top level's estimated route loads |
+| rg, cvgb, g_bias, rd, cblock | fits to the admittances at the two line ends, up to 4 GHz |
+| vgb_0 to vgb_15, i_bias | operating points of the whole amplifier at each code |
+| tau_bias | the time that VGB takes to settle within 1 % after PD is released |
+
+The bench writes the parameters as model_card.txt in its run folder (build/signoff/almond_line/spec/model/CORNER after `signoff run`, or build/signoff/almond_line.sim.model/spec/model/CORNER after `make model-check CORNER=...`). A card is valid at its own corner, because the model has no temperature or process terms.
+
+The model is compared with the transistors on S21 at 2 GHz, at the same corner and code. The table is from `signoff run signoff/almond_line.toml` (the model, against the extracted core).
+
+| | tt_27 | ss_m40 | ff_85 | ss_85 | ff_m40 |
+|---|---|---|---|---|---|
+| Trimmed code | 8 | 9 | 8 | 9 | 5 |
+| S21 error at 2 GHz, limit 0.5 dB | 0.001 dB | 0.009 dB | 0.027 dB | 0.020 dB | 0.000 dB |
+| Input P1dB at 2 GHz, model | 2.2 dBm | −1.5 dBm | 5.1 dBm | 0.3 dBm | 5.6 dBm |
+
+TRANSISTOR_P1DB
+
+Note the model's limits. Its VGB rises smoothly to its final value, while the transistors' VGB overshoots to 1.26 V (ff_85) to 1.54 V (ss_m40) 62 to 107 ns after the release before it settles (the model bench's settling run at each corner, extracted core), so the model's wake-up is smoother than the circuit's and matches it only in its settling time. The model has no noise, no temperature terms and no drain knee, since its law is taken with the drain at VDD.
+
 ## Plots
 
-`make plots` runs `signoff sim benches/datasheet.toml sparams noise noise_band trim wake --corner tt_27,ss_m40,ff_85,ss_85,ff_m40 -j 2 --samples 0` into build/plots/runs and draws every plot below from those runs. All of them are on the extracted core, at each corner's own trimmed code. The whole target takes about 7 minutes.
+`make plots` runs `signoff sim benches/datasheet.toml sparams noise noise_band trim wake model --corner tt_27,ss_m40,ff_85,ss_85,ff_m40 -j 2 --samples 0` into build/plots/runs and draws every plot below from those runs. All of them are on the extracted core, at each corner's own trimmed code, and the last also shows the model. The whole target takes about 10 minutes.
 
 ![S21 from 0.1 to 10 GHz](plots/sparams_s21.png)
 
@@ -120,3 +203,13 @@ The plot gives the amplitude of the 2 GHz output tone, fitted over each period, 
 ![S21 at 2 GHz against the trim code](plots/trim_codes.png)
 
 S21 at 2 GHz rises with every code at every corner, by 0.34 to 0.68 dB a step, and each corner keeps the code nearest 7 dB (rings). The five corners keep codes 5 to 9, which leaves codes to spare at both ends of the range.
+
+![S21 of the model against the transistors](plots/model_s21.png)
+
+The model (dashed) follows the transistors (solid) at each corner's kept code to within −0.18 to +0.14 dB from 0.5 to 3.5 GHz, and within 0.16 dB at 0.1 GHz. Above the band it falls short, by 0.4 to 0.6 dB at 5 GHz and by up to 1.4 dB at 8 GHz, near the drain line's cutoff, so use the model for the band and below it.
+
+## Layout
+
+![da_core layout](plots/da_core_layout.png)
+
+The drawn core (da_core) holds the four cells, the line pads, the terminations, the VGB and VCAS decoupling and the drain DC block in 293 × 322 µm (94,239 µm², of which 33,630 µm² is MIM), and passes DRC and LVS in `signoff run signoff/da_core.toml`. `make layout` draws it from layout/da_core.tcl and `make layout-plot` draws this picture. The line inductors, the bias blocks and the pads lie outside the core, and the bias blocks are simulated as their schematics, with no layout in this repository.

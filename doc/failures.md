@@ -50,3 +50,6 @@ The gate-end fit of R into C and G started from the reactance at 1 MHz, where th
 
 ## Line slips that the trim hides
 Slips in the line wiring of the top level were tried as the model's planted fault on the model bench at tt_27. A drain section with the gate line's inductance moved the model's S21 error from 0.11 to 0.16 dB, a gate tap on a stub to 0.50 dB and two swapped drain taps to 0.39 dB, because the trim search restores the transistors' S21 at 2 GHz and the model follows the code that it keeps. None of these fails the model's row with margin, so the planted fault is the drain taps listed from the output end (tests/faults/reversed_drain_taps.patch). The transistors then reach the window only at code 15 at tt_27 (6.68 dB), while the model gives 10.1 dB at that code.
+
+## Negative output conductance at 2 GHz
+The first model bench took each cell's output conductance from the real part of the drain admittance at 2 GHz. At ss_m40 and ss_85 that part is negative, because the cascode feeds the drain back through its gate network at GHz, and ngspice refused the model card (gds out of bounds) in the first `signoff run` with the model. The bench now reads gds at 100 MHz (37 to 108 µS over the corners), and the model's S21 error at 2 GHz is 0.03 dB or less at every corner.
