@@ -27,6 +27,7 @@ TONE_LEVELS_DBM = (-30, -20, -16, -14, -12, -11, -10, -9, -8, -7, -6, -5, -4, -3
 TRANSISTOR_LEVELS_DBM = (-30, -12, -8, -6, -4, -3, -2, -1, 0, 1, 2, 3, 4, 6)
 TERMINATION_TOP = 4e9
 GDS_FREQUENCY = 100e6
+DRAIN_STEPS = 4
 RELEASE = 10.1e-9
 
 
@@ -198,6 +199,10 @@ def extract(folder, netlist, vdd):
     law = model_fit.fit_law(transfer[:, 0], transfer[:, 1], operating["vgb"], currents[0],
                             cell["gm"])
 
+    # drain's pull, held to the cell's gds at the bias
+    sweeps = [model_fit.read_transfer(folder / f"drain_{step}").T for step in range(DRAIN_STEPS)]
+    drain = model_fit.fit_drain(sweeps, currents[0], low_band["gds"], law["i_max"])
+
     # bias settling
     time, vgb = model_fit.read_transfer(folder / "settling.txt").T
     settle, _ = model_fit.settling_time(time, vgb, RELEASE)
@@ -217,7 +222,8 @@ def extract(folder, netlist, vdd):
         "r_gate": cell["gate_loss"] / (2 * math.pi * TONE * cell_cgs) ** 2,
         "cgd": cell["cgd"],
         "cds": cell["c_drain_node"] - pad_drain - core_wires["D1"],
-        "gds": low_band["gds"],
+        "lambda_0": drain["lambda_0"],
+        "lambda_1": drain["lambda_1"],
         "tau_cell": cell["tau_cell"],
         "i_spec": law["i_spec"],
         "v_th": law["v_th"],
@@ -237,7 +243,7 @@ def extract(folder, netlist, vdd):
     parameters["tau_bias"] = tau_bias
     parameters["i_bias"] = operating["supply_current"] - sum(currents)
 
-    for name in ("cgs", "cds", "gds", "i_bias"):
+    for name in ("cgs", "cds", "i_bias"):
         if parameters[name] <= 0:
             raise MeasurementError(f"extracted {name} = {parameters[name]:.4g} is not positive")
     report = {
@@ -245,6 +251,8 @@ def extract(folder, netlist, vdd):
         "s21_transistors_db": operating["s21_2g_db"],
         "gm_ms": cell["gm"] * 1e3,
         "law_error": law["error"],
+        "gds_us": low_band["gds"] * 1e6,
+        "drain_error": drain["error"],
         "settling_ns": settle * 1e9,
         "gate_end_error": gate_end["error"],
         "drain_end_error": drain_end["error"],

@@ -247,6 +247,41 @@ def fit_law(offsets, currents, bias, current, gm, window=0.45):
             "error": float(fit.fun)}
 
 
+def fit_drain(sweeps, bias_current, gds, i_max):
+    """Fit the drain's pull on the cell current, i = i_law (1 - lambda (VDD - VD)).
+
+    lambda = lambda_0 + lambda_1 (i_law / i_max)^2, with lambda_0 held so that the cell keeps
+    its small-signal gds at the bias. sweeps holds (drops, currents) at several gate levels,
+    each starting with the drain at VDD.
+    """
+    shares, slopes, weights = [], [], []
+    for drops, currents in sweeps:
+        drops = np.asarray(drops, dtype=float)
+        currents = np.asarray(currents, dtype=float)
+        if drops.shape != currents.shape or len(drops) < 5 or abs(drops[0]) > 1e-9:
+            raise MeasurementError("drain sweep must start at VDD and hold five points or more")
+        if currents[0] <= 0:
+            raise MeasurementError("drain sweep starts with no current")
+        inside = drops > 0
+        shares.append(np.full(np.count_nonzero(inside), currents[0] / i_max))
+        slopes.append((1 - currents[inside] / currents[0]) / drops[inside])
+        weights.append(np.full(np.count_nonzero(inside), currents[0]))
+    shares, slopes, weights = (np.concatenate(values) for values in (shares, slopes, weights))
+    lambda_base = gds / bias_current
+    base_share = bias_current / i_max
+
+    # Solve the weighted least squares for lambda_1 in closed form
+    basis = shares ** 2 - base_share ** 2
+    lambda_1 = float(np.sum(weights ** 2 * basis * (slopes - lambda_base))
+                     / np.sum(weights ** 2 * basis ** 2))
+    lambda_0 = lambda_base - lambda_1 * base_share ** 2
+    if lambda_0 < 0 or lambda_1 < 0:
+        raise MeasurementError(f"drain fit gave negative terms ({lambda_0:.3g}, {lambda_1:.3g} /V)")
+    model = lambda_0 + lambda_1 * shares ** 2
+    error = float(np.sqrt(np.mean(((model - slopes) * shares * i_max / bias_current) ** 2)))
+    return {"lambda_0": lambda_0, "lambda_1": lambda_1, "error": error}
+
+
 # Bias settling
 SETTLE_BAND = 0.01
 

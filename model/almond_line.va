@@ -23,7 +23,8 @@ parameter real cgs = 0 from [0:inf);
 parameter real r_gate = 1 from (0:inf);
 parameter real cgd = 0 from [0:inf);
 parameter real cds = 0 from [0:inf);
-parameter real gds = 0 from [0:inf);
+parameter real lambda_0 = 0 from [0:inf);
+parameter real lambda_1 = 0 from [0:inf);
 parameter real tau_cell = 0 from [0:inf);
 parameter real i_spec = 1m from (0:inf);
 parameter real v_th = 0.5;
@@ -101,6 +102,16 @@ analog function real cell_current;
     end
 endfunction
 
+// output conductance, growing with the cell's current as the cascode runs out of headroom
+analog function real drain_pull;
+    input current, drop, i_max, lambda_0, lambda_1;
+    real current, drop, i_max, lambda_0, lambda_1, share;
+    begin
+        share = current / i_max;
+        drain_pull = current * (1 - (lambda_0 + lambda_1 * share * share) * drop);
+    end
+endfunction
+
 analog begin
     // decode PD and TRIM against half the supply
     half_vdd = 0.5 * V(VDD, VSS);
@@ -167,14 +178,14 @@ analog begin
     I(c2, VSS) <+ V(c2, i2) + ddt(tau_cell * V(c2, VSS));
     I(c3, VSS) <+ V(c3, i3) + ddt(tau_cell * V(c3, VSS));
     I(c4, VSS) <+ V(c4, i4) + ddt(tau_cell * V(c4, VSS));
-    I(d1, VSS) <+ cell_current(V(c1, VSS), i_spec, v_th, v_slope, i_max);
-    I(d2, VSS) <+ cell_current(V(c2, VSS), i_spec, v_th, v_slope, i_max);
-    I(d3, VSS) <+ cell_current(V(c3, VSS), i_spec, v_th, v_slope, i_max);
-    I(d4, VSS) <+ cell_current(V(c4, VSS), i_spec, v_th, v_slope, i_max);
-    I(d1, VDD) <+ gds * V(d1, VDD);
-    I(d2, VDD) <+ gds * V(d2, VDD);
-    I(d3, VDD) <+ gds * V(d3, VDD);
-    I(d4, VDD) <+ gds * V(d4, VDD);
+    I(d1, VSS) <+ drain_pull(cell_current(V(c1, VSS), i_spec, v_th, v_slope, i_max),
+                              V(VDD, d1), i_max, lambda_0, lambda_1);
+    I(d2, VSS) <+ drain_pull(cell_current(V(c2, VSS), i_spec, v_th, v_slope, i_max),
+                              V(VDD, d2), i_max, lambda_0, lambda_1);
+    I(d3, VSS) <+ drain_pull(cell_current(V(c3, VSS), i_spec, v_th, v_slope, i_max),
+                              V(VDD, d3), i_max, lambda_0, lambda_1);
+    I(d4, VSS) <+ drain_pull(cell_current(V(c4, VSS), i_spec, v_th, v_slope, i_max),
+                              V(VDD, d4), i_max, lambda_0, lambda_1);
     I(g1, d1) <+ ddt(cgd * V(g1, d1));
     I(g2, d2) <+ ddt(cgd * V(g2, d2));
     I(g3, d3) <+ ddt(cgd * V(g3, d3));

@@ -270,3 +270,32 @@ def test_deck_placeholders(tmp_path):
     assert "V1 a 0 1.8" in fill(template, {"header": "h.spice", "level": 1.8})
     with pytest.raises(MeasurementError):
         fill(template, {"header": "h.spice"})
+
+
+def drain_sweeps(lambda_0, lambda_1, i_max, levels):
+    drops = np.arange(0, 1.0001, 0.02)
+    return [(drops, level * (1 - (lambda_0 + lambda_1 * (level / i_max) ** 2) * drops))
+            for level in levels]
+
+
+def test_drain_fit():
+    print("checking the drain's pull of 0.04 /V plus 0.18 /V at the ceiling is read back")
+    i_max, bias = 17.5e-3, 1.5e-3
+    gds = bias * (0.04 + 0.18 * (bias / i_max) ** 2)
+    fit = model_fit.fit_drain(drain_sweeps(0.04, 0.18, i_max, (bias, 6e-3, 11e-3, 14e-3)),
+                              bias, gds, i_max)
+    assert fit["lambda_0"] == pytest.approx(0.04, rel=1e-6)
+    assert fit["lambda_1"] == pytest.approx(0.18, rel=1e-6)
+    assert fit["error"] < 1e-9
+    doubled = model_fit.fit_drain(drain_sweeps(0.04, 0.36, i_max, (bias, 6e-3, 11e-3, 14e-3)),
+                                  bias, gds, i_max)
+    assert doubled["lambda_1"] > 1.9 * fit["lambda_1"]
+
+
+def test_drain_sweep_not_from_vdd_fails():
+    print("checking a drain sweep that does not start at VDD is refused")
+    drops, currents = drain_sweeps(0.04, 0.18, 17.5e-3, (1.5e-3,))[0]
+    with pytest.raises(MeasurementError):
+        model_fit.fit_drain([(drops + 0.1, currents)], 1.5e-3, 60e-6, 17.5e-3)
+    with pytest.raises(MeasurementError):
+        model_fit.fit_drain([(drops[:3], currents[:3])], 1.5e-3, 60e-6, 17.5e-3)

@@ -66,7 +66,7 @@ Vpadd padd 0 dc 0 ac 0
 
 .control
 set num_threads=1
-shell rm -f cell_currents.txt transfer.txt y_v*
+shell rm -f cell_currents.txt transfer.txt y_v* drain_*
 
 * read the cells' currents
 op
@@ -82,6 +82,17 @@ dc vsweep -0.45 0.45 0.005
 let current = i(vid1)
 wrdata transfer.txt current
 destroy all
+
+* sweep the first cell's drain down from VDD at four gate steps
+foreach step 0 1 2 3
+  let offset = 0.15*$step
+  alter vsweep dc = offset
+  dc vid1 0 1 0.02
+  let current = i(vid1)
+  wrdata drain_$step current
+  destroy all
+end
+alter vsweep dc = 0
 
 * excite one port at a time
 foreach port vg1 vg2 vg3 vg4 vgt vd1 vd2 vd3 vd4 vdt vpadg vpadd
