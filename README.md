@@ -37,8 +37,8 @@ Each cell gives the figure on the extracted core first and on the schematic in p
 | Bias start-up current (µA) | at least 10 µA | 668 (668) | 545 (545) | 770 (770) | 706 (706) | 589 (589) |
 | Cascode drain to gate at PD entry (V) | at most 1.95 V | 1.80 (1.80) | 1.70 (1.70) | 1.90 (1.90) | 1.69 (1.70) | 1.90 (1.90) |
 | RF_OUT above VDD at PD entry (mV) | at most 50 mV | 9.0 (9.2) | 9.6 (9.5) | 9.2 (9.2) | 6.7 (6.0) | 18.3 (18.4) |
-| Model S21 error at 2 GHz (dB) | at most 0.5 dB | 0.001 | 0.009 | 0.027 | 0.020 | 0.000 |
-| Input P1dB at 2 GHz on the model, stretch (dBm) | at least −12 dBm | 2.2 | −1.5 | 5.1 | 0.3 | 5.6 |
+| Model S21 error at 2 GHz (dB) | at most 0.5 dB | 0.023 | 0.024 | 0.009 | 0.034 | 0.023 |
+| Input P1dB at 2 GHz on the model, stretch (dBm) | at least −12 dBm | 0.4 | −2.7 | 2.1 | −0.9 | 2.4 |
 
 S21 at 2 GHz after trim over 20 fixed-seed mismatch samples at tt_27 is 6.69 to 7.31 dB on the extracted core (6.70 to 7.28 dB on the schematic), against 6.25 to 7.75 dB. `build/signoff/almond_line/spec/table.md` holds every figure of the run. The two model rows compare the Verilog-A model (model/almond_line.va), whose parameters the model bench extracts from the extracted core and the bias blocks at the same corner and code, with the transistors, and have no schematic figure. The run ends SIGNOFF PASS, and signoff/pending is empty. doc/datasheet.md carries the same figures with their margins, the model, the trim procedure and the drift of a trimmed part over temperature. Note that a fast part with low passives, trimmed at 27 °C and held at its code, falls to 6.09 dB at 85 °C (`make drift`), which the design review keeps open as R17. The drawn core passes `signoff run signoff/da_core.toml` (DRC, LVS, extraction, its area of 94,239 µm² and the stagger of its line nodes), and the records made outside CI are in doc/corners.md.
 

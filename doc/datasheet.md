@@ -72,8 +72,8 @@ The table gives every row of the specification at the five corners, from `signof
 | gain | at least 5.5 dB | 6.77 | 7.17 | 6.72 | 7.01 | 6.85 | 1.22 dB (ff_85) |
 | power | at most 50 mW | 12.1 |  |  |  |  | 37.9 mW (tt_27) |
 | startup | at least 10 uA | 668 | 545 | 770 | 706 | 589 | 535 uA (ss_m40) |
-| model_s21 | at most 0.5 dB | 0.00130 | 0.00850 | 0.0271 | 0.0201 | 0.000400 | 0.473 dB (ff_85) |
-| p1db (stretch) | at least −12 dBm | 2.22 | −1.52 | 5.09 | 0.268 | 5.64 | 10.5 dBm (ss_m40) |
+| model_s21 | at most 0.5 dB | 0.0226 | 0.0238 | 0.00860 | 0.0336 | 0.0229 | 0.466 dB (ss_85) |
+| p1db (stretch) | at least −12 dBm | 0.410 | −2.69 | 2.10 | −0.870 | 2.43 | 9.31 dBm (ss_m40) |
 | pd_current (stretch) | at most 5 uA |  |  | 0.308 |  |  | 4.69 uA (ff_85) |
 | vdg_max | at most 1.95 V | 1.80 | 1.70 | 1.90 | 1.69 | 1.90 | 0.0500 V (ff_m40) |
 | rf_out_peak | at most 50 mV | 8.99 | 9.65 | 9.16 | 6.70 | 18.3 | 31.7 mV (ff_m40) |
@@ -106,7 +106,7 @@ Every part must be trimmed once on the tester, and the kept code is then driven 
 | Stimulus | 2 GHz continuous wave, −30 dBm available at RF_IN |
 | Measured | S21 at 2 GHz, referred to the package pins |
 
-The −30 dBm input is 18 dB below the specification's least input P1dB (−12 dBm) and about 29 dB below the model's lowest (−1.5 dBm at ss_m40), so the part is measured in small signal.
+The −30 dBm input is 18 dB below the specification's least input P1dB (−12 dBm) and about 26 dB below the transistors' lowest (−4.1 dBm at ss_m40, `make linearity`), so the part is measured in small signal.
 
 1. Apply VDD with PD low and TRIM[3:0] at 0, and wait 1 µs for the bias to settle.
 2. Step TRIM[3:0] from code 0 to 15 (TRIM3 is the MSB). After each step, wait 1 µs and measure S21 at 2 GHz.
@@ -146,7 +146,7 @@ Namp rf_in rf_out vdd 0 pd trim0 trim1 trim2 trim3 almond_line_model
 .include model_card.txt
 ```
 
-The model holds the same lumped gate and drain lines as the circuit, each inductor with its fixed series resistance (Q 8 at 3 GHz), and four cells on them. Each cell has its gate resistance and Cgs, Cgd, Cds and an output conductance, and its drain current follows a square law from weak to strong inversion, limited by a current ceiling that the cascode sets, with one pole for the cascode node. This law sets both the small-signal gm at the bias and the compression. The gate line ends in RG to VGB, which is held by the bias through its own conductance and decoupled, and the drain line ends in RD and its DC block. PD and each TRIM bit are decoded against VDD/2 through smooth switches, the code selects VGB from a table of the 16 codes, and VGB settles after PD is released through two RC stages. The model draws the bias chain's own current from VDD, and the cells' current flows through the off-chip choke as in the circuit.
+The model holds the same lumped gate and drain lines as the circuit, each inductor with its fixed series resistance (Q 8 at 3 GHz), and four cells on them. Each cell has its gate resistance and Cgs, Cgd and Cds, and its drain current follows a square law from weak to strong inversion, limited by a current ceiling that the cascode sets, with one pole for the cascode node. The current falls as the drain swings below VDD, by an output conductance that grows with the cell's current as the cascode runs out of headroom. These laws set both the small-signal gm and gds at the bias and the compression. The gate line ends in RG to VGB, which is held by the bias through its own conductance and decoupled, and the drain line ends in RD and its DC block. PD and each TRIM bit are decoded against VDD/2 through smooth switches, the code selects VGB from a table of the 16 codes, and VGB settles after PD is released through two RC stages. The model draws the bias chain's own current from VDD, and the cells' current flows through the off-chip choke as in the circuit.
 
 Every parameter comes from block simulations at the same corner and trimmed code, made by the model bench (`python3 -m almond_line.model_bench`, a command bench of signoff/almond_line.toml). Nothing is typed in from an earlier run.
 
@@ -154,7 +154,7 @@ Every parameter comes from block simulations at the same corner and trimmed code
 |---|---|
 | lg, ld, r_per_henry | circuit/almond_line.spice and circuit/line_inductor.spice |
 | cgs, r_gate, cgd, cds, tau_cell | admittances of the biased, extracted core at 2 GHz, less the pads and wiring |
-| gds | the same admittances at 100 MHz |
+| lambda_0, lambda_1 | drain sweeps of the first cell at four gate levels, held to its gds from the admittances at 100 MHz |
 | i_spec, v_th, v_slope, i_max | the first cell's DC transfer over VGB ± 0.45 V, held to its current and gm at the bias |
 | cpad_g, cpad_d | a lone MIM capacitor of each pad size in the same run |
 | cwire_* | the extracted core's wiring to VSS and the top level's estimated route loads |
@@ -169,12 +169,12 @@ The model is compared with the transistors on S21 at 2 GHz, at the same corner a
 | | tt_27 | ss_m40 | ff_85 | ss_85 | ff_m40 |
 |---|---|---|---|---|---|
 | Trimmed code | 8 | 9 | 8 | 9 | 5 |
-| S21 error at 2 GHz, limit 0.5 dB | 0.001 dB | 0.009 dB | 0.027 dB | 0.020 dB | 0.000 dB |
-| Input P1dB at 2 GHz, model | 2.2 dBm | −1.5 dBm | 5.1 dBm | 0.3 dBm | 5.6 dBm |
+| S21 error at 2 GHz, limit 0.5 dB | 0.023 dB | 0.024 dB | 0.009 dB | 0.034 dB | 0.023 dB |
+| Input P1dB at 2 GHz, model | 0.4 dBm | −2.7 dBm | 2.1 dBm | −0.9 dBm | 2.4 dBm |
 
-TRANSISTOR_P1DB
+The specification takes P1dB on the model, because a tone sweep through the transistors is too long for every run. `make linearity` runs that sweep once at each corner outside CI (a 2 GHz tone stepped from −30 to +6 dBm through the trimmed amplifier, extracted core) and gives −0.8, −4.1, 1.0, −2.1 and 1.1 dBm at tt_27, ss_m40, ff_85, ss_85 and ff_m40. The model's P1dB is 1.1 to 1.4 dB higher than the transistors' at every corner, so subtract about 1.5 dB from the model's figure when you budget linearity. Both stay at least 7.9 dB above the specification's −12 dBm.
 
-Note the model's limits. Its VGB rises smoothly to its final value, while the transistors' VGB overshoots to 1.26 V (ff_85) to 1.54 V (ss_m40) 62 to 107 ns after the release before it settles (the model bench's settling run at each corner, extracted core), so the model's wake-up is smoother than the circuit's and matches it only in its settling time. The model has no noise, no temperature terms and no drain knee, since its law is taken with the drain at VDD.
+Note the model's limits. Its VGB rises smoothly to its final value, while the transistors' VGB overshoots to 1.26 V (ff_85) to 1.54 V (ss_m40) 62 to 107 ns after the release before it settles (the model bench's settling run at each corner, extracted core), so the model's wake-up is smoother than the circuit's and matches it only in its settling time. The model has no noise and no temperature terms, and its drain's pull is fitted only down to 1 V below VDD.
 
 ## Plots
 
