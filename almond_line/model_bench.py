@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 SOURCE = ROOT / "model" / "almond_line.va"
 PLACEHOLDER = re.compile(r"@(\w+)@")
+CORNERS = ("tt_27", "ss_m40", "ff_85", "ss_85", "ff_m40")
 
 # tone and sweep settings
 TONE = 2e9
@@ -128,9 +129,6 @@ def transistor_tones():
     return 0
 
 
-CORNERS = ("tt_27", "ss_m40", "ff_85", "ss_85", "ff_m40")
-
-
 def printed(log, name):
     """Return the value that a command bench printed as 'name = number' in its log."""
     values = [line.split("=", 1)[1] for line in model_fit.read_text(log).splitlines()
@@ -161,7 +159,7 @@ def linearity(out):
     return 0
 
 
-def extract(folder, netlist, vdd):
+def extract(folder, netlist):
     """Read the transistor runs and return the model's parameters."""
     text = Path(netlist).read_text()
     operating = model_fit.read_values(folder / "operating_point.txt")
@@ -281,7 +279,7 @@ def main():
     simulate(folder, "fixture", fill(DECKS / "fixture.spice", values))
     progress("recording the bias settling")
     simulate(folder, "settling", fill(DECKS / "settling.spice", values))
-    parameters, report = extract(folder, netlist, vdd)
+    parameters, report = extract(folder, netlist)
     (folder / "model_card.txt").write_text(".model almond_line_model almond_line\n"
                                            + model_card(parameters) + "\n")
 

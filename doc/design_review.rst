@@ -102,3 +102,8 @@ The plan was reviewed before design work (R1 to R10), the first whole amplifier 
      - low
      - None. Wake-up stays within 142 to 206 ns and the tone gain after it is met, but the cells' current peak during the overshoot, which the choke carries, was not measured. Starting VCAS ahead of IG or clamping VGB would remove it
      - the model bench's settling run at every corner (settling.txt, extracted core). The model's VGB settles without the overshoot, and the datasheet says so
+   * - R19
+     - The model's input P1dB at 2 GHz is 1.1 to 1.4 dB above the trimmed transistors' at every corner (0.4 against −0.8 dBm at tt_27, −2.7 against −4.1 dBm at ss_m40)
+     - low
+     - The model carries the cell's quasi-static law and the drain's pull on its current, which halved an earlier gap of 2.3 to 4.6 dB. The rest is not modelled, and the datasheet tells the user to take about 1.5 dB off the model's figure. The stretch row's limit of −12 dBm is met by 7.9 dB on the transistors
+     - ``make linearity`` (the model bench and a tone sweep of the transistors at the five corners, extracted core)

@@ -299,3 +299,20 @@ def test_drain_sweep_not_from_vdd_fails():
         model_fit.fit_drain([(drops + 0.1, currents)], 1.5e-3, 60e-6, 17.5e-3)
     with pytest.raises(MeasurementError):
         model_fit.fit_drain([(drops[:3], currents[:3])], 1.5e-3, 60e-6, 17.5e-3)
+
+
+def test_printed_figure(tmp_path):
+    print("checking a figure printed once is read, and a missing or repeated one fails")
+    from almond_line.model_bench import printed
+
+    log = tmp_path / "command.log"
+    log.write_text("model: fitting\ncode = 8\np1db_in_dbm = 0.41\n")
+    assert printed(log, "p1db_in_dbm") == pytest.approx(0.41)
+    with pytest.raises(MeasurementError):
+        printed(log, "s21_error_db")
+    log.write_text("p1db_in_dbm = 0.41\np1db_in_dbm = 0.52\n")
+    with pytest.raises(MeasurementError):
+        printed(log, "p1db_in_dbm")
+    log.write_text("p1db_in_dbm = nan\n")
+    with pytest.raises(MeasurementError):
+        printed(log, "p1db_in_dbm")
