@@ -387,19 +387,25 @@ def parse_number(field, where):
     return value
 
 
-def read_values(path):
-    """Read 'name value' lines into a dict, refusing repeats and garbled lines."""
-    values = {}
+def read_pairs(path, meaning):
+    """Yield (where, first, second) for each line of two fields, refusing any other line."""
     for number, line in enumerate(read_text(path).splitlines(), start=1):
         fields = line.split()
         if not fields:
             continue
         where = f"{path}:{number}"
         if len(fields) != 2:
-            raise MeasurementError(f"{where}: expected 'name value', found {line.strip()!r}")
-        if fields[0] in values:
-            raise MeasurementError(f"{where}: {fields[0]} is repeated")
-        values[fields[0]] = parse_number(fields[1], where)
+            raise MeasurementError(f"{where}: expected '{meaning}', found {line.strip()!r}")
+        yield where, fields[0], fields[1]
+
+
+def read_values(path):
+    """Read 'name value' lines into a dict, refusing repeats and garbled lines."""
+    values = {}
+    for where, name, field in read_pairs(path, "name value"):
+        if name in values:
+            raise MeasurementError(f"{where}: {name} is repeated")
+        values[name] = parse_number(field, where)
     for name in ("code", "s21_2g_db", "supply_current", "vgb", "vcas"):
         if name not in values:
             raise MeasurementError(f"{path}: {name} is missing")
@@ -409,17 +415,11 @@ def read_values(path):
 def read_code_table(path):
     """Read VGB at each of the 16 codes, in code order."""
     table = {}
-    for number, line in enumerate(read_text(path).splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        where = f"{path}:{number}"
-        if len(fields) != 2:
-            raise MeasurementError(f"{where}: expected 'code vgb', found {line.strip()!r}")
-        code = parse_number(fields[0], where)
+    for where, code_field, field in read_pairs(path, "code vgb"):
+        code = parse_number(code_field, where)
         if code != int(code) or not 0 <= code <= 15 or int(code) in table:
-            raise MeasurementError(f"{where}: code {fields[0]!r} is out of range or repeated")
-        table[int(code)] = parse_number(fields[1], where)
+            raise MeasurementError(f"{where}: code {code_field!r} is out of range or repeated")
+        table[int(code)] = parse_number(field, where)
     if sorted(table) != list(range(16)):
         raise MeasurementError(f"{path}: codes {sorted(set(range(16)) - set(table))} are missing")
     return [table[code] for code in range(16)]
