@@ -128,7 +128,7 @@ A part keeps the code that it was trimmed to at 27 °C, while the signed-off tri
 | ss, high | 9 | 7.29 dB | 7.23 dB | 7.21 dB | 7.19 dB | 7.15 dB |
 | ff, low | 7 | 7.56 dB | 7.25 dB | 6.74 dB | 6.36 dB | 6.09 dB |
 
-S21 at 2 GHz falls as the part warms. A typical part stays within 6.59 to 7.25 dB and a slow part within 7.15 to 7.29 dB, but a fast part with low passives moves by 1.48 dB and falls to 6.09 dB at 85 °C, below the 6.25 dB of the trimmed window. If your system needs 7 ± 0.75 dB over the whole temperature range, you must retrim a fast part with temperature or keep the amplifier above its 85 °C loss. This drift is open in the design review as R17. Only 1.8 V was run, and S21 was measured at 2 GHz alone.
+S21 at 2 GHz falls as the part warms. A typical part stays within 6.59 to 7.25 dB and a slow part within 7.15 to 7.29 dB, but a fast part with low passives moves by 1.48 dB and falls to 6.09 dB at 85 °C, below the 6.25 dB of the trimmed window. If your system needs 7 ± 0.75 dB over the whole temperature range, a fast part needs a code that changes with temperature, or your gain budget must allow S21 down to 6.09 dB at 85 °C. This drift is open in the design review as R17. Only 1.8 V was run, and S21 was measured at 2 GHz alone.
 
 ## Verilog-A model
 
@@ -206,7 +206,7 @@ S21 at 2 GHz rises with every code at every corner, by 0.34 to 0.68 dB a step, a
 
 ![S21 of the model against the transistors](plots/model_s21.png)
 
-The model (dashed) follows the transistors (solid) at each corner's kept code to within −0.18 to +0.14 dB from 0.5 to 3.5 GHz, and within 0.16 dB at 0.1 GHz. Above the band it falls short, by 0.4 to 0.6 dB at 5 GHz and by up to 1.4 dB at 8 GHz, near the drain line's cutoff, so use the model for the band and below it.
+The model (dashed) follows the transistors (solid) at each corner's kept code to within −0.20 to +0.11 dB from 0.5 to 3.5 GHz, and within 0.13 dB at 0.1 GHz. Above the band it falls short, by 0.4 to 0.6 dB at 5 GHz and by up to 1.4 dB at 8 GHz, near the drain line's cutoff, so use the model in the band and below it.
 
 ## Layout
 
