@@ -15,6 +15,7 @@ Each target runs `signoff sim` on the project's own benches, at most three simul
 | `make headroom-corners` | `make headroom` at tt_27, ss_m40, ff_85, ss_85 and ff_m40 | 6 s |
 | `make wake-coupling` | the wake bench with 47 pF, 220 pF and 1 nF of input coupling at the five corners, then a 6-step search at the worst corner | 65 min |
 | `make drift` | the trim bench at 27 °C at the three corners of benches/drift.toml, then the drift bench at each corner's code from −40 to 85 °C | 31 s |
+| `make linearity` | the model bench and a 2 GHz tone sweep through the trimmed transistors (benches/linearity.toml) at the five corners | 20 min |
 
 Start the targets with the project's venv first on PATH (the Makefile puts $(VENV)/bin there, so `make crossings VENV=/path/to/venv` also works).
 
@@ -147,6 +148,20 @@ The corners pair the transistors with the passives as the locked corners do (ss 
 | ff_1v8_low | ff, passives low | 7 | 7.56 | 7.25 | 6.74 | 6.36 | 6.09 | 0.91 at 85 C | no |
 
 At a held code S21 falls as the part warms. The ss part with high passives moves by only 0.14 dB from −40 to 85 °C and the typical part by 0.67 dB, but the ff part with low passives moves by 1.48 dB, 0.82 dB above its 27 °C value when cold and 0.65 dB below it when hot. That part leaves the window at 85 °C (6.09 dB, against 6.25 dB) although it trims to 6.74 dB at 27 °C. The drift alone is larger than the 0.75 dB half-window, so a part whose 27 °C S21 is not close to 7 dB can leave the window at either end of temperature. The trim procedure therefore rejects a part that keeps code 0 or 15. The review table lists the ff case as R17. Only 1.8 V was run, and S21 is measured at 2 GHz alone.
+
+## Compression of the model and the transistors
+
+The specification takes the input P1dB at 2 GHz on the Verilog-A model. `make linearity` runs the model bench and, beside it, the same tone sweep through the trimmed transistors (benches/model/tones.spice): the trim search at 2 GHz, then a 2 GHz tone at −30, −12, −8, −6, −4 to +4 in 1 dB steps and +6 dBm available, each for 20 ns, with the gain read from the last ten periods. The compression point is interpolated between the two levels around 1 dB of gain loss from the −30 dBm gain. da_core is the extracted layout and the bias blocks are their schematics.
+
+| Corner | Code | Model P1dB (dBm) | Transistors P1dB (dBm) | Model less transistors (dB) |
+|---|---|---|---|---|
+| tt_27 | 8 | 0.4 | −0.8 | +1.3 |
+| ss_m40 | 9 | −2.7 | −4.1 | +1.4 |
+| ff_85 | 8 | 2.1 | 1.0 | +1.1 |
+| ss_85 | 9 | −0.9 | −2.1 | +1.2 |
+| ff_m40 | 5 | 2.4 | 1.1 | +1.4 |
+
+The model compresses later than the transistors by 1.1 to 1.4 dB at every corner, and the two keep the same order of corners (ss_m40 lowest, the fast corners highest). At tt_27, ff_85 and ff_m40 the transistors' gain first rises before it falls, most at ff_m40 (0.89 dB above its −30 dBm gain at −6 dBm), whose low code runs the cells nearest their square law. At ss_m40 and ss_85 it only falls. Every corner meets the specification's −12 dBm by 7.9 dB or more on both. The review table lists the gap as R19.
 
 ## Cases that miss a row
 
