@@ -8,6 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from almond_line import records
 from almond_line.errors import MeasurementError
 
 VALUES = "build/signoff/almond_line/spec/values.csv"
@@ -66,16 +67,6 @@ def read_config(path, root="."):
     return corners, rows
 
 
-def parse_value(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasurementError(f"{where}: value {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise MeasurementError(f"{where}: value {text!r} is not finite")
-    return value
-
-
 def read_values(path):
     """Return {row: [(corner, sample or None, value, unit, netlist)]} in file order."""
     path = Path(path)
@@ -109,7 +100,7 @@ def read_values(path):
             if (row, corner, sample) in seen:
                 raise MeasurementError(f"{where}: {row} at {place} appears twice")
             seen.add((row, corner, sample))
-            value = parse_value(fields[index["value"]].strip(), where)
+            value = records.parse_number(fields[index["value"]].strip(), f"{where}: value")
             values.setdefault(row, []).append(
                 (corner, sample, value, fields[index["unit"]].strip(),
                  fields[index["netlist"]].strip()))

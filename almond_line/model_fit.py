@@ -8,6 +8,7 @@ import numpy as np
 from scipy import optimize, signal
 
 from almond_line.errors import MeasurementError
+from almond_line.records import parse_number
 
 CORE = "da_core"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -375,16 +376,6 @@ def read_text(path):
     if not path.is_file():
         raise MeasurementError(f"{path}: file not found")
     return path.read_text()
-
-
-def parse_number(field, where):
-    try:
-        value = float(field)
-    except ValueError:
-        raise MeasurementError(f"{where}: {field!r} is not a number") from None
-    if not math.isfinite(value):
-        raise MeasurementError(f"{where}: {field!r} is not finite")
-    return value
 
 
 def read_pairs(path, meaning):
