@@ -32,7 +32,29 @@ Xdut rf_in rf_out vdd 0 pd trim0 trim1 trim2 trim3 almond_line
 .control
 * release PD with the tone applied
 tran 20p $&wake_stop 0 20p
-linearize v(p2)
+linearize v(p2) v(xdut.vgb) i(vdd)
 wrdata wake.txt v(p2)
+let final_start = wake_stop - 50n
+
+* take VGB's peak and final mean
+* The peak is read on VGB unfiltered, so it includes the tone's own ripple on that node.
+meas tran vgb_peak max v(xdut.vgb) from=10n to=$&wake_stop
+meas tran vgb_final avg v(xdut.vgb) from=$&final_start to=$&wake_stop
+let vgb_overshoot_mv = (vgb_peak - vgb_final)*1e3
+echo "vgb_overshoot_mv = $&vgb_overshoot_mv"
+
+* average the supply over one tone period
+* The tone modulates the supply current at 2 and 4 GHz, so its peak is taken on a running
+* mean over one 0.5 ns period (the difference of the running charge), which nulls both.
+let supply = -i(vdd)
+let charge = integ(supply)
+let last = length(time) - 1
+let lag = floor(0.5n/(time[1] - time[0]) + 0.5)
+let window_mean = (charge[lag, last] - charge[0, last - lag])/(time[lag, last] - time[0, last - lag])
+let after_release = time[0, last - lag] ge 10n
+let supply_peak = vecmax(window_mean*after_release)
+meas tran supply_final avg supply from=$&final_start to=$&wake_stop
+let supply_overshoot_pct = (supply_peak/supply_final - 1)*100
+echo "supply_overshoot_pct = $&supply_overshoot_pct"
 .endc
 .end
