@@ -2,12 +2,17 @@
 .include line_inductor.spice
 
 * line inductance per section
-.param lg=1.868n ld=2.548n
+* Both were raised from 1.868 and 2.548 nH when the cells were redrawn with short fingers,
+* whose slower cascode node and gate resistance tilted the band down at the slow corners.
+.param lg=2.055n ld=2.701n
+
+* estimated gate resistance of each cell, from the drawn core's resistance table
+.param rgate_cell=2.47
 
 .subckt almond_line RF_IN RF_OUT VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3
 
 * Build the gate line
-* Lg = 1.868 nH and Cg = 0.352 pF give 73 ohm and a 12.4 GHz cutoff
+* Lg = 2.055 nH and Cg = 0.342 pF give 78 ohm and a 12.0 GHz cutoff
 XLG0 RF_IN G1 line_inductor l={lg/2}
 XLG1 G1 G2 line_inductor l={lg}
 XLG2 G2 G3 line_inductor l={lg}
@@ -15,7 +20,7 @@ XLG3 G3 G4 line_inductor l={lg}
 XLG4 G4 GT line_inductor l={lg/2}
 
 * Build the drain line
-* Ld = 2.548 nH and Cd = 0.526 pF give 70 ohm and an 8.69 GHz cutoff, 0.7 of the gate line's
+* Ld = 2.701 nH and Cd = 0.522 pF give 72 ohm and an 8.48 GHz cutoff, 0.71 of the gate line's
 XLD0 DT D1 line_inductor l={ld/2}
 XLD1 D1 D2 line_inductor l={ld}
 XLD2 D2 D3 line_inductor l={ld}
@@ -23,7 +28,7 @@ XLD3 D3 D4 line_inductor l={ld}
 XLD4 D4 RF_OUT line_inductor l={ld/2}
 
 * Place the blocks
-XCORE G1 G2 G3 G4 D1 D2 D3 D4 GT DT VGB VCAS PD PDB VSS da_core
+XCORE G1C G2C G3C G4C D1 D2 D3 D4 GT DT VGB VCAS PD PDB VSS da_core
 XREF VDD VSS PD PDB VBP bias_ref
 XDAC VDD VSS VBP PD TRIM0 TRIM1 TRIM2 TRIM3 IG IC trim_dac
 XGATE IG VGB VCAS VSS gate_bias
@@ -50,5 +55,17 @@ CWIC IC VSS 20f
 CWVBP VBP VSS 20f
 CWPD PD VSS 30f
 CWPDB PDB VSS 20f
+
+
+* Add the resistance that the extraction leaves out
+* The kit's MOS model has no gate resistance and the drawn core is extracted for capacitance
+* only, so each gate tap carries the layout's own estimate: 80 poly fingers of 2 by 0.15 um
+* contacted at both ends (0.67 ohm), their 160 poly contacts (0.91 ohm), two 2 um metal2 gate
+* buses of 43 um fed from the west end (0.45 ohm), and 22 um of 3.8 um metal1 and metal2 from
+* the pin (0.37 ohm). Every other route of the core is below 1 ohm and is left out.
+RGATE1 G1 G1C {rgate_cell}
+RGATE2 G2 G2C {rgate_cell}
+RGATE3 G3 G3C {rgate_cell}
+RGATE4 G4 G4C {rgate_cell}
 
 .ends almond_line

@@ -2,35 +2,37 @@
 .subckt da_core G1 G2 G3 G4 D1 D2 D3 D4 GT DT VGB VCAS PD PDB VSS
 
 * Build the gain cells
-* Every device is W 160 um in 16 fingers of 10 um at L 0.15 um. At tt_27 and its trimmed
-* code 8 a cell runs 1.43 mA with gm 19.5 mS at VGS 0.76 V, and the bottom device sits
-* 0.26 V above VDSAT (operating point of the sparams bench, --schematic, at code 8). The
-* bottom and top devices are the same size so that the quarter replica in gate_bias tracks them.
-* Junction areas are those of the drawn fingers, which share their diffusion.
-XB1 M1 G1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=26.4 as=26.4 pd=165.3 ps=165.3
-XT1 D1 VCAS M1 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=26.4 as=26.4 pd=165.3 ps=165.3
-XB2 M2 G2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=26.4 as=26.4 pd=165.3 ps=165.3
-XT2 D2 VCAS M2 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=26.4 as=26.4 pd=165.3 ps=165.3
-XB3 M3 G3 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=26.4 as=26.4 pd=165.3 ps=165.3
-XT3 D3 VCAS M3 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=26.4 as=26.4 pd=165.3 ps=165.3
-XB4 M4 G4 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=26.4 as=26.4 pd=165.3 ps=165.3
-XT4 D4 VCAS M4 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=16 ad=26.4 as=26.4 pd=165.3 ps=165.3
+* Every device is W 160 um in 80 fingers of 2 um at L 0.15 um, each finger contacted at both
+* ends, so that the poly and its contacts add about 1.6 ohm to each gate. At tt_27 and its
+* trimmed code 8 a cell runs 1.43 mA with gm 19.5 mS at VGS 0.76 V. The bottom and top devices
+* are the same size so that the quarter replica in gate_bias tracks them. Junction areas are
+* those of the drawn fingers: 40 inner stripes on one side, 39 inner and two end stripes on
+* the other.
+XB1 M1 G1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=80 ad=26.4 as=26.98 pd=186.4 ps=190.98
+XT1 D1 VCAS M1 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=80 ad=26.98 as=26.4 pd=190.98 ps=186.4
+XB2 M2 G2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=80 ad=26.4 as=26.98 pd=186.4 ps=190.98
+XT2 D2 VCAS M2 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=80 ad=26.98 as=26.4 pd=190.98 ps=186.4
+XB3 M3 G3 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=80 ad=26.4 as=26.98 pd=186.4 ps=190.98
+XT3 D3 VCAS M3 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=80 ad=26.98 as=26.4 pd=190.98 ps=186.4
+XB4 M4 G4 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=80 ad=26.4 as=26.98 pd=186.4 ps=190.98
+XT4 D4 VCAS M4 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=80 ad=26.98 as=26.4 pd=190.98 ps=186.4
 
 * Pad the gate nodes
-* 72 fF brings each gate node to Cg = 352 fF with the cell's 244 fF and 36 fF of wiring.
-* The cell and its wiring carry most of the line capacitance, so the MIM corner moves the
-* line less.
-XCG1 G1 VSS sky130_fd_pr__cap_mim_m3_1 w=5.84 l=5.84
-XCG2 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=5.84 l=5.84
-XCG3 G3 VSS sky130_fd_pr__cap_mim_m3_1 w=5.84 l=5.84
-XCG4 G4 VSS sky130_fd_pr__cap_mim_m3_1 w=5.84 l=5.84
+* 35 fF brings each gate node to Cg = 342 fF at tt_27 with the cell and its gate buses, as
+* extracted. The cell and its wiring carry most of the line capacitance, so the MIM corner
+* moves the gate line less.
+XCG1 G1 VSS sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0
+XCG2 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0
+XCG3 G3 VSS sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0
+XCG4 G4 VSS sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0
 
 * Pad the drain nodes
-* 371 fF brings each drain node to Cd = 526 fF with the cell's 72 fF and 84 fF of wiring
-XCD1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=13.46 l=13.46
-XCD2 D2 VSS sky130_fd_pr__cap_mim_m3_1 w=13.46 l=13.46
-XCD3 D3 VSS sky130_fd_pr__cap_mim_m3_1 w=13.46 l=13.46
-XCD4 D4 VSS sky130_fd_pr__cap_mim_m3_1 w=13.46 l=13.46
+* 357 fF brings each drain node to Cd = 522 fF at tt_27 with the cell and its route to the
+* pin, as extracted
+XCD1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=13.17 l=13.17
+XCD2 D2 VSS sky130_fd_pr__cap_mim_m3_1 w=13.17 l=13.17
+XCD3 D3 VSS sky130_fd_pr__cap_mim_m3_1 w=13.17 l=13.17
+XCD4 D4 VSS sky130_fd_pr__cap_mim_m3_1 w=13.17 l=13.17
 
 * Terminate the gate line
 * Four 252 ohm devices give 63 ohm, chosen with the lines so that the two passive extremes

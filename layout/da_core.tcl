@@ -1,15 +1,17 @@
 # da_core layout
 
 # Gain cells
+# Fingers of 2 um contacted at both ends keep each cell's poly and contacts near 1.6 ohm.
 set cell_w 160
-set cell_nf 16
+set cell_nf 80
 set cell_l 0.15
+set dummy_nf 2
 
 # Line padding
-set cg_w 5.84
-set cg_l 5.84
-set cd_w 13.46
-set cd_l 13.46
+set cg_w 4.0
+set cg_l 4.0
+set cd_w 13.17
+set cd_l 13.17
 
 # Gate termination and VGB decap
 set res_w 5.73
@@ -17,14 +19,12 @@ set rg_l 3.15
 set rg_count 4
 set cb_w 62.1
 set cb_l 62.1
-set cb_count 2
 
 # Drain termination and DC block
 set rd_l 3.2
 set rd_count 4
 set ct_w 61.8
 set ct_l 61.8
-set ct_count 5
 
 # VCAS decap at each cell
 # Draw 0.51 um, because the generator draws a 0.5 um resistor with a 0.34 um body, which
@@ -41,12 +41,15 @@ set nr {w 1 l 0.15}
 set pc {w 1 l 4}
 set pe {w 0.42 l 4}
 
-# Floorplan
-set edge 1.0
-set channel 6.0
-set gap 6.0
-set column_rows 4
+# Currents for the resistance table
+# Twice the code-15 current of a cell at the hot corner, for the peaks of a compressed tone
+set cell_ma 5.4
 set out build/layout
+
+# Sheet and via figures of the kit's tech LEF, at 90 C
+array set sheet {poly 48.0 li 12.8 metal1 0.125 metal2 0.125 metal3 0.047 metal4 0.047}
+array set limit {metal1 2.8 metal2 2.8 metal3 6.8 metal4 6.8 mcon 0.36 via1 0.29 via2 0.48 via3 0.48}
+array set cut_ohm {licon 145.0 mcon 9.3 via1 4.5 via2 3.41 via3 3.41}
 
 # Snap to the 5 nm grid
 proc sn {v} {
@@ -63,22 +66,63 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Paint a contact with its two metals around it
-proc contact {type x y w h {m 0.06}} {
+# Count the cuts that Magic puts in a drawn contact
+# Each entry is the cut, its spacing and the metal that the drawn area already includes.
+proc cuts {type w h} {
+    lassign [dict get {mcon {0.17 0.19 0.0} via1 {0.15 0.17 0.055} via2 {0.2 0.2 0.04}
+        via3 {0.2 0.2 0.06}} $type] cut space enclosure
+    set nx [expr {int(floor(($w - 2 * $enclosure + $space) / ($cut + $space) + 1e-6))}]
+    set ny [expr {int(floor(($h - 2 * $enclosure + $space) / ($cut + $space) + 1e-6))}]
+    return [expr {max($nx, 0) * max($ny, 0)}]
+}
+
+# Paint a via array with both metals around it and return its cut count
+proc vias {type x0 y0 x1 y1 {m 0.06}} {
     set layers [dict get {mcon {locali metal1} via1 {metal1 metal2}
         via2 {metal2 metal3} via3 {metal3 metal4}} $type]
     foreach layer $layers {
-        rect $layer [expr {$x - $w/2 - $m}] [expr {$y - $h/2 - $m}] \
-            [expr {$x + $w/2 + $m}] [expr {$y + $h/2 + $m}]
+        rect $layer [expr {min($x0, $x1) - $m}] [expr {min($y0, $y1) - $m}] \
+            [expr {max($x0, $x1) + $m}] [expr {max($y0, $y1) + $m}]
     }
-    rect $type [expr {$x - $w/2}] [expr {$y - $h/2}] [expr {$x + $w/2}] [expr {$y + $h/2}]
+    rect $type $x0 $y0 $x1 $y1
+    return [cuts $type [expr {abs($x1 - $x0)}] [expr {abs($y1 - $y0)}]]
 }
 
-# Drop from metal4 to metal2 through a metal3 island
-proc stack {x y} {
-    rect metal3 [expr {$x - 1.0}] [expr {$y - 0.45}] [expr {$x + 1.0}] [expr {$y + 0.45}]
-    contact via3 [expr {$x + 0.5}] $y 0.6 0.6
-    contact via2 [expr {$x - 0.5}] $y 0.6 0.6
+# Paint a contact by its centre
+proc contact {type x y w h {m 0.06}} {
+    vias $type [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}] $m
+}
+
+# Drop from metal4 to metal2 through a via2 and via3 array side by side
+proc stack {x0 y0 x1 y1} {
+    set xm [expr {($x0 + $x1) / 2.0}]
+    rect metal3 $x0 $y0 $x1 $y1
+    set n3 [vias via3 [expr {$xm + 0.2}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] 0.0]
+    set n2 [vias via2 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$xm - 0.2}] [expr {$y1 - 0.1}] 0.0]
+    return [list $n2 $n3]
+}
+
+# Record a route for the resistance table
+# A route's resistance is its squares times the sheet resistance, its current density the
+# current over the width. Vias are entered as their own rows.
+set table {}
+proc route {name layer width length ma {note ""}} {
+    global table sheet limit
+    set ohm [expr {$sheet($layer) * $length / $width}]
+    set density [expr {$ma / $width}]
+    set bound [expr {[info exists limit($layer)] ? $limit($layer) : "-"}]
+    lappend table [list $name $layer [format %.2f $width] [format %.1f $length] - \
+        [format %.3f $ohm] [format %.2f $ma] [format %.2f $density] $bound $note]
+    return $ohm
+}
+proc cutrow {name type count ma {note ""}} {
+    global table limit cut_ohm
+    set ohm [expr {$cut_ohm($type) / $count}]
+    set per [expr {$ma / $count}]
+    set bound [expr {[info exists limit($type)] ? $limit($type) : "-"}]
+    lappend table [list $name $type - - $count [format %.3f $ohm] [format %.2f $ma] \
+        [format %.3f $per] $bound $note]
+    return $ohm
 }
 
 # Label a port on metal in the top cell
@@ -109,34 +153,22 @@ proc place {cell x y {orient 0}} {
     getcell $cell $orient child 0 0
 }
 
-# Finger pitch and gate contact offset of the kit's MOS generator
-proc finger_pitch {l} {
-    set half [expr {ceil((max($l, 0.185) / 2.0 + 0.29) * 200.0 - 1e-6) / 200.0}]
-    return [expr {2 * $half - 0.29}]
-}
-
-# Strap every other finger of a device to a metal2 bar
-proc straps {x nf dx parity y0 y1} {
-    for {set j 0} {$j <= $nf} {incr j} {
-        if {$parity == 2 || $j % 2 == $parity} {
-            rect via1 [expr {$x + ($j - $nf/2.0) * $dx - 0.13}] $y0 \
-                [expr {$x + ($j - $nf/2.0) * $dx + 0.13}] $y1
-        }
-    }
-}
-
-# Tie a guard ring to metal1 at the top edge and bring it to metal2 above
-proc ring_tie {x hh half} {
-    rect metal1 [expr {$x - $half - 0.06}] [expr {$hh - 0.41}] [expr {$x + $half + 0.06}] [expr {$hh + 0.55}]
-    rect mcon [expr {$x - $half}] [expr {$hh - 0.35}] [expr {$x + $half}] [expr {$hh - 0.18}]
-    rect via1 [expr {$x - $half}] [expr {$hh + 0.12}] [expr {$x + $half}] [expr {$hh + 0.45}]
+# Floorplan blocks for the plot
+set blocks {}
+proc block {name x0 y0 x1 y1} {
+    global blocks
+    lappend blocks [list $name $x0 $y0 $x1 $y1]
 }
 
 # Draw the devices
 puts "da_core: generating devices"
 set finger [expr {double($cell_w) / $cell_nf}]
+# Contact every finger at both ends, which the generator only does for longer gates
+set both_ends {min_allc 0 guard 0}
 lassign [generate da_core_fet sky130_fd_pr__nfet_01v8 \
-    [list w $finger l $cell_l nf $cell_nf]] fet_hw fet_hh
+    [concat [list w $finger l $cell_l nf $cell_nf] $both_ends]] fet_hw fet_hh
+lassign [generate da_core_dummy_fet sky130_fd_pr__nfet_01v8 \
+    [concat [list w $finger l $cell_l nf $dummy_nf] $both_ends]] dummy_hw dummy_hh
 foreach {name w l} [list cg $cg_w $cg_l cd $cd_w $cd_l cb $cb_w $cb_l ct $ct_w $ct_l cc $cc_w $cc_l] {
     set cap($name) [generate da_core_$name sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]]
     set cap($name,w) $w
@@ -151,80 +183,133 @@ foreach name {pg ne nr pc} {
 }
 set pd(pe) [generate da_core_pe sky130_fd_pr__pfet_01v8 [concat $pe nf 1]]
 
-# Build the gain cell and its dummy
-# The dummy has every strip strapped to both bars, so all its terminals join VSS.
-proc build_cell {name dummy} {
-    global fet_hw fet_hh finger cell_nf cell_l cell
-    cellname create $name
-    load $name
-    set dx [finger_pitch $cell_l]
-    set xt [expr {2 * $fet_hw + 1.0}]
-    set hf [expr {$finger / 2.0}]
-    set gy [expr {$hf + 0.275}]
-    set first [expr {-$cell_nf / 2.0 * $dx}]
-    set last [expr {$cell_nf / 2.0 * $dx}]
-    set xg [expr {-$fet_hw - 0.5}]
-    set xv [expr {$xg - 0.9}]
-    set xc [expr {$xt + $fet_hw + 0.5}]
-    set xd [expr {$xc + 0.9}]
-    set bottom [expr {-$fet_hh - 1.3}]
-    place da_core_fet 0 0
-    place da_core_fet $xt 0
+# Cell geometry
+# Both devices keep their fingers in one row, with the poly heads of each end merged into a
+# bar under a metal1 strap. Sources and drains leave on metal2 bars over the fingers and
+# rise to metal3 through via2 arrays, so no bar carries the cell's current along its length.
+set pitch 0.48
+set stripe_end [expr {$cell_nf / 2.0 * $pitch}]
+set dummy_offset [expr {$stripe_end + 3 * $pitch}]
+set dummy_edge [expr {$dummy_offset + $dummy_hw}]
+set cseg 2.0
+set xb [expr {$cseg + 0.3 + $dummy_edge + 0.25}]
+set xt [expr {$xb + 2 * $dummy_edge + 1.5}]
+set cell_east [expr {$xt + $dummy_edge + 0.3 + $cseg}]
+set head0 1.11
+set head1 1.44
+set gate_m1 2.1
+set bus0 1.25
+set bus1 3.25
+set bar0 0.15
+set bar1 0.95
+set m3_0 0.2
+set m3_1 3.6
+# The middle node's metal3 stays clear of the gate straps, so that it adds no Miller
+# capacitance to the bottom device and keeps the cascode pole high.
+set mid_1 1.15
+set tap0 3.7
+set tap1 4.2
 
-    # Strap sources, drains and the middle node
-    set low0 [expr {-$hf + 0.3}]
-    set low1 -0.4
-    set up0 0.4
-    set up1 [expr {$hf - 0.3}]
-    if {$dummy} {
-        set pattern {2 2 2 2}
-    } else {
-        set pattern {0 1 0 1}
+# Draw one device's bars: gate straps, source and drain bars, and their metal3
+# Stripe j of the device is even (lower bar) or odd (upper bar).
+proc device_bars {x} {
+    global cell_nf pitch stripe_end head0 head1 gate_m1 bus0 bus1 bar0 bar1
+    set first [expr {$x - ($cell_nf - 1) / 2.0 * $pitch}]
+    set last [expr {$x + ($cell_nf - 1) / 2.0 * $pitch}]
+    foreach s {1 -1} {
+        rect poly [expr {$first - 0.165}] [expr {$s * $head0}] [expr {$last + 0.165}] [expr {$s * $head1}]
+        rect locali [expr {$first - 0.165}] [expr {$s * 1.19}] [expr {$last + 0.165}] [expr {$s * 1.36}]
+        rect metal1 [expr {$first - 0.145}] [expr {$s * 1.16}] [expr {$last + 0.145}] [expr {$s * $gate_m1}]
+        rect via1 [expr {$first - 0.1}] [expr {$s * 1.5}] [expr {$last + 0.1}] [expr {$s * 1.76}]
     }
-    lassign $pattern xb_low xb_up xt_up xt_low
-    rect metal2 [expr {$xv - 0.3}] [expr {$low0 - 0.1}] [expr {$last + 0.2}] [expr {$low1 + 0.1}]
-    rect metal2 [expr {$first - 0.2}] [expr {$up0 - 0.1}] [expr {$xt + $last + 0.2}] [expr {$up1 + 0.1}]
-    rect metal2 [expr {$xt + $first - 0.2}] [expr {$low0 - 0.1}] [expr {$xd + 0.3}] [expr {$low1 + 0.1}]
-    straps 0 $cell_nf $dx $xb_low $low0 $low1
-    straps 0 $cell_nf $dx $xb_up $up0 $up1
-    straps $xt $cell_nf $dx $xt_up $up0 $up1
-    straps $xt $cell_nf $dx $xt_low $low0 $low1
-
-    # Join the gate contacts on both sides of each device
-    foreach {x0 x1} [list [expr {$xg - 0.15}] $last [expr {$xt + $first}] [expr {$xc + 0.15}]] {
-        rect metal1 $x0 [expr {$gy - 0.115}] $x1 [expr {$gy + 0.115}]
-        rect metal1 $x0 [expr {-$gy - 0.115}] $x1 [expr {-$gy + 0.115}]
+    for {set j 0} {$j <= $cell_nf} {incr j} {
+        set xs [expr {$x + ($j - $cell_nf / 2.0) * $pitch}]
+        if {$j % 2 == 0} {
+            set y0 -0.85
+            set y1 -0.25
+        } else {
+            set y0 0.25
+            set y1 0.85
+        }
+        rect metal1 [expr {$xs - 0.13}] [expr {$y0 - 0.06}] [expr {$xs + 0.13}] [expr {$y1 + 0.06}]
+        rect via1 [expr {$xs - 0.13}] $y0 [expr {$xs + 0.13}] $y1
     }
-    rect metal1 [expr {$xg - 0.15}] [expr {$bottom}] [expr {$xg + 0.15}] [expr {$gy + 0.115}]
-    rect metal1 [expr {$xc - 0.15}] [expr {-$gy - 0.115}] [expr {$xc + 0.15}] [expr {$fet_hh + 1.45}]
-
-    # Tie both guard rings to VSS
-    ring_tie 0 $fet_hh 0.9
-    ring_tie $xt $fet_hh 0.9
-    rect metal2 [expr {$xv - 0.3}] [expr {$fet_hh + 0.05}] [expr {$xt + 1.0}] [expr {$fet_hh + 0.52}]
-    rect metal2 [expr {$xv - 0.3}] [expr {$low0 - 0.1}] [expr {$xv + 0.3}] [expr {$fet_hh + 0.52}]
-
-    # Bring out the gate, drain and VCAS stubs
-    contact via1 $xg [expr {$bottom + 0.3}] 0.26 0.32 0.03
-    contact via1 $xc [expr {$fet_hh + 1.15}] 0.26 0.32 0.03
-    rect metal2 [expr {$xc - 0.2}] [expr {$fet_hh + 0.9}] [expr {$xd + 0.6}] [expr {$fet_hh + 1.4}]
-    rect metal2 [expr {$xd - 0.3}] $bottom [expr {$xd + 0.3}] [expr {$low1 + 0.1}]
-    if {$dummy} {
-        rect metal2 [expr {$xv - 0.3}] $bottom [expr {$xg + 0.2}] [expr {$bottom + 0.6}]
-        rect metal2 [expr {$xv - 0.3}] $bottom [expr {$xv + 0.3}] [expr {$low0}]
-        rect metal2 [expr {$xd - 0.3}] $bottom [expr {$xd + 0.3}] [expr {$fet_hh + 1.4}]
+    set xa [expr {$x - $stripe_end - 0.23}]
+    set xe [expr {$x + $stripe_end + 0.23}]
+    foreach s {1 -1} {
+        rect metal2 $xa [expr {$s * $bar0}] $xe [expr {$s * $bar1}]
+        rect via2 [expr {$xa + 0.1}] [expr {$s * ($bar0 + 0.1)}] [expr {$xe - 0.1}] [expr {$s * ($bar1 - 0.05)}]
     }
-    set cell(g) $xg
-    set cell(d) $xd
-    set cell(vss) $xv
-    set cell(vcas) [expr {$fet_hh + 1.15}]
-    set cell(bottom) $bottom
-    set cell(top) [expr {$fet_hh + 1.4}]
-    set cell(west) [expr {$xv - 0.3}]
-    set cell(east) [expr {$xd + 0.6}]
+    return [list $xa $xe $first $last]
 }
-build_cell da_core_cell 0
-build_cell da_core_dummy 1
+
+# Tie a dummy to the substrate taps with one sheet of local interconnect
+proc dummy_tie {x} {
+    global dummy_hw dummy_nf pitch tap0 head0 head1
+    place da_core_dummy_fet $x 0
+    set reach [expr {($dummy_nf - 1) / 2.0 * $pitch}]
+    foreach s {1 -1} {
+        rect poly [expr {$x - $reach - 0.165}] [expr {$s * $head0}] [expr {$x + $reach + 0.165}] [expr {$s * $head1}]
+        rect metal1 [expr {$x - $reach - 0.145}] [expr {$s * 1.16}] [expr {$x + $reach + 0.145}] [expr {$s * 1.39}]
+    }
+    rect locali [expr {$x - $dummy_hw}] [expr {-$tap0 - 0.1}] [expr {$x + $dummy_hw}] [expr {$tap0 + 0.1}]
+}
+
+# Build the gain cell
+# Cell 0 sits at the west end of the bottom device's gate segment, on the cell's centre line.
+# The bottom device's sources are on the lower bars, so metal3 carries VSS below the centre
+# line under it and the drain below the centre line under the cascode; the middle node
+# crosses from one device to the other on the upper metal3.
+cellname create da_core_cell
+load da_core_cell
+units microns
+place da_core_fet $xb 0
+place da_core_fet $xt 0
+foreach x [list $xb $xt] {
+    dummy_tie [expr {$x - $dummy_offset}]
+    dummy_tie [expr {$x + $dummy_offset}]
+}
+lassign [device_bars $xb] b_west b_east b_first b_last
+lassign [device_bars $xt] t_west t_east t_first t_last
+
+# Join the gate straps of each device with a C of metal2
+foreach s {1 -1} {
+    rect metal2 0 [expr {$s * $bus0}] [expr {$b_last + 0.3}] [expr {$s * $bus1}]
+    rect metal2 [expr {$t_first - 0.3}] [expr {$s * $bus0}] $cell_east [expr {$s * $bus1}]
+}
+rect metal2 0 -$bus1 $cseg $bus1
+rect metal2 [expr {$cell_east - $cseg}] -$bus1 $cell_east $bus1
+
+# Lay the metal3 of VSS, the middle node and the drain
+rect metal3 -0.2 -$m3_1 [expr {$b_east + 0.1}] -$m3_0
+rect metal3 [expr {$b_west - 0.1}] $m3_0 [expr {$t_east + 0.1}] $mid_1
+rect metal3 [expr {$t_west - 0.1}] -$m3_1 [expr {$cell_east + 0.2}] -$m3_0
+
+# Run the substrate taps along both sides
+foreach s {1 -1} {
+    rect psd -0.25 [expr {$s * $tap0}] [expr {$cell_east + 0.25}] [expr {$s * $tap1}]
+    rect psc -0.1 [expr {$s * ($tap0 + 0.08)}] [expr {$cell_east + 0.1}] [expr {$s * ($tap1 - 0.08)}]
+    rect locali -0.2 [expr {$s * $tap0}] [expr {$cell_east + 0.2}] [expr {$s * $tap1}]
+    vias mcon 0.0 [expr {$s * ($tap0 + 0.08)}] $cell_east [expr {$s * ($tap1 - 0.08)}] 0.0
+    rect metal1 -0.2 [expr {$s * $tap0}] [expr {$cell_east + 0.2}] [expr {$s * $tap1}]
+}
+
+# Tie the lower taps to VSS under the bottom device
+rect metal3 -0.2 -$tap1 [expr {$b_east + 0.1}] -$m3_1
+vias via1 [expr {$b_west + 0.2}] [expr {-$tap1 + 0.08}] [expr {$b_east - 0.2}] [expr {-$tap0 - 0.08}]
+vias via2 [expr {$b_west + 0.2}] [expr {-$tap1 + 0.08}] [expr {$b_east - 0.2}] [expr {-$tap0 - 0.08}]
+
+set cell(width) $cell_east
+set cell(height) [expr {2 * $tap1}]
+set stripe_cuts [cuts via1 0.26 0.6]
+set bar_via2 [cuts via2 [expr {$b_east - $b_west - 0.2}] [expr {$bar1 - $bar0 - 0.1}]]
+set strap_via1 [cuts via1 [expr {$b_last - $b_first + 0.2}] 0.26]
+
+# Finger pitch of the kit's MOS generator
+proc finger_pitch {l} {
+    set half [expr {ceil((max($l, 0.185) / 2.0 + 0.29) * 200.0 - 1e-6) / 200.0}]
+    return [expr {2 * $half - 0.29}]
+}
 
 # Build a power-down device with its gate, drain and source brought out on metal2
 # The source is tied to the guard ring at the bottom and runs down; gate and drain run up.
@@ -258,291 +343,253 @@ proc pd_device {name x y top low} {
     return [list $xg $xd $xs]
 }
 
+puts "da_core: placing"
+# Tie a bottom plate to the rail under its row
+# The via2 array sits in the plate's contact end, clear of the MIM layer, because no other
+# metal3 may come within 1.2 um of a bottom plate.
+proc plate_tie {x y hw hh w row} {
+    set ext [expr {2 * $hw - $w - 0.2}]
+    set vx [expr {$x + $hw - $ext + 0.55}]
+    rect metal2 [expr {$vx - 0.35}] [expr {$row + 3.6}] [expr {$vx + 0.35}] [expr {$y + $hh - 0.9}]
+    rect via2 [expr {$vx - 0.2}] [expr {$y - $hh + 1.0}] [expr {$vx + 0.2}] [expr {$y + $hh - 1.0}]
+}
+
 # Draw the top cell
 cellname create da_core
 load da_core
 units microns
-puts "da_core: placing"
 
 # Set the columns from west to east
+# The cells sit in the channel of each row, gate end west beside the line pad, and the
+# capacitors fill the band above. Every bottom plate is VSS and merges with the rail below it.
 lassign $cap(cg) cg_hw cg_hh
-lassign $cap(cb) cb_hw cb_hh
-lassign $cap(cc) cc_hw cc_hh
-lassign $cap(ct) ct_hw ct_hh
 lassign $cap(cd) cd_hw cd_hh
-lassign $res(rg) rg_hw rg_hh
+lassign $cap(cc) cc_hw cc_hh
 lassign $res(rc) rc_hw rc_hh
+lassign $res(rg) rg_hw rg_hh
 lassign $res(rd) rd_hw rd_hh
-set cb_columns [expr {($cb_count + $column_rows - 1) / $column_rows}]
-set ct_columns [expr {($ct_count + $column_rows - 1) / $column_rows}]
-set cell_width [expr {$cell(east) - $cell(west)}]
-set cell_height [expr {$cell(top) - $cell(bottom)}]
-set rc_width [expr {$rc_count * (2 * $rc_hw + 1.5)}]
-set cc_width [expr {max(2 * $cc_hw, $cell_width + 2.0, $rc_width + 2.0)}]
-set x [expr {$edge + 2.0}]
-set cg_x [expr {$x + $cg_hw}]
-set x [expr {$x + 2 * $cg_hw}]
-set spines {}
-for {set k 0} {$k < $cb_columns} {incr k} {
-    lappend spines [expr {$x + $gap / 2}]
-    set cb_x($k) [expr {$x + $gap + $cb_hw}]
-    set x [expr {$x + $gap + 2 * $cb_hw}]
-}
-lappend spines [expr {$x + $gap / 2}]
-set cc_x [expr {$x + $gap + $cc_width / 2}]
-set cc_east [expr {$cc_x + $cc_width / 2}]
-set x [expr {$cc_east + $gap + 2.0}]
-set vc_x [expr {$cc_east + 2.2}]
-set vcas_x [expr {$cc_east + 4.6}]
-for {set k 0} {$k < $ct_columns} {incr k} {
-    set ct_x($k) [expr {$x + $ct_hw}]
-    set x [expr {$x + 2 * $ct_hw}]
-    lappend spines [expr {$x + $gap / 2}]
-    set x [expr {$x + $gap}]
-}
-set cd_x [expr {$x + $cd_hw}]
-set width [expr {$x + 2 * $cd_hw + 2.0 + $edge}]
+set big_hw [expr {max([lindex $cap(cb) 0], [lindex $cap(ct) 0])}]
+set big_hh [expr {max([lindex $cap(cb) 1], [lindex $cap(ct) 1])}]
+set spine 8.0
+set clear 1.4
+set cap_y 7.4
+set island0 [expr {$spine + 0.4}]
+set island1 [expr {$island0 + 4.0}]
+set cg_x [expr {$spine + $clear + $cg_hw}]
+set x_cell [expr {$island1 + 0.3}]
+set slot_a [expr {$cg_x + $cg_hw + $clear + $big_hw}]
+set slot_b [expr {$slot_a + 2 * $big_hw + $clear}]
+set vcas0 [expr {$slot_b + $big_hw + $clear}]
+set slot(a) $slot_a
+set slot(b) $slot_b
+set vcas1 [expr {$vcas0 + 3.0}]
+set rc_x0 [expr {$vcas1 + 1.0 + $rc_hw}]
+set rc_x1 [expr {$rc_x0 + 2 * $rc_hw + 1.0}]
+set cc_x [expr {$rc_x1 + 2.6 + $clear + $cc_hw}]
+set cd_x [expr {$cc_x + $cc_hw + $clear + $cd_hw}]
+set east0 [expr {$cd_x + $cd_hw + $clear}]
+set width [expr {$east0 + $spine}]
+set cell_x1 [expr {$x_cell + $cell(width)}]
 
 # Set the rows from south to north
+set rail0 0.0
+set rail1 2.0
+set track_low 2.8
 set pd_hh 0
 foreach name {pg ne nr pc pe} {
     set pd_hh [expr {max($pd_hh, [lindex $pd($name) 1])}]
 }
-set track_low [expr {$edge + 0.8}]
-set pd_y [expr {$edge + 3.0 + $pd_hh}]
+set pd_y [expr {$track_low + 2.2 + $pd_hh}]
 set track_up [expr {$pd_y + $pd_hh + 1.2}]
 set tracks {vlow vgb pdb vcas pd}
-set vcas_feed [expr {$track_up + [llength $tracks] + 0.8}]
-set base_top [expr {max($vcas_feed + 3.5, $edge + $cell_height + 4.5)}]
-set rail [expr {$base_top - 1.0}]
-set row_h [expr {2 * max($cg_hh, $cb_hh, $cc_hh, $ct_hh, $cd_hh)}]
-set pitch [expr {$row_h + $channel}]
+set vcas_feed [expr {$track_up + [llength $tracks] + 0.6}]
+set vgb_bus [expr {$vcas_feed + 4.0}]
+set base_top [expr {$vgb_bus + 3.0}]
+set row_pitch 75.5
 for {set i 1} {$i <= 4} {incr i} {
-    set row($i) [expr {$base_top + $channel + (4 - $i) * $pitch}]
-    set track($i) [expr {$row($i) - 2.0}]
+    set yc($i) [expr {$base_top + $tap1 + 0.6 + (4 - $i) * $row_pitch}]
 }
-set top_band [expr {$row(1) + $row_h + $channel}]
-set band_h [expr {max($cell_height, 2 * $rd_hh + 3.0) + 3.0}]
-set height [expr {$top_band + $band_h + $edge}]
+set top_band [expr {$yc(1) + $cap_y + 2 * $big_hh + $clear}]
+set height [expr {$top_band + 2 * $rd_hh + 7.0}]
 
-# Place the gain cells with their padding and VCAS decaps
-# Each cell sits under its VCAS decap, so its own wiring stays on metal1 and metal2.
-set cell_x [expr {$cc_x - $cc_width / 2 + 1.0 - $cell(west)}]
+# Draw the VSS spines, the rail along the south edge and one rail over each cell
+# Metal3 and metal4 run together with via3 arrays along their whole length.
+foreach x0 [list 0.0 $east0] {
+    set x1 [expr {$x0 + $spine}]
+    rect metal3 $x0 0 $x1 $height
+    rect metal4 $x0 0 [expr {$x1 + ($x0 == 0.0 ? 0.5 : 0.0)}] $height
+    set spine_via3 [vias via3 [expr {$x0 + 0.3}] 0.3 [expr {$x1 - 0.3}] [expr {$height - 0.3}] 0.0]
+}
+rect metal3 0 $rail0 $width $rail1
 for {set i 1} {$i <= 4} {incr i} {
-    set y [expr {$row($i) + 0.5 - $cell(bottom)}]
-    set cell_y($i) $y
-    place da_core_cell $cell_x $y
-    place da_core_cg $cg_x [expr {$row($i) + $cg_hh}]
-    place da_core_cc $cc_x [expr {$row($i) + $cc_hh}] 180
-    place da_core_cd $cd_x [expr {$row($i) + $cd_hh}] 180
-}
-set dummy_top [expr {$top_band + 1.0 - $cell(bottom)}]
-set dummy_base [expr {$edge + 1.0 - $cell(bottom)}]
-place da_core_dummy $cell_x $dummy_top
-place da_core_dummy $cell_x $dummy_base
-
-# Place the VGB decaps from the bottom row up, and the DC block from the top row down
-for {set n 0} {$n < $cb_count} {incr n} {
-    set k [expr {$n / $column_rows}]
-    set i [expr {4 - $n % $column_rows}]
-    place da_core_cb $cb_x($k) [expr {$row($i) + $cb_hh}]
-    lappend cb_caps [list $k $i]
-}
-for {set n 0} {$n < $ct_count} {incr n} {
-    set k [expr {$n / $column_rows}]
-    set i [expr {1 + $n % $column_rows}]
-    place da_core_ct $ct_x($k) [expr {$row($i) + $ct_hh}]
-    lappend ct_caps [list $k $i]
+    set y $yc($i)
+    rect metal2 0 [expr {$y + 3.6}] $width [expr {$y + 5.6}]
+    rect metal3 0 [expr {$y + 4.0}] $width [expr {$y + 6.0}]
+    set rail_via2 [vias via2 0.3 [expr {$y + 4.1}] [expr {$width - 0.3}] [expr {$y + 5.5}] 0.0]
+    set rail_via1 [vias via1 [expr {$x_cell + 0.1}] [expr {$y + 3.78}] [expr {$cell_x1 - 0.1}] [expr {$y + 4.12}] 0.0]
 }
 
-# Tie every bottom plate to the nearest VSS spine
-# The via2 sits in the plate's contact end, clear of the MIM layer.
-proc plate_tie {x y hw w orient spines} {
-    set ext [expr {2 * $hw - $w - 0.2}]
-    if {$orient == 0} {
-        set edge_x [expr {$x + $hw - $ext}]
-        set vx [expr {$edge_x + 0.55}]
-    } else {
-        set edge_x [expr {$x - $hw + $ext}]
-        set vx [expr {$edge_x - 0.55}]
+# Place the cells with their pads, and tie each cell's taps and VSS bar to the west spine
+for {set i 1} {$i <= 4} {incr i} {
+    set y $yc($i)
+    place da_core_cell $x_cell $y
+    block "cell $i" $x_cell [expr {$y - $tap1}] $cell_x1 [expr {$y + $tap1}]
+    rect metal3 $spine [expr {$y - $m3_1}] [expr {$x_cell + 0.1}] [expr {$y - $m3_0}]
+    foreach s {1 -1} {
+        rect metal1 0.3 [expr {$y + $s * $tap0}] [expr {$x_cell + 0.1}] [expr {$y + $s * $tap1}]
+        vias via1 0.5 [expr {$y + $s * ($tap0 + 0.08)}] [expr {$spine - 0.5}] [expr {$y + $s * ($tap1 - 0.08)}]
+        vias via2 0.5 [expr {$y + $s * ($tap0 + 0.08)}] [expr {$spine - 0.5}] [expr {$y + $s * ($tap1 - 0.08)}]
     }
-    set best {}
-    foreach s $spines {
-        if {$best eq "" || abs($s - $vx) < abs($best - $vx)} {
-            set best $s
+}
+
+# Route each gate tap from the west edge under the spine to its cell
+# Metal1 and metal2 run together, joined by one via1 strip.
+set g_half 1.9
+for {set i 1} {$i <= 4} {incr i} {
+    set y $yc($i)
+    rect metal1 0 [expr {$y - $g_half}] [expr {$x_cell + $cseg}] [expr {$y + $g_half}]
+    rect metal2 0 [expr {$y - $g_half}] [expr {$x_cell + $cseg}] [expr {$y + $g_half}]
+    set g_via1 [vias via1 0.2 [expr {$y - $g_half + 0.1}] [expr {$x_cell + $cseg - 0.2}] [expr {$y + $g_half - 0.1}] 0.0]
+    lassign [stack $island0 [expr {$y + 0.25}] $island1 [expr {$y + 1.75}]] pad_via2 pad_via3
+    set yp [expr {$y + $cap_y + $cg_hh}]
+    place da_core_cg $cg_x $yp
+    rect metal4 [expr {$cg_x - $cg_hw + 0.6}] [expr {$y + 0.25}] $island1 [expr {$y + 1.75}]
+    rect metal4 [expr {$cg_x - $cg_hw + 0.6}] [expr {$y + 0.25}] [expr {$cg_x}] [expr {$yp - $cg_hh + 1.0}]
+    plate_tie $cg_x $yp $cg_hw $cg_hh $cg_w $y
+    label_pin G$i metal2 0 [expr {$y - $g_half}] 0.5 [expr {$y + $g_half}]
+}
+
+# Route each drain east to its pad and pin
+# Metal3 and metal4 run together except where the VCAS column crosses, and the route drops to
+# metal2 and metal1 to pass under the east spine.
+set d_drop [expr {$east0 - 3.0}]
+for {set i 1} {$i <= 4} {incr i} {
+    set y $yc($i)
+    set y0 [expr {$y - $m3_1}]
+    set y1 [expr {$y - $m3_0}]
+    rect metal3 $cell_x1 $y0 [expr {$east0 - 0.4}] $y1
+    foreach {x0 x1} [list [expr {$cell_x1 + 0.3}] [expr {$vcas0 - 0.4}] [expr {$vcas1 + 0.4}] [expr {$east0 - 0.4}]] {
+        rect metal4 $x0 $y0 $x1 $y1
+        set d_via3 [vias via3 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] 0.0]
+    }
+    rect metal2 $d_drop $y0 $width $y1
+    rect metal1 $d_drop $y0 $width $y1
+    set d_via2 [vias via2 [expr {$d_drop + 0.1}] [expr {$y0 + 0.1}] [expr {$east0 - 0.5}] [expr {$y1 - 0.1}] 0.0]
+    set d_via1 [vias via1 [expr {$d_drop + 0.1}] [expr {$y0 + 0.1}] [expr {$width - 0.3}] [expr {$y1 - 0.1}] 0.0]
+    label_pin D$i metal2 [expr {$width - 0.5}] $y0 $width $y1
+
+    # Pad the drain node beside its pin
+    set yp [expr {$y + $cap_y + $cd_hh}]
+    place da_core_cd $cd_x $yp
+    plate_tie $cd_x $yp $cd_hw $cd_hh $cd_w $y
+    rect metal4 [expr {$cd_x - $cd_hw + 0.6}] $y0 [expr {$cd_x - 1.0}] [expr {$yp - $cd_hh + 1.0}]
+}
+
+# Feed VCAS from each cascode gate east to the VCAS column
+for {set i 1} {$i <= 4} {incr i} {
+    set y $yc($i)
+    rect metal2 [expr {$cell_x1 - $cseg}] [expr {$y + 1.6}] $vcas1 [expr {$y + 3.0}]
+    stack $vcas0 [expr {$y + 1.6}] $vcas1 [expr {$y + 3.0}]
+}
+
+# Place the big capacitors in two columns over the cells
+# The DC block takes both columns of rows 1 and 2 and the west column of row 3, the VGB decap
+# both columns of row 4. Straps on metal4 join each column's top plates across the rows.
+set big(1) {ct ct}
+set big(2) {ct ct}
+set big(3) {ct {}}
+set big(4) {cb cb}
+for {set i 1} {$i <= 4} {incr i} {
+    foreach name $big($i) column {a b} {
+        if {$name eq ""} continue
+        set x $slot($column)
+        set hh [lindex $cap($name) 1]
+        place da_core_$name $x [expr {$yc($i) + $cap_y + $hh}]
+        plate_tie $x [expr {$yc($i) + $cap_y + $hh}] $big_hw $hh $cap($name,w) $yc($i)
+        set top_plate($i,$column) [expr {$yc($i) + $cap_y + 2 * $hh - 1.0}]
+        set bottom_plate($i,$column) [expr {$yc($i) + $cap_y + 1.0}]
+        block [expr {$name eq "ct" ? "DC block" : "VGB decap"}] [expr {$x - $big_hw}] \
+            [expr {$yc($i) + $cap_y}] [expr {$x + $big_hw}] [expr {$yc($i) + $cap_y + 2 * $hh}]
+    }
+}
+# The east column's strap runs west of its centre, so that it crosses the cells and not the
+# drain routes.
+set strap 5.0
+set strap_x(a) $slot_a
+set strap_x(b) [expr {$cell_x1 - 1.0 - $strap}]
+foreach column {a b} {
+    set x $strap_x($column)
+    for {set i 1} {$i < 3} {incr i} {
+        set j [expr {$i + 1}]
+        if {[info exists top_plate($j,$column)] && [info exists bottom_plate($i,$column)]} {
+            rect metal4 [expr {$x - $strap}] $top_plate($j,$column) [expr {$x + $strap}] $bottom_plate($i,$column)
         }
     }
-    rect metal2 $vx [expr {$y - 1.1}] $best [expr {$y + 1.1}]
-    rect via2 [expr {$vx - 0.2}] [expr {$y - 1.0}] [expr {$vx + 0.2}] [expr {$y + 1.0}]
-    contact via1 $best $y 0.5 1.6
 }
+
+# Decouple VCAS at each cell through its damping resistors
 for {set i 1} {$i <= 4} {incr i} {
-    plate_tie $cg_x [expr {$row($i) + $cg_hh}] $cg_hw $cg_w 0 $spines
-    plate_tie $cc_x [expr {$row($i) + $cc_hh}] $cc_hw $cc_w 180 $spines
-    plate_tie $cd_x [expr {$row($i) + $cd_hh}] $cd_hw $cd_w 180 $spines
-}
-foreach c $cb_caps {
-    lassign $c k i
-    plate_tie $cb_x($k) [expr {$row($i) + $cb_hh}] $cb_hw $cb_w 0 $spines
-}
-foreach c $ct_caps {
-    lassign $c k i
-    plate_tie $ct_x($k) [expr {$row($i) + $ct_hh}] $ct_hw $ct_w 0 $spines
-}
-
-# Draw the VSS spines and the rail that joins them
-# Only the spine beside the cells runs on into the top band, where it feeds the dummy.
-foreach s $spines {
-    set top [expr {$s == [lindex $spines $cb_columns] ? $height - $edge - 0.5 : $top_band - 1.0}]
-    rect metal1 [expr {$s - 0.75}] [expr {$rail - 0.6}] [expr {$s + 0.75}] $top
-}
-rect metal1 0 [expr {$rail - 0.6}] $width [expr {$rail + 0.6}]
-
-# Return the centre of a capacitor's top plate
-proc plate_centre {x hw w orient} {
-    set ext [expr {2 * $hw - $w - 0.2}]
-    if {$orient == 0} {
-        return [expr {$x - $hw + 0.2 + $w / 2}]
-    }
-    return [expr {$x + $hw - 0.2 - $w / 2}]
-}
-
-# Route the gate and drain taps along the channel under each row
-for {set i 1} {$i <= 4} {incr i} {
-    set t $track($i)
-    set gx [expr {$cell_x + $cell(g)}]
-    set dxx [expr {$cell_x + $cell(d)}]
-    set cy [expr {$cell_y($i) + $cell(bottom)}]
-    rect metal2 0 [expr {$t - 0.5}] [expr {$gx + 0.3}] [expr {$t + 0.5}]
-    rect metal2 [expr {$gx - 0.3}] [expr {$t - 0.5}] [expr {$gx + 0.3}] [expr {$cy + 0.6}]
-    rect metal2 [expr {$dxx - 0.3}] [expr {$t - 0.5}] $width [expr {$t + 0.5}]
-    rect metal2 [expr {$dxx - 0.3}] [expr {$t - 0.5}] [expr {$dxx + 0.3}] [expr {$cy + 0.6}]
-    foreach {name x orient} [list cg $cg_x 0 cd $cd_x 180] {
-        set px [plate_centre $x [lindex $cap($name) 0] $cap($name,w) $orient]
-        rect metal4 [expr {$px - 1.0}] [expr {$t - 0.5}] [expr {$px + 1.0}] [expr {$row($i) + 1.0}]
-        stack $px $t
-    }
-    label_pin G$i metal2 0 [expr {$t - 0.5}] 0.5 [expr {$t + 0.5}]
-    label_pin D$i metal2 [expr {$width - 0.5}] [expr {$t - 0.5}] $width [expr {$t + 0.5}]
-}
-
-# Tie the cells and dummies to the VSS spine west of them
-set vss_spine [lindex $spines $cb_columns]
-foreach y [concat [array get cell_y] $dummy_top] {
-    if {$y < 5} continue
-    rect metal2 $vss_spine [expr {$y - 0.4}] [expr {$cell_x + $cell(vss)}] [expr {$y + 0.4}]
-    contact via1 $vss_spine $y 0.5 0.5
-}
-set x [expr {$cell_x + $cell(vss)}]
-rect metal2 [expr {$x - 0.3}] $dummy_base [expr {$x + 0.3}] [expr {$rail + 0.4}]
-contact via1 $x $rail 0.5 0.6
-
-# Feed VCAS to each cascode gate and through the damping resistors to the decap
-set cc_plate [expr {$cc_x + $cc_hw - 0.2 - 2.0}]
-set rc_east [expr {$cc_east - 1.0}]
-set rc_west [expr {$rc_east - $rc_count * (2 * $rc_hw + 1.5) + 1.5}]
-for {set i 1} {$i <= 4} {incr i} {
-    set yv [expr {$cell_y($i) + $cell(vcas)}]
-    set yr [expr {$cell_y($i) + $cell(top) + 1.0 + $rc_hh}]
+    set y $yc($i)
+    set yr [expr {$y + 6.9 + $rc_hh}]
     set ys [expr {$yr - $rc_hh + 1.0}]
     set yn [expr {$yr + $rc_hh - 1.0}]
-    rect metal2 [expr {min($cell_x + $cell(east) - 0.2, $rc_west)}] [expr {$yv - 0.25}] [expr {$vcas_x + 1.0}] [expr {$yv + 0.25}]
-    stack $vcas_x $yv
-    for {set k 0} {$k < $rc_count} {incr k} {
-        set x [expr {$rc_east - $rc_hw - $k * (2 * $rc_hw + 1.5)}]
+    foreach x [list $rc_x0 $rc_x1] {
         place da_core_rc $x $yr
-        rect via1 [expr {$x - 2.0}] [expr {$ys - 0.3}] [expr {$x + 2.0}] [expr {$ys + 0.3}]
-        rect via1 [expr {$x - 2.0}] [expr {$yn - 0.3}] [expr {$x + 2.0}] [expr {$yn + 0.3}]
-        rect metal2 [expr {$x - 0.5}] $yv [expr {$x + 0.5}] [expr {$ys + 0.36}]
+        set rc_via1 [vias via1 [expr {$x - 2.4}] [expr {$ys - 0.6}] [expr {$x + 2.4}] [expr {$ys + 0.6}] 0.0]
+        vias via1 [expr {$x - 2.4}] [expr {$yn - 0.6}] [expr {$x + 2.4}] [expr {$yn + 0.6}] 0.0
     }
-    rect metal2 [expr {$rc_west}] [expr {$yn - 0.36}] [expr {$vc_x + 0.5}] [expr {$yn + 0.36}]
-    stack $vc_x $yn
-    rect metal4 $cc_plate [expr {$yn - 1.0}] [expr {$vc_x + 0.9}] [expr {$yn + 1.0}]
-}
-set vcas_top [expr {$cell_y(1) + $cell(vcas) + 1.0}]
-
-# Join the VGB decaps by column and along the channel under the bottom row
-set vgb_strap [expr {$row(4) - 4.0}]
-set vgb_west 1e9
-set vgb_east -1e9
-foreach c $cb_caps {
-    lassign $c k i
-    set px [plate_centre $cb_x($k) $cb_hw $cb_w 0]
-    if {$i == 4} {
-        rect metal4 [expr {$px - 1.0}] [expr {$vgb_strap - 0.6}] [expr {$px + 1.0}] [expr {$row(4) + 1.0}]
-        set vgb_west [expr {min($vgb_west, $px)}]
-        set vgb_east [expr {max($vgb_east, $px)}]
-    } else {
-        rect metal4 [expr {$px - 5.0}] [expr {$row([expr {$i + 1}]) + $cb_l - 1.0}] [expr {$px + 5.0}] [expr {$row($i) + 1.0}]
-    }
+    set xw [expr {$rc_x0 - 2.6}]
+    set xe [expr {$rc_x1 + 2.6}]
+    rect metal2 $vcas0 [expr {$ys - 0.8}] $xe [expr {$ys + 0.8}]
+    lassign [stack $vcas0 [expr {$ys - 0.8}] $vcas1 [expr {$ys + 0.8}]] rc_via2 rc_via3
+    rect metal2 $xw [expr {$yn - 0.8}] $xe [expr {$yn + 0.8}]
+    lassign [stack [expr {$xe - 4.0}] [expr {$yn - 0.8}] $xe [expr {$yn + 0.8}]] vc_via2 vc_via3
+    set yp [expr {$y + $cap_y + $cc_hh}]
+    place da_core_cc $cc_x $yp
+    plate_tie $cc_x $yp $cc_hw $cc_hh $cc_w $y
+    rect metal4 [expr {$xe - 4.0}] [expr {$yn - 0.8}] [expr {$cc_x - $cc_hw + 3.0}] [expr {$yn + 0.8}]
+    block "VCAS decap $i" [expr {$cc_x - $cc_hw}] [expr {$y + $cap_y}] [expr {$cc_x + $cc_hw}] [expr {$y + $cap_y + 2 * $cc_hh}]
 }
 
-# Join the DC block decaps by column and along the channel over the top row
-set dtb_strap [expr {$top_band - 3.0}]
-set dtb_west 1e9
-set dtb_east -1e9
-foreach c $ct_caps {
-    lassign $c k i
-    set px [plate_centre $ct_x($k) $ct_hw $ct_w 0]
-    if {$i == 1} {
-        rect metal4 [expr {$px - 1.0}] [expr {$row(1) + $ct_l - 1.0}] [expr {$px + 1.0}] [expr {$dtb_strap + 0.6}]
-        set dtb_west [expr {min($dtb_west, $px)}]
-        set dtb_east [expr {max($dtb_east, $px)}]
-    } else {
-        rect metal4 [expr {$px - 5.0}] [expr {$row($i) + $ct_l - 1.0}] [expr {$px + 5.0}] [expr {$row([expr {$i - 1}]) + 1.0}]
-    }
-}
+# Run the VCAS column from the south band to the top row
+rect metal4 $vcas0 [expr {$track_up}] $vcas1 [expr {$yc(1) + 6.9 + 2 * $rc_hh}]
 
-# Terminate the drain line in the top band
-set yr [expr {$top_band + 1.5 + $rd_hh}]
-set ys [expr {$yr - $rd_hh + 1.0}]
-set yn [expr {$yr + $rd_hh - 1.0}]
-set x_east [expr {$width - $edge - 3.0 - $rd_hw}]
-for {set k 0} {$k < $rd_count} {incr k} {
-    set x [expr {$x_east - $k * (2 * $rd_hw + 1.5)}]
-    place da_core_rd $x $yr
-    rect via1 [expr {$x - 2.0}] [expr {$ys - 0.3}] [expr {$x + 2.0}] [expr {$ys + 0.3}]
-    rect via1 [expr {$x - 2.0}] [expr {$yn - 0.3}] [expr {$x + 2.0}] [expr {$yn + 0.3}]
-}
-set x_rds [expr {$x - $rd_hw - 2.0}]
-rect metal2 [expr {$x_rds - 0.5}] [expr {$ys - 0.4}] [expr {$x_east + 2.0}] [expr {$ys + 0.4}]
-stack $x_rds $ys
-rect metal4 [expr {$x_rds}] [expr {$dtb_strap - 0.6}] [expr {$x_rds + 1.0}] [expr {$ys + 0.5}]
-rect metal4 [expr {min($dtb_west, $x_rds) - 1.0}] [expr {$dtb_strap - 0.6}] [expr {max($dtb_east, $x_rds) + 1.0}] [expr {$dtb_strap + 0.6}]
-rect metal2 [expr {$x - 2.0}] [expr {$yn - 0.4}] $width [expr {$yn + 0.4}]
-label_pin DT metal2 [expr {$width - 0.5}] [expr {$yn - 0.4}] $width [expr {$yn + 0.4}]
-
-# Terminate the gate line in the base band
-set yr [expr {$edge + 2.5 + $rg_hh}]
+# Terminate the gate line in the south band
+# GT enters under the spine on metal1 and metal2, and the far ends rise to the VGB bus.
+set yr [expr {$rail1 + 0.8 + $rg_hh}]
 set ys [expr {$yr - $rg_hh + 1.0}]
 set yn [expr {$yr + $rg_hh - 1.0}]
+set x_rg0 [expr {$spine + 1.5 + $rg_hw}]
 for {set k 0} {$k < $rg_count} {incr k} {
-    set x [expr {$edge + 2.0 + $rg_hw + $k * (2 * $rg_hw + 1.5)}]
+    set x [expr {$x_rg0 + $k * (2 * $rg_hw + 1.5)}]
     place da_core_rg $x $yr
-    rect via1 [expr {$x - 2.0}] [expr {$ys - 0.3}] [expr {$x + 2.0}] [expr {$ys + 0.3}]
-    rect via1 [expr {$x - 2.0}] [expr {$yn - 0.3}] [expr {$x + 2.0}] [expr {$yn + 0.3}]
+    set rg_via1 [vias via1 [expr {$x - 2.4}] [expr {$ys - 0.7}] [expr {$x + 2.4}] [expr {$ys + 0.7}] 0.0]
+    vias via1 [expr {$x - 2.4}] [expr {$yn - 0.7}] [expr {$x + 2.4}] [expr {$yn + 0.7}] 0.0
 }
-set x_rgs [expr {$x + $rg_hw + 2.0}]
-rect metal2 0 [expr {$ys - 0.4}] [expr {$x + 2.0}] [expr {$ys + 0.4}]
-label_pin GT metal2 0 [expr {$ys - 0.4}] 0.5 [expr {$ys + 0.4}]
-rect metal2 [expr {$edge + 2.0}] [expr {$yn - 0.4}] [expr {$x_rgs + 0.3}] [expr {$yn + 0.4}]
-rect metal2 [expr {$x_rgs - 0.8}] [expr {$yn - 0.4}] [expr {$x_rgs - 0.2}] [expr {$vgb_strap}]
-stack [expr {$x_rgs - 0.0}] $vgb_strap
+set x_rg1 [expr {$x + $rg_hw}]
+rect metal2 0 [expr {$ys - 1.0}] $x_rg1 [expr {$ys + 2.0}]
+rect metal1 0 [expr {$ys - 1.0}] [expr {$x_rg0 - $rg_hw - 0.3}] [expr {$ys + 2.0}]
+set gt_via1 [vias via1 0.3 [expr {$ys - 0.9}] [expr {$x_rg0 - $rg_hw - 0.5}] [expr {$ys + 1.9}] 0.0]
+label_pin GT metal2 0 [expr {$ys - 0.9}] 0.5 [expr {$ys + 0.9}]
+rect metal2 [expr {$x_rg0 - $rg_hw}] [expr {$yn - 0.9}] $x_rg1 [expr {$yn + 0.9}]
+lassign [stack [expr {$x_rg0 - 2.0}] [expr {$yn - 0.9}] [expr {$x_rg1 - 0.5}] [expr {$yn + 0.9}]] rg_via2 rg_via3
+rect metal4 [expr {$x_rg0 - 2.0}] [expr {$yn - 0.9}] [expr {$x_rg1 - 0.5}] [expr {$vgb_bus + 2.5}]
+block RG [expr {$x_rg0 - $rg_hw}] [expr {$yr - $rg_hh}] $x_rg1 [expr {$yr + $rg_hh}]
 
-# Draw the power-down detector and its tracks
-set x_pd0 [expr {$x_rgs + 3.0}]
+# Draw the power-down devices and their tracks
+set x_pd0 [expr {$x_rg1 + 3.0}]
 set x [expr {$x_pd0 + 2.0}]
 foreach k {0 1 2 3 4} name $tracks {
     set ty($name) [expr {$track_up + $k}]
 }
 set ty(vss) $track_low
 set ty(pd2) [expr {$track_low + 1.0}]
-set vias {}
+set pd_vias {}
 foreach {name gate drain source} {pg pd vgb vss ne vgb vlow vss nr pdb vlow vss pc vlow vcas vss pe vgb vlow pd2} {
     lassign $pd($name) hw hh
     set x [expr {$x + $hw + 1.0}]
     lassign [pd_device $name $x $pd_y [list $ty($gate) $ty($drain)] $ty($source)] xg xd xs
-    lappend vias $xg $ty($gate) $xd $ty($drain) $xs $ty($source)
+    lappend pd_vias $xg $ty($gate) $xd $ty($drain) $xs $ty($source)
     set x [expr {$x + $hw + 1.0}]
 }
 set x_pins [expr {$x + 1.0}]
@@ -550,34 +597,83 @@ foreach k {0 1 2 3} name {vgb pdb vcas pd} pin {VGB PDB VCAS PD} {
     set px [expr {$x_pins + 1.5 * $k}]
     set top [expr {$name eq "vcas" ? $vcas_feed : $ty($name)}]
     rect metal2 [expr {$px - 0.3}] 0 [expr {$px + 0.3}] [expr {$top + 0.3}]
-    lappend vias $px $ty($name)
+    lappend pd_vias $px $ty($name)
     label_pin $pin metal2 [expr {$px - 0.3}] 0 [expr {$px + 0.3}] 0.5
 }
-lappend vias [expr {$x_pins + 4.5}] $ty(pd2)
+lappend pd_vias [expr {$x_pins + 4.5}] $ty(pd2)
 set x_end [expr {$x_pins + 5.0}]
 foreach name [concat $tracks vss pd2] {
     rect metal1 [expr {$x_pd0 - 1.5}] [expr {$ty($name) - 0.25}] $x_end [expr {$ty($name) + 0.25}]
 }
-foreach {px py} $vias {
+foreach {px py} $pd_vias {
     contact via1 $px $py 0.26 0.26 0.06
 }
+block "PD switches" [expr {$x_pd0 - 1.5}] $rail1 $x_end [expr {$track_up + 5.0}]
 
 # Feed the detector from VGB, VCAS and VSS
 set px [expr {$x_pd0 + 0.5}]
-rect metal2 [expr {$px - 0.3}] [expr {$ty(vgb)}] [expr {$px + 0.3}] [expr {$vgb_strap}]
+rect metal2 [expr {$px - 0.3}] $ty(vgb) [expr {$px + 0.3}] [expr {$vgb_bus + 1.0}]
 contact via1 $px $ty(vgb) 0.26 0.26 0.06
-stack [expr {$px + 0.5}] $vgb_strap
-rect metal4 [expr {min($vgb_west, $x_rgs) - 1.0}] [expr {$vgb_strap - 0.6}] [expr {max($vgb_east, $px + 1.0) + 1.0}] [expr {$vgb_strap + 0.6}]
+rect metal2 [expr {$px - 0.3}] [expr {$vgb_bus - 1.0}] [expr {$px + 2.0}] [expr {$vgb_bus + 1.0}]
+vias via2 [expr {$px - 0.2}] [expr {$vgb_bus - 0.9}] [expr {$px + 1.9}] [expr {$vgb_bus + 0.9}] 0.0
 set px [expr {$x_pd0 - 1.0}]
-rect metal2 [expr {$px - 0.3}] [expr {$ty(vss)}] [expr {$px + 0.3}] $rail
+rect metal2 [expr {$px - 0.3}] 0.5 [expr {$px + 0.3}] $ty(vss)
 contact via1 $px $ty(vss) 0.26 0.26 0.06
-contact via1 $px $rail 0.26 0.5 0.06
+contact via2 $px 1.0 0.4 0.8 0.06
 set px [expr {$x_pins + 3.0}]
-rect metal4 [expr {$vcas_x - 0.6}] [expr {$vcas_feed - 0.5}] [expr {$vcas_x + 0.6}] $vcas_top
-contact via3 $vcas_x $vcas_feed 0.6 0.6
-rect metal3 [expr {$px - 0.5}] [expr {$vcas_feed - 0.45}] [expr {$vcas_x + 0.5}] [expr {$vcas_feed + 0.45}]
-contact via2 $px $vcas_feed 0.6 0.6
-label_pin VSS metal1 [expr {$width - 0.5}] [expr {$rail - 0.6}] $width [expr {$rail + 0.6}]
+stack [expr {$px - 0.3}] [expr {$vcas_feed - 0.6}] [expr {$px + 1.5}] [expr {$vcas_feed + 0.6}]
+rect metal4 [expr {$px - 0.3}] [expr {$vcas_feed - 0.6}] $vcas1 [expr {$vcas_feed + 0.6}]
+
+# Join the VGB decaps, the termination and the detector on the VGB bus
+foreach column {a b} {
+    set x $strap_x($column)
+    rect metal4 [expr {$x - $strap}] [expr {$vgb_bus - 2.5}] [expr {$x + $strap}] $bottom_plate(4,$column)
+}
+rect metal3 [expr {$x_rg0 - 2.0}] [expr {$vgb_bus - 2.5}] [expr {$strap_x(b) + $strap}] [expr {$vgb_bus + 2.5}]
+rect metal4 [expr {$x_rg0 - 2.0}] [expr {$vgb_bus - 2.5}] [expr {$strap_x(b) + $strap}] [expr {$vgb_bus + 2.5}]
+set vgb_via3 [vias via3 [expr {$x_rg0 - 1.9}] [expr {$vgb_bus - 2.4}] [expr {$strap_x(b) + $strap - 0.1}] [expr {$vgb_bus + 2.4}] 0.0]
+
+# Terminate the drain line in the north band
+# DT leaves under the east spine on metal1 and metal2, and DTB drops to the DC block's bus.
+set dtb_bus [expr {$top_band}]
+set yr [expr {$dtb_bus + 5.6 + $rd_hh}]
+set ys [expr {$yr - $rd_hh + 1.0}]
+set yn [expr {$yr + $rd_hh - 1.0}]
+set x_rd1 [expr {$east0 - 1.0}]
+for {set k 0} {$k < $rd_count} {incr k} {
+    set x [expr {$x_rd1 - $rd_hw - $k * (2 * $rd_hw + 1.5)}]
+    place da_core_rd $x $yr
+    set rd_via1 [vias via1 [expr {$x - 2.4}] [expr {$ys - 0.7}] [expr {$x + 2.4}] [expr {$ys + 0.7}] 0.0]
+    vias via1 [expr {$x - 2.4}] [expr {$yn - 0.7}] [expr {$x + 2.4}] [expr {$yn + 0.7}] 0.0
+}
+set x_rd0 [expr {$x - $rd_hw}]
+rect metal2 $x_rd0 [expr {$yn - 0.9}] $width [expr {$yn + 0.9}]
+rect metal1 [expr {$x_rd1 + 0.3}] [expr {$yn - 0.9}] $width [expr {$yn + 0.9}]
+set dt_via1 [vias via1 [expr {$x_rd1 + 0.5}] [expr {$yn - 0.8}] [expr {$width - 0.3}] [expr {$yn + 0.8}] 0.0]
+label_pin DT metal2 [expr {$width - 0.5}] [expr {$yn - 0.9}] $width [expr {$yn + 0.9}]
+rect metal2 $x_rd0 [expr {$ys - 0.9}] $x_rd1 [expr {$ys + 0.9}]
+lassign [stack [expr {$x_rd0 + 0.5}] [expr {$ys - 0.9}] [expr {$x_rd1 - 0.5}] [expr {$ys + 0.9}]] rd_via2 rd_via3
+rect metal4 [expr {$x_rd0 + 0.5}] $dtb_bus [expr {$x_rd1 - 0.5}] [expr {$ys + 0.9}]
+rect metal3 [expr {$slot_a - $strap}] $dtb_bus [expr {$x_rd1 - 0.5}] [expr {$dtb_bus + 5.0}]
+rect metal4 [expr {$slot_a - $strap}] $dtb_bus [expr {$x_rd1 - 0.5}] [expr {$dtb_bus + 5.0}]
+set dtb_via3 [vias via3 [expr {$slot_a - $strap + 0.1}] [expr {$dtb_bus + 0.1}] [expr {$x_rd1 - 0.6}] [expr {$dtb_bus + 4.9}] 0.0]
+foreach column {a b} {
+    set x $strap_x($column)
+    rect metal4 [expr {$x - $strap}] $top_plate(1,$column) [expr {$x + $strap}] [expr {$dtb_bus + 1.0}]
+}
+block RD $x_rd0 [expr {$yr - $rd_hh}] $x_rd1 [expr {$yr + $rd_hh}]
+
+# Label VSS on the spines at the core's edges
+label_pin VSS metal3 0 [expr {$height - 0.5}] $spine $height
+set vss_labels {}
+foreach x0 [list 0.0 $east0] {
+    foreach y0 [list 0.0 [expr {$height - 0.5}]] {
+        rect metal3 $x0 $y0 [expr {$x0 + $spine}] [expr {$y0 + 0.5}]
+        label VSS c metal3
+    }
+}
+block "VSS spine" 0 0 $spine $height
+block "VSS spine" $east0 0 $width $height
 
 # Mark the ports in the order of the schematic
 set index 1
@@ -587,9 +683,79 @@ foreach name {G1 G2 G3 G4 D1 D2 D3 D4 GT DT VGB VCAS PD PDB VSS} {
     incr index
 }
 
+# Tabulate the resistance of every route that carries signal or the cells' current
+# Gate rows carry no DC. The cells' rows carry 5.4 mA a cell; the spines carry all four
+# cells in the worst case that one pin takes them. A layer pair of equal sheet resistance and
+# limit is entered as one route of twice the width.
+set nf $cell_nf
+set fingers [expr {$b_last - $b_first + 0.48}]
+set gate 0.0
+set gate [expr {$gate + [route "cell gate poly, $nf fingers of $finger um, both ends" poly \
+    $cell_l [expr {$finger / 12.0 / $nf}] 0 "poly fingers in parallel"]}]
+set gate [expr {$gate + [cutrow "cell gate poly contacts" licon [expr {2 * $nf}] 0 "two a finger"]}]
+set gate [expr {$gate + [cutrow "cell gate head mcon" mcon [expr {2 * $nf}] 0 "two a finger"]}]
+set gate [expr {$gate + [cutrow "cell gate straps to buses" via1 [expr {2 * $strap_via1}] 0]}]
+set gate [expr {$gate + [route "cell gate buses, north and south" metal2 [expr {2 * ($bus1 - $bus0)}] \
+    [expr {($b_last + 0.3) / 3.0}] 0 "fed from the west end, a third of the length"]}]
+set gate [expr {$gate + [route "gate route from the pin" metal2 [expr {4 * $g_half}] \
+    [expr {$x_cell + $cseg}] 0 "metal1 and metal2 together"]}]
+set gate [expr {$gate + [cutrow "gate route via1 strip" via1 $g_via1 0]}]
+set cell_gate $gate
+route "line pad CG strap" metal4 [expr {$cg_hw - 0.6}] [expr {$cap_y - 0.25}] 0
+cutrow "line pad CG via2" via2 $pad_via2 0
+cutrow "line pad CG via3" via3 $pad_via3 0
+
+cutrow "cell source and drain stripes" via1 $stripe_cuts [expr {2.0 * $cell_ma / $nf}] "each stripe"
+route "cell source and drain bars" metal2 [expr {$bar1 - $bar0}] $pitch [expr {2.0 * $cell_ma / $nf}] "one stripe between via2 cuts"
+cutrow "cell bars to metal3" via2 $bar_via2 $cell_ma
+route "cell VSS bar to the west spine" metal3 [expr {$m3_1 - $m3_0}] \
+    [expr {$fingers / 3.0 + $xb - $stripe_end + $x_cell - $spine}] $cell_ma "a third of the device, then the exit"
+route "cell middle node bar" metal3 [expr {$m3_1 - $m3_0}] [expr {$xt - $xb}] $cell_ma "centre to centre"
+route "cell drain bar" metal3 [expr {$m3_1 - $m3_0}] [expr {$fingers / 3.0 + $cell_east - $xt - $stripe_end}] $cell_ma
+set d_length [expr {$east0 - 0.4 - $cell_x1}]
+route "drain route to the pad" metal3 [expr {2 * ($m3_1 - $m3_0)}] $d_length $cell_ma "metal3 and metal4 together"
+route "drain route at the VCAS column" metal3 [expr {$m3_1 - $m3_0}] [expr {$vcas1 - $vcas0 + 0.8}] $cell_ma "metal3 alone"
+cutrow "drain route via3" via3 $d_via3 $cell_ma
+cutrow "drain drop via2" via2 $d_via2 $cell_ma
+cutrow "drain drop via1" via1 $d_via1 $cell_ma
+route "drain under the east spine" metal1 [expr {2 * ($m3_1 - $m3_0)}] [expr {$width - $d_drop}] $cell_ma "metal1 and metal2 together"
+route "drain pad CD strap" metal4 [expr {2 * $cd_hw - 1.6}] [expr {$cap_y + $m3_1}] 0
+route "VSS spine between rows" metal3 [expr {2 * $spine}] $row_pitch [expr {4 * $cell_ma}] "metal3 and metal4 together"
+cutrow "VSS spine via3" via3 $spine_via3 [expr {4 * $cell_ma}]
+route "VSS rail over a cell" metal3 4.0 [expr {$width - 2 * $spine}] $cell_ma "metal2 and metal3 together"
+cutrow "VSS rail via2" via2 $rail_via2 $cell_ma
+cutrow "cell taps to the rail" via1 $rail_via1 0
+
+# Add the termination and decap joints
+set share [expr {1.0 + 0.5625 + 0.25 + 0.0625}]
+route "GT route to RG" metal1 6.0 [expr {$x_rg0 + ($share - 1.0) * (2 * $rg_hw + 1.5)}] 0 "metal1 and metal2 together, weighted by each resistor's share"
+cutrow "RG heads" via1 [expr {4 * $rg_via1}] 0 "four heads each end"
+cutrow "RG to the VGB bus via2" via2 $rg_via2 0
+cutrow "RG to the VGB bus via3" via3 $rg_via3 0
+route "VGB bus to the far decap" metal3 10.0 [expr {$strap_x(b) - $x_rg1}] 0 "metal3 and metal4 together"
+route "VGB decap straps" metal4 [expr {2 * $strap}] [expr {$yc(4) + 7.0 - $vgb_bus}] 0
+route "DT route from RD" metal1 3.6 [expr {$width - $x_rd1 + ($share - 1.0) * (2 * $rd_hw + 1.5)}] 0 "metal1 and metal2 together, weighted by each resistor's share"
+cutrow "RD heads" via1 [expr {4 * $rd_via1}] 0 "four heads each end"
+cutrow "RD to the DC block bus via2" via2 $rd_via2 0
+cutrow "RD to the DC block bus via3" via3 $rd_via3 0
+route "DC block bus to the far column" metal3 10.0 [expr {$x_rd1 - $slot_a}] 0 "metal3 and metal4 together"
+route "DC block straps between rows" metal4 [expr {2 * $strap}] [expr {$row_pitch - 2 * $big_hh + 2.0}] 0
+cutrow "VCAS decap joint via2" via2 $vc_via2 0
+cutrow "VCAS decap joint via3" via3 $vc_via3 0
+cutrow "VCAS column joint via2" via2 $rc_via2 0
+cutrow "VCAS column joint via3" via3 $rc_via3 0
+cutrow "VCAS damping resistor heads" via1 $rc_via1 0
+
+puts "resistance table"
+puts [format "%-48s %-7s %7s %7s %5s %8s %6s %8s %6s  %s" route layer width length vias ohm mA density limit note]
+foreach row $table {
+    puts [format "%-48s %-7s %7s %7s %5s %8s %6s %8s %6s  %s" {*}$row]
+}
+puts [format "cell gate estimate %.2f ohm" $cell_gate]
+
 # Report areas and write the layout
 set total 0
-foreach {prefix name count} [list XCG cg 4 XCD cd 4 XCB cb $cb_count XCT ct $ct_count XCC cc 4] {
+foreach {prefix name count} [list XCG cg 4 XCD cd 4 XCB cb 2 XCT ct 5 XCC cc 4] {
     set area [expr {$cap($name,w) * $cap($name,l)}]
     for {set n 1} {$n <= $count} {incr n} {
         puts [format "MIM %-5s %6.2f x %6.2f um  %8.1f um2" $prefix$n $cap($name,w) $cap($name,l) $area]
@@ -599,11 +765,17 @@ foreach {prefix name count} [list XCG cg 4 XCD cd 4 XCB cb $cb_count XCT ct $ct_
 puts [format "MIM total %.0f um2" $total]
 select top cell
 lassign [box values] x0 y0 x1 y1
-set width [expr {$x1 - $x0}]
-set height [expr {$y1 - $y0}]
-puts [format "core %.2f x %.2f um  %.0f um2  line pitch %.2f um" $width $height [expr {$width * $height}] $pitch]
+puts [format "core %.2f x %.2f um  %.0f um2  row pitch %.2f um" [expr {$x1 - $x0}] [expr {$y1 - $y0}] \
+    [expr {($x1 - $x0) * ($y1 - $y0)}] $row_pitch]
 file mkdir $out
 cd $out
+set handle [open da_core_floorplan.txt w]
+puts $handle "# da_core floorplan, written by layout/da_core.tcl"
+foreach entry $blocks {
+    lassign $entry name bx0 by0 bx1 by1
+    puts $handle [format "block {%s} %.2f %.2f %.2f %.2f" $name $bx0 $by0 $bx1 $by1]
+}
+close $handle
 save da_core
 gds write da_core
 puts "da_core: wrote $out/da_core.gds"
