@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 LAYOUT := build/layout/da_core.gds
 
 .PHONY: sparams noise wake trim headroom lines test check venv layout layout-plot drc lvs pex model-check
-.PHONY: crossings mismatch headroom-corners wake-coupling drift plots datasheet-table linearity
+.PHONY: crossings mismatch headroom-corners wake-coupling drift estimates plots datasheet-table linearity
 
 venv:
 	python3 -m venv $(VENV)
@@ -45,9 +45,9 @@ headroom:
 	signoff sim benches/headroom.toml headroom --corner $(CORNER) --schematic
 	grep -E '^code |^[0-9]+ [0-9.e+-]+ ' build/signoff/headroom.sim.headroom/spec/headroom/$(CORNER)/run.log
 
-crossings mismatch wake-coupling drift: $(LAYOUT)
+crossings mismatch wake-coupling drift estimates: $(LAYOUT)
 
-crossings mismatch headroom-corners wake-coupling drift:
+crossings mismatch headroom-corners wake-coupling drift estimates:
 	mkdir -p $(RECORDS)
 	$(PYTHON) -m almond_line.sweeps $@ --out $(RECORDS)/$@ > $(RECORDS)/$@.md; \
 	  status=$$?; cat $(RECORDS)/$@.md; exit $$status

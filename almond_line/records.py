@@ -12,6 +12,7 @@ from almond_line.errors import MeasurementError
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 HEADROOM_HEADER = "code vcas_v vdd_minus_vcas_v nfet_margin_mv dac_margin_mv"
 SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>[0-9]+)$")
+SOURCE_FIGURES = ("vs1_mv", "vs2_mv", "vs3_mv", "vs4_mv")
 
 # Figures quoted for each bench
 BENCH_FIGURES = {
@@ -22,6 +23,7 @@ BENCH_FIGURES = {
     "powerdown": ("code", "ipd_ua", "rf_out_peak_mv", "vdg_max_v"),
     "headroom": ("nfet_margin_min_mv",),
     "wake": ("code", "wake_ns", "tone_gain_db"),
+    "vss_spread": SOURCE_FIGURES + ("spread_mv", "cell1_ma", "cell2_ma", "cell3_ma", "cell4_ma"),
 }
 
 # Schematic budgets of the architecture, tighter than the specification's limits
@@ -288,3 +290,59 @@ def drift_summary(s21, trimmed_db, trim_temperature, target=trim.TARGET_DB, tole
         "rise_db": max(shifts),
         "fall_db": -min(shifts),
     }
+
+
+def read_parameter(path, name):
+    """Return the value of a .param assignment that the netlist makes exactly once.
+
+    Only a plain number is taken, because an expression or a scale suffix would need the
+    simulator to evaluate it.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file not found")
+
+    # Join continuation lines to their .param line
+    statements = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if line.startswith("+") and statements:
+            statements[-1] = (statements[-1][0], statements[-1][1] + " " + line[1:])
+        else:
+            statements.append((number, line))
+
+    # Find every assignment of the name
+    assignment = re.compile(rf"(?:^|\s){re.escape(name)}\s*=\s*(\S*)", re.IGNORECASE)
+    found = []
+    for number, statement in statements:
+        if statement.lower().split()[:1] == [".param"]:
+            found += [(number, value) for value in assignment.findall(statement)]
+    if not found:
+        raise MeasurementError(f"{path}: no '.param {name}=' line")
+    if len(found) > 1:
+        lines = ", ".join(str(number) for number, _ in found)
+        raise MeasurementError(f"{path}: {name} is assigned {len(found)} times (lines {lines})")
+    number, text = found[0]
+    value = parse_number(text, f"{path}:{number}: {name}")
+    if value <= 0:
+        raise MeasurementError(f"{path}:{number}: {name} = {text} is not positive")
+    return value
+
+
+def only_run(root, bench):
+    """Return the one run folder that a run of one bench at one corner leaves under root."""
+    folder = Path(root) / "spec" / bench
+    runs = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+    if len(runs) != 1:
+        raise MeasurementError(f"{folder}: {len(runs)} run folders, expected one")
+    return runs[0]
+
+
+def source_spread(figures, tolerance=1e-3):
+    """Return the spread of the cells' source nodes in mV, checked against the printed one."""
+    sources = [figures[name] for name in SOURCE_FIGURES]
+    spread = max(sources) - min(sources)
+    if not math.isclose(spread, figures["spread_mv"], abs_tol=tolerance):
+        raise MeasurementError(
+            f"the deck printed spread_mv = {figures['spread_mv']:.6g}, but its source nodes "
+            f"give {spread:.6g}")
+    return spread

@@ -15,6 +15,8 @@ CONFIG = "signoff/almond_line.toml"
 CROSSINGS = "benches/crossings.toml"
 HEADROOM = "benches/headroom.toml"
 DRIFT = "benches/drift.toml"
+ESTIMATES = "benches/estimates.toml"
+TOP = "circuit/almond_line.spice"
 CORNERS = ("tt_27", "ss_m40", "ff_85", "ss_85", "ff_m40")
 JOBS = 3
 
@@ -27,6 +29,15 @@ DRIFT_TEMPERATURES = (-40, 0, 27, 55, 85)
 DRIFT_TRIM_TEMPERATURE = 27
 DRIFT_JOBS = 2
 TRIM_WINDOW_DB = 0.75
+
+# Hand estimates of the drawn core's resistance
+SPREAD_DECK = "benches/vss_spread.spice"
+SPREAD_PARAMETERS = ("rsource", "rsouth", "rspine", "rnorth")
+SPREAD_CORNERS = ("tt_27", "ff_85")
+SPREAD_JOBS = 2
+GATE_PARAMETER = "rgate_cell"
+GATE_CORNER = "ss_85"
+GATE_FIGURES = ("s21_ripple_db", "s21_min_db", "s11_max_db", "code")
 
 # Wake-up against the input coupling capacitor
 COUPLING = (47e-12, 220e-12, 1e-9)
@@ -405,17 +416,102 @@ def drift_record(out):
     return failures
 
 
+def vss_spread(out):
+    """Print the source spread table at code 15; return the number of corners not measured."""
+    command = signoff_command(ESTIMATES, ["vss_spread"], SPREAD_CORNERS, out,
+                              schematic=True, jobs=SPREAD_JOBS)
+    run_signoff(command, out.parent / f"{out.name}.log")
+
+    failures = 0
+    print("| Corner | Source nodes, cells 1 to 4 (mV) | Spread (mV) | "
+          "Drain currents, cells 1 to 4 (mA) |")
+    print("|---|---|---|---|")
+    for corner in SPREAD_CORNERS:
+        folder = out / "spec" / "vss_spread" / corner
+        try:
+            figures = records.read_figures(folder, records.BENCH_FIGURES["vss_spread"])
+            spread = records.source_spread(figures)
+        except MeasurementError as error:
+            failures += 1
+            print(f"| {corner} | not measured ({error}) | | |")
+            continue
+        sources = ", ".join(f"{figures[name]:.3f}" for name in records.SOURCE_FIGURES)
+        currents = ", ".join(f"{figures[f'cell{cell}_ma']:.3f}" for cell in range(1, 5))
+        print(f"| {corner} | {sources} | {spread:.3f} | {currents} |")
+    print()
+    try:
+        network = ", ".join(f"{name} {records.read_parameter(SPREAD_DECK, name):g}"
+                            for name in SPREAD_PARAMETERS)
+    except MeasurementError as error:
+        failures += 1
+        network = f"unknown ({error})"
+    print(f"Schematic bias chain at code 15 and the cells of da_core, on the VSS network of "
+          f"{SPREAD_DECK} (in ohm: {network}). The idle point is taken at the end of a "
+          "transient.")
+    return failures
+
+
+def gate_sensitivity(out):
+    """Print the ripple with the gate estimate and with twice it; return the runs not measured."""
+    print(f"| Run | {GATE_PARAMETER} (ohm) | Ripple (dB) | S21 minimum (dB) | "
+          "S11 maximum (dB) | Code |")
+    print("|---|---|---|---|---|---|")
+    try:
+        estimate = records.read_parameter(TOP, GATE_PARAMETER)
+    except MeasurementError as error:
+        progress(str(error))
+        print(f"| estimate | not measured ({error}) | | | | |")
+        return 2
+    values = {"estimate": estimate, "doubled": 2 * estimate}
+
+    # Run the estimate as written, then twice it
+    runs = {}
+    for label, value in values.items():
+        at = [(GATE_PARAMETER, f"{value:g}")] if label == "doubled" else []
+        command = signoff_command(CONFIG, ["sparams"], [GATE_CORNER], out / label, at=at)
+        run_signoff(command, out / f"{label}.log")
+        try:
+            runs[label] = records.read_figures(records.only_run(out / label, "sparams"),
+                                               GATE_FIGURES)
+        except MeasurementError as error:
+            progress(f"{label}: {error}")
+
+    for label, value in values.items():
+        if label not in runs:
+            print(f"| {label} | {value:g} | not measured | | | |")
+            continue
+        cells = [f"{runs[label][name]:.3f}" for name in GATE_FIGURES[:-1]]
+        cells.append(records.format_value("code", runs[label]["code"]))
+        print(f"| {label} | {value:g} | {' | '.join(cells)} |")
+    print()
+    if len(runs) < len(values):
+        return len(values) - len(runs)
+    change = runs["doubled"]["s21_ripple_db"] - runs["estimate"]["s21_ripple_db"]
+    print(f"Doubling {GATE_PARAMETER} moves the ripple at {GATE_CORNER} by {change:+.3f} dB. "
+          "da_core is extracted and the bias blocks are schematic, and each run is at its own "
+          "trimmed code.")
+    return 0
+
+
+def estimates(out):
+    out = Path(out)
+    failures = vss_spread(out / "vss_spread")
+    print()
+    return failures + gate_sensitivity(out / "gate")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m almond_line.sweeps",
                                      description="Run a record outside CI and print its table.")
     parser.add_argument("record", choices=["crossings", "mismatch", "headroom-corners",
-                                           "wake-coupling", "drift"])
+                                           "wake-coupling", "drift", "estimates"])
     parser.add_argument("--out", required=True, help="folder for the runs, under build/")
     arguments = parser.parse_args(argv)
 
     start = time.monotonic()
     run = {"crossings": crossings, "mismatch": mismatch, "headroom-corners": headroom_corners,
-           "wake-coupling": wake_coupling, "drift": drift_record}[arguments.record]
+           "wake-coupling": wake_coupling, "drift": drift_record,
+           "estimates": estimates}[arguments.record]
     try:
         failures = run(arguments.out)
     except MeasurementError as error:
