@@ -33,15 +33,17 @@ class Design:
     drain_block: float
     gm: float = 27e-3
     # Fitted to the sparams bench on the extracted core at tt_27
-    gate_device: float = 244e-15
+    gate_device: float = 271e-15
     drain_device: float = 72e-15
     # Extracted in the drawn core, plus about 10 fF of route from its edge to each spiral
     gate_wire: float = 36e-15
-    drain_wire: float = 84e-15
+    drain_wire: float = 93e-15
+    # Estimated series resistance from each gate-line node into the core
+    gate_resistance: float = 2.35
     end_wire: float = 10e-15
     replica_resistance: float = 300.0
     output_resistance: float = 20e3
-    cascode_pole: float = 11.4e9
+    cascode_pole: float = 9.3e9
     gate_end: float = 0.5
     drain_end: float = 0.5
 
@@ -148,7 +150,7 @@ def _check(design):
         if not np.isfinite(value) or value <= 0:
             raise ValueError(f"{name} must be positive and finite, not {value}")
     for name in ("gate_padding", "drain_padding", "gate_device", "drain_device", "gate_wire", "drain_wire",
-                 "end_wire"):
+                 "end_wire", "gate_resistance"):
         value = getattr(design, name)
         if not np.isfinite(value) or value < 0:
             raise ValueError(f"{name} must not be negative, not {value}")
@@ -163,8 +165,9 @@ def _line(net, chain, inductance, end):
 
 def _build(design, omega):
     gates = [f"g{k}" for k in range(1, STAGES + 1)]
+    inner = [f"gc{k}" for k in range(1, STAGES + 1)] if design.gate_resistance > 0 else []
     drains = [f"d{k}" for k in range(1, STAGES + 1)]
-    names = ["p1", "in", *gates, "gt", "vgb", "dt", "dtb", *drains, "out", "choke", "p2"]
+    names = ["p1", "in", *gates, *inner, "gt", "vgb", "dt", "dtb", *drains, "out", "choke", "p2"]
     net = _Nodal(names, omega)
 
     # Board
@@ -189,13 +192,15 @@ def _build(design, omega):
     net.capacitor("dtb", None, design.drain_block)
     net.capacitor("dt", None, design.end_wire)
 
-    # Cells
-    for gate, drain in zip(gates, drains):
-        net.capacitor(gate, None, design.gate_device + design.gate_wire + design.gate_padding)
+    # Cells, each behind its gate resistance
+    for gate, core, drain in zip(gates, inner or gates, drains):
+        if core != gate:
+            net.resistor(gate, core, design.gate_resistance)
+        net.capacitor(core, None, design.gate_device + design.gate_wire + design.gate_padding)
         net.capacitor(drain, None, design.drain_device + design.drain_wire + design.drain_padding)
         net.resistor(drain, None, design.output_resistance)
         # The cascode's inner node rolls the cell's current off above the band
-        net.transconductance(gate, drain, design.gm / (1 + 1j * omega / (2 * np.pi * design.cascode_pole)))
+        net.transconductance(core, drain, design.gm / (1 + 1j * omega / (2 * np.pi * design.cascode_pole)))
     return net
 
 

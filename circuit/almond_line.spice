@@ -7,7 +7,7 @@
 .param lg=2.055n ld=2.701n
 
 * estimated gate resistance of each cell, from the drawn core's resistance table
-.param rgate_cell=2.47
+.param rgate_cell=2.35
 
 .subckt almond_line RF_IN RF_OUT VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3
 
@@ -59,10 +59,11 @@ CWPDB PDB VSS 20f
 
 * Add the resistance that the extraction leaves out
 * The kit's MOS model has no gate resistance and the drawn core is extracted for capacitance
-* only, so each gate tap carries the layout's own estimate: 80 poly fingers of 2 by 0.15 um
-* contacted at both ends (0.67 ohm), their 160 poly contacts (0.91 ohm), two 2 um metal2 gate
-* buses of 43 um fed from the west end (0.45 ohm), and 22 um of 3.8 um metal1 and metal2 from
-* the pin (0.37 ohm). Every other route of the core is below 1 ohm and is left out.
+* only, so each gate tap carries the estimate of the layout's resistance table: 80 poly
+* fingers of 2 by 0.15 um contacted at both ends (0.67 ohm), their 160 poly contacts and
+* mcon (0.96 ohm), two 2 um metal2 gate buses of 43 um fed from the west end (0.45 ohm), and
+* 15 um of 3.8 um metal1 and metal2 from the pin with their via1 (0.25 ohm). No other route
+* that the line or the cells' current passes is above 1 ohm outside the cell.
 RGATE1 G1 G1C {rgate_cell}
 RGATE2 G2 G2C {rgate_cell}
 RGATE3 G3 G3C {rgate_cell}

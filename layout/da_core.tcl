@@ -103,26 +103,27 @@ proc stack {x0 y0 x1 y1} {
 }
 
 # Record a route for the resistance table
-# A route's resistance is its squares times the sheet resistance, its current density the
-# current over the width. Vias are entered as their own rows.
+# A route's resistance is its squares times the sheet resistance, scaled by share where its
+# current spreads along it, and its current density is the current over the width. A via
+# array is a row of its own, in mA a cut. Rows of one joint carry the joint's name.
 set table {}
-proc route {name layer width length ma {note ""}} {
-    global table sheet limit
-    set ohm [expr {$sheet($layer) * $length / $width}]
-    set density [expr {$ma / $width}]
+proc entry {name layer width length count ohm ma density joint note} {
+    global table limit
     set bound [expr {[info exists limit($layer)] ? $limit($layer) : "-"}]
-    lappend table [list $name $layer [format %.2f $width] [format %.1f $length] - \
-        [format %.3f $ohm] [format %.2f $ma] [format %.2f $density] $bound $note]
+    lappend table [list $name $layer $width $length $count $ohm $ma $density $bound $joint $note]
     return $ohm
 }
-proc cutrow {name type count ma {note ""}} {
-    global table limit cut_ohm
+proc route {name layer width length ma {note ""} {joint ""} {share 1.0}} {
+    global sheet
+    set ohm [expr {$sheet($layer) * $length * $share / $width}]
+    return [entry $name $layer [format %.2f $width] [format %.1f $length] - [format %.3f $ohm] \
+        [format %.2f $ma] [format %.2f [expr {$ma / $width}]] $joint $note]
+}
+proc cutrow {name type count ma {note ""} {joint ""}} {
+    global cut_ohm
     set ohm [expr {$cut_ohm($type) / $count}]
-    set per [expr {$ma / $count}]
-    set bound [expr {[info exists limit($type)] ? $limit($type) : "-"}]
-    lappend table [list $name $type - - $count [format %.3f $ohm] [format %.2f $ma] \
-        [format %.3f $per] $bound $note]
-    return $ohm
+    return [entry $name $type - - $count [format %.3f $ohm] [format %.2f $ma] \
+        [format %.3f [expr {$ma / $count}]] $joint $note]
 }
 
 # Label a port on metal in the top cell
@@ -283,6 +284,7 @@ rect metal2 [expr {$cell_east - $cseg}] -$bus1 $cell_east $bus1
 # Lay the metal3 of VSS, the middle node and the drain
 rect metal3 -0.2 -$m3_1 [expr {$b_east + 0.1}] -$m3_0
 rect metal3 [expr {$b_west - 0.1}] $m3_0 [expr {$t_east + 0.1}] $mid_1
+rect metal3 [expr {$b_east + 0.1}] $m3_0 [expr {$t_west - 0.1}] $m3_1
 rect metal3 [expr {$t_west - 0.1}] -$m3_1 [expr {$cell_east + 0.2}] -$m3_0
 
 # Run the substrate taps along both sides
@@ -684,74 +686,119 @@ foreach name {G1 G2 G3 G4 D1 D2 D3 D4 GT DT VGB VCAS PD PDB VSS} {
 }
 
 # Tabulate the resistance of every route that carries signal or the cells' current
-# Gate rows carry no DC. The cells' rows carry 5.4 mA a cell; the spines carry all four
-# cells in the worst case that one pin takes them. A layer pair of equal sheet resistance and
-# limit is entered as one route of twice the width.
+# Gate rows carry no DC. The cells' rows carry 5.4 mA a cell, and the spine rows all four
+# cells, as if one pin took them. A layer pair of equal sheet resistance and limit is entered
+# as one route of twice the width.
 set nf $cell_nf
-set fingers [expr {$b_last - $b_first + 0.48}]
-set gate 0.0
-set gate [expr {$gate + [route "cell gate poly, $nf fingers of $finger um, both ends" poly \
-    $cell_l [expr {$finger / 12.0 / $nf}] 0 "poly fingers in parallel"]}]
-set gate [expr {$gate + [cutrow "cell gate poly contacts" licon [expr {2 * $nf}] 0 "two a finger"]}]
-set gate [expr {$gate + [cutrow "cell gate head mcon" mcon [expr {2 * $nf}] 0 "two a finger"]}]
-set gate [expr {$gate + [cutrow "cell gate straps to buses" via1 [expr {2 * $strap_via1}] 0]}]
-set gate [expr {$gate + [route "cell gate buses, north and south" metal2 [expr {2 * ($bus1 - $bus0)}] \
-    [expr {($b_last + 0.3) / 3.0}] 0 "fed from the west end, a third of the length"]}]
-set gate [expr {$gate + [route "gate route from the pin" metal2 [expr {4 * $g_half}] \
-    [expr {$x_cell + $cseg}] 0 "metal1 and metal2 together"]}]
-set gate [expr {$gate + [cutrow "gate route via1 strip" via1 $g_via1 0]}]
-set cell_gate $gate
-route "line pad CG strap" metal4 [expr {$cg_hw - 0.6}] [expr {$cap_y - 0.25}] 0
-cutrow "line pad CG via2" via2 $pad_via2 0
-cutrow "line pad CG via3" via3 $pad_via3 0
+set fingers [expr {$b_last - $b_first + $pitch}]
+set gate_rows {}
+lappend gate_rows [route "cell gate poly, $nf fingers contacted at both ends" poly $cell_l $finger 0 \
+    "one finger, R/12 a finger, $nf in parallel" "" [expr {1.0 / 12 / $nf}]]
+lappend gate_rows [cutrow "cell gate poly contacts" licon [expr {2 * $nf}] 0 "two a finger"]
+lappend gate_rows [cutrow "cell gate head mcon" mcon [expr {2 * $nf}] 0 "two a finger"]
+lappend gate_rows [cutrow "cell gate straps to the buses" via1 [expr {2 * $strap_via1}] 0]
+lappend gate_rows [route "cell gate buses, north and south" metal2 [expr {2 * ($bus1 - $bus0)}] \
+    [expr {$b_last + 0.3}] 0 "fed from the west end, a third of the length" "" [expr {1.0 / 3}]]
+lappend gate_rows [route "gate route from the pin" metal2 [expr {4 * $g_half}] \
+    [expr {$x_cell + $cseg}] 0 "metal1 and metal2 together"]
+lappend gate_rows [cutrow "gate route via1 strip" via1 $g_via1 0]
+set cell_gate [tcl::mathop::+ {*}$gate_rows]
+route "line pad CG strap" metal4 [expr {$cg_hw - 0.6}] [expr {$cap_y - 0.25}] 0 "" "CG pad"
+cutrow "line pad CG via2" via2 $pad_via2 0 "" "CG pad"
+cutrow "line pad CG via3" via3 $pad_via3 0 "" "CG pad"
 
 cutrow "cell source and drain stripes" via1 $stripe_cuts [expr {2.0 * $cell_ma / $nf}] "each stripe"
 route "cell source and drain bars" metal2 [expr {$bar1 - $bar0}] $pitch [expr {2.0 * $cell_ma / $nf}] "one stripe between via2 cuts"
-cutrow "cell bars to metal3" via2 $bar_via2 $cell_ma
-route "cell VSS bar to the west spine" metal3 [expr {$m3_1 - $m3_0}] \
-    [expr {$fingers / 3.0 + $xb - $stripe_end + $x_cell - $spine}] $cell_ma "a third of the device, then the exit"
-route "cell middle node bar" metal3 [expr {$m3_1 - $m3_0}] [expr {$xt - $xb}] $cell_ma "centre to centre"
-route "cell drain bar" metal3 [expr {$m3_1 - $m3_0}] [expr {$fingers / 3.0 + $cell_east - $xt - $stripe_end}] $cell_ma
-set d_length [expr {$east0 - 0.4 - $cell_x1}]
-route "drain route to the pad" metal3 [expr {2 * ($m3_1 - $m3_0)}] $d_length $cell_ma "metal3 and metal4 together"
+cutrow "cell bars to metal3" via2 $bar_via2 $cell_ma "each bar"
+set rsource [route "cell VSS bar to the west spine" metal3 [expr {$m3_1 - $m3_0}] \
+    [expr {$fingers / 3.0 + $xb - $stripe_end + $x_cell - $spine}] $cell_ma "a third of the device, then the exit"]
+# The middle node's current leaves the bottom device's drains and enters the cascode's
+# sources along both devices, where metal3 and the metal2 bars under it carry it together.
+set along [expr {1.0 / ($sheet(metal3) / ($mid_1 - $m3_0)) + 1.0 / ($sheet(metal2) / ($bar1 - $bar0))}]
+set gap [expr {$t_west - $b_east}]
+set mid_ohm [expr {2 * $fingers / 3.0 / $along + $sheet(metal3) * $gap / ($m3_1 - $m3_0)}]
+entry "cell middle node, bottom device to cascode" metal3 [format %.2f [expr {$mid_1 - $m3_0}]] \
+    [format %.1f [expr {$xt - $xb}]] - [format %.3f $mid_ohm] [format %.2f $cell_ma] \
+    [format %.2f [expr {$cell_ma / ($mid_1 - $m3_0)}]] "" \
+    "with the metal2 bars, a third of each device, full height across the gap"
+route "cell drain bar" metal3 [expr {$m3_1 - $m3_0}] [expr {$fingers / 3.0 + $cell_east - $xt - $stripe_end}] $cell_ma "a third of the device, then the exit"
+route "drain route to the pad" metal3 [expr {2 * ($m3_1 - $m3_0)}] [expr {$east0 - 0.4 - $cell_x1}] $cell_ma "metal3 and metal4 together"
 route "drain route at the VCAS column" metal3 [expr {$m3_1 - $m3_0}] [expr {$vcas1 - $vcas0 + 0.8}] $cell_ma "metal3 alone"
 cutrow "drain route via3" via3 $d_via3 $cell_ma
 cutrow "drain drop via2" via2 $d_via2 $cell_ma
 cutrow "drain drop via1" via1 $d_via1 $cell_ma
 route "drain under the east spine" metal1 [expr {2 * ($m3_1 - $m3_0)}] [expr {$width - $d_drop}] $cell_ma "metal1 and metal2 together"
-route "drain pad CD strap" metal4 [expr {2 * $cd_hw - 1.6}] [expr {$cap_y + $m3_1}] 0
+route "drain pad CD strap" metal4 [expr {2 * $cd_hw - 1.6}] [expr {$cap_y + $m3_1}] 0 "" "CD pad"
+set south [expr {$yc(4) - $m3_1}]
+set north [expr {$height - $yc(1)}]
+route "VSS spine, south pins to row 4" metal3 [expr {2 * $spine}] $south [expr {4 * $cell_ma}] "metal3 and metal4 together"
 route "VSS spine between rows" metal3 [expr {2 * $spine}] $row_pitch [expr {4 * $cell_ma}] "metal3 and metal4 together"
+route "VSS spine, row 1 to the north pins" metal3 [expr {2 * $spine}] $north [expr {4 * $cell_ma}] "metal3 and metal4 together"
 cutrow "VSS spine via3" via3 $spine_via3 [expr {4 * $cell_ma}]
-route "VSS rail over a cell" metal3 4.0 [expr {$width - 2 * $spine}] $cell_ma "metal2 and metal3 together"
-cutrow "VSS rail via2" via2 $rail_via2 $cell_ma
+route "VSS rail over a cell" metal3 4.0 [expr {$width - 2 * $spine}] 0 "metal2 and metal3 together, joins the spines"
+cutrow "VSS rail via2" via2 $rail_via2 0
 cutrow "cell taps to the rail" via1 $rail_via1 0
 
 # Add the termination and decap joints
+# The GT and DT routes feed four resistors along their length, so each segment is weighted by
+# the square of the share of the current that passes it.
 set share [expr {1.0 + 0.5625 + 0.25 + 0.0625}]
-route "GT route to RG" metal1 6.0 [expr {$x_rg0 + ($share - 1.0) * (2 * $rg_hw + 1.5)}] 0 "metal1 and metal2 together, weighted by each resistor's share"
-cutrow "RG heads" via1 [expr {4 * $rg_via1}] 0 "four heads each end"
-cutrow "RG to the VGB bus via2" via2 $rg_via2 0
-cutrow "RG to the VGB bus via3" via3 $rg_via3 0
-route "VGB bus to the far decap" metal3 10.0 [expr {$strap_x(b) - $x_rg1}] 0 "metal3 and metal4 together"
-route "VGB decap straps" metal4 [expr {2 * $strap}] [expr {$yc(4) + 7.0 - $vgb_bus}] 0
-route "DT route from RD" metal1 3.6 [expr {$width - $x_rd1 + ($share - 1.0) * (2 * $rd_hw + 1.5)}] 0 "metal1 and metal2 together, weighted by each resistor's share"
-cutrow "RD heads" via1 [expr {4 * $rd_via1}] 0 "four heads each end"
-cutrow "RD to the DC block bus via2" via2 $rd_via2 0
-cutrow "RD to the DC block bus via3" via3 $rd_via3 0
-route "DC block bus to the far column" metal3 10.0 [expr {$x_rd1 - $slot_a}] 0 "metal3 and metal4 together"
-route "DC block straps between rows" metal4 [expr {2 * $strap}] [expr {$row_pitch - 2 * $big_hh + 2.0}] 0
-cutrow "VCAS decap joint via2" via2 $vc_via2 0
-cutrow "VCAS decap joint via3" via3 $vc_via3 0
-cutrow "VCAS column joint via2" via2 $rc_via2 0
-cutrow "VCAS column joint via3" via3 $rc_via3 0
-cutrow "VCAS damping resistor heads" via1 $rc_via1 0
+route "GT route to RG" metal1 6.0 [expr {$x_rg0 + ($share - 1.0) * (2 * $rg_hw + 1.5)}] 0 \
+    "metal1 and metal2 together, weighted" "RG to GT"
+cutrow "RG heads at GT" via1 [expr {4 * $rg_via1}] 0 "four heads" "RG to GT"
+cutrow "RG heads at VGB" via1 [expr {4 * $rg_via1}] 0 "four heads" "RG to VGB decap"
+cutrow "RG to the VGB bus via2" via2 $rg_via2 0 "" "RG to VGB decap"
+cutrow "RG to the VGB bus via3" via3 $rg_via3 0 "" "RG to VGB decap"
+route "VGB bus to the far decap" metal3 10.0 [expr {$strap_x(b) - $x_rg1}] 0 "metal3 and metal4 together" "RG to VGB decap"
+route "VGB decap straps" metal4 [expr {2 * $strap}] [expr {$yc(4) + $cap_y - $vgb_bus}] 0 "" "RG to VGB decap"
+route "DT route from RD" metal1 3.6 [expr {$width - $x_rd1 + ($share - 1.0) * (2 * $rd_hw + 1.5)}] 0 \
+    "metal1 and metal2 together, weighted" "RD to DT"
+cutrow "RD heads at DT" via1 [expr {4 * $rd_via1}] 0 "four heads" "RD to DT"
+cutrow "RD heads at the DC block" via1 [expr {4 * $rd_via1}] 0 "four heads" "RD to DC block"
+cutrow "RD to the DC block bus via2" via2 $rd_via2 0 "" "RD to DC block"
+cutrow "RD to the DC block bus via3" via3 $rd_via3 0 "" "RD to DC block"
+route "DC block bus to the far column" metal3 10.0 [expr {$x_rd1 - $slot_a}] 0 "metal3 and metal4 together" "RD to DC block"
+route "DC block straps between rows" metal4 [expr {2 * $strap}] [expr {$row_pitch - 2 * $big_hh + 2.0}] 0 "" "RD to DC block"
+cutrow "VCAS column joint via2" via2 $rc_via2 0 "" "VCAS to damping resistors"
+cutrow "VCAS column joint via3" via3 $rc_via3 0 "" "VCAS to damping resistors"
+cutrow "VCAS damping resistor heads" via1 $rc_via1 0 "" "VCAS to damping resistors"
+cutrow "VCAS decap joint via2" via2 $vc_via2 0 "" "damping resistors to VCAS decap"
+cutrow "VCAS decap joint via3" via3 $vc_via3 0 "" "damping resistors to VCAS decap"
 
+# Print the table and check it against the budgets
 puts "resistance table"
-puts [format "%-48s %-7s %7s %7s %5s %8s %6s %8s %6s  %s" route layer width length vias ohm mA density limit note]
+puts "| Route | Layer | Width (um) | Length (um) | Cuts | Resistance (ohm) | Current (mA) | Density (mA/um, mA a cut) | Limit | Note |"
+puts "|---|---|---|---|---|---|---|---|---|---|"
+set worst 0.0
+set joints {}
 foreach row $table {
-    puts [format "%-48s %-7s %7s %7s %5s %8s %6s %8s %6s  %s" {*}$row]
+    lassign $row name layer width length count ohm ma density bound joint note
+    puts "| $name | $layer | $width | $length | $count | $ohm | $ma | $density | $bound | $note |"
+    if {$bound ne "-" && $ma > 0} {
+        set ratio [expr {$density / $bound}]
+        if {$ratio > $worst} {
+            set worst $ratio
+            set worst_row $name
+        }
+    }
+    if {$joint ne ""} {
+        if {![dict exists $joints $joint]} {
+            dict set joints $joint 0.0
+        }
+        dict set joints $joint [expr {[dict get $joints $joint] + $ohm}]
+    }
+}
+set verdict [expr {$cell_gate <= 3.0 ? "met" : "MISSED"}]
+puts [format "budget gate: %.2f ohm a cell, at most 3 ohm, %s" $cell_gate $verdict]
+set verdict [expr {$worst <= 1.0 ? "met" : "MISSED"}]
+puts [format "budget current: highest density %.0f %% of its limit (%s), at most 100 %%, %s" \
+    [expr {100 * $worst}] $worst_row $verdict]
+dict for {joint ohm} $joints {
+    set verdict [expr {$ohm <= 1.0 ? "met" : "MISSED"}]
+    puts [format "budget joint: %s %.2f ohm, at most 1 ohm, %s" $joint $ohm $verdict]
 }
 puts [format "cell gate estimate %.2f ohm" $cell_gate]
+puts [format "cell source to the west spine %.3f ohm" $rsource]
 
 # Report areas and write the layout
 set total 0
