@@ -10,7 +10,7 @@ almond-line source spread of the four cells at code 15
 * those at the north corner: rsouth and rnorth are its end segments, rspine the 75.5 um
 * between two rows. The east spine and the rails are left out and no pin is taken along the
 * west edge, which makes the spread larger than drawn.
-.param rsource=0.412 rsouth=0.094 rspine=0.222 rnorth=0.254
+.param rsource=0.306 rsouth=0.088 rspine=0.222 rnorth=0.252
 
 * drain line to VDD
 * 13 ohm for every cell is half of the four 6.0 ohm drain-line sections plus the choke's

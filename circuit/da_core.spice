@@ -4,8 +4,9 @@
 * Build the gain cells
 * Every device is W 160 um in 80 fingers of 2 um at L 0.15 um, each finger contacted at both
 * ends, so that the poly and its contacts add about 1.6 ohm to each gate. At tt_27 and its
-* trimmed code 8 a cell runs 1.43 mA with gm 19.5 mS at VGS 0.76 V. The bottom and top devices
-* are the same size so that the quarter replica in gate_bias tracks them. Junction areas are
+* trimmed code 8 a cell runs 1.49 mA with gm 20.5 mS at VGS 0.79 V, with VCAS at 1.10 V (model
+* bench, extracted core). The bottom and top devices are the same size so that the quarter
+* replica in gate_bias tracks them. Junction areas are
 * those of the drawn fingers: 40 inner stripes on one side, 39 inner and two end stripes on
 * the other.
 XB1 M1 G1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=80 ad=26.4 as=26.98 pd=186.4 ps=190.98
