@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work (R1 to R10), the first whole amplifier after it (R11 to R16), and the trimmed part and its model after the core was drawn (R17 to R19). This table keeps each finding with its failing case, its severity, the fix that the design carries, and the test or run in this repository that covers it. A run marked *not yet run* belongs to a part that does not exist yet.
+The plan was reviewed before design work (R1 to R10), the first whole amplifier after it (R11 to R16), the trimmed part and its model after the core was drawn (R17 to R19), and the signed-off macro's drawn core and the revised plan (R20 to R24, R27, R31 and R32). Findings R25, R26 and R28 to R30 of the same reviews concern the bias over temperature and the power-down sequences, and are not in this table yet. This table keeps each finding with its failing case, its severity, the fix that the design carries, and the test or run in this repository that covers it. A run marked *not yet run* belongs to a part that does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -65,13 +65,13 @@ The plan was reviewed before design work (R1 to R10), the first whole amplifier 
    * - R11
      - The passive corners tilt the band: ripple 2.15 dB at ss_85, and S21 down to 5.74 dB at 0.6 GHz at ff_85, with 0.12 dB of ripple margin left at ss_m40
      - high
-     - The lines are centred over the five corners by the nodal model in ``make lines``, with the stagger held at 0.7: 73 and 70 Ω lines at 12.4 and 8.7 GHz, whose gate line is mostly cell and wiring capacitance, 63 and 64 Ω terminations, and the VGB decap (15.5 pF) and drain block (38.4 pF) as part of the low-band termination. The architecture's S11 and S22 budget of −12 dB was traded for −10 dB to do it. Ripple is at most 1.70 dB (ff_m40) and S21 at least 5.87 dB (ff_m40) on the extracted core, so both keep 0.3 dB or more to the locked limits after three recorded attempts (doc/failures.md). The schematic of da_core, which carries no in-core wiring, reaches 2.18 dB at ff_m40 and is not the sign-off netlist
+     - The lines are centred over the five corners by the nodal model in ``make lines``, with the stagger held at 0.7: 73 and 70 Ω lines at 12.4 and 8.7 GHz, whose gate line is mostly cell and wiring capacitance, 63 and 64 Ω terminations, and the VGB decap (15.5 pF) and drain block (38.4 pF) as part of the low-band termination. The architecture's S11 and S22 budget of −12 dB was traded for −10 dB to do it. On the redrawn core the spirals were raised to 2.055 and 2.701 nH (78 and 72 Ω, 12.0 and 8.5 GHz) to re-centre the band with the cells' gate resistance. Ripple is at most 1.69 dB (ff_m40, 1.68 dB at ss_85) and S21 at least 5.95 dB (ff_m40) on the extracted core, so both keep 0.3 dB or more to the locked limits (doc/failures.md, Band tilt at the passive corners and Band tilted by the redrawn cells). The schematic of da_core carries no in-core wiring and is not the sign-off netlist
      - sparams bench at the five corners on the extracted core; ``make crossings``; doc/plots/stagger.png shows the model at both passive extremes
    * - R12
      - ff_m40 trims at code 0, and mismatch samples there reach 8.20 dB at code 0
      - high
-     - res_generic_nd reference resistor, a larger PMOS mirror and a quarter-cell replica (sigma of S21 at code 0 from 0.45 to 0.30 dB), and a two-segment DAC with half-unit bases, whose largest step over the mismatch samples is 0.70 dB. The five corners trim at codes 5 to 9
-     - trim bench at the five corners and 20 samples at tt_27 in CI; ``make mismatch`` at ff_m40 and ss_85 (codes 4 to 6 and 9 to 10, largest step 0.70 dB)
+     - res_generic_nd reference resistor, a larger PMOS mirror and a quarter-cell replica (sigma of S21 at code 0 from 0.45 to 0.30 dB), and a two-segment DAC with half-unit bases, whose largest step over the mismatch samples is 0.72 dB on the redrawn core. The five corners trim at codes 6 to 10
+     - trim bench at the five corners and 20 samples at tt_27 in CI; ``make mismatch`` at ff_m40 and ss_85 (codes 5 to 7 and 10 to 11, largest step 0.72 dB)
    * - R13
      - RF_OUT rises 57.6 to 68.3 mV above VDD at PD entry
      - medium
@@ -90,20 +90,60 @@ The plan was reviewed before design work (R1 to R10), the first whole amplifier 
    * - R16
      - The cells' comments give a bias that the trimmed part does not run
      - low
-     - The comment beside the cells gives 1.43 mA, 19.5 mS and VGS 0.76 V at tt_27's trimmed code 8
-     - the operating point of the sparams bench at tt_27 (--schematic, code 8)
+     - The comment beside the cells gives 1.49 mA, 20.5 mS and VGS 0.79 V at tt_27's trimmed code 8 on the redrawn cells
+     - the model bench's operating point at tt_27 (operating_point.txt and cell_currents.txt, extracted core, code 8)
    * - R17
      - A part trimmed at 27 °C keeps its code at every temperature. With ff transistors and low passives at 1.8 V it trims to code 7 and 6.74 dB, then falls to 6.09 dB at 85 °C, outside 6.25 to 7.75 dB, and rises to 7.56 dB at −40 °C. Typical parts stay within 6.59 to 7.25 dB and ss parts with high passives within 7.15 to 7.29 dB
      - high
-     - None in the circuit yet. The locked row trims each corner at its own temperature and is met, but a held code does not remove the temperature drift of the fast corner. The trim procedure rejects a part that keeps code 0 or 15, whose S21 at 27 °C need not be near 7 dB. Holding the window needs a bias whose gain tracks less with temperature at the fast corner, or a code that the application changes with temperature
+     - No bias change yet. The redrawn cells of 2 µm fingers drift much less, because the kit models their gm per current differently, and at 1.8 V the three parts now stay within 6.62 to 7.04 dB from −40 to 85 °C (the ff part falls 0.27 dB). The supply range and the in-band minimum of a held part are not covered, so the finding stays open. The trim procedure rejects a part that keeps code 0 or 15, whose S21 at 27 °C need not be near 7 dB
      - ``make drift`` at 27 °C, then −40, 0, 27, 55 and 85 °C at the held code, on the extracted core (Corners and crossings, Fixed-code drift over temperature)
    * - R18
      - At PD release VGB overshoots to 1.26 V (ff_85) to 1.54 V (ss_m40) 62 to 107 ns after the edge, then settles. IG charges the VGB decap while VCAS is still low, so the replica's cascode is off and cannot hold VGB
      - low
-     - None. Wake-up stays within 142 to 206 ns and the tone gain after it is met, but the cells' current peak during the overshoot, which the choke carries, was not measured. Starting VCAS ahead of IG or clamping VGB would remove it
-     - the model bench's settling run at every corner (settling.txt, extracted core). The model's VGB settles without the overshoot, and the datasheet says so
+     - Restated as R27. The overshoot belongs to the model bench's settling run, whose RF_IN is open, so nothing charges the input block. On the board it does not occur
+     - the model bench's settling run at every corner (settling.txt, extracted core), and the wake bench for the board (R27)
    * - R19
      - The model's input P1dB at 2 GHz is 1.1 to 1.4 dB above the trimmed transistors' at every corner (0.4 against −0.8 dBm at tt_27, −2.7 against −4.1 dBm at ss_m40)
      - low
      - The model carries the cell's quasi-static law and the drain's pull on its current, which halved an earlier gap of 2.3 to 4.6 dB. The rest is not modelled, and the datasheet tells the user to take about 1.5 dB off the model's figure. The stretch row's limit of −12 dBm is met by 7.9 dB on the transistors
      - ``make linearity`` (the model bench and a tone sweep of the transistors at the five corners, extracted core)
+   * - R20
+     - All four cells return their current through one 1.2 µm metal1 rail and single via1 cuts to one VSS pin, about 22 Ω in all. With these resistances a DC run gave 0.42 to 0.56 mA a cell against 1.30 mA, and each via1 carried 4.5 to 4.9 times its limit
+     - high
+     - Each cell's sources rise through via2 arrays to a 3.4 µm metal3 bar that enters the west VSS spine (0.31 Ω at 5.4 mA). Two spines of 8 µm of metal3 and metal4 joined by via3 arrays, and a metal2 and metal3 rail over every cell, form the grid, with VSS pins at the four corners of the core
+     - the resistance table of ``make layout`` (datasheet, Layout), and ``make estimates``, whose DC run of the four cells at code 15 gives the source spread (doc/corners.md, Hand estimates of resistance)
+   * - R21
+     - Each cell's gate sits behind about 36 Ω of route, contacts and 10 µm poly fingers that no netlist holds. With 36 Ω added, the ripple at ss_85 rose from 1.68 to 3.21 dB and the minimum fell to 5.31 dB
+     - high
+     - 80 fingers of 2 µm, contacted at both ends, with via1 strips to two metal2 gate buses and a 3.8 µm metal1 and metal2 route from the pin: 2.35 Ω a cell, carried as rgate_cell in circuit/almond_line.spice, so that every row sees it. The lines were re-centred with it (doc/failures.md, Band tilted by the redrawn cells)
+     - sparams and noise at the five corners in CI, with the estimate; ``make estimates`` runs ss_85 with twice the estimate
+   * - R22
+     - RG and RD reach their decap and DC block through single via2 and via3 cuts, about 12 Ω on RG's 63 Ω and 9 Ω on RD's 64 Ω, and the pads hang on single cuts too
+     - medium
+     - Via arrays at every joint and metal3 and metal4 buses 5 µm wide. Every joint of a termination, pad or decap is 0.04 to 0.96 Ω (RD to the DC block is the largest)
+     - the joint lines of the resistance table of ``make layout``
+   * - R23
+     - The drain current runs through 0.6 µm metal2 risers and a 1 µm track, about 3.5 mA/µm at code 15 against 2.8 mA/µm
+     - medium
+     - Metal2 bars over the fingers rise through via2 arrays to metal3, so no bar carries the current along its length. The drain leaves on a 3.4 µm metal3 bar and a metal3 and metal4 route to the pad. At 5.4 mA a cell the highest density is 84 % of its limit (the middle node's metal3 over the fingers)
+     - the resistance table of ``make layout``
+   * - R24
+     - The only dummies sit 55 to 69 µm from the cells, at the two ends of the cell column
+     - low
+     - A two-finger dummy at both ends of each device, in the cells' row and orientation, its fingers, gates and diffusion tied to the substrate taps by one sheet of local interconnect
+     - LVS of ``signoff run signoff/da_core.toml``, which drops the shorted dummies, and the layout plot (doc/plots/da_core_layout.png)
+   * - R27
+     - R18's VGB overshoot was read from the model bench's settling run, whose RF_IN is open
+     - low
+     - None needed. On the board, with the 47 pF input block, VGB peaks at most 1.8 mV above its final value (ss_85, 0.7 to 1.0 mV elsewhere) and the supply current, averaged over a tone period, at most 0.29 % above its own (ss_85, 0.05 % or less elsewhere)
+     - the wake bench at every corner in CI, which prints vgb_overshoot_mv and supply_overshoot_pct (the README's results)
+   * - R31
+     - A 5 Ω gate budget leaves out the poly contacts (about 145 Ω each), and scaled from the 36 Ω trial it would still take the ripple at ss_85 to about 1.9 dB
+     - high
+     - At most 3 Ω a cell with fingers of 2 µm: 0.67 Ω of poly, 0.96 Ω of contacts, 0.45 Ω of buses and 0.25 Ω of route, 2.35 Ω in all. The ripple is at most 1.69 dB at the five corners with the estimate in the netlist
+     - sparams at the five corners in CI; ``make estimates`` (ripple at ss_85 with 2.35 and 4.7 Ω)
+   * - R32
+     - Electromigration was sized at the typical current, and at 3 µm fingers the metal2 bars over the device are about 1 µm wide, 2.8 mA at the limit
+     - medium
+     - Every route is sized at 5.4 mA a cell, twice the code-15 current at the hot corner. The current leaves each finger pair on a metal2 bar that rises to metal3 through via2 arrays along its whole length, so a bar carries one stripe's current at most (0.14 mA)
+     - the resistance table of ``make layout``, whose budget line gives the highest density against its limit

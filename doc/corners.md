@@ -10,16 +10,17 @@ Each target runs `signoff sim` on the project's own benches, at most three simul
 
 | Target | What it runs | Wall time here |
 |---|---|---|
-| `make crossings` | sparams, startup, trim and powerdown at each crossing of benches/crossings.toml, then headroom at each | 104 s |
-| `make mismatch` | the trim bench with 20 mismatch samples at ff_m40 and at ss_85 | 70 s |
-| `make headroom-corners` | `make headroom` at tt_27, ss_m40, ff_85, ss_85 and ff_m40 | 6 s |
-| `make wake-coupling` | the wake bench with 47 pF, 220 pF and 1 nF of input coupling at the five corners, then a 6-step search at the worst corner | 65 min |
-| `make drift` | the trim bench at 27 °C at the three corners of benches/drift.toml, then the drift bench at each corner's code from −40 to 85 °C | 31 s |
+| `make crossings` | sparams, startup, trim and powerdown at each crossing of benches/crossings.toml, then headroom at each | 223 s |
+| `make mismatch` | the trim bench with 20 mismatch samples at ff_m40 and at ss_85 | 264 s |
+| `make headroom-corners` | `make headroom` at tt_27, ss_m40, ff_85, ss_85 and ff_m40 | 7 s |
+| `make wake-coupling` | the wake bench with 47 pF, 220 pF and 1 nF of input coupling at the five corners, then a 6-step search at the worst corner | 65 min (before the redraw) |
+| `make drift` | the trim bench at 27 °C at the three corners of benches/drift.toml, then the drift bench at each corner's code from −40 to 85 °C | 68 s |
+| `make estimates` | the DC run of the four cells at code 15 on the drawn VSS network (benches/estimates.toml), then sparams at ss_85 with the gate estimate and with twice it | 44 s |
 | `make linearity` | the model bench and a 2 GHz tone sweep through the trimmed transistors (benches/linearity.toml) at the five corners | 20 min |
 
-Start the targets with the project's venv first on PATH (the Makefile puts $(VENV)/bin there, so `make crossings VENV=/path/to/venv` also works).
+The redrawn core's extracted netlist has five times the devices of the earlier one, and these times were taken with other runs sharing the machine's eight cores, so they are longer than before. Start the targets with the project's venv first on PATH (the Makefile puts $(VENV)/bin there, so `make crossings VENV=/path/to/venv` also works).
 
-The crossings, mismatch and headroom tables below were made on commit ece837b, whose circuit is the one signed off in the README, and the wake-up tables on the same circuit (commit ece837b and later, whose changes touch no circuit or bench).
+Each table below says which circuit it was made on. The crossings, mismatch, headroom, drift and resistance-estimate tables were made on the redrawn core (commit 0f6101c), whose circuit is the one signed off in the README. The wake-up tables were made on the core before its redraw (commit ece837b), and the compression table on the circuit that its section names.
 
 ## Crossings
 
@@ -38,42 +39,43 @@ The "Budgets" column compares the architecture's schematic budgets (Budgets): ri
 
 | Crossing | Corner | Bench | Figures | Budgets |
 |---|---|---|---|---|
-| ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | sparams | code 7, s21_min_db 6.94, s21_min_ghz 3.5, s21_max_ghz 2.3, s21_ripple_db 0.209, s11_max_db -11.9, s22_max_db -12.7, k_min 27.9, delta_max 0.133, supply_mw 9.97 | met |
+| ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | sparams | code 8, s21_min_db 6.53, s21_min_ghz 3.5, s21_max_ghz 2.3, s21_ripple_db 0.275, s11_max_db -11.6, s22_max_db -12.4, k_min 22.1, delta_max 0.113, supply_mw 10 | met |
 | ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | startup | iref_ua 647 |  |
-| ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | trim | code 7, s21_2g_db 7.13, s21_code0_db 3.61, s21_code15_db 10.9 | met |
-| ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | powerdown | code 7, ipd_ua 0.000758, rf_out_peak_mv 10.3, vdg_max_v 1.7 |  |
-| ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | headroom | nfet_margin_min_mv 120, dac_margin_min_mv 213 |  |
-| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | sparams | code 9, s21_min_db 6.29, s21_min_ghz 0.7, s21_max_ghz 3.3, s21_ripple_db 1.23, s11_max_db -10.5, s22_max_db -11, k_min 17, delta_max 0.117, supply_mw 14.5 | met |
+| ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | trim | code 8, s21_2g_db 6.79, s21_code0_db 2.59, s21_code15_db 10.2 | met |
+| ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | powerdown | code 8, ipd_ua 0.00119, rf_out_peak_mv 9.81, vdg_max_v 1.7 |  |
+| ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | headroom | nfet_margin_min_mv 106, dac_margin_min_mv 213 |  |
+| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | sparams | code 7, s21_min_db 6.02, s21_min_ghz 0.7, s21_max_ghz 3, s21_ripple_db 1.19, s11_max_db -10.5, s22_max_db -10.6, k_min 14.9, delta_max 0.101, supply_mw 12.7 | met |
 | ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | startup | iref_ua 745 |  |
-| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | trim | code 9, s21_2g_db 7.05, s21_code0_db 2.47, s21_code15_db 9.66 | met |
-| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | powerdown | code 9, ipd_ua 0.21, rf_out_peak_mv 9.72, vdg_max_v 1.7 |  |
-| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | headroom | nfet_margin_min_mv 167, dac_margin_min_mv 89.8 |  |
-| ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | sparams | code 14, s21_min_db 6.53, s21_min_ghz 3.5, s21_max_ghz 0.5, s21_ripple_db 1.53, s11_max_db -10.4, s22_max_db -11.8, k_min 23.8, delta_max 0.154, supply_mw 14.3 | met |
+| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | trim | code 7, s21_2g_db 6.84, s21_code0_db 3.39, s21_code15_db 10.6 | met |
+| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | powerdown | code 7, ipd_ua 0.217, rf_out_peak_mv 7.9, vdg_max_v 1.7 |  |
+| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | headroom | nfet_margin_min_mv 155, dac_margin_min_mv 89.8 |  |
+| ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | sparams | code 12, s21_min_db 6.49, s21_min_ghz 3.5, s21_max_ghz 0.5, s21_ripple_db 1.56, s11_max_db -10.4, s22_max_db -11.4, k_min 20.1, delta_max 0.124, supply_mw 12.9 | met |
 | ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | startup | iref_ua 504 |  |
-| ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | trim | code 14, s21_2g_db 7.08, s21_code0_db -0.287, s21_code15_db 7.46 | met |
-| ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | powerdown | code 14, ipd_ua 0.213, rf_out_peak_mv 8.59, vdg_max_v 1.7 |  |
-| ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | headroom | nfet_margin_min_mv 158, dac_margin_min_mv 251 |  |
-| ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | sparams | code 3, s21_min_db 5.9, s21_min_ghz 0.7, s21_max_ghz 3.3, s21_ripple_db 1.52, s11_max_db -9.99, s22_max_db -10.2, k_min 23, delta_max 0.126, supply_mw 11 | met |
+| ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | trim | code 12, s21_2g_db 7.07, s21_code0_db 0.458, s21_code15_db 8.31 | met |
+| ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | powerdown | code 12, ipd_ua 0.22, rf_out_peak_mv 7.34, vdg_max_v 1.7 |  |
+| ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | headroom | nfet_margin_min_mv 129, dac_margin_min_mv 251 |  |
+| ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | sparams | code 5, s21_min_db 5.9, s21_min_ghz 0.7, s21_max_ghz 3.1, s21_ripple_db 1.55, s11_max_db -9.94, s22_max_db -10.1, k_min 17.8, delta_max 0.104, supply_mw 11.7 | met |
 | ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | startup | iref_ua 814 |  |
-| ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | trim | code 3, s21_2g_db 6.86, s21_code0_db 5.18, s21_code15_db 12 | met |
-| ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | powerdown | code 3, ipd_ua 0.000905, rf_out_peak_mv 15.9, vdg_max_v 1.9 |  |
-| ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | headroom | nfet_margin_min_mv 131, dac_margin_min_mv 332 |  |
-| tt_27_high | tt, 1.8 V, 27 C, passives high | sparams | code 10, s21_min_db 6.17, s21_min_ghz 3.5, s21_max_ghz 0.5, s21_ripple_db 1.47, s11_max_db -10.7, s22_max_db -11.8, k_min 29, delta_max 0.153, supply_mw 12.1 | met |
+| ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | trim | code 5, s21_2g_db 6.95, s21_code0_db 4.28, s21_code15_db 11.4 | met |
+| ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | powerdown | code 5, ipd_ua 0.00142, rf_out_peak_mv 15.8, vdg_max_v 1.9 |  |
+| ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | headroom | nfet_margin_min_mv 117, dac_margin_min_mv 332 |  |
+| tt_27_high | tt, 1.8 V, 27 C, passives high | sparams | code 10, s21_min_db 6.28, s21_min_ghz 3.5, s21_max_ghz 0.5, s21_ripple_db 1.42, s11_max_db -10.6, s22_max_db -11.6, k_min 22.8, delta_max 0.12, supply_mw 12.1 | met |
 | tt_27_high | tt, 1.8 V, 27 C, passives high | startup | iref_ua 557 |  |
-| tt_27_high | tt, 1.8 V, 27 C, passives high | trim | code 10, s21_2g_db 6.77, s21_code0_db 1.28, s21_code15_db 8.98 | met |
-| tt_27_high | tt, 1.8 V, 27 C, passives high | powerdown | code 10, ipd_ua 0.00825, rf_out_peak_mv 8.38, vdg_max_v 1.8 |  |
-| tt_27_high | tt, 1.8 V, 27 C, passives high | headroom | nfet_margin_min_mv 144, dac_margin_min_mv 331 |  |
-| tt_27_low | tt, 1.8 V, 27 C, passives low | sparams | code 6, s21_min_db 6.21, s21_min_ghz 0.7, s21_max_ghz 3.3, s21_ripple_db 1.39, s11_max_db -10.2, s22_max_db -10.6, k_min 19.9, delta_max 0.122, supply_mw 13.1 | met |
+| tt_27_high | tt, 1.8 V, 27 C, passives high | trim | code 10, s21_2g_db 6.86, s21_code0_db 1.43, s21_code15_db 9.03 | met |
+| tt_27_high | tt, 1.8 V, 27 C, passives high | powerdown | code 10, ipd_ua 0.00916, rf_out_peak_mv 8.57, vdg_max_v 1.8 |  |
+| tt_27_high | tt, 1.8 V, 27 C, passives high | headroom | nfet_margin_min_mv 121, dac_margin_min_mv 331 |  |
+| tt_27_low | tt, 1.8 V, 27 C, passives low | sparams | code 5, s21_min_db 5.88, s21_min_ghz 0.7, s21_max_ghz 3.1, s21_ripple_db 1.39, s11_max_db -10.1, s22_max_db -10.3, k_min 16.6, delta_max 0.104, supply_mw 12.2 | met |
 | tt_27_low | tt, 1.8 V, 27 C, passives low | startup | iref_ua 822 |  |
-| tt_27_low | tt, 1.8 V, 27 C, passives low | trim | code 6, s21_2g_db 7.07, s21_code0_db 4.06, s21_code15_db 11.1 | met |
-| tt_27_low | tt, 1.8 V, 27 C, passives low | powerdown | code 6, ipd_ua 0.0106, rf_out_peak_mv 10.2, vdg_max_v 1.8 |  |
-| tt_27_low | tt, 1.8 V, 27 C, passives low | headroom | nfet_margin_min_mv 166, dac_margin_min_mv 177 |  |
+| tt_27_low | tt, 1.8 V, 27 C, passives low | trim | code 5, s21_2g_db 6.82, s21_code0_db 4.25, s21_code15_db 11.1 | met |
+| tt_27_low | tt, 1.8 V, 27 C, passives low | powerdown | code 5, ipd_ua 0.0117, rf_out_peak_mv 10, vdg_max_v 1.8 |  |
+| tt_27_low | tt, 1.8 V, 27 C, passives low | headroom | nfet_margin_min_mv 144, dac_margin_min_mv 177 |  |
 
-What the crossings show:
+This table was made on the redrawn core (commit 0f6101c). What the crossings show:
 
-- Every locked row and every budget is met at the six crossings. The worst ripple is 1.53 dB (ff_85_1v7_high) and the lowest S21 is 5.90 dB (ss_m40_1v9_low).
-- ff_85_1v7_high trims at code 14, the last code inside the budget, with S21 at code 0 of −0.29 dB. There the fast transistors meet the high resistor corner at 85 °C and 1.7 V, so the reference current is at its lowest and the trim uses the top of its range.
-- The DAC outputs keep 90 mV at ff_85_1v7_low and code 15, the least of the crossings, and code 15 is not used there (the crossing trims at code 9).
+- Every locked row and every budget is met at the six crossings. The worst ripple is 1.56 dB (ff_85_1v7_high) and the lowest S21 is 5.88 dB (tt_27_low).
+- ff_85_1v7_high trims at code 12, with S21 at code 0 of 0.46 dB. There the fast transistors meet the high resistor corner at 85 °C and 1.7 V, so the reference current is at its lowest and the trim uses the top of its range.
+- The DAC outputs keep 90 mV at ff_85_1v7_low and code 15, the least of the crossings, and code 15 is not used there (the crossing trims at code 7).
+- S11 reaches −9.94 dB at ss_m40_1v9_low, within the locked −7 dB but just above the architecture's −10 dB.
 - RF_OUT stays within 16 mV of VDD at PD entry, and the start-up draws at least 504 µA.
 
 ## Mismatch at the ends of the trim range
@@ -82,10 +84,10 @@ What the crossings show:
 
 | Corner | Samples | Codes used | At code 0 or 15 | S21 at 2 GHz after trim (dB) | S21 at code 0 (dB) | Sigma at code 0 (dB) | Largest step (dB) |
 |---|---|---|---|---|---|---|---|
-| ff_m40 | 20 | 4 to 6 | 0 | 6.81 to 7.18 | 3.48 to 4.51 | 0.30 | 0.70 |
-| ss_85 | 20 | 9 to 10 | 0 | 6.72 to 7.28 | 1.93 to 2.72 | 0.23 | 0.67 |
+| ff_m40 | 20 | 5 to 7 | 0 | 6.82 to 7.17 | 3.65 to 4.60 | 0.29 | 0.65 |
+| ss_85 | 20 | 10 to 11 | 0 | 6.76 to 7.22 | 0.98 to 1.83 | 0.25 | 0.72 |
 
-Both ends keep every sample inside codes 1 to 14: ff_m40 uses codes 4 to 6 and ss_85 codes 9 to 10, and S21 after trim stays within 6.72 to 7.28 dB, against 6.25 to 7.75 dB. The largest step of any sample's search is 0.70 dB (ff_m40), under the 0.75 dB that the review asks for. signoff judged trim_mismatch met at both corners.
+This table was made on the redrawn core (commit 0f6101c). Both ends keep every sample inside codes 1 to 14: ff_m40 uses codes 5 to 7 and ss_85 codes 10 to 11, and S21 after trim stays within 6.76 to 7.22 dB, against 6.25 to 7.75 dB. The largest step of any sample's search is 0.72 dB (ss_85), under the 0.75 dB that the review asks for, with 0.03 dB to spare. The redrawn cells need about one code more than the signed-off ones at both ends (codes 4 to 6 and 9 to 10 before), because their gate resistance and slower cascode node take a little gain at 2 GHz. signoff judged trim_mismatch met at both corners.
 
 ## Headroom at the five corners
 
@@ -93,13 +95,13 @@ Both ends keep every sample inside codes 1 to 14: ff_m40 uses codes 4 to 6 and s
 
 | Corner | Cells, replica, stack: smallest VDS - VDSAT (mV) | At code | DAC outputs: smallest VSD - VSDSAT (mV) | At code | VCAS over the codes (V) |
 |---|---|---|---|---|---|
-| tt_27 | 153 | 0 | 263 | 15 | 0.977 to 1.261 |
-| ss_m40 | 113 | 0 | 265 | 15 | 0.976 to 1.198 |
-| ff_85 | 156 | 15 | 270 | 15 | 0.979 to 1.319 |
-| ss_85 | 164 | 0 | 43 | 15 | 1.016 to 1.345 |
-| ff_m40 | 147 | 0 | 509 | 15 | 0.935 to 1.157 |
+| tt_27 | 131 | 0 | 263 | 15 | 0.977 to 1.261 |
+| ss_m40 | 99 | 0 | 265 | 15 | 0.976 to 1.198 |
+| ff_85 | 158 | 0 | 270 | 15 | 0.979 to 1.319 |
+| ss_85 | 144 | 0 | 43 | 15 | 1.016 to 1.345 |
+| ff_m40 | 118 | 0 | 509 | 15 | 0.935 to 1.157 |
 
-The cells, replica and stack keep at least 113 mV (ss_m40, code 0). The DAC outputs have their least headroom at code 15, and at ss_85 they keep only 43 mV there. ss_85 trims at code 9, and its mismatch samples use codes 9 and 10, so code 15 is not used at that corner. VCAS stays between 0.94 and 1.35 V over every code and corner.
+This table was made on the redrawn cells (commit 0f6101c), whose 2 µm fingers and the replica's lost 14 to 29 mV at code 0 against the cells of 10 µm fingers. The cells, replica and stack keep at least 99 mV (ss_m40, code 0). ss_m40 trims at code 10 or 11, where the margin is larger, so code 0 is not used there. The DAC outputs have their least headroom at code 15, and at ss_85 they keep only 43 mV there. ss_85 trims at code 10, and its mismatch samples use codes 10 and 11, so code 15 is not used at that corner either. VCAS stays between 0.94 and 1.35 V over every code and corner.
 
 ## Wake-up and the input coupling capacitor
 
@@ -128,7 +130,7 @@ The figures are wake_ns in ns, each at the corner's own trimmed code, and "over"
 | 5 | 134 pF | 516 | no |
 | 6 | 128 pF | 494 | yes |
 
-With the bench's 47 pF every corner wakes within 142 to 206 ns. With 220 pF every corner misses 500 ns (536 to 821 ns), so the architecture's budget of 500 ns with 220 pF (Budgets) is not met, and 1 nF takes 2.3 to 3.6 µs. ff_m40 is the worst corner, because it trims at the lowest code, where IG is smallest. There the wake-up grows by about 3.6 ns for each pF, and the largest coupling capacitor that meets 500 ns is 128 pF (134 pF takes 516 ns). The quarter-cell replica doubled IG, which took this figure from 83 pF on the first amplifier. A fast charge of VGB at release is not built.
+This record was made on the core before its redraw for resistance (commit ece837b) and was not run again; the redrawn core's wake-up with 47 pF is 158 to 199 ns (README). With the bench's 47 pF the earlier core woke within 142 to 206 ns. With 220 pF every corner misses 500 ns (536 to 821 ns), so the architecture's budget of 500 ns with 220 pF (Budgets) is not met, and 1 nF takes 2.3 to 3.6 µs. ff_m40 is the worst corner, because it trims at the lowest code, where IG is smallest. There the wake-up grows by about 3.6 ns for each pF, and the largest coupling capacitor that meets 500 ns is 128 pF (134 pF takes 516 ns). The quarter-cell replica doubled IG, which took this figure from 83 pF on the first amplifier. A fast charge of VGB at release is not built.
 
 ## Fixed-code drift over temperature
 
@@ -139,15 +141,15 @@ signoff sim benches/drift.toml trim --corner tt_1v8_typ,ss_1v8_high,ff_1v8_low -
 signoff sim benches/drift.toml drift --corner CORNER --at drift_code=CODE --at temp=-40,0,27,55,85
 ```
 
-The corners pair the transistors with the passives as the locked corners do (ss with high, ff with low), and all run at 1.8 V. The drift bench (benches/drift.spice) sets TRIM[3:0] from the parameter drift_code, reads the code back from the pins and measures S21 at 2 GHz as the trim search does. The record refuses a run whose pins hold another code, or whose S21 at 27 °C differs from the trim search's by more than 0.01 dB. da_core is the extracted layout and the bias blocks are their schematics. The table was made on the circuit of commit 2ab3bbe, the one signed off in the README.
+The corners pair the transistors with the passives as the locked corners do (ss with high, ff with low), and all run at 1.8 V. The drift bench (benches/drift.spice) sets TRIM[3:0] from the parameter drift_code, reads the code back from the pins and measures S21 at 2 GHz as the trim search does. The record refuses a run whose pins hold another code, or whose S21 at 27 °C differs from the trim search's by more than 0.01 dB. da_core is the extracted layout and the bias blocks are their schematics.
 
 | Corner | Process and passives | Code | S21 at -40 C (dB) | S21 at 0 C (dB) | S21 at 27 C (dB) | S21 at 55 C (dB) | S21 at 85 C (dB) | Largest excursion from 7 dB | Within 6.25 to 7.75 dB |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_1v8_typ | tt, passives typical | 8 | 7.25 | 6.93 | 6.78 | 6.66 | 6.59 | 0.41 at 85 C | yes |
-| ss_1v8_high | ss, passives high | 9 | 7.29 | 7.23 | 7.21 | 7.19 | 7.15 | 0.29 at -40 C | yes |
-| ff_1v8_low | ff, passives low | 7 | 7.56 | 7.25 | 6.74 | 6.36 | 6.09 | 0.91 at 85 C | no |
+| tt_1v8_typ | tt, passives typical | 8 | 6.83 | 6.90 | 6.89 | 6.83 | 6.73 | 0.27 at 85 C | yes |
+| ss_1v8_high | ss, passives high | 10 | 7.00 | 7.04 | 7.04 | 7.01 | 6.95 | 0.05 at 85 C | yes |
+| ff_1v8_low | ff, passives low | 6 | 6.91 | 6.95 | 6.89 | 6.77 | 6.62 | 0.38 at 85 C | yes |
 
-At a held code S21 falls as the part warms. The ss part with high passives moves by only 0.14 dB from −40 to 85 °C and the typical part by 0.67 dB, but the ff part with low passives moves by 1.48 dB, 0.82 dB above its 27 °C value when cold and 0.65 dB below it when hot. That part leaves the window at 85 °C (6.09 dB, against 6.25 dB) although it trims to 6.74 dB at 27 °C. The drift alone is larger than the 0.75 dB half-window, so a part whose 27 °C S21 is not close to 7 dB can leave the window at either end of temperature. The trim procedure therefore rejects a part that keeps code 0 or 15. The review table lists the ff case as R17. Only 1.8 V was run, and S21 is measured at 2 GHz alone.
+This table was made on the redrawn core (commit 0f6101c). At a held code S21 falls as the part warms above 27 °C. From its 27 °C value the typical part moves by at most 0.16 dB, the ss part with high passives by 0.09 dB and the ff part with low passives by 0.27 dB, which falls to 6.62 dB at 85 °C. Every part stays within the window. On the signed-off core of 10 µm fingers the same ff part moved by 1.48 dB and left the window at 85 °C (6.09 dB), so most of that drift belonged to the long fingers' gm per current, which the kit models differently at 2 µm. The review table keeps R17 open, because only 1.8 V was run and S21 is measured at 2 GHz alone.
 
 ## Compression of the model and the transistors
 
@@ -163,6 +165,26 @@ The specification takes the input P1dB at 2 GHz on the Verilog-A model. `make li
 
 The model compresses later than the transistors by 1.1 to 1.4 dB at every corner, and the two keep the same order of corners (ss_m40 lowest, the fast corners highest). At tt_27, ff_85 and ff_m40 the transistors' gain first rises before it falls, most at ff_m40 (0.89 dB above its −30 dBm gain at −6 dBm), whose low code runs the cells nearest their square law. At ss_m40 and ss_85 it only falls. Every corner meets the specification's −12 dBm by 7.9 dB or more on both. The review table lists the gap as R19.
 
+## Hand estimates of resistance
+
+The extraction holds capacitance only, so the resistance of the drawn core is estimated from its geometry by layout/da_core.tcl (the datasheet's Layout section carries the table). `make estimates` checks two of the estimates once. The DC run (benches/vss_spread.spice) puts the four cells at code 15 on the VSS network of the table, with each cell's source bar to the west spine and the spine's segments between the rows and to its corner pins. It leaves out the east spine and the rails and takes no VSS pin along the west edge, so the spread is larger than drawn. The second part runs the sparams bench at ss_85, the corner of the worst ripple, with the gate estimate rgate_cell of circuit/almond_line.spice and with twice it.
+
+| Corner | Source nodes, cells 1 to 4 (mV) | Spread (mV) | Drain currents, cells 1 to 4 (mA) |
+|---|---|---|---|
+| tt_27 | 1.825, 2.196, 2.017, 1.287 | 0.909 | 2.510, 2.499, 2.504, 2.526 |
+| ff_85 | 2.104, 2.531, 2.325, 1.484 | 1.047 | 2.893, 2.880, 2.886, 2.912 |
+
+Schematic bias chain at code 15 and the cells of da_core, on the VSS network of benches/vss_spread.spice (in ohm: rsource 0.306, rsouth 0.088, rspine 0.222, rnorth 0.252). The idle point is taken at the end of a transient.
+
+| Run | rgate_cell (ohm) | Ripple (dB) | S21 minimum (dB) | S11 maximum (dB) | Code |
+|---|---|---|---|---|---|
+| estimate | 2.35 | 1.680 | 6.150 | -10.407 | 10 |
+| doubled | 4.7 | 1.790 | 6.037 | -10.418 | 10 |
+
+Doubling rgate_cell moves the ripple at ss_85 by +0.110 dB. da_core is extracted and the bias blocks are schematic, and each run is at its own trimmed code.
+
+This table was made on the redrawn core (commit 0f6101c). The four sources sit within 1.05 mV of each other at code 15 (ff_85), against the 5 mV budget, and the cells' currents differ by at most 1.1 %. Doubling the gate estimate to 4.7 Ω raises the ripple at ss_85 by 0.11 dB, to 1.79 dB, above the 1.7 dB budget but within the locked 2 dB. A gate estimate off by a factor of two would therefore leave about 0.2 dB of the ripple's margin to the limit.
+
 ## Cases that miss a row
 
-No record above misses a locked or project row, and no crossing misses a budget. The fixed-code drift record leaves the trim window at 85 °C with ff transistors and low passives, which is not a locked row, because the locked row trims each corner at its own temperature (R17). The review table (doc/design_review.rst, R11 and R14) lists what is left: the ripple at ff_m40 sits at the 1.7 dB budget on the extracted core, and the wake-up budget with 220 pF of coupling is discussed under wake-up.
+No record above misses a locked or project row, and no crossing misses a budget. The fixed-code drift record now stays within the trim window at every temperature at 1.8 V, but the supply range and the in-band minimum of a held part are not recorded yet (R17). The review table (doc/design_review.rst, R11, R14 and R31) lists what is left: the ripple at ss_85 and ff_m40 sits within 0.02 dB of the 1.7 dB budget on the extracted core with the estimated gate resistance, and the wake-up budget with 220 pF of coupling is discussed under wake-up, from a record made before the redraw.

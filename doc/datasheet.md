@@ -27,16 +27,16 @@ The self-biased reference starts by itself on a slow supply ramp with PD low. Th
 
 ## Power-down and wake-up
 
-When PD is asserted, the reference is cut, its mirror gate is pulled to VDD and its start-up is disabled. The DAC's unit currents fade over about 100 ns before its legs open, and VGB is discharged through a limited current before VCAS is pulled low. This slow ramp-down is deliberate, because a sudden stop of the drain current would let the off-chip choke kick RF_OUT well above VDD. With the slow ramp-down, RF_OUT rises at most 18.3 mV above VDD and the cascode drain-to-gate voltage stays at or below 1.90 V (rows rf_out_peak and vdg_max). In power-down the macro draws 0.31 µA at ff_85, against the specification's stretch limit of 5 µA (row pd_current, from the powerdown testbench, which reads the current 2 µs after PD rises).
+When PD is asserted, the reference is cut, its mirror gate is pulled to VDD and its start-up is disabled. The DAC's unit currents fade over about 100 ns before its legs open, and VGB is discharged through a limited current before VCAS is pulled low. This slow ramp-down is deliberate, because a sudden stop of the drain current would let the off-chip choke kick RF_OUT well above VDD. With the slow ramp-down, RF_OUT rises at most 19.1 mV above VDD and the cascode drain-to-gate voltage stays at or below 1.90 V (rows rf_out_peak and vdg_max). In power-down the macro draws 0.32 µA at ff_85, against the specification's stretch limit of 5 µA (row pd_current, from the powerdown testbench, which reads the current 2 µs after PD rises).
 
 When PD is released, the bias chain restarts and IG recharges the input coupling capacitor, together with the VGB decoupling capacitor, through the gate termination. The wake-up time is measured from the PD release (a 100 ps edge) until the 2 GHz output tone stays within 1 dB of its final level. The wake testbench applies a −30 dBm tone through the board's 47 pF input coupling capacitor. The table below gives the wake-up times that `signoff run signoff/almond_line.toml` measured on the extracted core.
 
 | Input coupling | tt_27 | ss_m40 | ff_85 | ss_85 | ff_m40 | Run |
 |---|---|---|---|---|---|---|
-| 47 pF | 172 ns | 202 ns | 142 ns | 174 ns | 206 ns | `signoff run signoff/almond_line.toml` |
-| 220 pF | 641 ns | 743 ns | 536 ns | 586 ns | 821 ns | `make wake-coupling` |
+| 47 pF | 176 ns | 192 ns | 158 ns | 168 ns | 199 ns | `signoff run signoff/almond_line.toml` |
+| 220 pF | 641 ns | 743 ns | 536 ns | 586 ns | 821 ns | `make wake-coupling`, on the core before its redraw |
 
-Note that the wake-up grows with the input coupling capacitor that you place on the board. ff_m40 is the slowest corner, because it trims at the lowest code and so has the smallest IG. There the wake-up grows by about 3.6 ns for each pF, and the largest input coupling capacitor that meets 500 ns is 128 pF (134 pF takes 516 ns). These figures are from `make wake-coupling` on the extracted core, which runs the wake testbench with the board's capacitor set by `--at cblock_in=C` and then searches ff_m40 in six bisection steps (Corners and crossings, section Wake-up and the input coupling capacitor). To keep the wake-up within 500 ns at every corner, use an input coupling capacitor of at most 128 pF. With 220 pF every corner misses 500 ns.
+Note that the wake-up grows with the input coupling capacitor that you place on the board. ff_m40 is the slowest corner, because it trims at the lowest code and so has the smallest IG. There the wake-up grows by about 3.6 ns for each pF, and the largest input coupling capacitor that meets 500 ns is 128 pF (134 pF takes 516 ns). These figures are from `make wake-coupling` on the extracted core as it was before its redraw for resistance (commit ece837b), which runs the wake testbench with the board's capacitor set by `--at cblock_in=C` and then searches ff_m40 in six bisection steps (Corners and crossings, section Wake-up and the input coupling capacitor). The record was not run again on the redrawn core. Its wake-up with 47 pF moved by −10 to +16 ns against the earlier core's, and at ff_m40, the corner that sets the largest capacitor, it is 7 ns shorter. To keep the wake-up within 500 ns at every corner, use an input coupling capacitor of at most 128 pF. With 220 pF every corner misses 500 ns.
 
 ## Board
 
@@ -54,29 +54,29 @@ The testbenches place the macro on the board model below, and every figure of th
 
 ## Results
 
-The table gives every row of the specification at the five corners, from `signoff run signoff/almond_line.toml` on this tree followed by `make datasheet-table`, which generates the table from that run. The run ended SIGNOFF PASS. The worst margin is the distance from the worst figure to the nearer bound of its limit, and is positive when the row is met. The mismatch row (trim_mismatch) runs 20 fixed-seed samples at tt_27, and its cell gives their range. Stretch rows are printed and gate nothing. The two model rows (model_s21 and the stretch row p1db) come from the Verilog-A model, and every other row from the extracted core. Note that signoff's own table labels these figures "on the schematic", because the bias blocks are simulated as their schematics, while da_core is its extraction.
+The table gives every row of the specification at the five corners, from `signoff run signoff/almond_line.toml` on commit 0f6101c, whose circuit is the one on this tree, followed by `make datasheet-table`, which generates the table from that run. Every row was met (17 of 17). Each gate tap carries the estimated gate resistance of the layout's resistance table (Layout, below). The worst margin is the distance from the worst figure to the nearer bound of its limit, and is positive when the row is met. The mismatch row (trim_mismatch) runs 20 fixed-seed samples at tt_27, and its cell gives their range. Stretch rows are printed and gate nothing. The two model rows (model_s21 and the stretch row p1db) come from the Verilog-A model, and every other row from the extracted core. Note that signoff's own table labels these figures "on the schematic", because the bias blocks are simulated as their schematics, while da_core is its extraction.
 
 | Row | Limit | tt_27 | ss_m40 | ff_85 | ss_85 | ff_m40 | Worst margin |
 |---|---|---|---|---|---|---|---|
-| s21_min | at least 5.5 dB | 6.56 | 6.56 | 5.98 | 6.35 | 5.87 | 0.366 dB (ff_m40) |
-| s21_ripple | at most 2 dB | 0.286 | 1.37 | 1.26 | 1.68 | 1.70 | 0.301 dB (ff_m40) |
-| s11_max | at most −7 dB | −11.9 | −10.9 | −10.4 | −10.4 | −10.1 | 3.10 dB (ff_m40) |
-| s22_max | at most −7 dB | −12.8 | −11.9 | −10.9 | −11.4 | −10.2 | 3.17 dB (ff_m40) |
-| nf_2g | at most 7.5 dB | 5.16 | 4.22 | 5.90 | 5.67 | 4.42 | 1.60 dB (ff_85) |
-| k_min | at least 1 | 25.5 | 31.8 | 18.1 | 31.7 | 18.9 | 17.1 (ff_85) |
-| delta_max | at most 1 | 0.134 | 0.152 | 0.119 | 0.161 | 0.120 | 0.839 (ss_85) |
-| trim | 6.25 to 7.75 dB | 6.78 | 7.14 | 6.76 | 7.02 | 6.87 | 0.505 dB (ff_85) |
-| trim_mismatch | 6.25 to 7.75 dB | 6.69 to 7.31 (20 samples) |  |  |  |  | 0.435 dB (tt_27 sample 16) |
-| wake | at most 500 ns | 172 | 202 | 142 | 174 | 206 | 294 ns (ff_m40) |
-| gain_tt | at least 5.5 dB | 6.77 |  |  |  |  | 1.27 dB (tt_27) |
-| gain | at least 5.5 dB | 6.77 | 7.17 | 6.72 | 7.01 | 6.85 | 1.22 dB (ff_85) |
+| s21_min | at least 5.5 dB | 6.62 | 6.27 | 6.30 | 6.15 | 5.95 | 0.454 dB (ff_m40) |
+| s21_ripple | at most 2 dB | 0.278 | 1.33 | 1.23 | 1.68 | 1.69 | 0.313 dB (ff_m40) |
+| s11_max | at most −7 dB | −11.8 | −10.9 | −10.5 | −10.4 | −10.0 | 3.03 dB (ff_m40) |
+| s22_max | at most −7 dB | −12.5 | −11.8 | −10.6 | −11.3 | −10.1 | 3.05 dB (ff_m40) |
+| nf_2g | at most 7.5 dB | 5.24 | 4.32 | 5.90 | 5.75 | 4.52 | 1.60 dB (ff_85) |
+| k_min | at least 1 | 20.3 | 24.5 | 14.5 | 23.7 | 15.0 | 13.5 (ff_85) |
+| delta_max | at most 1 | 0.113 | 0.119 | 0.102 | 0.125 | 0.105 | 0.875 (ss_85) |
+| trim | 6.25 to 7.75 dB | 6.89 | 6.85 | 7.13 | 6.81 | 7.05 | 0.563 dB (ss_85) |
+| trim_mismatch | 6.25 to 7.75 dB | 6.69 to 7.31 (20 samples) |  |  |  |  | 0.439 dB (tt_27 sample 15) |
+| wake | at most 500 ns | 176 | 192 | 158 | 168 | 199 | 301 ns (ff_m40) |
+| gain_tt | at least 5.5 dB | 6.90 |  |  |  |  | 1.40 dB (tt_27) |
+| gain | at least 5.5 dB | 6.90 | 6.90 | 7.12 | 6.83 | 7.05 | 1.33 dB (ss_85) |
 | power | at most 50 mW | 12.1 |  |  |  |  | 37.9 mW (tt_27) |
-| startup | at least 10 uA | 668 | 545 | 770 | 706 | 589 | 535 uA (ss_m40) |
-| model_s21 | at most 0.5 dB | 0.0226 | 0.0238 | 0.00860 | 0.0336 | 0.0229 | 0.466 dB (ss_85) |
-| p1db (stretch) | at least −12 dBm | 0.410 | −2.69 | 2.10 | −0.870 | 2.43 | 9.31 dBm (ss_m40) |
-| pd_current (stretch) | at most 5 uA |  |  | 0.308 |  |  | 4.69 uA (ff_85) |
+| startup | at least 10 uA | 668 | 545 | 769 | 706 | 589 | 535 uA (ss_m40) |
+| model_s21 | at most 0.5 dB | 0.0217 | 0.00210 | 0.00160 | 0.00310 | 0.00160 | 0.478 dB (tt_27) |
+| p1db (stretch) | at least −12 dBm | −1.25 | −2.64 | 0.441 | −1.32 | −1.20 | 9.36 dBm (ss_m40) |
+| pd_current (stretch) | at most 5 uA |  |  | 0.316 |  |  | 4.68 uA (ff_85) |
 | vdg_max | at most 1.95 V | 1.80 | 1.70 | 1.90 | 1.69 | 1.90 | 0.0500 V (ff_m40) |
-| rf_out_peak | at most 50 mV | 8.99 | 9.65 | 9.16 | 6.70 | 18.3 | 31.7 mV (ff_m40) |
+| rf_out_peak | at most 50 mV | 9.18 | 9.73 | 8.98 | 7.20 | 19.1 | 30.9 mV (ff_m40) |
 
 | Row | What it measures |
 |---|---|
@@ -116,7 +116,7 @@ The −30 dBm input is 18 dB below the specification's least input P1dB (−12 d
 6. Reject the part if the kept code is 0 or 15, even inside the window. Its best code may lie outside the range, so its S21 at 27 °C need not be within half a step of 7 dB, and the drift at a held code (below) can then take it out of the window.
 7. Record the kept code with the part, and drive TRIM[3:0] with it at every temperature.
 
-The five corners keep codes 8, 9, 8, 9 and 5 (tt_27, ss_m40, ff_85, ss_85, ff_m40), and the 20 mismatch samples at tt_27 keep code 8 (9 samples) or 9 (11 samples), all from `make trim` on the extracted core. The records of `make mismatch` give codes 4 to 6 over 20 samples at ff_m40 and 9 to 10 at ss_85. No corner or sample keeps code 0 or 15, so the range has at least four codes to spare at each end.
+The five corners keep codes 8, 10, 7, 10 and 6 (tt_27, ss_m40, ff_85, ss_85, ff_m40), and the 20 mismatch samples at tt_27 keep code 8 (15 samples) or 9 (5 samples), all from `make trim` on the extracted core. The records of `make mismatch` give codes 5 to 7 over 20 samples at ff_m40 and 10 to 11 at ss_85. No corner or sample keeps code 0 or 15, so the range has at least four codes to spare at each end.
 
 ## Drift at a fixed code
 
@@ -124,11 +124,11 @@ A part keeps the code that it was trimmed to at 27 °C, while the signed-off tri
 
 | Transistors and passives | Code | −40 °C | 0 °C | 27 °C | 55 °C | 85 °C |
 |---|---|---|---|---|---|---|
-| tt, typical | 8 | 7.25 dB | 6.93 dB | 6.78 dB | 6.66 dB | 6.59 dB |
-| ss, high | 9 | 7.29 dB | 7.23 dB | 7.21 dB | 7.19 dB | 7.15 dB |
-| ff, low | 7 | 7.56 dB | 7.25 dB | 6.74 dB | 6.36 dB | 6.09 dB |
+| tt, typical | 8 | 6.83 dB | 6.90 dB | 6.89 dB | 6.83 dB | 6.73 dB |
+| ss, high | 10 | 7.00 dB | 7.04 dB | 7.04 dB | 7.01 dB | 6.95 dB |
+| ff, low | 6 | 6.91 dB | 6.95 dB | 6.89 dB | 6.77 dB | 6.62 dB |
 
-S21 at 2 GHz falls as the part warms. A typical part stays within 6.59 to 7.25 dB and a slow part within 7.15 to 7.29 dB, but a fast part with low passives moves by 1.48 dB and falls to 6.09 dB at 85 °C, below the 6.25 dB of the trimmed window. If your system needs 7 ± 0.75 dB over the whole temperature range, a fast part needs a code that changes with temperature, or your gain budget must allow S21 down to 6.09 dB at 85 °C. This drift is open in the design review as R17. Only 1.8 V was run, and S21 was measured at 2 GHz alone.
+At a held code and 1.8 V, S21 at 2 GHz moves by at most 0.27 dB from its 27 °C value between −40 and 85 °C, and every part stays within 6.62 to 7.04 dB. The fast part with low passives moves most, and falls to 6.62 dB at 85 °C. The cells of 2 µm fingers drift much less than the earlier cells of 10 µm fingers, with which the same fast part fell to 6.09 dB. Only 1.8 V was run, and S21 was measured at 2 GHz alone, so the drift over the supply range and the in-band minimum of a held part are not covered here (design review, R17).
 
 ## Verilog-A model
 
@@ -168,13 +168,13 @@ The model is compared with the transistors on S21 at 2 GHz, at the same corner a
 
 | | tt_27 | ss_m40 | ff_85 | ss_85 | ff_m40 |
 |---|---|---|---|---|---|
-| Trimmed code | 8 | 9 | 8 | 9 | 5 |
-| S21 error at 2 GHz, limit 0.5 dB | 0.023 dB | 0.024 dB | 0.009 dB | 0.034 dB | 0.023 dB |
-| Input P1dB at 2 GHz, model | 0.4 dBm | −2.7 dBm | 2.1 dBm | −0.9 dBm | 2.4 dBm |
+| Trimmed code | 8 | 10 | 7 | 10 | 6 |
+| S21 error at 2 GHz, limit 0.5 dB | 0.022 dB | 0.002 dB | 0.002 dB | 0.003 dB | 0.002 dB |
+| Input P1dB at 2 GHz, model | −1.2 dBm | −2.6 dBm | 0.4 dBm | −1.3 dBm | −1.2 dBm |
 
 The specification takes P1dB on the model, because a tone sweep through the transistors is too long for every run. `make linearity` runs that sweep once at each corner outside CI (a 2 GHz tone stepped from −30 to +6 dBm through the trimmed amplifier, extracted core) and gives −0.8, −4.1, 1.0, −2.1 and 1.1 dBm at tt_27, ss_m40, ff_85, ss_85 and ff_m40. The model's P1dB is 1.1 to 1.4 dB higher than the transistors' at every corner, so subtract about 1.5 dB from the model's figure when you budget linearity. Both stay at least 7.9 dB above the specification's −12 dBm.
 
-Note the model's limits. Its VGB rises smoothly to its final value, while the transistors' VGB overshoots to 1.26 V (ff_85) to 1.54 V (ss_m40) 62 to 107 ns after the release before it settles (the model bench's settling run at each corner, extracted core), so the model's wake-up is smoother than the circuit's and matches it only in its settling time. The model has no noise and no temperature terms, and its drain's pull is fitted only down to 1 V below VDD.
+Note the model's limits. Its VGB rises smoothly to its final value. The transistors' VGB does the same on the board, where it peaks at most 1.8 mV above its final value (the wake testbench at each corner, extracted core), but in the model bench's own settling run, whose RF_IN is open, it overshoots by several hundred mV before it settles. The model's settling time is fitted to that run. The model has no noise and no temperature terms, and its drain's pull is fitted only down to 1 V below VDD.
 
 ## Plots
 
@@ -212,4 +212,82 @@ The model (dashed) follows the transistors (solid) at each corner's kept code to
 
 ![da_core layout](plots/da_core_layout.png)
 
-The drawn core (da_core) holds the four cells, the line pads, the terminations, the VGB and VCAS decoupling and the drain DC block in 293 × 322 µm (94,239 µm², of which 33,630 µm² is MIM), and passes DRC and LVS in `signoff run signoff/da_core.toml`. `make layout` draws it from layout/da_core.tcl and `make layout-plot` draws this picture. The line inductors, the bias blocks and the pads lie outside the core, and the bias blocks are simulated as their schematics, with no layout in this repository.
+The drawn core (da_core) holds the four cells, the line pads, the terminations, the VGB and VCAS decoupling and the drain DC block in 231 × 346 µm (79,985 µm², of which 33,527 µm² is MIM), and passes DRC and LVS in `signoff run signoff/da_core.toml`. `make layout` draws it from layout/da_core.tcl and prints the resistance table below, and `make layout-plot` draws this picture. The line inductors, the bias blocks and the pads lie outside the core, and the bias blocks are simulated as their schematics, with no layout in this repository.
+
+Each cell sits in a channel of its own row, with its gate end at the west edge beside its G pin and its drain routed east to its pad and D pin. The capacitors fill the band above each channel. Each device of a cell has 80 fingers of 2 µm, contacted at both ends, with a two-finger dummy at each end in the same row. The fingers' sources and drains leave on metal2 bars that rise to metal3 through via2 arrays along their whole length. VSS runs on two spines of metal3 and metal4 at the west and east edges, joined by a metal2 and metal3 rail over every cell, with VSS pins at the four corners. Every bottom plate keeps 1.2 µm clear of other metal3, as the kit's MIM rules require, and joins the rail under its row through a via2 array.
+
+### Resistance
+
+The extraction holds capacitance only, and the kit's MOS model has no gate resistance, so the resistance of the drawn core is designed out and estimated by hand. The table is printed by `make layout` from the geometry that layout/da_core.tcl draws (here on commit 0f6101c). Resistance is the sheet resistance times the squares, or the kit's resistance of a cut over the cut count, with the sheet and EM figures of the kit's tech LEF at 90 °C. Current density is given at 5.4 mA a cell, twice the code-15 current at the hot corner, for the peaks of a compressed tone, and the VSS spines carry all four cells as if one pin took them.
+
+| Route | Layer | Width (um) | Length (um) | Cuts | Resistance (ohm) | Current (mA) | Density (mA/um, mA a cut) | Limit | Note |
+|---|---|---|---|---|---|---|---|---|---|
+| cell gate poly, 80 fingers contacted at both ends | poly | 0.15 | 2.0 | - | 0.667 | 0.00 | 0.00 | - | one finger, R/12 a finger, 80 in parallel |
+| cell gate poly contacts | licon | - | - | 160 | 0.906 | 0.00 | 0.000 | - | two a finger |
+| cell gate head mcon | mcon | - | - | 160 | 0.058 | 0.00 | 0.000 | 0.36 | two a finger |
+| cell gate straps to the buses | via1 | - | - | 238 | 0.019 | 0.00 | 0.000 | 0.29 |  |
+| cell gate buses, north and south | metal2 | 4.00 | 43.1 | - | 0.449 | 0.00 | 0.00 | 2.8 | fed from the west end, a third of the length |
+| gate route from the pin | metal2 | 7.60 | 14.7 | - | 0.242 | 0.00 | 0.00 | 2.8 | metal1 and metal2 together |
+| gate route via1 strip | via1 | - | - | 484 | 0.009 | 0.00 | 0.000 | 0.29 |  |
+| line pad CG strap | metal4 | 2.33 | 7.2 | - | 0.144 | 0.00 | 0.00 | 6.8 |  |
+| line pad CG via2 | via2 | - | - | 12 | 0.284 | 0.00 | 0.000 | 0.48 |  |
+| line pad CG via3 | via3 | - | - | 12 | 0.284 | 0.00 | 0.000 | 0.48 |  |
+| cell source and drain stripes | via1 | - | - | 2 | 2.250 | 0.14 | 0.068 | 0.29 | each stripe |
+| cell source and drain bars | metal2 | 0.80 | 0.5 | - | 0.075 | 0.14 | 0.17 | 2.8 | one stripe between via2 cuts |
+| cell bars to metal3 | via2 | - | - | 192 | 0.018 | 5.40 | 0.028 | 0.48 | each bar |
+| cell VSS bar to the west spine | metal3 | 3.40 | 22.1 | - | 0.306 | 5.40 | 1.59 | 6.8 | a third of the device, then the exit |
+| cell middle node, bottom device to cascode | metal3 | 0.95 | 44.0 | - | 1.033 | 5.40 | 5.68 | 6.8 | with the metal2 bars, a third of each device, full height across the gap |
+| cell drain bar | metal3 | 3.40 | 17.2 | - | 0.237 | 5.40 | 1.59 | 6.8 | a third of the device, then the exit |
+| drain route to the pad | metal3 | 6.80 | 118.8 | - | 0.821 | 5.40 | 0.79 | 6.8 | metal3 and metal4 together |
+| drain route at the VCAS column | metal3 | 3.40 | 3.8 | - | 0.053 | 5.40 | 1.59 | 6.8 | metal3 alone |
+| drain route via3 | via3 | - | - | 1432 | 0.002 | 5.40 | 0.004 | 0.48 |  |
+| drain drop via2 | via2 | - | - | 48 | 0.071 | 5.40 | 0.113 | 0.48 |  |
+| drain drop via1 | via1 | - | - | 330 | 0.014 | 5.40 | 0.016 | 0.29 |  |
+| drain under the east spine | metal1 | 6.80 | 11.0 | - | 0.202 | 5.40 | 0.79 | 2.8 | metal1 and metal2 together |
+| drain pad CD strap | metal4 | 13.43 | 11.0 | - | 0.038 | 0.00 | 0.00 | 6.8 |  |
+| VSS spine, south pins to row 4 | metal3 | 16.00 | 30.1 | - | 0.088 | 21.60 | 1.35 | 6.8 | metal3 and metal4 together |
+| VSS spine between rows | metal3 | 16.00 | 75.5 | - | 0.222 | 21.60 | 1.35 | 6.8 | metal3 and metal4 together |
+| VSS spine, row 1 to the north pins | metal3 | 16.00 | 85.7 | - | 0.252 | 21.60 | 1.35 | 6.8 | metal3 and metal4 together |
+| VSS spine via3 | via3 | - | - | 15534 | 0.000 | 21.60 | 0.001 | 0.48 |  |
+| VSS rail over a cell | metal3 | 4.00 | 215.3 | - | 2.529 | 0.00 | 0.00 | 6.8 | metal2 and metal3 together, joins the spines |
+| VSS rail via2 | via2 | - | - | 1728 | 0.002 | 0.00 | 0.000 | 0.48 |  |
+| cell taps to the rail | via1 | - | - | 285 | 0.016 | 0.00 | 0.000 | 0.29 |  |
+| GT route to RG | metal1 | 6.00 | 18.7 | - | 0.389 | 0.00 | 0.00 | 2.8 | metal1 and metal2 together, weighted |
+| RG heads at GT | via1 | - | - | 240 | 0.019 | 0.00 | 0.000 | 0.29 | four heads |
+| RG heads at VGB | via1 | - | - | 240 | 0.019 | 0.00 | 0.000 | 0.29 | four heads |
+| RG to the VGB bus via2 | via2 | - | - | 128 | 0.027 | 0.00 | 0.000 | 0.48 |  |
+| RG to the VGB bus via3 | via3 | - | - | 128 | 0.027 | 0.00 | 0.000 | 0.48 |  |
+| VGB bus to the far decap | metal3 | 10.00 | 61.2 | - | 0.288 | 0.00 | 0.00 | 6.8 | metal3 and metal4 together |
+| VGB decap straps | metal4 | 10.00 | 15.2 | - | 0.071 | 0.00 | 0.00 | 6.8 |  |
+| DT route from RD | metal1 | 3.60 | 15.3 | - | 0.532 | 0.00 | 0.00 | 2.8 | metal1 and metal2 together, weighted |
+| RD heads at DT | via1 | - | - | 240 | 0.019 | 0.00 | 0.000 | 0.29 | four heads |
+| RD heads at the DC block | via1 | - | - | 240 | 0.019 | 0.00 | 0.000 | 0.29 | four heads |
+| RD to the DC block bus via2 | via2 | - | - | 128 | 0.027 | 0.00 | 0.000 | 0.48 |  |
+| RD to the DC block bus via3 | via3 | - | - | 128 | 0.027 | 0.00 | 0.000 | 0.48 |  |
+| DC block bus to the far column | metal3 | 10.00 | 173.6 | - | 0.816 | 0.00 | 0.00 | 6.8 | metal3 and metal4 together |
+| DC block straps between rows | metal4 | 10.00 | 15.0 | - | 0.070 | 0.00 | 0.00 | 6.8 |  |
+| VCAS column joint via2 | via2 | - | - | 9 | 0.379 | 0.00 | 0.000 | 0.48 |  |
+| VCAS column joint via3 | via3 | - | - | 9 | 0.379 | 0.00 | 0.000 | 0.48 |  |
+| VCAS damping resistor heads | via1 | - | - | 45 | 0.100 | 0.00 | 0.000 | 0.29 |  |
+| VCAS decap joint via2 | via2 | - | - | 12 | 0.284 | 0.00 | 0.000 | 0.48 |  |
+| VCAS decap joint via3 | via3 | - | - | 12 | 0.284 | 0.00 | 0.000 | 0.48 |  |
+
+`make layout` checks the table against the architecture's budgets and stops on a miss. This run printed:
+
+- gate: 2.35 ohm a cell, at most 3 ohm, met
+- current: highest density 84 % of its limit (cell middle node, bottom device to cascode), at most 100 %, met
+- joint: CG pad 0.71 ohm, at most 1 ohm, met
+- joint: CD pad 0.04 ohm, at most 1 ohm, met
+- joint: RG to GT 0.41 ohm, at most 1 ohm, met
+- joint: RG to VGB decap 0.43 ohm, at most 1 ohm, met
+- joint: RD to DT 0.55 ohm, at most 1 ohm, met
+- joint: RD to DC block 0.96 ohm, at most 1 ohm, met
+- joint: VCAS to damping resistors 0.86 ohm, at most 1 ohm, met
+- joint: damping resistors to VCAS decap 0.57 ohm, at most 1 ohm, met
+
+What the netlist carries:
+
+- Each cell's gate path (2.35 Ω: poly, contacts, buses and route) is the resistor rgate_cell in circuit/almond_line.spice, in series with each gate tap, so every row simulates it. Doubling it moves the ripple at ss_85 from 1.68 to 1.79 dB (`make estimates`, doc/corners.md).
+- The middle node of each cell (1.03 Ω from the bottom device's drains to the cascode's sources) is not carried. It lies inside the core between the cell's own devices, where the extracted netlist has no place for a resistor, and it only degenerates the cascode, whose current it does not change.
+- The cascode gates' own poly, contacts and buses (about 2 Ω, as for the bottom device) are not carried either. Each cascode gate is decoupled through its own 50 Ω damping resistor, beside which they are small.
+- Every other route is below 1 Ω. The DC run of `make estimates` puts the four sources within 1.05 mV of each other at code 15 (ff_85), against the 5 mV budget, on a network that takes VSS only at the two corners of the west spine.

@@ -56,3 +56,18 @@ The first model bench took each cell's output conductance from the real part of 
 
 ## Model compressing 2.3 to 4.6 dB late
 With the gate law alone, the model's input P1dB at 2 GHz was 2.3 to 4.6 dB above the transistors' (`make linearity`: for example 2.2 dBm against −0.8 dBm at tt_27). The quasi-static law followed the cell's own DC transfer within 0.1 dB of compression up to 0.35 V of gate swing, so the gap was not in the law. At the peaks of a large tone the cell runs 8 to 14 mA while its drain swings down, and the cascode then loses 12 to 15 % of its current for each volt, against 4 % at the bias (fixture drain sweeps, tt_27). The model now scales the cell's current by an output conductance that grows with the square of its share of the ceiling, fitted to drain sweeps at four gate levels and held to the small-signal gds. Its P1dB is now 1.1 to 1.4 dB above the transistors' at every corner. The rest is not modelled.
+
+## Bottom plates merged into the VSS metal3
+The first redraw of da_core let the MIM bottom plates touch the VSS spines and rails, since every bottom plate is VSS. KLayout's capm.2b_a and Magic's capm.11 refused it at 14 and 1,372 places (`signoff run signoff/da_core.toml --only drc`), because no other metal3 may come within 1.2 µm of a bottom plate, whatever its net. Every capacitor now keeps 1.4 µm of clearance and ties its plate through a via2 array in its contact end to a metal2 strap that drops to the rail under its row.
+
+## Replica on long fingers
+With the cells redrawn as 80 fingers of 2 µm, the replica in gate_bias still had 4 fingers of 10 µm. The kit bins nfet_01v8 by finger width, so the replica no longer set the cells' current at a quarter of its own, and the trimmed codes rose from 5 to 9 to 12 to 15 (sparams bench, extracted core). ss_m40 and ss_85 trimmed at code 15, the end of the range. The replica now has 20 fingers of 2 µm, and the codes came back to 7 to 11.
+
+## Band tilted by the redrawn cells
+The redrawn core first gave 2.04 dB of ripple at ss_85, over the locked 2 dB, and 1.31 dB at ff_m40, with the minimum at 3.5 GHz at every slow corner (sparams bench, extracted core, lines of 1.868 and 2.548 nH). The tilt moved, but the sum of the two extremes stayed near the 3.38 dB of the signed-off core. Three causes were separated on the bench at ss_85. The gate estimate of 2.47 Ω cost 0.12 dB (1.92 dB with 0.01 Ω). The middle node's metal3, which covered the gate buses, added Miller capacitance to the bottom device and slowed the cascode node. Keeping that metal3 over the fingers alone gave 1.94 dB at ss_85 and 1.38 dB at ff_m40, and the node capacitances fell to 342 fF (gate) and 522 fF (drain) at tt_27. What remained was the band's centre.
+
+1. Lower spirals (0.93 and 0.96 of both) made ss_85 worse (2.30 and 2.18 dB), so the band had moved down, not up.
+2. Both spirals raised together by 4 to 8 % gave 1.90 to 1.71 dB at ss_85 and 1.44 to 1.67 dB at ff_m40, and 12 % of both put ff_m40 at 1.72 dB. The gate spiral moves the balance about twice as fast as the drain spiral.
+3. The nodal model, refitted to the new core (gate device 271 fF, drain wiring 93 fF, a 2.35 Ω gate resistance and a 9.3 GHz cascode pole), was centred again with `make lines`. Its best design, held to S11 and S22 of −10 dB, still left 1.85 dB in the model, so the built lines were chosen on the transistors instead: the gate spiral up 10 % to 2.055 nH and the drain spiral up 6 % to 2.701 nH. That gives 1.68 dB at ss_85 and 1.69 dB at ff_m40.
+
+The ripple therefore meets the architecture's 1.7 dB budget by about 0.01 dB at the two extreme corners, as the signed-off core did. The remaining tilt is the spread of the passives, which the nodal model also shows: moving 100 fF of each drain node's padding from MIM to a capacitance that does not follow the MIM corner would take 0.1 dB off both extremes, but the kit offers no capacitor for it whose spread its corners model.
