@@ -665,12 +665,18 @@ foreach column {a b} {
 }
 block RD $x_rd0 [expr {$yr - $rd_hh}] $x_rd1 [expr {$yr + $rd_hh}]
 
-# Label VSS on the spines at the core's edges
+# Label VSS on the spines at the core's corners and at every rail
 label_pin VSS metal3 0 [expr {$height - 0.5}] $spine $height
 set vss_labels {}
 foreach x0 [list 0.0 $east0] {
     foreach y0 [list 0.0 [expr {$height - 0.5}]] {
         rect metal3 $x0 $y0 [expr {$x0 + $spine}] [expr {$y0 + 0.5}]
+        label VSS c metal3
+    }
+}
+for {set i 1} {$i <= 4} {incr i} {
+    foreach x0 [list 0.0 [expr {$width - 0.5}]] {
+        rect metal3 $x0 [expr {$yc($i) + 4.2}] [expr {$x0 + 0.5}] [expr {$yc($i) + 5.8}]
         label VSS c metal3
     }
 }

@@ -214,7 +214,7 @@ def draw_ports(canvas, core, ports, east_limit):
             print(f"port {name:5s} {x:7.2f} {y:7.2f} um  {edge}")
 
 
-def draw_blocks(canvas, blocks):
+def draw_blocks(canvas, blocks, core):
     """Outline every block and write its name in the first corner of it that no other name takes."""
     inset = canvas.pixels(4)
     line = canvas.pixels(LINE)
@@ -225,7 +225,8 @@ def draw_blocks(canvas, blocks):
         width = canvas.width(block.name)
         lefts = [block.x0 + inset, block.x1 - inset - width]
         if width + 2 * inset > block.x1 - block.x0:
-            lefts = [(block.x0 + block.x1 - width) / 2]
+            # Keep a centred name inside the core, since a narrow block can sit on its edge
+            lefts = [min(max((block.x0 + block.x1 - width) / 2, core.left), core.right - width)]
         middles = [block.y1 - inset - line / 2, block.y0 + inset + line / 2]
         if line + 2 * inset > block.y1 - block.y0:
             middles = [(block.y0 + block.y1) / 2]
@@ -321,7 +322,7 @@ def main():
     canvas = Canvas(layout, top, scale)
     scale_west = draw_frame(canvas, core, picture)
     draw_ports(canvas, core, ports, scale_west - canvas.pixels(2 * ADVANCE))
-    draw_blocks(canvas, blocks)
+    draw_blocks(canvas, blocks, core)
 
     # Draw the layers
     view.clear_layers()

@@ -214,7 +214,7 @@ The model (dashed) follows the transistors (solid) at each corner's kept code to
 
 The drawn core (da_core) holds the four cells, the line pads, the terminations, the VGB and VCAS decoupling and the drain DC block in 231 × 346 µm (79,985 µm², of which 33,527 µm² is MIM), and passes DRC and LVS in `signoff run signoff/da_core.toml`. `make layout` draws it from layout/da_core.tcl and prints the resistance table below, and `make layout-plot` draws this picture. The line inductors, the bias blocks and the pads lie outside the core, and the bias blocks are simulated as their schematics, with no layout in this repository.
 
-Each cell sits in a channel of its own row, with its gate end at the west edge beside its G pin and its drain routed east to its pad and D pin. The capacitors fill the band above each channel. Each device of a cell has 80 fingers of 2 µm, contacted at both ends, with a two-finger dummy at each end in the same row. The fingers' sources and drains leave on metal2 bars that rise to metal3 through via2 arrays along their whole length. VSS runs on two spines of metal3 and metal4 at the west and east edges, joined by a metal2 and metal3 rail over every cell, with VSS pins at the four corners. Every bottom plate keeps 1.2 µm clear of other metal3, as the kit's MIM rules require, and joins the rail under its row through a via2 array.
+Each cell sits in a channel of its own row, with its gate end at the west edge beside its G pin and its drain routed east to its pad and D pin. The capacitors fill the band above each channel. Each device of a cell has 80 fingers of 2 µm, contacted at both ends, with a two-finger dummy at each end in the same row. The fingers' sources and drains leave on metal2 bars that rise to metal3 through via2 arrays along their whole length. VSS runs on two spines of metal3 and metal4 at the west and east edges, joined by a metal2 and metal3 rail over every cell, with VSS pins at the four corners and at both ends of every rail. Every bottom plate keeps 1.2 µm clear of other metal3, as the kit's MIM rules require, and joins the rail under its row through a via2 array.
 
 ### Resistance
 
