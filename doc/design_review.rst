@@ -61,7 +61,7 @@ The plan was reviewed before design work (R1 to R10), the first whole amplifier 
      - The MIM budget of 45 pF is too small for the decaps and padding
      - medium
      - Budget about 75 pF and 40,000 µm²
-     - ``make layout`` and ``make layout-plot`` print the MIM area of each capacitor and the core size (33,630 µm² of MIM in a 293 × 322 µm core)
+     - ``make layout`` and ``make layout-plot`` print the MIM area of each capacitor and the core size (33,527 µm² of MIM in a 231 × 346 µm core after the redraw)
    * - R11
      - The passive corners tilt the band: ripple 2.15 dB at ss_85, and S21 down to 5.74 dB at 0.6 GHz at ff_85, with 0.12 dB of ripple margin left at ss_m40
      - high

@@ -101,7 +101,7 @@ This table was made on the redrawn core (commit 0f6101c). Both ends keep every s
 | ss_85 | 144 | 0 | 43 | 15 | 1.016 to 1.345 |
 | ff_m40 | 118 | 0 | 509 | 15 | 0.935 to 1.157 |
 
-This table was made on the redrawn cells (commit 0f6101c), whose 2 µm fingers and the replica's lost 14 to 29 mV at code 0 against the cells of 10 µm fingers. The cells, replica and stack keep at least 99 mV (ss_m40, code 0). ss_m40 trims at code 10 or 11, where the margin is larger, so code 0 is not used there. The DAC outputs have their least headroom at code 15, and at ss_85 they keep only 43 mV there. ss_85 trims at code 10, and its mismatch samples use codes 10 and 11, so code 15 is not used at that corner either. VCAS stays between 0.94 and 1.35 V over every code and corner.
+This table was made on the redrawn cells (commit 0f6101c). Their smallest margins at code 0 are 14 to 29 mV below those of the cells of 10 µm fingers. The cells, replica and stack keep at least 99 mV (ss_m40, code 0). ss_m40 trims at code 10, where the margin is larger, so code 0 is not used there. The DAC outputs have their least headroom at code 15, and at ss_85 they keep only 43 mV there. ss_85 trims at code 10, and its mismatch samples use codes 10 and 11, so code 15 is not used at that corner either. VCAS stays between 0.94 and 1.35 V over every code and corner.
 
 ## Wake-up and the input coupling capacitor
 
