@@ -79,7 +79,7 @@ The first command builds the Python environment and writes the S-parameters of t
 | `drift` | a part trimmed at 27 °C held at its code from −40 to 85 °C, for tt, ss and ff transistors with their passives, outside CI |
 | `estimates` | the source nodes and drain currents of the four cells at code 15 on the VSS network of benches/vss_spread.spice at tt_27 and ff_85, then the ripple at ss_85 with the gate estimate rgate_cell of circuit/almond_line.spice and with twice it, outside CI |
 | `linearity` | input P1dB at 2 GHz of the model and of the trimmed transistors at the five corners, outside CI (about 20 minutes) |
-| `plots` | the datasheet's plots in doc/plots, from their own runs at the five corners (about 10 minutes) |
+| `plots` | the datasheet's plots in doc/plots, from their own runs at the five corners (about 30 minutes) |
 | `datasheet-table` | the datasheet's table of every row, from the last `signoff run` |
 | `test` | the Python tests |
 | `check` | the tests, the layout, then `signoff run` on every configuration, then the pending list |

@@ -178,23 +178,23 @@ Note the model's limits. Its VGB rises smoothly to its final value. The transist
 
 ## Plots
 
-`make plots` runs `signoff sim benches/datasheet.toml sparams noise noise_band trim wake model --corner tt_27,ss_m40,ff_85,ss_85,ff_m40 -j 2 --samples 0` into build/plots/runs and draws every plot below from those runs. All of them are on the extracted core, at each corner's own trimmed code, and the last also shows the model. The whole target takes about 10 minutes.
+`make plots` runs `signoff sim benches/datasheet.toml sparams noise noise_band trim wake model --corner tt_27,ss_m40,ff_85,ss_85,ff_m40 -j 2 --samples 0` into build/plots/runs and draws every plot below from those runs. All of them are on the extracted core, at each corner's own trimmed code, and the last also shows the model. The whole target took 30 minutes on the redrawn core, with other runs sharing the machine.
 
 ![S21 from 0.1 to 10 GHz](plots/sparams_s21.png)
 
-S21 stays between 5.87 dB (ff_m40) and 8.03 dB (ss_85) over the band. Below the band it rises, to 9.5 to 10.0 dB at 0.1 GHz, so your mixer sees more gain there than in the band.
+S21 stays between 5.95 dB (ff_m40) and 7.83 dB (ss_85) over the band. Below the band it rises, to 9.5 to 9.8 dB at 0.1 GHz, so your mixer sees more gain there than in the band.
 
 ![S11 from 0.1 to 10 GHz](plots/sparams_s11.png)
 
-S11 stays at or below −10.1 dB in the band, and rises to −3.4 to −3.8 dB at 0.1 GHz, below the band.
+S11 stays at or below −10.0 dB in the band, and rises to −3.3 to −3.8 dB at 0.1 GHz, below the band.
 
 ![S22 from 0.1 to 10 GHz](plots/sparams_s22.png)
 
-S22 stays at or below −10.2 dB in the band, and rises steeply above 8 GHz, near the drain line's cutoff.
+S22 stays at or below −10.1 dB in the band, and rises steeply above 8 GHz, near the drain line's cutoff.
 
 ![Noise figure from 0.5 to 3.5 GHz](plots/noise_figure.png)
 
-The noise figure is 3.6 to 6.7 dB over the band, highest at ff_85 at the low band edge. It comes from a swept copy of the noise testbench (benches/noise_band.spice) with the same noiseless source and load and the source's noise added at 290 K. At 2 GHz the sweep gives the noise testbench's own figure at every corner to within 0.0001 dB (the rings), which `make plots` checks and prints. The specification's limit of 7.5 dB applies at 2 GHz.
+The noise figure is 3.7 to 6.7 dB over the band, highest at ff_85 at the low band edge. It comes from a swept copy of the noise testbench (benches/noise_band.spice) with the same noiseless source and load and the source's noise added at 290 K. At 2 GHz the sweep gives the noise testbench's own figure at every corner to within 0.0001 dB (the rings), which `make plots` checks and prints. The specification's limit of 7.5 dB applies at 2 GHz.
 
 ![Wake-up envelope](plots/wake_envelope.png)
 
@@ -202,11 +202,11 @@ The plot gives the amplitude of the 2 GHz output tone, fitted over each period, 
 
 ![S21 at 2 GHz against the trim code](plots/trim_codes.png)
 
-S21 at 2 GHz rises with every code at every corner, by 0.34 to 0.68 dB a step, and each corner keeps the code nearest 7 dB (rings). The five corners keep codes 5 to 9, which leaves codes to spare at both ends of the range.
+S21 at 2 GHz rises with every code at every corner, by 0.34 to 0.71 dB a step, and each corner keeps the code nearest 7 dB (rings). The five corners keep codes 6 to 10, which leaves codes to spare at both ends of the range.
 
 ![S21 of the model against the transistors](plots/model_s21.png)
 
-The model (dashed) follows the transistors (solid) at each corner's kept code to within −0.20 to +0.11 dB from 0.5 to 3.5 GHz, and within 0.13 dB at 0.1 GHz. Above the band it falls short, by 0.4 to 0.6 dB at 5 GHz and by up to 1.4 dB at 8 GHz, near the drain line's cutoff, so use the model in the band and below it.
+The model (dashed) follows the transistors (solid) at each corner's kept code to within −0.14 to +0.13 dB from 0.5 to 3.5 GHz, and within 0.15 dB at 0.1 GHz. Above the band it departs from them, by 0.4 to 0.5 dB short at 5 GHz and by −1.2 to +0.5 dB at 8 GHz, near the drain line's cutoff, so use the model in the band and below it.
 
 ## Layout
 
