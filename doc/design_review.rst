@@ -103,9 +103,9 @@ The plan was reviewed before design work (R1 to R10), the first whole amplifier 
      - Restated as R27. The overshoot belongs to the model bench's settling run, whose RF_IN is open, so nothing charges the input block. On the board it does not occur
      - the model bench's settling run at every corner (settling.txt, extracted core), and the wake bench for the board (R27)
    * - R19
-     - The model's input P1dB at 2 GHz is 1.1 to 1.4 dB above the trimmed transistors' at every corner (0.4 against −0.8 dBm at tt_27, −2.7 against −4.1 dBm at ss_m40)
+     - The model's input P1dB at 2 GHz is 1.3 to 1.7 dB above the trimmed transistors' at every corner on the redrawn core (−1.2 against −2.8 dBm at tt_27, −2.6 against −4.2 dBm at ss_m40)
      - low
-     - The model carries the cell's quasi-static law and the drain's pull on its current, which halved an earlier gap of 2.3 to 4.6 dB. The rest is not modelled, and the datasheet tells the user to take about 1.5 dB off the model's figure. The stretch row's limit of −12 dBm is met by 7.9 dB on the transistors
+     - The model carries the cell's quasi-static law and the drain's pull on its current, which halved an earlier gap of 2.3 to 4.6 dB. The rest is not modelled, and the datasheet tells the user to take about 1.7 dB off the model's figure. The stretch row's limit of −12 dBm is met by 7.8 dB on the transistors
      - ``make linearity`` (the model bench and a tone sweep of the transistors at the five corners, extracted core)
    * - R20
      - All four cells return their current through one 1.2 µm metal1 rail and single via1 cuts to one VSS pin, about 22 Ω in all. With these resistances a DC run gave 0.42 to 0.56 mA a cell against 1.30 mA, and each via1 carried 4.5 to 4.9 times its limit

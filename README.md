@@ -75,10 +75,10 @@ The first command builds the Python environment and writes the S-parameters of t
 | `crossings` | each block's shortest bench at the six crossings of benches/crossings.toml, outside CI |
 | `mismatch` | the trim bench with 20 mismatch samples at ff_m40 and ss_85, outside CI |
 | `headroom-corners` | `make headroom` at the five corners, outside CI |
-| `wake-coupling` | wake-up with 47 pF, 220 pF and 1 nF of input coupling at the five corners, and the largest capacitor that meets 500 ns, outside CI (about 20 minutes) |
+| `wake-coupling` | wake-up with 47 pF, 220 pF and 1 nF of input coupling at the five corners, and the largest capacitor that meets 500 ns, outside CI (65 minutes on the core before its redraw, not run since) |
 | `drift` | a part trimmed at 27 °C held at its code from −40 to 85 °C, for tt, ss and ff transistors with their passives, outside CI |
 | `estimates` | the source nodes and drain currents of the four cells at code 15 on the VSS network of benches/vss_spread.spice at tt_27 and ff_85, then the ripple at ss_85 with the gate estimate rgate_cell of circuit/almond_line.spice and with twice it, outside CI |
-| `linearity` | input P1dB at 2 GHz of the model and of the trimmed transistors at the five corners, outside CI (about 20 minutes) |
+| `linearity` | input P1dB at 2 GHz of the model and of the trimmed transistors at the five corners, outside CI (about 56 minutes on the redrawn core) |
 | `plots` | the datasheet's plots in doc/plots, from their own runs at the five corners (about 30 minutes) |
 | `datasheet-table` | the datasheet's table of every row, from the last `signoff run` |
 | `test` | the Python tests |

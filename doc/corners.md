@@ -16,7 +16,7 @@ Each target runs `signoff sim` on the project's own benches, at most three simul
 | `make wake-coupling` | the wake bench with 47 pF, 220 pF and 1 nF of input coupling at the five corners, then a 6-step search at the worst corner | 65 min (before the redraw) |
 | `make drift` | the trim bench at 27 °C at the three corners of benches/drift.toml, then the drift bench at each corner's code from −40 to 85 °C | 68 s |
 | `make estimates` | the DC run of the four cells at code 15 on the drawn VSS network (benches/estimates.toml), then sparams at ss_85 with the gate estimate and with twice it | 44 s |
-| `make linearity` | the model bench and a 2 GHz tone sweep through the trimmed transistors (benches/linearity.toml) at the five corners | 20 min |
+| `make linearity` | the model bench and a 2 GHz tone sweep through the trimmed transistors (benches/linearity.toml) at the five corners | 56 min |
 
 The redrawn core's extracted netlist has five times the devices of the earlier one, and these times were taken with other runs sharing the machine's eight cores, so they are longer than before. Start the targets with the project's venv first on PATH (the Makefile puts $(VENV)/bin there, so `make crossings VENV=/path/to/venv` also works).
 
@@ -157,13 +157,13 @@ The specification takes the input P1dB at 2 GHz on the Verilog-A model. `make li
 
 | Corner | Code | Model P1dB (dBm) | Transistors P1dB (dBm) | Model less transistors (dB) |
 |---|---|---|---|---|
-| tt_27 | 8 | 0.4 | −0.8 | +1.3 |
-| ss_m40 | 9 | −2.7 | −4.1 | +1.4 |
-| ff_85 | 8 | 2.1 | 1.0 | +1.1 |
-| ss_85 | 9 | −0.9 | −2.1 | +1.2 |
-| ff_m40 | 5 | 2.4 | 1.1 | +1.4 |
+| tt_27 | 8 | −1.2 | −2.8 | +1.5 |
+| ss_m40 | 10 | −2.6 | −4.2 | +1.6 |
+| ff_85 | 7 | 0.4 | −1.0 | +1.4 |
+| ss_85 | 10 | −1.3 | −2.6 | +1.3 |
+| ff_m40 | 6 | −1.2 | −2.9 | +1.7 |
 
-The model compresses later than the transistors by 1.1 to 1.4 dB at every corner, and the two keep the same order of corners (ss_m40 lowest, the fast corners highest). At tt_27, ff_85 and ff_m40 the transistors' gain first rises before it falls, most at ff_m40 (0.89 dB above its −30 dBm gain at −6 dBm), whose low code runs the cells nearest their square law. At ss_m40 and ss_85 it only falls. Every corner meets the specification's −12 dBm by 7.9 dB or more on both. The review table lists the gap as R19.
+This table was made on the redrawn core (commit 0f6101c, 56 minutes with other runs sharing the machine). The model compresses later than the transistors by 1.3 to 1.7 dB at every corner, against 1.1 to 1.4 dB on the core before its redraw, and ss_m40 is the lowest corner on both. The redrawn transistors compress 2.0 to 4.0 dB earlier than the earlier ones at tt_27 and the fast corners, and 0.1 to 0.5 dB earlier at the slow corners. The cause was not separated. Every corner meets the specification's −12 dBm by 7.8 dB or more on both. The review table lists the gap as R19.
 
 ## Hand estimates of resistance
 

@@ -106,7 +106,7 @@ Every part must be trimmed once on the tester, and the kept code is then driven 
 | Stimulus | 2 GHz continuous wave, −30 dBm available at RF_IN |
 | Measured | S21 at 2 GHz, referred to the package pins |
 
-The −30 dBm input is 18 dB below the specification's least input P1dB (−12 dBm) and about 26 dB below the transistors' lowest (−4.1 dBm at ss_m40, `make linearity`), so the part is measured in small signal.
+The −30 dBm input is 18 dB below the specification's least input P1dB (−12 dBm) and about 26 dB below the transistors' lowest (−4.2 dBm at ss_m40, `make linearity`), so the part is measured in small signal.
 
 1. Apply VDD with PD low and TRIM[3:0] at 0, and wait 1 µs for the bias to settle.
 2. Step TRIM[3:0] from code 0 to 15 (TRIM3 is the MSB). After each step, wait 1 µs and measure S21 at 2 GHz.
@@ -172,7 +172,7 @@ The model is compared with the transistors on S21 at 2 GHz, at the same corner a
 | S21 error at 2 GHz, limit 0.5 dB | 0.022 dB | 0.002 dB | 0.002 dB | 0.003 dB | 0.002 dB |
 | Input P1dB at 2 GHz, model | −1.2 dBm | −2.6 dBm | 0.4 dBm | −1.3 dBm | −1.2 dBm |
 
-The specification takes P1dB on the model, because a tone sweep through the transistors is too long for every run. `make linearity` runs that sweep once at each corner outside CI (a 2 GHz tone stepped from −30 to +6 dBm through the trimmed amplifier, extracted core) and gives −0.8, −4.1, 1.0, −2.1 and 1.1 dBm at tt_27, ss_m40, ff_85, ss_85 and ff_m40. The model's P1dB is 1.1 to 1.4 dB higher than the transistors' at every corner, so subtract about 1.5 dB from the model's figure when you budget linearity. Both stay at least 7.9 dB above the specification's −12 dBm.
+The specification takes P1dB on the model, because a tone sweep through the transistors is too long for every run. `make linearity` runs that sweep once at each corner outside CI (a 2 GHz tone stepped from −30 to +6 dBm through the trimmed amplifier, extracted core) and gives −2.8, −4.2, −1.0, −2.6 and −2.9 dBm at tt_27, ss_m40, ff_85, ss_85 and ff_m40. The model's P1dB is 1.3 to 1.7 dB higher than the transistors' at every corner, so subtract about 1.7 dB from the model's figure when you budget linearity. Both stay at least 7.8 dB above the specification's −12 dBm.
 
 Note the model's limits. Its VGB rises smoothly to its final value. The transistors' VGB does the same on the board, where it peaks at most 1.8 mV above its final value (the wake testbench at each corner, extracted core), but in the model bench's own settling run, whose RF_IN is open, it overshoots by several hundred mV before it settles. The model's settling time is fitted to that run. The model has no noise and no temperature terms, and its drain's pull is fitted only down to 1 V below VDD.
 

@@ -55,7 +55,7 @@ Slips in the line wiring of the top level were tried as the model's planted faul
 The first model bench took each cell's output conductance from the real part of the drain admittance at 2 GHz. At ss_m40 and ss_85 that part is negative, because the cascode feeds the drain back through its gate network at GHz, and ngspice refused the model card (gds out of bounds) in the first `signoff run` with the model. The bench now reads gds at 100 MHz (37 to 108 µS over the corners), and the model's S21 error at 2 GHz is 0.03 dB or less at every corner.
 
 ## Model compressing 2.3 to 4.6 dB late
-With the gate law alone, the model's input P1dB at 2 GHz was 2.3 to 4.6 dB above the transistors' (`make linearity`: for example 2.2 dBm against −0.8 dBm at tt_27). The quasi-static law followed the cell's own DC transfer within 0.1 dB of compression up to 0.35 V of gate swing, so the gap was not in the law. At the peaks of a large tone the cell runs 8 to 14 mA while its drain swings down, and the cascode then loses 12 to 15 % of its current for each volt, against 4 % at the bias (fixture drain sweeps, tt_27). The model now scales the cell's current by an output conductance that grows with the square of its share of the ceiling, fitted to drain sweeps at four gate levels and held to the small-signal gds. Its P1dB is now 1.1 to 1.4 dB above the transistors' at every corner. The rest is not modelled.
+With the gate law alone, the model's input P1dB at 2 GHz was 2.3 to 4.6 dB above the transistors' (`make linearity`: for example 2.2 dBm against −0.8 dBm at tt_27). The quasi-static law followed the cell's own DC transfer within 0.1 dB of compression up to 0.35 V of gate swing, so the gap was not in the law. At the peaks of a large tone the cell runs 8 to 14 mA while its drain swings down, and the cascode then loses 12 to 15 % of its current for each volt, against 4 % at the bias (fixture drain sweeps, tt_27). The model now scales the cell's current by an output conductance that grows with the square of its share of the ceiling, fitted to drain sweeps at four gate levels and held to the small-signal gds. Its P1dB was then 1.1 to 1.4 dB above the transistors' at every corner, and is 1.3 to 1.7 dB above them on the redrawn core. The rest is not modelled.
 
 ## Bottom plates merged into the VSS metal3
 The first redraw of da_core let the MIM bottom plates touch the VSS spines and rails, since every bottom plate is VSS. KLayout's capm.2b_a and Magic's capm.11 refused it at 14 and 1,372 places (`signoff run signoff/da_core.toml --only drc`), because no other metal3 may come within 1.2 µm of a bottom plate, whatever its net. Every capacitor now keeps 1.4 µm of clearance and ties its plate through a via2 array in its contact end to a metal2 strap that drops to the rail under its row.
