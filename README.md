@@ -67,7 +67,7 @@ The first command builds the Python environment and writes the S-parameters of t
 | `trim` | the code search at the five corners and over 20 mismatch samples at tt_27, then the procedure a tester follows |
 | `model-check CORNER=...` | the model bench at one corner, then S21 of the transistors and of the Verilog-A model side by side |
 | `headroom CORNER=...` | VCAS, VDD − VCAS and the smallest VDS − VDSAT of the cells, replica, stack and DAC outputs at codes 0 to 15 (schematic only, outside CI) |
-| `lines` | the stagger derivation, the centring of the lines and terminations over the five corners with the nodal model (about a minute), its printed values and doc/plots/stagger.png |
+| `lines` | the stagger derivation, the centring of the lines and terminations over the five corners with the nodal model (about a minute), its printed values and doc/plots/stagger.png (the model's optimum, not the built lines, which were re-centred on the transistors) |
 | `layout` | da_core drawn by layout/da_core.tcl in batch Magic, written to build/layout/da_core.gds, with the MIM area of every capacitor, the core size, and the resistance and current density of every route checked against the architecture's budgets |
 | `layout-plot` | doc/plots/da_core_layout.png, drawn from the GDS with KLayout, with the ports, the floorplan's blocks and a scale |
 | `drc`, `lvs` | the layout, then that check of signoff/da_core.toml |

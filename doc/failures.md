@@ -68,6 +68,6 @@ The redrawn core first gave 2.04 dB of ripple at ss_85, over the locked 2 dB, an
 
 1. Lower spirals (0.93 and 0.96 of both) made ss_85 worse (2.30 and 2.18 dB), so the band had moved down, not up.
 2. Both spirals raised together by 4 to 8 % gave 1.90 to 1.71 dB at ss_85 and 1.44 to 1.67 dB at ff_m40, and 12 % of both put ff_m40 at 1.72 dB. The gate spiral moves the balance about twice as fast as the drain spiral.
-3. The nodal model, refitted to the new core (gate device 271 fF, drain wiring 93 fF, a 2.35 Ω gate resistance and a 9.3 GHz cascode pole), was centred again with `make lines`. Its best design, held to S11 and S22 of −10 dB, still left 1.85 dB in the model, so the built lines were chosen on the transistors instead: the gate spiral up 10 % to 2.055 nH and the drain spiral up 6 % to 2.701 nH. That gives 1.68 dB at ss_85 and 1.69 dB at ff_m40.
+3. The nodal model, refitted to the new core (gate device 271 fF, drain wiring 93 fF, a 2.35 Ω gate resistance and a 9.3 GHz cascode pole), was centred again with `make lines`. Its best design, held to S11 and S22 of −10 dB, still left 1.80 dB in the model (ss_85), so the built lines were chosen on the transistors instead: the gate spiral up 10 % to 2.055 nH and the drain spiral up 6 % to 2.701 nH. That gives 1.68 dB at ss_85 and 1.69 dB at ff_m40. The centred panel of doc/plots/stagger.png shows the model's own optimum, which was not built.
 
 The ripple therefore meets the architecture's 1.7 dB budget by about 0.01 dB at the two extreme corners, as the signed-off core did. The remaining tilt is the spread of the passives, which the nodal model also shows: moving 100 fF of each drain node's padding from MIM to a capacitance that does not follow the MIM corner would take 0.1 dB off both extremes, but the kit offers no capacitor for it whose spread its corners model.
