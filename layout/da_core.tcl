@@ -302,7 +302,6 @@ vias via1 [expr {$b_west + 0.2}] [expr {-$tap1 + 0.08}] [expr {$b_east - 0.2}] [
 vias via2 [expr {$b_west + 0.2}] [expr {-$tap1 + 0.08}] [expr {$b_east - 0.2}] [expr {-$tap0 - 0.08}]
 
 set cell(width) $cell_east
-set cell(height) [expr {2 * $tap1}]
 set stripe_cuts [cuts via1 0.26 0.6]
 set bar_via2 [cuts via2 [expr {$b_east - $b_west - 0.2}] [expr {$bar1 - $bar0 - 0.1}]]
 set strap_via1 [cuts via1 [expr {$b_last - $b_first + 0.2}] 0.26]
@@ -633,7 +632,7 @@ foreach column {a b} {
 }
 rect metal3 [expr {$x_rg0 - 2.0}] [expr {$vgb_bus - 2.5}] [expr {$strap_x(b) + $strap}] [expr {$vgb_bus + 2.5}]
 rect metal4 [expr {$x_rg0 - 2.0}] [expr {$vgb_bus - 2.5}] [expr {$strap_x(b) + $strap}] [expr {$vgb_bus + 2.5}]
-set vgb_via3 [vias via3 [expr {$x_rg0 - 1.9}] [expr {$vgb_bus - 2.4}] [expr {$strap_x(b) + $strap - 0.1}] [expr {$vgb_bus + 2.4}] 0.0]
+vias via3 [expr {$x_rg0 - 1.9}] [expr {$vgb_bus - 2.4}] [expr {$strap_x(b) + $strap - 0.1}] [expr {$vgb_bus + 2.4}] 0.0
 
 # Terminate the drain line in the north band
 # DT leaves under the east spine on metal1 and metal2, and DTB drops to the DC block's bus.
@@ -658,7 +657,7 @@ lassign [stack [expr {$x_rd0 + 0.5}] [expr {$ys - 0.9}] [expr {$x_rd1 - 0.5}] [e
 rect metal4 [expr {$x_rd0 + 0.5}] $dtb_bus [expr {$x_rd1 - 0.5}] [expr {$ys + 0.9}]
 rect metal3 [expr {$slot_a - $strap}] $dtb_bus [expr {$x_rd1 - 0.5}] [expr {$dtb_bus + 5.0}]
 rect metal4 [expr {$slot_a - $strap}] $dtb_bus [expr {$x_rd1 - 0.5}] [expr {$dtb_bus + 5.0}]
-set dtb_via3 [vias via3 [expr {$slot_a - $strap + 0.1}] [expr {$dtb_bus + 0.1}] [expr {$x_rd1 - 0.6}] [expr {$dtb_bus + 4.9}] 0.0]
+vias via3 [expr {$slot_a - $strap + 0.1}] [expr {$dtb_bus + 0.1}] [expr {$x_rd1 - 0.6}] [expr {$dtb_bus + 4.9}] 0.0
 foreach column {a b} {
     set x $strap_x($column)
     rect metal4 [expr {$x - $strap}] $top_plate(1,$column) [expr {$x + $strap}] [expr {$dtb_bus + 1.0}]

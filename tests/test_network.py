@@ -76,3 +76,23 @@ def test_kit_sizes():
     assert stagger.mim_side(2 * 2e-15 * 50.15 ** 2, plates=2) == pytest.approx(50.0, rel=1e-9)
     each = 345.8312 / (5.73 + 0.1558) + 325.0 * (3.0 + 0.247) / 5.73
     assert stagger.high_po_length(each / 4) == pytest.approx(3.0, rel=1e-9)
+
+
+def test_gate_resistance_filters_the_cell_drive():
+    print("short lines with 200 ohm into 1 pF at each gate: the cells see the RC divider")
+    short = network.Design(
+        gate_inductance=1e-15, drain_inductance=1e-15, gate_padding=0, drain_padding=0,
+        gate_termination=50.0, drain_termination=50.0, gate_decap=1.0, drain_block=1.0,
+        gm=10e-3, gate_device=1e-12, drain_device=0, gate_wire=0, drain_wire=0, end_wire=0,
+        replica_resistance=1e9, output_resistance=1e12, cascode_pole=1e15, gate_resistance=200.0)
+    freq = 1e9
+    omega = 2 * np.pi * freq
+    cell = short.gate_resistance + 1 / (1j * omega * short.gate_device)
+    gate_load = 1 / (4 / cell + 1 / short.gate_termination)
+    gate = gate_load / (50.0 + gate_load)
+    drive = gate / (1 + 1j * omega * short.gate_resistance * short.gate_device)
+    expected = 2 * 4 * short.gm * 25.0 * abs(drive)
+    s21 = abs(network.sparameters(short, freq)[0, 1, 0])
+    assert s21 == pytest.approx(expected, rel=0.05)
+    plain = abs(network.sparameters(replace(short, gate_resistance=0.0), freq)[0, 1, 0])
+    assert s21 < 0.8 * plain
