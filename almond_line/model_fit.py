@@ -8,7 +8,7 @@ import numpy as np
 from scipy import optimize, signal
 
 from almond_line.errors import MeasurementError
-from almond_line.records import parse_number
+from almond_line.records import param_assignment, parse_number
 
 CORE = "da_core"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -437,15 +437,11 @@ def read_transfer(path):
 
 def read_param(path, name):
     """Read a numeric .param of a SPICE file, such as lg=1.868n."""
-    pattern = re.compile(rf"(?:^|\s){re.escape(name)}\s*=\s*([0-9.eE+-]+)([a-zA-Z]*)")
-    found = []
-    for line in read_text(path).splitlines():
-        if line.lower().startswith(".param"):
-            found += pattern.findall(line)
-    if len(found) != 1:
-        raise MeasurementError(f"{path}: expected one .param {name}, found {len(found)}")
-    number, suffix = found[0]
-    return parse_number(number, path) * suffix_scale(suffix, path)
+    number, text = param_assignment(path, name)
+    match = re.fullmatch(r"([0-9.eE+-]+)([a-zA-Z]*)", text)
+    if match is None:
+        raise MeasurementError(f"{path}:{number}: {name} = {text!r} is not a number")
+    return parse_number(match.group(1), path) * suffix_scale(match.group(2), path)
 
 
 SUFFIXES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,

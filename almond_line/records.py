@@ -292,12 +292,8 @@ def drift_summary(s21, trimmed_db, trim_temperature, target=trim.TARGET_DB, tole
     }
 
 
-def read_parameter(path, name):
-    """Return the value of a .param assignment that the netlist makes exactly once.
-
-    Only a plain number is taken, because an expression or a scale suffix would need the
-    simulator to evaluate it.
-    """
+def param_assignment(path, name):
+    """Return the line number and value text of the one .param assignment of name in a netlist."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: file not found")
@@ -321,7 +317,16 @@ def read_parameter(path, name):
     if len(found) > 1:
         lines = ", ".join(str(number) for number, _ in found)
         raise MeasurementError(f"{path}: {name} is assigned {len(found)} times (lines {lines})")
-    number, text = found[0]
+    return found[0]
+
+
+def read_parameter(path, name):
+    """Return the value of a .param assignment that the netlist makes exactly once.
+
+    Only a plain number is taken, because an expression or a scale suffix would need the
+    simulator to evaluate it.
+    """
+    number, text = param_assignment(path, name)
     value = parse_number(text, f"{path}:{number}: {name}")
     if value <= 0:
         raise MeasurementError(f"{path}:{number}: {name} = {text} is not positive")
