@@ -1,12 +1,12 @@
 * Distributed amplifier core
-.subckt da_core G1 G2 G3 G4 D1 D2 D3 D4 GT DT VGB VCAS PD PDB VSS
+.subckt da_core G1 G2 G3 G4 D1 D2 D3 D4 GT DT VGB VCAS IG IC PD PDB VSS
 
 * Build the gain cells
 * Every device is W 160 um in 80 fingers of 2 um at L 0.15 um, each finger contacted at both
 * ends, so that the poly and its contacts add about 1.6 ohm to each gate. At tt_27 and its
 * trimmed code 8 a cell runs 1.49 mA with gm 20.5 mS at VGS 0.79 V, with VCAS at 1.10 V (model
 * bench, extracted core). The bottom and top devices are the same size so that the quarter
-* replica in gate_bias tracks them. Junction areas are
+* replica below tracks them. Junction areas are
 * those of the drawn fingers: 40 inner stripes on one side, 39 inner and two end stripes on
 * the other.
 XB1 M1 G1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=80 ad=26.4 as=26.98 pd=186.4 ps=190.98
@@ -81,7 +81,7 @@ XRC4B VCAS VC4 VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
 XCC4 VC4 VSS sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 
 * Discharge VGB in PD
-* Keep this pull-down near 0.12 mA at VGB 0.8 V. The replica in gate_bias already sinks its
+* Keep this pull-down near 0.12 mA at VGB 0.8 V. The replica already sinks its
 * own 0.5 mA from VGB once IG stops, and a stronger switch would steepen the current ramp
 * that the off-chip choke kicks against.
 XPG VGB PD VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -97,5 +97,29 @@ XNR VLOW PDB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=
 * Pull VCAS down late
 * Weak on purpose, about 30 uA, because the cells are already off when it turns on
 XPC VCAS VLOW VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Mirror the cells into VGB
+* One quarter of a gain cell, cascode gate on VCAS as in the cell, drawn in the cells' row
+* and orientation beside a dummy. A quarter rather than an eighth, because the replica's
+* offset against the cells was the largest mismatch term of the gain, and IG doubles for it.
+* The fingers are the cells' 2 um, because the kit bins its model by finger width.
+XRB RX VGB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=20 ad=6.6 as=7.18 pd=46.6 ps=51.18
+XRT IG VCAS RX VSS sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=20 ad=7.18 as=6.6 pd=51.18 ps=46.6
+
+* Close the replica's diode from its top drain
+* The bottom device then sees the cell's own VDS and the cascode keeps VGB - VX of headroom.
+* The resistor carries no DC.
+XRR IG VGB VSS sky130_fd_pr__res_high_po w=2.85 l=1.2
+
+* Stack the cascode bias
+* The diode runs at 1.25 times the cell's current density (IC is a sixteenth of a cell's
+* current), which lifts VCAS for the bottom devices' margin at code 0 at ss_m40. The long
+* device below it sits in triode and holds SY near the cells' middle node.
+XSA IC IC SY VSS sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSB SY IC VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* Isolate the stack from the VCAS decaps
+* The resistor carries no DC.
+XSR IC VCAS VSS sky130_fd_pr__res_high_po w=2.85 l=1.2
 
 .ends da_core
