@@ -49,9 +49,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let margin = min(margin, @m.xdut.xcore.xt2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xt2.msky130_fd_pr__nfet_01v8[vdsat])
   let margin = min(margin, @m.xdut.xcore.xt3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xt3.msky130_fd_pr__nfet_01v8[vdsat])
   let margin = min(margin, @m.xdut.xcore.xt4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xt4.msky130_fd_pr__nfet_01v8[vdsat])
-  let margin = min(margin, @m.xdut.xgate.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xgate.xm1.msky130_fd_pr__nfet_01v8[vdsat])
-  let margin = min(margin, @m.xdut.xgate.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xgate.xm2.msky130_fd_pr__nfet_01v8[vdsat])
-  let margin = min(margin, @m.xdut.xcasc.xma.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcasc.xma.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin = min(margin, @m.xdut.xcore.xrb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xrb.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin = min(margin, @m.xdut.xcore.xrt.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xrt.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin = min(margin, @m.xdut.xcore.xsa.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xsa.msky130_fd_pr__nfet_01v8[vdsat])
   let dac_margin = 10
   let dac_margin = min(dac_margin, abs(@m.xdut.xdac.xugb1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xugb1.msky130_fd_pr__pfet_01v8[vdsat]))
   let dac_margin = min(dac_margin, abs(@m.xdut.xdac.xucb1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xucb1.msky130_fd_pr__pfet_01v8[vdsat]))

@@ -1,8 +1,7 @@
 almond-line bias start-up
 .include ../circuit/bias_ref.spice
 .include ../circuit/trim_dac.spice
-.include ../circuit/gate_bias.spice
-.include ../circuit/cascode_bias.spice
+.include ../circuit/da_core.spice
 
 * slow supply ramp with PD low, code 5
 VDD vdd 0 pwl(0 0 20u {vdd})
@@ -15,13 +14,15 @@ Rtrim1 0 trim1 1k
 Rtrim2 trim2_drive trim2 1k
 Rtrim3 0 trim3 1k
 
-* bias chain with the core's decaps
+* drain supply of the cells
+* The cells' current is drawn from this source, so chain_current holds the bias chain alone.
+Vdrain drain 0 pwl(0 0 20u {vdd})
+
+* bias chain and the core
+* The gate taps are tied to GT and the drain taps to DT, as the lines tie them at DC.
 Xreference vdd 0 pd pdb vbp bias_ref
 Xdac vdd 0 vbp pd trim0 trim1 trim2 trim3 ig ic trim_dac
-Xgate ig vgb vcas 0 gate_bias
-Xcascode ic vcas 0 cascode_bias
-Cvgb vgb 0 30p
-Cvcas vcas 0 12p
+Xcore gt gt gt gt drain drain drain drain gt drain vgb vcas ig ic pd pdb 0 da_core
 
 .control
 set num_threads=1

@@ -28,11 +28,9 @@ XLD3 D3 D4 line_inductor l={ld}
 XLD4 D4 RF_OUT line_inductor l={ld/2}
 
 * Place the blocks
-XCORE G1C G2C G3C G4C D1 D2 D3 D4 GT DT VGB VCAS PD PDB VSS da_core
+XCORE G1C G2C G3C G4C D1 D2 D3 D4 GT DT VGB VCAS IG IC PD PDB VSS da_core
 XREF VDD VSS PD PDB VBP bias_ref
 XDAC VDD VSS VBP PD TRIM0 TRIM1 TRIM2 TRIM3 IG IC trim_dac
-XGATE IG VGB VCAS VSS gate_bias
-XCASC IC VCAS VSS cascode_bias
 
 * Add the wire loads outside the core
 * The drawn core's own wiring comes from its extraction. What is left is estimated at about

@@ -10,7 +10,7 @@ from almond_line.errors import MeasurementError
 from almond_line.model_bench import fill
 
 CORE = """* core
-.subckt da_core G1 G2 G3 G4 D1 D2 D3 D4 GT DT VGB VCAS PD PDB VSS
+.subckt da_core G1 G2 G3 G4 D1 D2 D3 D4 GT DT VGB VCAS IG IC PD PDB VSS
 X1 G1 VSS sky130_fd_pr__cap_mim_m3_1 l=5.84 w=5.84
 X2 VSS G2 sky130_fd_pr__cap_mim_m3_1 l=5.84 w=5.84
 X3 G3 VSS sky130_fd_pr__cap_mim_m3_1 l=5.84 w=5.84

@@ -13,9 +13,7 @@ Vtrim3 trim3 0 dc @trim3@
 * bias chain and core
 XREF vdd 0 pd pdb vbp bias_ref
 XDAC vdd 0 vbp pd trim0 trim1 trim2 trim3 ig ic trim_dac
-XGATE ig vgb vcas 0 gate_bias
-XCASC ic vcas 0 cascode_bias
-XCORE g1 g2 g3 g4 d1 d2 d3 d4 gt dt vgb vcas pd pdb 0 da_core
+XCORE g1 g2 g3 g4 d1 d2 d3 d4 gt dt vgb vcas ig ic pd pdb 0 da_core
 
 * feed DC through chokes
 * The 1 H chokes and 1 F couplings open and close exactly at every analysed frequency, so each
