@@ -13,6 +13,7 @@ LAYOUT := build/layout/da_core.gds
 
 .PHONY: sparams noise wake trim headroom lines test check venv layout layout-plot drc lvs pex model-check
 .PHONY: crossings mismatch headroom-corners wake-coupling drift estimates plots datasheet-table linearity
+.PHONY: replica
 
 venv:
 	python3 -m venv $(VENV)
@@ -44,6 +45,10 @@ trim: $(LAYOUT)
 headroom:
 	signoff sim benches/headroom.toml headroom --corner $(CORNER) --schematic
 	grep -E '^code |^[0-9]+ [0-9.e+-]+ ' build/signoff/headroom.sim.headroom/spec/headroom/$(CORNER)/run.log
+
+replica:
+	signoff sim benches/replica.toml replica --corner tt_27,ss_m40,ff_85,ss_85,ff_m40 --schematic -j 2 \
+	  --out $(RECORDS)/replica
 
 crossings mismatch wake-coupling drift estimates: $(LAYOUT)
 
