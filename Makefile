@@ -13,7 +13,7 @@ LAYOUT := build/layout/da_core.gds
 
 .PHONY: sparams noise wake trim headroom lines test check venv layout layout-plot drc lvs pex model-check
 .PHONY: crossings mismatch headroom-corners wake-coupling drift estimates plots datasheet-table linearity
-.PHONY: replica
+.PHONY: replica ripple
 
 venv:
 	python3 -m venv $(VENV)
@@ -50,9 +50,9 @@ replica:
 	signoff sim benches/replica.toml replica --corner tt_27,ss_m40,ff_85,ss_85,ff_m40 --schematic -j 2 \
 	  --out $(RECORDS)/replica
 
-crossings mismatch wake-coupling drift estimates: $(LAYOUT)
+crossings mismatch wake-coupling drift estimates ripple: $(LAYOUT)
 
-crossings mismatch headroom-corners wake-coupling drift estimates:
+crossings mismatch headroom-corners wake-coupling drift estimates ripple:
 	mkdir -p $(RECORDS)
 	$(PYTHON) -m almond_line.sweeps $@ --out $(RECORDS)/$@ > $(RECORDS)/$@.md; \
 	  status=$$?; cat $(RECORDS)/$@.md; exit $$status

@@ -26,6 +26,10 @@ BENCH_FIGURES = {
     "vss_spread": SOURCE_FIGURES + ("spread_mv", "cell1_ma", "cell2_ma", "cell3_ma", "cell4_ma"),
 }
 
+# S21 across the band at the kept code and one code off it
+OFFSET_PARAMETER = "trim_offset"
+RIPPLE_FIGURES = ("code", "s21_ripple_db", "s21_min_db")
+
 # Schematic budgets of the architecture, tighter than the specification's limits
 BUDGETS = (
     ("sparams", "s21_ripple_db", None, 1.7),
@@ -290,6 +294,53 @@ def drift_summary(s21, trimmed_db, trim_temperature, target=trim.TARGET_DB, tole
         "rise_db": max(shifts),
         "fall_db": -min(shifts),
     }
+
+
+def offset_folder(root, corner, offset):
+    """Return the sparams run folder of one corner, at the kept code or one offset from it.
+
+    signoff sim names a run without --at after its corner alone, and one with --at after the
+    corner and the value written as a float (ss_85_trim_offset_-1.0).
+    """
+    name = corner if offset == 0 else f"{corner}_{OFFSET_PARAMETER}_{float(offset)}"
+    return Path(root) / "spec" / "sparams" / name
+
+
+def read_offset_run(folder, offset):
+    """Return the kept code, the applied code, the ripple and the minimum of one sparams run.
+
+    The applied code must be the one that the run's own search kept, plus the offset.
+    """
+    folder = Path(folder)
+    figures = read_figures(folder, RIPPLE_FIGURES)
+    kept = trim.check_search(trim.read_search(folder / "trim_search.txt"),
+                             trim.read_kept(folder / "trim_code.txt"))
+    code = figures["code"]
+    if code == -1:
+        raise MeasurementError(f"{folder}: offset {offset:+d} moves code {kept} outside 0 to 15")
+    if code != kept + offset:
+        raise MeasurementError(f"{folder}: the run applied code {code:g}, but its search kept "
+                               f"{kept} and the offset is {offset:+d}")
+    return dict(figures, code=int(code), kept=kept)
+
+
+def ripple_worst(runs):
+    """Return the largest ripple and the lowest minimum of {(corner, offset): figures}.
+
+    Each is (value, (corner, offset)); a tie goes to the run listed first.
+    """
+    if not runs:
+        raise MeasurementError("no sparams runs to pick from")
+    ripple = minimum = None
+    for key, figures in runs.items():
+        for name in ("s21_ripple_db", "s21_min_db"):
+            if not math.isfinite(figures[name]):
+                raise MeasurementError(f"{name} of {key[0]} at offset {key[1]:+d} is not finite")
+        if ripple is None or figures["s21_ripple_db"] > ripple[0]:
+            ripple = (figures["s21_ripple_db"], key)
+        if minimum is None or figures["s21_min_db"] < minimum[0]:
+            minimum = (figures["s21_min_db"], key)
+    return {"ripple": ripple, "minimum": minimum}
 
 
 def param_assignment(path, name):

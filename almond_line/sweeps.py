@@ -39,6 +39,11 @@ GATE_PARAMETER = "rgate_cell"
 GATE_CORNER = "ss_85"
 GATE_FIGURES = ("s21_ripple_db", "s21_min_db", "s11_max_db", "code")
 
+# S21 across the band one code off the trim
+RIPPLE_OFFSET_CORNERS = ("ss_85", "ff_m40")
+RIPPLE_OFFSETS = (-1, 1)
+RIPPLE_JOBS = 2
+
 # Wake-up against the input coupling capacitor
 COUPLING = (47e-12, 220e-12, 1e-9)
 WAKE_BUDGET_NS = 500.0
@@ -500,20 +505,95 @@ def estimates(out):
     return failures + gate_sensitivity(out / "gate")
 
 
+def offset_text(offset):
+    return f"{offset:+d}" if offset else "0"
+
+
+def ripple(out, corners=CORNERS, schematic=False):
+    """Print S21's ripple and minimum at the kept code, and one code off at the passive extremes."""
+    out = Path(out)
+    offset_corners = [corner for corner in corners if corner in RIPPLE_OFFSET_CORNERS]
+
+    # Run each corner at its kept code, then the passive extremes one code off
+    command = signoff_command(CONFIG, ["sparams"], corners, out / "kept", schematic=schematic,
+                              jobs=RIPPLE_JOBS)
+    run_signoff(command, out / "kept.log")
+    if offset_corners:
+        offsets = ",".join(str(offset) for offset in RIPPLE_OFFSETS)
+        command = signoff_command(CONFIG, ["sparams"], offset_corners, out / "offset",
+                                  schematic=schematic,
+                                  at=[(records.OFFSET_PARAMETER, offsets)], jobs=RIPPLE_JOBS)
+        run_signoff(command, out / "offset.log")
+
+    # Read every run against its own search
+    failures = 0
+    runs = {}
+    print("| Corner | Offset | Code | S21 ripple (dB) | S21 minimum (dB) | Budgets |")
+    print("|---|---|---|---|---|---|")
+    for corner in corners:
+        offsets = sorted(RIPPLE_OFFSETS + (0,)) if corner in offset_corners else [0]
+        for offset in offsets:
+            root = out / ("kept" if offset == 0 else "offset")
+            try:
+                figures = records.read_offset_run(records.offset_folder(root, corner, offset),
+                                                  offset)
+                misses = records.budget_misses("sparams", figures)
+            except MeasurementError as error:
+                failures += 1
+                print(f"| {corner} | {offset_text(offset)} | not measured ({error}) | | | |")
+                continue
+            runs[(corner, offset)] = figures
+            budget_text = "missed: " + ", ".join(misses) if misses else "met"
+            print(f"| {corner} | {offset_text(offset)} | {figures['code']} | "
+                  f"{figures['s21_ripple_db']:.2f} | {figures['s21_min_db']:.2f} | {budget_text} |")
+    print()
+
+    # Name the worst runs
+    source = "every block schematic" if schematic else "da_core extracted, the bias blocks schematic"
+    print(f"S21 from 0.5 to 3.5 GHz, {source}. Offset 0 is the code that each run's trim search "
+          "kept, and the offsets move the applied code from it.")
+    if failures:
+        print(f"The worst runs are not named, because {failures} runs gave no figure.")
+    else:
+        worst = records.ripple_worst(runs)
+        for label, (value, (corner, offset)) in (("Largest ripple", worst["ripple"]),
+                                                 ("Lowest minimum", worst["minimum"])):
+            print(f"{label}: {value:.2f} dB at {corner}, code {runs[(corner, offset)]['code']} "
+                  f"(offset {offset_text(offset)}).")
+    return failures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m almond_line.sweeps",
                                      description="Run a record outside CI and print its table.")
     parser.add_argument("record", choices=["crossings", "mismatch", "headroom-corners",
-                                           "wake-coupling", "drift", "estimates"])
+                                           "wake-coupling", "drift", "estimates", "ripple"])
     parser.add_argument("--out", required=True, help="folder for the runs, under build/")
+    parser.add_argument("--corner", help="ripple only: some of the five corners, with commas")
+    parser.add_argument("--schematic", action="store_true",
+                        help="ripple only: simulate da_core's schematic")
     arguments = parser.parse_args(argv)
+
+    # Refuse the ripple record's options on another record
+    options = {}
+    if arguments.record == "ripple":
+        options["schematic"] = arguments.schematic
+        if arguments.corner is not None:
+            corners = arguments.corner.split(",")
+            unknown = [corner for corner in corners if corner not in CORNERS]
+            if unknown or not corners or len(set(corners)) != len(corners):
+                parser.error(f"--corner {arguments.corner}: give some of {', '.join(CORNERS)}, "
+                             "each once")
+            options["corners"] = tuple(corners)
+    elif arguments.corner is not None or arguments.schematic:
+        parser.error("--corner and --schematic serve the ripple record only")
 
     start = time.monotonic()
     run = {"crossings": crossings, "mismatch": mismatch, "headroom-corners": headroom_corners,
            "wake-coupling": wake_coupling, "drift": drift_record,
-           "estimates": estimates}[arguments.record]
+           "estimates": estimates, "ripple": ripple}[arguments.record]
     try:
-        failures = run(arguments.out)
+        failures = run(arguments.out, **options)
     except MeasurementError as error:
         print(f"sweeps: error: {error}", file=sys.stderr, flush=True)
         return 1
