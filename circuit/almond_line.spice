@@ -35,7 +35,8 @@ XDAC VDD VSS VBP PD TRIM0 TRIM1 TRIM2 TRIM3 IG IC trim_dac
 * Add the wire loads outside the core
 * The drawn core's own wiring comes from its extraction. What is left is estimated at about
 * 0.1 fF/um of route: the line taps and the termination ends run about 100 um from the
-* core's edge to the spirals, and the bias nets up to 300 um from the bias blocks.
+* core's edge to the spirals, and the bias nets up to 300 um from the bias blocks. VGB and
+* VCAS are made and used inside the core, so they carry no load here.
 CWG1 G1 VSS 10f
 CWG2 G2 VSS 10f
 CWG3 G3 VSS 10f
@@ -46,8 +47,6 @@ CWD3 D3 VSS 10f
 CWD4 D4 VSS 10f
 CWGT GT VSS 10f
 CWDT DT VSS 10f
-CWVGB VGB VSS 30f
-CWVCAS VCAS VSS 30f
 CWIG IG VSS 20f
 CWIC IC VSS 20f
 CWVBP VBP VSS 20f
