@@ -16,7 +16,6 @@ CROSSINGS = "benches/crossings.toml"
 HEADROOM = "benches/headroom.toml"
 DRIFT = "benches/drift.toml"
 ESTIMATES = "benches/estimates.toml"
-TOP = "circuit/almond_line.spice"
 CORNERS = ("tt_27", "ss_m40", "ff_85", "ss_85", "ff_m40")
 JOBS = 3
 
@@ -35,7 +34,7 @@ SPREAD_DECK = "benches/vss_spread.spice"
 SPREAD_PARAMETERS = ("rsource", "rsouth", "rspine", "rnorth")
 SPREAD_CORNERS = ("tt_27", "ff_85")
 SPREAD_JOBS = 2
-GATE_PARAMETER = "rgate_cell"
+GATE_PARAMETER = "gate_estimate_scale"
 GATE_CORNER = "ss_85"
 GATE_FIGURES = ("s21_ripple_db", "s21_min_db", "s11_max_db", "code")
 
@@ -456,18 +455,36 @@ def vss_spread(out):
     return failures
 
 
+def gate_estimate(out):
+    """Print each cell's gate estimate at the five corners; return the corners not measured."""
+    command = signoff_command(ESTIMATES, ["gate_estimate"], CORNERS, out, schematic=True,
+                              jobs=SPREAD_JOBS)
+    run_signoff(command, out.parent / f"{out.name}.log")
+
+    failures = 0
+    print("| Corner | Gate estimate of one cell (ohm) |")
+    print("|---|---|")
+    for corner in CORNERS:
+        folder = out / "spec" / "gate_estimate" / corner
+        try:
+            figures = records.read_figures(folder, records.BENCH_FIGURES["gate_estimate"])
+        except MeasurementError as error:
+            failures += 1
+            print(f"| {corner} | not measured ({error}) |")
+            continue
+        print(f"| {corner} | {figures['rgate_ohm']:.3f} |")
+    print()
+    print("The gate path of circuit/gate_estimate.spice, with the kit's sheet, contact and via "
+          "resistances and their temperature coefficients at each corner.")
+    return failures
+
+
 def gate_sensitivity(out):
     """Print the ripple with the gate estimate and with twice it; return the runs not measured."""
-    print(f"| Run | {GATE_PARAMETER} (ohm) | Ripple (dB) | S21 minimum (dB) | "
+    print(f"| Run | {GATE_PARAMETER} | Ripple (dB) | S21 minimum (dB) | "
           "S11 maximum (dB) | Code |")
     print("|---|---|---|---|---|---|")
-    try:
-        estimate = records.read_parameter(TOP, GATE_PARAMETER)
-    except MeasurementError as error:
-        progress(str(error))
-        print(f"| estimate | not measured ({error}) | | | | |")
-        return 2
-    values = {"estimate": estimate, "doubled": 2 * estimate}
+    values = {"estimate": 1, "doubled": 2}
 
     # Run the estimate as written, then twice it
     runs = {}
@@ -492,7 +509,7 @@ def gate_sensitivity(out):
     if len(runs) < len(values):
         return len(values) - len(runs)
     change = runs["doubled"]["s21_ripple_db"] - runs["estimate"]["s21_ripple_db"]
-    print(f"Doubling {GATE_PARAMETER} moves the ripple at {GATE_CORNER} by {change:+.3f} dB. "
+    print(f"Doubling every gate estimate moves the ripple at {GATE_CORNER} by {change:+.3f} dB. "
           "da_core is extracted and the bias blocks are schematic, and each run is at its own "
           "trimmed code.")
     return 0
@@ -501,6 +518,8 @@ def gate_sensitivity(out):
 def estimates(out):
     out = Path(out)
     failures = vss_spread(out / "vss_spread")
+    print()
+    failures += gate_estimate(out / "gate_estimate")
     print()
     return failures + gate_sensitivity(out / "gate")
 

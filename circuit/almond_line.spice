@@ -1,13 +1,11 @@
 * almond-line top level
 .include line_inductor.spice
+.include gate_estimate.spice
 
 * line inductance per section
 * Both were raised from 1.868 and 2.548 nH when the cells were redrawn with short fingers,
 * whose slower cascode node and gate resistance tilted the band down at the slow corners.
 .param lg=2.055n ld=2.701n
-
-* estimated gate resistance of each cell, from the drawn core's resistance table
-.param rgate_cell=2.35
 
 .subckt almond_line RF_IN RF_OUT VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3
 
@@ -55,15 +53,12 @@ CWPDB PDB VSS 20f
 
 
 * Add the resistance that the extraction leaves out
-* The kit's MOS model has no gate resistance and the drawn core is extracted for capacitance
-* only, so each gate tap carries the estimate of the layout's resistance table: 80 poly
-* fingers of 2 by 0.15 um contacted at both ends (0.67 ohm), their 160 poly contacts and
-* mcon (0.96 ohm), two 2 um metal2 gate buses of 43 um fed from the west end (0.45 ohm), and
-* 15 um of 3.8 um metal1 and metal2 from the pin with their via1 (0.25 ohm). No other route
-* that the line or the cells' current passes is above 1 ohm outside the cell.
-RGATE1 G1 G1C {rgate_cell}
-RGATE2 G2 G2C {rgate_cell}
-RGATE3 G3 G3C {rgate_cell}
-RGATE4 G4 G4C {rgate_cell}
+* Each gate tap carries its cell's gate path from the drawn core's resistance table. No other
+* route that the line or the cells' current passes is above 1 ohm at the high-resistance
+* corner.
+XRGATE1 G1 G1C gate_estimate
+XRGATE2 G2 G2C gate_estimate
+XRGATE3 G3 G3C gate_estimate
+XRGATE4 G4 G4C gate_estimate
 
 .ends almond_line

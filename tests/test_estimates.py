@@ -71,38 +71,38 @@ def test_device_reader_refuses_bad_line(tmp_path, text, reason):
 
 
 @pytest.mark.parametrize("text, expected", [
-    (".param lg=1.868n ld=2.548n rgate_cell=4.5\n", 4.5),
-    ("* gate estimate\n.PARAM rgate_cell = 12\nR1 a b {rgate_cell}\n", 12.0),
-    (".param lg=1.868n\n+ xrgate_cell=1 rgate_cell=7.25\n", 7.25),
+    (".param rsouth=0.088 rspine=0.222 rsource=4.5\n", 4.5),
+    ("* source bars\n.PARAM rsource = 12\nR1 a b {rsource}\n", 12.0),
+    (".param rsouth=0.088\n+ xrsource=1 rsource=7.25\n", 7.25),
 ])
 def test_parameter_known_answers(tmp_path, text, expected):
-    print(f"checking rgate_cell reads {expected} ohm")
-    path = tmp_path / "almond_line.spice"
+    print(f"checking rsource reads {expected} ohm")
+    path = tmp_path / "vss_spread.spice"
     path.write_text(text)
-    assert records.read_parameter(path, "rgate_cell") == expected
+    assert records.read_parameter(path, "rsource") == expected
 
 
 @pytest.mark.parametrize("text, reason", [
-    (".param lg=1.868n ld=2.548n\nR1 a b {rgate_cell}\n", "missing parameter"),
-    ("R1 a b rgate_cell=4\n", "assignment outside .param"),
-    (".param rgate_cell={2*lg}\n", "expression"),
-    (".param rgate_cell=4k\n", "suffix"),
-    (".param rgate_cell=\n", "empty value"),
-    (".param rgate_cell=-3\n", "negative value"),
-    (".param rgate_cell=4\n.param rgate_cell=4\n", "second assignment"),
+    (".param rsouth=0.088 rspine=0.222\nR1 a b {rsource}\n", "missing parameter"),
+    ("R1 a b rsource=4\n", "assignment outside .param"),
+    (".param rsource={2*rspine}\n", "expression"),
+    (".param rsource=4k\n", "suffix"),
+    (".param rsource=\n", "empty value"),
+    (".param rsource=-3\n", "negative value"),
+    (".param rsource=4\n.param rsource=4\n", "second assignment"),
 ])
 def test_parameter_bad_input_fails(tmp_path, text, reason):
     print(f"checking a netlist with a {reason} fails")
-    path = tmp_path / "almond_line.spice"
+    path = tmp_path / "vss_spread.spice"
     path.write_text(text)
     with pytest.raises(MeasurementError):
-        records.read_parameter(path, "rgate_cell")
+        records.read_parameter(path, "rsource")
 
 
 def test_parameter_missing_file_fails(tmp_path):
     print("checking a missing netlist fails")
     with pytest.raises(MeasurementError):
-        records.read_parameter(tmp_path / "almond_line.spice", "rgate_cell")
+        records.read_parameter(tmp_path / "vss_spread.spice", "rsource")
 
 
 def test_spread_figures_known_answer(tmp_path):
@@ -157,32 +157,66 @@ def fake_sparams(commands, ripple):
         folder = out / "spec" / "sparams" / ("ss_85_at" if doubled else "ss_85")
         folder.mkdir(parents=True)
         (folder / "run.log").write_text("code = 9\n")
-        (folder / "post.log").write_text(
-            f"s21_ripple_db = {ripple[doubled]}\ns21_min_db = 6.2\ns11_max_db = -10.4\n")
+        if ripple[doubled] is not None:
+            (folder / "post.log").write_text(
+                f"s21_ripple_db = {ripple[doubled]}\ns21_min_db = 6.2\ns11_max_db = -10.4\n")
         return ""
     return run
 
 
 def test_gate_record_doubles_estimate(tmp_path, monkeypatch, capsys):
-    print("checking the second run is at twice rgate_cell and the ripple rises by 0.12 dB")
-    top = tmp_path / "almond_line.spice"
-    top.write_text(".param lg=1.868n ld=2.548n\n.param rgate_cell=3.5\n")
+    print("checking the second run doubles the gate estimate and the ripple rises by 0.12 dB")
     commands = []
-    monkeypatch.setattr(sweeps, "TOP", str(top))
     monkeypatch.setattr(sweeps, "run_signoff", fake_sparams(commands, {False: 1.8, True: 1.92}))
     assert sweeps.gate_sensitivity(tmp_path / "gate") == 0
     assert "--at" not in commands[0]
-    assert commands[1][commands[1].index("--at") + 1] == "rgate_cell=7"
+    assert commands[1][commands[1].index("--at") + 1] == "gate_estimate_scale=2"
     printed = capsys.readouterr().out
-    assert "| doubled | 7 | 1.920 |" in printed and "by +0.120 dB" in printed
+    assert "| doubled | 2 | 1.920 |" in printed and "by +0.120 dB" in printed
 
 
-def test_gate_record_without_parameter_fails(tmp_path, monkeypatch):
-    print("checking the record runs nothing and fails while rgate_cell is absent")
-    top = tmp_path / "almond_line.spice"
-    top.write_text(".param lg=1.868n ld=2.548n\n")
+def test_gate_record_without_ripple_fails(tmp_path, monkeypatch, capsys):
+    print("checking a doubled run that prints no ripple is counted as not measured")
     commands = []
-    monkeypatch.setattr(sweeps, "TOP", str(top))
-    monkeypatch.setattr(sweeps, "run_signoff", fake_sparams(commands, {False: 1.8, True: 1.9}))
-    assert sweeps.gate_sensitivity(tmp_path / "gate") == 2
-    assert commands == []
+    monkeypatch.setattr(sweeps, "run_signoff", fake_sparams(commands, {False: 1.8, True: None}))
+    assert sweeps.gate_sensitivity(tmp_path / "gate") == 1
+    assert "| doubled | 2 | not measured |" in capsys.readouterr().out
+
+
+def fake_estimates(values):
+    """Stand in for signoff sim: write a gate estimate run for each corner that has a value."""
+    def run(command, log):
+        out = Path(command[command.index("--out") + 1])
+        for corner, value in values.items():
+            folder = out / "spec" / "gate_estimate" / corner
+            folder.mkdir(parents=True)
+            (folder / "run.log").write_text(value)
+        return ""
+    return run
+
+
+def test_gate_estimate_known_answer(tmp_path, monkeypatch, capsys):
+    print("checking the gate estimate reads 2.557 ohm at tt_27 and 3.682 ohm at ss_85")
+    values = {corner: "rgate_ohm = 2.5\n" for corner in sweeps.CORNERS}
+    values["tt_27"] = "rgate_ohm = 2.55668\n"
+    values["ss_85"] = "rgate_ohm = 3.68159\n"
+    monkeypatch.setattr(sweeps, "run_signoff", fake_estimates(values))
+    assert sweeps.gate_estimate(tmp_path / "gate_estimate") == 0
+    printed = capsys.readouterr().out
+    assert "| tt_27 | 2.557 |" in printed and "| ss_85 | 3.682 |" in printed
+
+
+@pytest.mark.parametrize("value, reason", [
+    (None, "missing run"),
+    ("rgate_ohm = 2.5.1\n", "garbled value"),
+    ("rgate = 2.5\n", "missing figure"),
+])
+def test_gate_estimate_bad_run_fails(tmp_path, monkeypatch, value, reason):
+    print(f"checking a gate estimate with a {reason} at ff_85 is counted as not measured")
+    values = {corner: "rgate_ohm = 2.5\n" for corner in sweeps.CORNERS}
+    if value is None:
+        del values["ff_85"]
+    else:
+        values["ff_85"] = value
+    monkeypatch.setattr(sweeps, "run_signoff", fake_estimates(values))
+    assert sweeps.gate_estimate(tmp_path / "gate_estimate") == 1
