@@ -2,9 +2,12 @@ almond-line core line-node capacitance
 .include ../circuit/da_core.spice
 .include ../circuit/almond_line.spice
 
-* bias at the trimmed code of tt_27 (code 8)
+* bias at the trimmed code of tt_27
+* Code 8 sets VGS 0.79 V on the cells and VCAS 1.10 V (model bench, extracted core). IG and IC
+* sit at VGB and VCAS, as they do when the DAC feeds them, so the replica and the stack carry
+* their own current from the bias sources.
 VDD vdd 0 {vdd}
-Vvgb vgb_set 0 0.76
+Vvgb vgb_set 0 0.79
 Vvcas vcas 0 1.10
 Vpd pd 0 0
 Vpdb pdb 0 {vdd}
@@ -29,7 +32,7 @@ Vld ld_value 0 {ld}
 Ig 0 g2 dc 0 ac 0
 Id 0 d2 dc 0 ac 0
 
-Xcore g1 g2 g3 g4 d1 d2 d3 d4 gt dt vgb vcas pd pdb 0 da_core
+Xcore g1 g2 g3 g4 d1 d2 d3 d4 gt dt vgb vcas vgb_set vcas pd pdb 0 da_core
 
 .control
 set num_threads=1

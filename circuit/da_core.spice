@@ -3,7 +3,8 @@
 
 * Build the gain cells
 * Every device is W 160 um in 80 fingers of 2 um at L 0.15 um, each finger contacted at both
-* ends, so that the poly and its contacts add about 1.6 ohm to each gate. At tt_27 and its
+* ends through merged bars with two rows of contacts, so that the poly and its contacts add
+* about 1.4 ohm to each gate, and 1.8 ohm at the kit's high-resistance corner. At tt_27 and its
 * trimmed code 8 a cell runs 1.49 mA with gm 20.5 mS at VGS 0.79 V, with VCAS at 1.10 V (model
 * bench, extracted core). The bottom and top devices are the same size so that the quarter
 * replica below tracks them. Junction areas are
@@ -19,21 +20,21 @@ XB4 M4 G4 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=80 ad=26.4 as=26.98 pd
 XT4 D4 VCAS M4 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=80 ad=26.98 as=26.4 pd=190.98 ps=186.4
 
 * Pad the gate nodes
-* 35 fF brings each gate node to Cg = 342 fF at tt_27 with the cell and its gate buses, as
-* extracted. The cell and its wiring carry most of the line capacitance, so the MIM corner
-* moves the gate line less.
-XCG1 G1 VSS sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0
-XCG2 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0
-XCG3 G3 VSS sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0
-XCG4 G4 VSS sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0
+* 31 fF brings each gate node to Cg = 342 fF at tt_27 with VGB at 0.76 V, and 346 fF at the
+* trimmed code's 0.79 V, with the cell and its gate buses, as extracted. The cell and its
+* wiring carry most of the line capacitance, so the MIM corner moves the gate line less.
+XCG1 G1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77
+XCG2 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77
+XCG3 G3 VSS sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77
+XCG4 G4 VSS sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77
 
 * Pad the drain nodes
-* 357 fF brings each drain node to Cd = 522 fF at tt_27 with the cell and its route to the
-* pin, as extracted
-XCD1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=13.17 l=13.17
-XCD2 D2 VSS sky130_fd_pr__cap_mim_m3_1 w=13.17 l=13.17
-XCD3 D3 VSS sky130_fd_pr__cap_mim_m3_1 w=13.17 l=13.17
-XCD4 D4 VSS sky130_fd_pr__cap_mim_m3_1 w=13.17 l=13.17
+* 343 fF brings each drain node to Cd = 522 fF at tt_27 with the cell, its route to the pin
+* and its coupling to the VCAS column, as extracted
+XCD1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.90 l=12.90
+XCD2 D2 VSS sky130_fd_pr__cap_mim_m3_1 w=12.90 l=12.90
+XCD3 D3 VSS sky130_fd_pr__cap_mim_m3_1 w=12.90 l=12.90
+XCD4 D4 VSS sky130_fd_pr__cap_mim_m3_1 w=12.90 l=12.90
 
 * Terminate the gate line
 * Four 252 ohm devices give 63 ohm, chosen with the lines so that the two passive extremes
