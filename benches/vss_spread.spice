@@ -1,16 +1,18 @@
 almond-line source spread of the four cells at code 15
 .include ../circuit/bias_ref.spice
 .include ../circuit/trim_dac.spice
-.include ../circuit/gate_bias.spice
-.include ../circuit/cascode_bias.spice
 
 * VSS network of the drawn core
-* Each cell's metal3 source bar reaches the west spine through rsource. The spine (8 um of
-* metal3 and metal4) runs from the VSS pins at the south corner past rows 4, 3, 2 and 1 to
-* those at the north corner: rsouth and rnorth are its end segments, rspine the 75.5 um
-* between two rows. The east spine and the rails are left out and no pin is taken along the
-* west edge, which makes the spread larger than drawn.
-.param rsource=0.306 rsouth=0.088 rspine=0.222 rnorth=0.252
+* Every VSS label of da_core is a pin, and each pin is taken as the board's ground. A cell's
+* metal3 source bar reaches the west spine through rsource, 6 um south of the pin at the west
+* end of its own rail (rnorth) and 69 um north of the pin of the rail below (rspine). Cell 4
+* has the replica's pin 11 um south of it instead (rsouth). The replica's sources reach that
+* pin through their strip (rreplica), and the stack's the pin on the south rail (rstack). The
+* rails have a pin at both ends, so they carry none of the cells' current and are left out.
+* The values are the nominal ones of the resistance table that make layout prints, and every
+* resistor carries the metals' temperature coefficient.
+.param rsource=0.306 rnorth=0.018 rspine=0.204 rsouth=0.033 rreplica=0.467 rstack=0.383
+.param tcmetal=3.4e-3
 
 * drain line to VDD
 * 13 ohm for every cell is half of the four 6.0 ohm drain-line sections plus the choke's
@@ -26,6 +28,18 @@ XB M G S S sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=80 ad=26.4 as=26.98 pd=186.4 
 XT D VCAS M S sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=80 ad=26.98 as=26.4 pd=190.98 ps=186.4
 .ends gain_cell
 
+* replica and cascode stack of da_core
+* These are XRB, XRT, XRR, XSA, XSB and XSR of da_core with their sizes copied, and they must
+* match it. Each group's bodies go to its own source node, as in the gain cell.
+.subckt core_bias IG IC VGB VCAS SR SS
+XRB RX VGB SR SR sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=20 ad=6.6 as=7.18 pd=46.6 ps=51.18
+XRT IG VCAS RX SR sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=20 ad=7.18 as=6.6 pd=51.18 ps=46.6
+XRR IG VGB SR sky130_fd_pr__res_high_po w=2.85 l=1.2
+XSA IC IC SY SS sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSB SY IC SS SS sky130_fd_pr__nfet_01v8 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSR IC VCAS SS sky130_fd_pr__res_high_po w=2.85 l=1.2
+.ends core_bias
+
 * supply and controls at code 15
 VDD vdd 0 {vdd}
 Vpd pd 0 dc 0
@@ -34,11 +48,10 @@ Vtrim1 trim1 0 dc {vdd}
 Vtrim2 trim2 0 dc {vdd}
 Vtrim3 trim3 0 dc {vdd}
 
-* bias chain as in almond_line
+* bias chain as in almond_line, with the replica and stack inside the core
 XREF vdd 0 pd pdb vbp bias_ref
 XDAC vdd 0 vbp pd trim0 trim1 trim2 trim3 ig ic trim_dac
-XGATE ig vgb vcas 0 gate_bias
-XCASC ic vcas 0 cascode_bias
+XBIAS ig ic vgb vcas sr ss core_bias
 
 * cells on their gate taps and drain feeds
 * The lines carry no gate current, so 1 ohm stands for the whole gate path.
@@ -59,18 +72,23 @@ Xcell2 d2 g2 vcas s2 gain_cell
 Xcell3 d3 g3 vcas s3 gain_cell
 Xcell4 d4 g4 vcas s4 gain_cell
 
-* source bars to the spine
-Rsource1 s1 n1 {rsource}
-Rsource2 s2 n2 {rsource}
-Rsource3 s3 n3 {rsource}
-Rsource4 s4 n4 {rsource}
+* source bars to the west spine
+Rsource1 s1 n1 {rsource} tc1={tcmetal}
+Rsource2 s2 n2 {rsource} tc1={tcmetal}
+Rsource3 s3 n3 {rsource} tc1={tcmetal}
+Rsource4 s4 n4 {rsource} tc1={tcmetal}
 
-* spine from the north pins to the south pins
-Rnorth 0 n1 {rnorth}
-Rspine12 n1 n2 {rspine}
-Rspine23 n2 n3 {rspine}
-Rspine34 n3 n4 {rspine}
-Rsouth n4 0 {rsouth}
+* spine to the pins, row 1 to row 4, then the replica's and the stack's pins
+Rnorth1 n1 0 {rnorth} tc1={tcmetal}
+Rspine1 n1 0 {rspine} tc1={tcmetal}
+Rnorth2 n2 0 {rnorth} tc1={tcmetal}
+Rspine2 n2 0 {rspine} tc1={tcmetal}
+Rnorth3 n3 0 {rnorth} tc1={tcmetal}
+Rspine3 n3 0 {rspine} tc1={tcmetal}
+Rnorth4 n4 0 {rnorth} tc1={tcmetal}
+Rsouth n4 0 {rsouth} tc1={tcmetal}
+Rreplica sr 0 {rreplica} tc1={tcmetal}
+Rstack ss 0 {rstack} tc1={tcmetal}
 
 .control
 * settle by transient
