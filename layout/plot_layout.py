@@ -77,13 +77,16 @@ def tag_png(path, text):
 
 
 def port_labels(layout, top):
-    """Return (name, x, y) in um of every text of the top cell, once for each name."""
-    found = {}
-    for index in sorted(layout.layer_indexes(), key=lambda index: layout.get_info(index).to_s()):
+    """Return (name, x, y) in um of every text of the top cell, one for each place.
+
+    A port labelled in several places, as VSS is, is marked at each of them.
+    """
+    found = set()
+    for index in layout.layer_indexes():
         for shape in top.shapes(index).each(db.Shapes.STexts):
             text = shape.dtext
-            found.setdefault(text.string, (text.string, text.x, text.y))
-    return sorted(found.values())
+            found.add((text.string, round(text.x, 3), round(text.y, 3)))
+    return sorted(found)
 
 
 def spread(centres, sizes, low, high, gap):
@@ -197,8 +200,11 @@ def draw_ports(canvas, core, ports, east_limit):
         elif edge in ("south", "north"):
             east = east_limit if edge == "south" else core.right
             columns = spread([x for _, x, _ in members], widths, core.left, east, canvas.pixels(ADVANCE))
-            for (_, _, y), width, column in zip(members, widths, columns):
+            for (name, _, y), width, column in zip(members, widths, columns):
                 middle = y - standoff - line / 2
+                # Step a north name down past the names of the east and west edges
+                while edge == "north" and not canvas.free(canvas.halo(name, column - width / 2, middle)):
+                    middle -= line
                 places.append((column - width / 2, middle, (column, middle + line / 2)))
         else:
             for (_, x, y), width in zip(members, widths):
@@ -215,7 +221,10 @@ def draw_ports(canvas, core, ports, east_limit):
 
 
 def draw_blocks(canvas, blocks, core):
-    """Outline every block and write its name in the first corner of it that no other name takes."""
+    """Outline every block and write its name in the first corner of it that no other name takes.
+
+    A block whose corners are all taken gets its name halfway up.
+    """
     inset = canvas.pixels(4)
     line = canvas.pixels(LINE)
     for block in blocks:
@@ -227,7 +236,7 @@ def draw_blocks(canvas, blocks, core):
         if width + 2 * inset > block.x1 - block.x0:
             # Keep a centred name inside the core, since a narrow block can sit on its edge
             lefts = [min(max((block.x0 + block.x1 - width) / 2, core.left), core.right - width)]
-        middles = [block.y1 - inset - line / 2, block.y0 + inset + line / 2]
+        middles = [block.y1 - inset - line / 2, block.y0 + inset + line / 2, (block.y0 + block.y1) / 2]
         if line + 2 * inset > block.y1 - block.y0:
             middles = [(block.y0 + block.y1) / 2]
         corners = [(left, middle) for middle in middles for left in lefts]
