@@ -1126,7 +1126,9 @@ foreach {joint y top4 where} [list "VCAS feed to cell 1" $yc(1) 7.0 "cell 1" \
     lassign [column_lengths [expr {$y + 2.1}]] alone both
     route "VCAS pin to the column" [list metal2 [expr {$vcas_w - 2.0}]] $col0 0 "" $joint
     cutrow "VCAS pin via2" via2 $vcas_pin_via2 0 "" $joint
-    route "VCAS column to $where, metal4 alone" [list metal4 $vcas_w] $alone 0 "" $joint
+    if {$alone > 0} {
+        route "VCAS column to $where, metal4 alone" [list metal4 $vcas_w] $alone 0 "" $joint
+    }
     route "VCAS column to $where, with metal3" [list metal3 $vcas_w metal4 $vcas_w] $both 0 "" $joint
     route "VCAS branch to the cascode gate of $where" [list metal3 2.8 metal4 [expr {$top4 - 0.8}]] \
         [expr {$vcas0 - $cell_x1}] 0 "metal2 under it left out" $joint
@@ -1151,6 +1153,8 @@ route "IG riser at the VCAS feed" [list metal3 [expr {$ig_x1 - $ig_x0}]] 2.0 $re
 route "replica drain bar and exit" [list metal3 [expr {$m3_1 - $m3_0}]] \
     [expr {$rep_fingers / 3.0 + [dict get $replica east] - $rep_xt - $rep_end + $ig_x0 - $cell_x1}] \
     $replica_ma "a third of the device, then the exit" "IG pin to the replica"
+cutrow "replica bars to metal3" via2 [cuts via2 [expr {[dict get $replica b_east] - [dict get $replica b_west] - 0.2}] \
+    [expr {$bar1 - $bar0 - 0.1}]] $replica_ma "each bar"
 middle_node "replica middle node" $replica $replica_ma
 route "replica VSS bar" [list metal3 [expr {$tap1 - $m3_0}]] [expr {$rep_fingers / 3.0 + $rep_xb - $rep_end}] \
     $replica_ma "a third of the device, then the exit" "replica sources to the west spine"
