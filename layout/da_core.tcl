@@ -260,7 +260,7 @@ set finger [expr {double($cell_w) / $cell_nf}]
 set bare {min_allc 0 topc 0 botc 0 guard 0}
 set both_ends {min_allc 0 guard 0}
 foreach {name nf ends} [list fet $cell_nf $bare replica_fet $replica_nf $bare \
-        dummy_fet $dummy_nf $both_ends fill_fet $cell_nf $both_ends] {
+        dummy_fet $dummy_nf $both_ends fill_fet $replica_nf $both_ends] {
     set fet($name) [generate da_core_$name sky130_fd_pr__nfet_01v8 [concat [list w $finger l $cell_l nf $nf] $ends]]
 }
 lassign $fet(dummy_fet) dummy_hw dummy_hh
@@ -479,14 +479,16 @@ proc plate_tie {x hw row} {
 puts "da_core: placing"
 
 # Build the dummy beside the replica
-# A full-size device in the bottom devices' column, tied to the taps, fills the replica's row.
-# Its taps run into the replica's, so the two rows share one tap.
+# A device of the replica's size, tied to the taps, sits west of it, and the taps run the
+# length of the row into the replica's. The dummy is no larger, because every finger of it is
+# one more transistor in each simulation of the extracted core.
 set fill_east [expr {$cell_east - [dict get $replica east] - 0.4}]
 lassign $fet(fill_fet) fill_hw fill_hh
+set fill_x [expr {$fill_east - $fill_hw - 0.5}]
 cellname create da_core_fill
 load da_core_fill
 units microns
-dummy_tie da_core_fill_fet $xb $fill_hw $cell_nf
+dummy_tie da_core_fill_fet $fill_x $fill_hw $replica_nf
 row_taps 0 $fill_east
 
 # Draw the top cell
@@ -602,7 +604,8 @@ rect metal2 $x_rep [expr {$vgb_bus - 2.5}] [expr {$x_rep + 4.0}] [expr {$y_rep -
 set rep_gate_via2 [vias via2 [expr {$x_rep + 0.1}] [expr {$vgb_bus - 2.4}] [expr {$x_rep + 3.9}] [expr {$vgb_bus + 2.4}] 0.0]
 rect metal3 [expr {$cell_x1 + 0.1}] [expr {$y_rep - $m3_1}] $ig_x1 [expr {$y_rep - $m3_0}]
 block replica $x_rep [expr {$y_rep - $tap1}] $cell_x1 [expr {$y_rep + $tap1}]
-block dummy $x_cell [expr {$y_rep - $tap1}] [expr {$x_cell + $fill_east}] [expr {$y_rep + $tap1}]
+block dummy [expr {$x_cell + $fill_x - $fill_hw}] [expr {$y_rep - $tap1}] [expr {$x_cell + $fill_x + $fill_hw}] \
+    [expr {$y_rep + $tap1}]
 
 # Route each gate tap from the west edge under the spine to its cell
 # Metal1 and metal2 run together, joined by one via1 strip. The pad's via island is as tall
