@@ -23,8 +23,8 @@ BENCH_FIGURES = {
     "powerdown": ("code", "ipd_ua", "rf_out_peak_mv", "vdg_max_v"),
     "headroom": ("nfet_margin_min_mv",),
     "wake": ("code", "wake_ns", "tone_gain_db"),
-    "gate_estimate": ("rgate_ohm",),
-    "vss_spread": SOURCE_FIGURES + ("spread_mv", "cell1_ma", "cell2_ma", "cell3_ma", "cell4_ma"),
+    "vss_spread": SOURCE_FIGURES + ("spread_mv", "cell1_ma", "cell2_ma", "cell3_ma", "cell4_ma",
+                                    "rgate_ohm", "rdrain_ohm"),
 }
 
 # S21 across the band at the kept code and one code off it

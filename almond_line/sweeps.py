@@ -32,7 +32,7 @@ TRIM_WINDOW_DB = 0.75
 # Hand estimates of the drawn core's resistance
 SPREAD_DECK = "benches/vss_spread.spice"
 SPREAD_PARAMETERS = ("rsource", "rsouth", "rspine", "rnorth")
-SPREAD_CORNERS = ("tt_27", "ff_85")
+SPREAD_CORNERS = CORNERS
 SPREAD_JOBS = 2
 GATE_PARAMETER = "gate_estimate_scale"
 GATE_CORNER = "ss_85"
@@ -428,8 +428,8 @@ def vss_spread(out):
 
     failures = 0
     print("| Corner | Source nodes, cells 1 to 4 (mV) | Spread (mV) | "
-          "Drain currents, cells 1 to 4 (mA) |")
-    print("|---|---|---|---|")
+          "Drain currents, cells 1 to 4 (mA) | Gate path (ohm) | Drain route (ohm) |")
+    print("|---|---|---|---|---|---|")
     for corner in SPREAD_CORNERS:
         folder = out / "spec" / "vss_spread" / corner
         try:
@@ -437,11 +437,12 @@ def vss_spread(out):
             spread = records.source_spread(figures)
         except MeasurementError as error:
             failures += 1
-            print(f"| {corner} | not measured ({error}) | | |")
+            print(f"| {corner} | not measured ({error}) | | | | |")
             continue
         sources = ", ".join(f"{figures[name]:.3f}" for name in records.SOURCE_FIGURES)
         currents = ", ".join(f"{figures[f'cell{cell}_ma']:.3f}" for cell in range(1, 5))
-        print(f"| {corner} | {sources} | {spread:.3f} | {currents} |")
+        print(f"| {corner} | {sources} | {spread:.3f} | {currents} | "
+              f"{figures['rgate_ohm']:.3f} | {figures['rdrain_ohm']:.3f} |")
     print()
     try:
         network = ", ".join(f"{name} {records.read_parameter(SPREAD_DECK, name):g}"
@@ -450,32 +451,10 @@ def vss_spread(out):
         failures += 1
         network = f"unknown ({error})"
     print(f"Schematic bias chain at code 15 and the cells of da_core, on the VSS network of "
-          f"{SPREAD_DECK} (in ohm: {network}). The idle point is taken at the end of a "
-          "transient.")
-    return failures
-
-
-def gate_estimate(out):
-    """Print each cell's gate estimate at the five corners; return the corners not measured."""
-    command = signoff_command(ESTIMATES, ["gate_estimate"], CORNERS, out, schematic=True,
-                              jobs=SPREAD_JOBS)
-    run_signoff(command, out.parent / f"{out.name}.log")
-
-    failures = 0
-    print("| Corner | Gate estimate of one cell (ohm) |")
-    print("|---|---|")
-    for corner in CORNERS:
-        folder = out / "spec" / "gate_estimate" / corner
-        try:
-            figures = records.read_figures(folder, records.BENCH_FIGURES["gate_estimate"])
-        except MeasurementError as error:
-            failures += 1
-            print(f"| {corner} | not measured ({error}) |")
-            continue
-        print(f"| {corner} | {figures['rgate_ohm']:.3f} |")
-    print()
-    print("The gate path of circuit/gate_estimate.spice, with the kit's sheet, contact and via "
-          "resistances and their temperature coefficients at each corner.")
+          f"{SPREAD_DECK} (in ohm: {network}), each cell behind the gate and drain estimates of "
+          "circuit/route_estimate.spice. The idle point is taken at the end of a transient. The "
+          "gate path and drain route are those estimates at each corner's own resistance corner "
+          "and temperature.")
     return failures
 
 
@@ -518,8 +497,6 @@ def gate_sensitivity(out):
 def estimates(out):
     out = Path(out)
     failures = vss_spread(out / "vss_spread")
-    print()
-    failures += gate_estimate(out / "gate_estimate")
     print()
     return failures + gate_sensitivity(out / "gate")
 

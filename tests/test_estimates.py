@@ -10,7 +10,9 @@ from almond_line.errors import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZE_KEYS = ("l", "w", "nf", "ad", "as", "pd", "ps")
-CELL_DEVICES = (("XB1", "XB"), ("XT1", "XT"))
+CELL_DEVICES = (("XB1", "XB"), ("XT1", "XT"), ("XRB", "XRB"), ("XRT", "XRT"), ("XSA", "XSA"),
+                ("XSB", "XSB"))
+RESISTORS = ("XRR", "XSR")
 
 SPREAD_LOG = """\
 Doing analysis at TEMP = 85.000000 and TNOM = 27.000000
@@ -24,6 +26,8 @@ cell1_ma = 3.0581
 cell2_ma = 3.0617
 cell3_ma = 3.0636
 cell4_ma = 3.0642
+rgate_ohm = 2.31
+rdrain_ohm = 1.87
 """
 
 
@@ -52,6 +56,24 @@ def test_deck_cells_match_da_core(core_name, deck_name):
     print(f"checking {deck_name} of the spread deck against {core_name} of da_core")
     core = device_sizes(ROOT / "circuit/da_core.spice", core_name)
     deck = device_sizes(ROOT / "benches/vss_spread.spice", deck_name)
+    assert deck == core
+
+
+def resistor_size(path, name):
+    """Return (model, w, l) of one resistor line."""
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields[:1] == [name]:
+            sizes = dict(field.split("=", 1) for field in fields[4:] if "=" in field)
+            return fields[4], float(sizes["w"]), float(sizes["l"])
+    raise ValueError(f"{path}: no resistor {name}")
+
+
+@pytest.mark.parametrize("name", RESISTORS)
+def test_deck_resistors_match_da_core(name):
+    print(f"checking {name} of the spread deck against da_core")
+    core = resistor_size(ROOT / "circuit/da_core.spice", name)
+    deck = resistor_size(ROOT / "benches/vss_spread.spice", name)
     assert deck == core
 
 
@@ -181,42 +203,3 @@ def test_gate_record_without_ripple_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(sweeps, "run_signoff", fake_sparams(commands, {False: 1.8, True: None}))
     assert sweeps.gate_sensitivity(tmp_path / "gate") == 1
     assert "| doubled | 2 | not measured |" in capsys.readouterr().out
-
-
-def fake_estimates(values):
-    """Stand in for signoff sim: write a gate estimate run for each corner that has a value."""
-    def run(command, log):
-        out = Path(command[command.index("--out") + 1])
-        for corner, value in values.items():
-            folder = out / "spec" / "gate_estimate" / corner
-            folder.mkdir(parents=True)
-            (folder / "run.log").write_text(value)
-        return ""
-    return run
-
-
-def test_gate_estimate_known_answer(tmp_path, monkeypatch, capsys):
-    print("checking the gate estimate reads 2.557 ohm at tt_27 and 3.682 ohm at ss_85")
-    values = {corner: "rgate_ohm = 2.5\n" for corner in sweeps.CORNERS}
-    values["tt_27"] = "rgate_ohm = 2.55668\n"
-    values["ss_85"] = "rgate_ohm = 3.68159\n"
-    monkeypatch.setattr(sweeps, "run_signoff", fake_estimates(values))
-    assert sweeps.gate_estimate(tmp_path / "gate_estimate") == 0
-    printed = capsys.readouterr().out
-    assert "| tt_27 | 2.557 |" in printed and "| ss_85 | 3.682 |" in printed
-
-
-@pytest.mark.parametrize("value, reason", [
-    (None, "missing run"),
-    ("rgate_ohm = 2.5.1\n", "garbled value"),
-    ("rgate = 2.5\n", "missing figure"),
-])
-def test_gate_estimate_bad_run_fails(tmp_path, monkeypatch, value, reason):
-    print(f"checking a gate estimate with a {reason} at ff_85 is counted as not measured")
-    values = {corner: "rgate_ohm = 2.5\n" for corner in sweeps.CORNERS}
-    if value is None:
-        del values["ff_85"]
-    else:
-        values["ff_85"] = value
-    monkeypatch.setattr(sweeps, "run_signoff", fake_estimates(values))
-    assert sweeps.gate_estimate(tmp_path / "gate_estimate") == 1
