@@ -73,7 +73,7 @@ layout:
 $(LAYOUT): layout/da_core.tcl
 	mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/da_core.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
-	grep -E '^(MIM|core|da_core:|resistance table|\||budget|cell gate|cell source)' build/layout.log
+	grep -E '^(MIM|core|da_core:|resistance table|\||budget|cell gate|cell drain|cell source)' build/layout.log
 	@if grep -q -E '^(Error|invalid command|can.t read)' build/layout.log; then grep -E '^(Error|invalid command|can.t read)' build/layout.log; exit 1; fi
 	@if grep -q -E '^budget .*MISSED' build/layout.log; then echo "layout: a resistance budget is missed"; exit 1; fi
 	@grep -q -E '^budget gate' build/layout.log || (echo "layout: no resistance table"; exit 1)

@@ -1053,17 +1053,19 @@ proc middle_node {name geometry ma} {
         "with the metal2 bars, a third of each device, full height across the gap"
 }
 middle_node "cell middle node, bottom device to cascode" $cell $cell_ma
-route "cell drain bar" [list metal3 [expr {$m3_1 - $m3_0}]] \
-    [expr {$fingers / 3.0 + $cell_east - $xt - $stripe_end}] $cell_ma "a third of the device, then the exit"
-route "drain route to the pad" [list metal3 [expr {$m3_1 - $m3_0}] metal4 [expr {$m3_1 - $m3_0}]] \
-    [expr {$east0 - 0.4 - $cell_x1 - $vcas_w - 0.8}] $cell_ma
-route "drain route at the VCAS column" [list metal3 [expr {$m3_1 - $m3_0}] metal2 [expr {$m3_1 - $m3_0}]] \
-    [expr {$vcas_w + 0.8}] $cell_ma
-cutrow "drain route via3" via3 $d_via3 $cell_ma
-cutrow "drain drop via2" via2 $d_via2 $cell_ma
-cutrow "drain drop via1" via1 $d_via1 $cell_ma
-route "drain under the east spine" [list metal1 [expr {$m3_1 - $m3_0}] metal2 [expr {$m3_1 - $m3_0}]] \
-    [expr {$width - $d_drop}] $cell_ma
+set drain_rows {}
+lappend drain_rows [route "cell drain bar" [list metal3 [expr {$m3_1 - $m3_0}]] \
+    [expr {$fingers / 3.0 + $cell_east - $xt - $stripe_end}] $cell_ma "a third of the device, then the exit"]
+lappend drain_rows [route "drain route to the pad" [list metal3 [expr {$m3_1 - $m3_0}] metal4 [expr {$m3_1 - $m3_0}]] \
+    [expr {$east0 - 0.4 - $cell_x1 - $vcas_w - 0.8}] $cell_ma]
+lappend drain_rows [route "drain route at the VCAS column" [list metal3 [expr {$m3_1 - $m3_0}] metal2 [expr {$m3_1 - $m3_0}]] \
+    [expr {$vcas_w + 0.8}] $cell_ma]
+lappend drain_rows [cutrow "drain route via3" via3 $d_via3 $cell_ma]
+lappend drain_rows [cutrow "drain drop via2" via2 $d_via2 $cell_ma]
+lappend drain_rows [cutrow "drain drop via1" via1 $d_via1 $cell_ma]
+lappend drain_rows [route "drain under the east spine" [list metal1 [expr {$m3_1 - $m3_0}] metal2 [expr {$m3_1 - $m3_0}]] \
+    [expr {$width - $d_drop}] $cell_ma]
+set drain_tap [plus {*}$drain_rows]
 
 # Add the VSS network
 # Every rail end is a VSS pin on the spine, 6.9 um north of where a cell's bar enters it, and
@@ -1230,6 +1232,7 @@ dict for {joint ohms} $joints {
         [verdict $ohms 1.0]]
 }
 puts [format "cell gate estimate %.2f ohm nominal, %.2f ohm high" {*}$cell_gate]
+puts [format "cell drain tap estimate %.2f ohm nominal, %.2f ohm high" {*}$drain_tap]
 set network {}
 foreach {name ohms} [list rsource $rsource rnorth $rnorth rspine $rspine rsouth $rsouth \
         rreplica [dict get $joints "replica sources to the west spine"] \
