@@ -20,7 +20,7 @@ def main(argv=None):
         network = read_s2p(argv[0], *SWEEP)
         figures = sparams_figures(network.f, network.s)
     except MeasurementError as error:
-        print(f"readback: {error}", file=sys.stderr)
+        print(f"readback: refused {error}", file=sys.stderr)
         return 1
 
     # Report stability over the whole sweep

@@ -68,13 +68,13 @@ def write_s2p(path, freq, s, z0=Z0):
     return path
 
 
-def count_data_lines(path):
-    """Count the data lines of a two-port file, and refuse any line that is not whole."""
+def data_frequencies(path):
+    """Return the frequency of each data line of a two-port file, refusing any line not whole."""
     text = path.read_text(encoding="iso-8859-1")
     if not text.endswith("\n"):
-        raise MeasurementError(f"{path}: last line is not terminated, the file was cut short")
+        raise MeasurementError(f"{path}: cut short, its last line is not terminated")
     options = 0
-    count = 0
+    frequencies = []
     for number, line in enumerate(text.splitlines(), start=1):
         content = line.split("!", 1)[0].strip()
         if not content:
@@ -94,10 +94,43 @@ def count_data_lines(path):
             raise MeasurementError(f"{path}:{number}: unparsed line {content!r}") from None
         if not all(math.isfinite(value) for value in values):
             raise MeasurementError(f"{path}:{number}: value is not finite")
-        count += 1
+        frequencies.append(values[0])
     if options != 1:
         raise MeasurementError(f"{path}: expected one option line, found {options}")
-    return count
+    if not frequencies:
+        raise MeasurementError(f"{path}: no data lines")
+    return np.array(frequencies)
+
+
+def refusal(freq, points, fstart, fstop):
+    """Say why a file's frequencies are not the requested sweep, or return None if they are."""
+    step = (fstop - fstart) / (points - 1)
+    tolerance = STEP_TOLERANCE * step
+    on_grid = np.abs(freq - (fstart + step * np.arange(len(freq)))) <= tolerance
+    asked = f"{points} points from {fstart / 1e9:g} to {fstop / 1e9:g} GHz"
+    held = f"{len(freq)} points from {freq[0] / 1e9:g} to {freq[-1] / 1e9:g} GHz"
+
+    # A file that stops early on the requested grid was cut short
+    if len(freq) < points and np.all(on_grid):
+        return f"cut short, it holds {held} of the sweep's {asked}"
+
+    # An evenly spaced file with another count or other ends is another sweep
+    steps = np.diff(freq)
+    even = len(steps) == 0 or np.all(np.abs(steps - steps[0]) <= STEP_TOLERANCE * abs(steps[0]))
+    differences = []
+    if len(freq) != points:
+        differences.append("the point count differs")
+    if abs(freq[0] - fstart) > tolerance or abs(freq[-1] - fstop) > tolerance:
+        differences.append("the end frequencies differ")
+    if even and differences:
+        return f"another sweep, {' and '.join(differences)}: it holds {held} where {asked} were asked for"
+
+    # Anything else has a line dropped, repeated or out of place
+    if not np.all(on_grid) or differences:
+        index = int(np.argmin(on_grid)) if not np.all(on_grid) else len(freq) - 1
+        return (f"a line is missing or out of place near {freq[index] / 1e9:.6g} GHz, "
+                f"it holds {held} against the sweep's {asked}")
+    return None
 
 
 def read_s2p(path, points, fstart, fstop):
@@ -106,10 +139,10 @@ def read_s2p(path, points, fstart, fstop):
     if not path.is_file():
         raise MeasurementError(f"{path}: file not found")
 
-    # Count lines first, because scikit-rf accepts any whole number of them
-    count = count_data_lines(path)
-    if count != points:
-        raise MeasurementError(f"{path}: {count} data lines, the sweep has {points}")
+    # Check the lines first, because scikit-rf accepts any whole number of them
+    reason = refusal(data_frequencies(path), points, fstart, fstop)
+    if reason:
+        raise MeasurementError(f"{path}: {reason}")
 
     # Turn scikit-rf's warning about a non-increasing axis into a refusal
     try:
