@@ -27,9 +27,11 @@ echo "$sweep_points 1e8 1e10" > sweep.txt
 destroy all
 
 * settle and read the supply
+* The current is printed as drawn from VDD, so it is positive, in mA.
 tran 2n 1u
-meas tran supply_current avg i(vdd) from=0.8u to=1u
-let supply_mw = -supply_current*v(vdd)[0]*1e3
+let supply_draw_ma = -i(vdd)*1e3
+meas tran supply_ma avg supply_draw_ma from=0.8u to=1u
+let supply_mw = supply_ma*v(vdd)[0]
 echo "supply_mw = $&supply_mw"
 .endc
 .end
