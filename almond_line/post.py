@@ -15,6 +15,7 @@ from almond_line.wrdata import read_wrdata
 
 TOUCHSTONE_NAME = "almond_line.s2p"
 NOISE_FREQUENCY = 2e9
+TONE_AGREEMENT_DB = 0.25
 
 
 def progress(message):
@@ -41,11 +42,13 @@ def print_figures(figures):
 
 
 def check_trim(folder):
+    """Check the deck's trim search and return the kept code with its S21 at 2 GHz."""
     progress("checking the trim search")
     table = trim.read_search(folder / "trim_search.txt")
     kept = trim.read_kept(folder / "trim_code.txt")
     code = trim.check_search(table, kept)
     progress(f"trim code {code} is nearest {trim.TARGET_DB:g} dB")
+    return code, dict(table)[code]
 
 
 def plot_sparams(path, freq, s):
@@ -111,11 +114,20 @@ def run_noise(folder):
 
 
 def run_wake(folder, release, tone, emf):
-    check_trim(folder)
+    code, s21 = check_trim(folder)
     time, values = read_wrdata(folder / "wake.txt", vectors=1)
     progress(f"{len(time)} samples from {time[0] * 1e9:g} to {time[-1] * 1e9:g} ns")
     wake_time, final, gain = wake.measure_wake(time, values[:, 0], release, tone, emf)
-    progress(f"final tone amplitude {final * 1e3:.4g} mV")
+    progress(f"final tone amplitude {final * 1e3:.4g} mV, {gain:.3f} dB against "
+             f"{s21:.3f} dB in AC at code {code}")
+
+    # Refuse a final tone away from the AC gain at the same code, which a record that ends on
+    # a level the part has not yet reached would show
+    if abs(gain - s21) > TONE_AGREEMENT_DB:
+        raise MeasurementError(
+            f"final tone gain {gain:.3f} dB differs from the AC S21 of {s21:.3f} dB at code "
+            f"{code} by more than {TONE_AGREEMENT_DB:g} dB, so the record does not end on the "
+            f"woken part's level")
     print_figures({"wake_ns": wake_time * 1e9, "tone_gain_db": gain})
 
 

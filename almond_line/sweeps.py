@@ -8,7 +8,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from almond_line import records, trim
+from almond_line import model_fit, records, trim
 from almond_line.errors import MeasurementError
 
 CONFIG = "signoff/almond_line.toml"
@@ -43,7 +43,7 @@ GATE_FIGURES = ("s21_ripple_db", "s21_min_db", "s11_max_db", "code")
 COUPLING = (47e-12, 220e-12, 1e-9)
 WAKE_BUDGET_NS = 500.0
 BISECTION_STEPS = 6
-BENCH_RECORD_NS = 1010.0
+WAKE_DECK = "benches/wake.spice"
 RECORD_NS_PER_PF = 5.0
 
 
@@ -249,12 +249,13 @@ def headroom_corners(out):
 
 
 def record_ns(capacitance):
-    """Return the transient length for a coupling capacitor, 1010 ns at the bench's 47 pF.
+    """Return the transient length for a coupling capacitor, the bench's own at its 47 pF.
 
     IG slews the capacitor, so the wake-up grows by about 3 to 4.5 ns a pF over the corners.
     """
+    bench_ns = model_fit.read_param(WAKE_DECK, "wake_stop") * 1e9
     extra = max(0.0, capacitance * 1e12 - 47.0) * RECORD_NS_PER_PF
-    return BENCH_RECORD_NS + 10 * math.ceil(extra / 10)
+    return round(bench_ns) + 10 * math.ceil(extra / 10)
 
 
 def spice_farads(capacitance):

@@ -9,6 +9,7 @@ SETTLE_DB = 1.0
 MINIMUM_SAMPLES = 8
 WAKE_MARGIN_DB = 10.0
 DEAD_RATIO = 1e-3
+FLAT_DB = 0.05
 
 
 def cycle_amplitudes(time, voltage, tone, start, count):
@@ -78,6 +79,19 @@ def measure_wake(time, voltage, release, tone, emf, final_window=FINAL_WINDOW):
                 f"final tone {final:.3g} V is not {WAKE_MARGIN_DB:g} dB above the level "
                 f"before release ({off:.3g} V), the tone did not wake")
 
+    # Refuse a final level that still drifts, because a record cut short would read a late
+    # part's wake-up early against it
+    half = int(np.count_nonzero(final_mask)) // 2
+    if half == 0:
+        raise MeasurementError("the final window holds a single period")
+    window = amplitude_after[final_mask]
+    drift = float(20 * np.log10(np.mean(window[-half:]) / np.mean(window[:half])))
+    if abs(drift) > FLAT_DB:
+        raise MeasurementError(
+            f"tone moves {drift:+.3f} dB across the final {final_window * 1e9:g} ns window, more "
+            f"than {FLAT_DB:g} dB, so the record ending {(time[-1] - release) * 1e9:.4g} ns after "
+            f"release is too short to read this part's wake-up")
+
     # Find the last period outside the settling window
     low, high = final * 10 ** (-SETTLE_DB / 20), final * 10 ** (SETTLE_DB / 20)
     outside = np.flatnonzero((amplitude_after < low) | (amplitude_after > high))
@@ -86,6 +100,8 @@ def measure_wake(time, voltage, release, tone, emf, final_window=FINAL_WINDOW):
     else:
         last = int(outside[-1])
         if final_mask[last]:
-            raise MeasurementError("tone still moves by more than 1 dB inside the final window")
+            raise MeasurementError(
+                "tone still moves by more than 1 dB inside the final window, so the record is "
+                "too short to read this part's wake-up")
         wake = float(starts_after[last] + period - release)
     return wake, final, float(20 * np.log10(final / incident))

@@ -110,6 +110,16 @@ def test_wake(tmp_path):
     assert values["tone_gain_db"] == pytest.approx(7.0, abs=0.01)
 
 
+def test_wake_tone_off_the_ac_gain_fails(tmp_path):
+    print("checking wake fails when the final tone is 0.5 dB below the AC gain at the kept code")
+    write_trim(tmp_path)
+    wake_file(tmp_path, 1e-4, 0.01 * 10 ** (6.41 / 20))
+    result = run_post(tmp_path, "wake")
+    assert result.returncode != 0
+    assert "AC S21" in result.stderr
+    assert result.stdout == ""
+
+
 def test_wake_dying_tone_fails(tmp_path):
     print("checking wake fails on a tone that dies")
     write_trim(tmp_path)

@@ -95,6 +95,35 @@ def test_unsettled_final_window_fails():
         measure_wake(*record(envelope), RELEASE, TONE, EMF)
 
 
+def test_slow_settling_in_short_record_fails():
+    print("checking a tone still rising 0.3 dB across a 400 ns record's final window fails")
+    envelope = lambda time: FINAL * np.clip(1 - np.exp(-(time - RELEASE) / 272e-9), 1e-3, 1.0)
+    with pytest.raises(MeasurementError):
+        measure_wake(*record(envelope, stop=400e-9), RELEASE, TONE, EMF)
+
+
+def test_late_wake_is_read_in_a_long_record():
+    expected = 490e-9 + 30e-9 * np.log(0.9 / (1 - 10 ** (-1 / 20)))
+    print(f"checking a tone rising from 500 ns with 30 ns wakes {expected * 1e9:.0f} ns after "
+          f"release in a 1.1 us record, and fails in a 560 ns one")
+    envelope = lambda time: np.where(time < 500e-9, 1e-4,
+                                     FINAL * (1 - 0.9 * np.exp(-(time - 500e-9) / 30e-9)))
+    wake, _, _ = measure_wake(*record(envelope, stop=1.1e-6), RELEASE, TONE, EMF)
+    assert abs(wake - expected) <= PERIOD
+    with pytest.raises(MeasurementError):
+        measure_wake(*record(envelope, stop=560e-9), RELEASE, TONE, EMF)
+
+
+def test_settled_tone_reads_in_a_short_record():
+    print("checking a tone settled well before a 400 ns record's final window reads as in 1 us")
+    envelope = lambda time: np.where(time < 150e-9, 1e-4,
+                                     FINAL * (1 - 0.9 * np.exp(-(time - 150e-9) / 25e-9)))
+    short = measure_wake(*record(envelope, stop=400e-9), RELEASE, TONE, EMF)
+    long = measure_wake(*record(envelope), RELEASE, TONE, EMF)
+    assert short[0] == pytest.approx(long[0], abs=PERIOD)
+    assert short[2] == pytest.approx(long[2], abs=0.01)
+
+
 def test_coarse_sampling_fails():
     print("checking a 100 ps step, too coarse for a 2 GHz tone, fails")
     with pytest.raises(MeasurementError):

@@ -6,6 +6,7 @@ import subprocess
 
 import pytest
 
+from almond_line import model_fit, sweeps
 from bench_files import ROOT
 
 DECK = ROOT / "benches" / "wake.spice"
@@ -73,3 +74,11 @@ def test_missing_vgb_prints_nothing(tmp_path):
     supply = "5m"
     values = run_deck(tmp_path, stand_in(vgb, supply, vgb_node="vbias"))
     assert values["vgb_overshoot_mv"] is None
+
+
+def test_coupling_record_follows_the_bench():
+    bench_ns = model_fit.read_param(DECK, "wake_stop") * 1e9
+    print(f"checking the coupling record starts from the bench's {bench_ns:g} ns and adds 5 ns a pF")
+    assert sweeps.record_ns(47e-12) == pytest.approx(bench_ns)
+    assert sweeps.record_ns(22e-12) == pytest.approx(bench_ns)
+    assert sweeps.record_ns(220e-12) == pytest.approx(bench_ns + 870)
