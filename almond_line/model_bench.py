@@ -30,6 +30,8 @@ TERMINATION_TOP = 4e9
 GDS_FREQUENCY = 100e6
 DRAIN_STEPS = 4
 RELEASE = 10.1e-9
+BIAS_NODES = ("vgb", "vcas", "pdb")
+BIAS_AGREEMENT = 1e-4
 
 
 def progress(message):
@@ -167,6 +169,12 @@ def extract(folder, netlist):
     vgb_codes = model_fit.read_code_table(folder / "bias_codes.txt")
     currents = model_fit.read_row(folder / "cell_currents.txt", 4)
 
+    # The first cell's sweeps run on the core alone, so check that its bias is the fixture's
+    alone = model_fit.read_printed(folder / "cell_current.txt", ("current",))["current"]
+    if abs(alone - currents[0]) > BIAS_AGREEMENT * abs(currents[0]):
+        raise MeasurementError(f"the first cell draws {alone:.6g} A on the core alone but "
+                               f"{currents[0]:.6g} A in the fixture")
+
     # cell and pads
     freq, matrix = model_fit.read_ports(folder)
     at_tone = model_fit.at_frequency(freq, matrix, TONE)
@@ -277,6 +285,11 @@ def main():
     values = dict(common, **code_levels(code, vdd), **pads)
     progress(f"characterising the core at code {code}")
     simulate(folder, "fixture", fill(DECKS / "fixture.spice", values))
+    bias = model_fit.read_printed(folder / "bias.txt", BIAS_NODES)
+    levels = {name: f"{value:.12g}" for name, value in bias.items()}
+    progress("sweeping the first cell at " + ", ".join(f"{name} {value} V"
+                                                       for name, value in levels.items()))
+    simulate(folder, "cell", fill(DECKS / "cell.spice", dict(common, **levels)))
     progress("recording the bias settling")
     simulate(folder, "settling", fill(DECKS / "settling.spice", values))
     parameters, report = extract(folder, netlist)

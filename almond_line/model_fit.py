@@ -293,9 +293,19 @@ def settling_time(time, value, start, band=SETTLE_BAND, tail=50e-9):
     value = np.asarray(value, dtype=float)
     if time[-1] - tail <= start:
         raise MeasurementError("settling record is too short to read a final value")
-    final = float(np.mean(value[time >= time[-1] - tail]))
+    window = value[time >= time[-1] - tail]
+    final = float(np.mean(window))
     if final <= 0:
         raise MeasurementError(f"settled value {final:g} V is not positive")
+
+    # Refuse a final value that still drifts, since a short record would then read settling early
+    half = len(window) // 2
+    if half == 0:
+        raise MeasurementError("settling record holds one sample in its final window")
+    drift = abs(np.mean(window[-half:]) - np.mean(window[:half])) / final
+    if drift > band / 10:
+        raise MeasurementError(f"value still drifts {drift:.2%} across the final {tail * 1e9:g} ns, "
+                               f"so the settling record is too short")
     outside = np.nonzero(np.abs(value - final) > band * final)[0]
     if len(outside) == 0 or time[outside[0]] > start:
         raise MeasurementError("the record starts inside its settling band, so nothing settles")
@@ -388,6 +398,27 @@ def read_pairs(path, meaning):
         if len(fields) != 2:
             raise MeasurementError(f"{where}: expected '{meaning}', found {line.strip()!r}")
         yield where, fields[0], fields[1]
+
+
+def read_printed(path, names):
+    """Read the 'name = value' lines that ngspice's print writes, one for each name."""
+    values = {}
+    for number, line in enumerate(read_text(path).splitlines(), start=1):
+        if not line.strip():
+            continue
+        where = f"{path}:{number}"
+        name, equals, field = line.partition("=")
+        name = name.strip()
+        if not equals or name not in names:
+            raise MeasurementError(f"{where}: expected one of {', '.join(names)} = value, "
+                                   f"found {line.strip()!r}")
+        if name in values:
+            raise MeasurementError(f"{where}: {name} is repeated")
+        values[name] = parse_number(field.strip(), where)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"{path}: {', '.join(missing)} missing")
+    return values
 
 
 def read_values(path):

@@ -192,6 +192,15 @@ def test_settling_record_too_short_fails():
         model_fit.settling_time(time, value, 10e-9)
 
 
+def test_settling_still_drifting_fails():
+    print("checking a record that still creeps 0.25 % over its final 50 ns is refused")
+    time = np.arange(0, 400e-9, 0.5e-9)
+    elapsed = np.clip(time - 10e-9, 0, None)
+    value = 0.77 * (1 - np.exp(-elapsed / 20e-9)) * (1 + 0.02 * time / 400e-9)
+    with pytest.raises(MeasurementError, match="drifts"):
+        model_fit.settling_time(time, value, 10e-9)
+
+
 def test_settling_fit_round_trip():
     print("checking the stage time constant is found from the chain's settling time")
     target = model_fit.chain_settling(20e-9, 3e-9)
@@ -263,6 +272,24 @@ def test_run_files(tmp_path):
         model_fit.read_code_table(tmp_path / "missing.txt")
 
 
+def test_printed_bias(tmp_path):
+    print("checking the bias that ngspice prints is read whole, and refused garbled or short")
+    names = ("vgb", "vcas", "pdb")
+    path = tmp_path / "bias.txt"
+    path.write_text("vgb = 7.901754321987e-01\nvcas = 1.006951234567e+00\npdb = 1.9e+00\n")
+    values = model_fit.read_printed(path, names)
+    assert values == {"vgb": pytest.approx(0.7901754321987, abs=1e-13),
+                      "vcas": pytest.approx(1.006951234567), "pdb": pytest.approx(1.9)}
+    for text in ("vgb = 0.79\nvcas = 1.0\n", "vgb = 0.79\nvcas = x\npdb = 1.9\n",
+                 "vgb = 0.79\nvgb = 0.79\nvcas = 1.0\npdb = 1.9\n",
+                 "vgb 0.79\nvcas = 1.0\npdb = 1.9\n"):
+        path.write_text(text)
+        with pytest.raises(MeasurementError):
+            model_fit.read_printed(path, names)
+    with pytest.raises(MeasurementError):
+        model_fit.read_printed(tmp_path / "missing.txt", names)
+
+
 def test_deck_placeholders(tmp_path):
     print("checking a deck template with an unfilled placeholder is refused")
     template = tmp_path / "deck.spice"
@@ -273,7 +300,7 @@ def test_deck_placeholders(tmp_path):
 
 
 def drain_sweeps(lambda_0, lambda_1, i_max, levels):
-    drops = np.arange(0, 1.0001, 0.02)
+    drops = np.arange(0, 1.0001, 0.05)
     return [(drops, level * (1 - (lambda_0 + lambda_1 * (level / i_max) ** 2) * drops))
             for level in levels]
 

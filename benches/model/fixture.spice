@@ -18,10 +18,10 @@ XCASC ic vcas 0 cascode_bias
 XCORE g1 g2 g3 g4 d1 d2 d3 d4 gt dt vgb vcas pd pdb 0 da_core
 
 * feed DC through chokes
-* The 1 H chokes and 1 F couplings open and close exactly at every analysed frequency, so each
-* port sees the core alone. Vsweep offsets the first cell's gate for the transfer curve.
-Vsweep sweep1 vgb dc 0
-Lg1 sweep1 g1 1
+* The 1 H chokes and 1 mF couplings open and close at every analysed frequency, so each port
+* sees the core alone. Couplings of 1 F admitted so much more than the core at GHz that the
+* port currents lost about 0.3 % to rounding, which moved the fitted cgs and cds.
+Lg1 vgb g1 1
 Lg2 vgb g2 1
 Lg3 vgb g3 1
 Lg4 vgb g4 1
@@ -37,25 +37,25 @@ Ld4 feed4 d4 1
 Ldt vdd dt 1
 
 * drive each port through a coupling
-Cg1 g1 ag1 1
+Cg1 g1 ag1 1m
 Vg1 ag1 0 dc 0 ac 0
-Cg2 g2 ag2 1
+Cg2 g2 ag2 1m
 Vg2 ag2 0 dc 0 ac 0
-Cg3 g3 ag3 1
+Cg3 g3 ag3 1m
 Vg3 ag3 0 dc 0 ac 0
-Cg4 g4 ag4 1
+Cg4 g4 ag4 1m
 Vg4 ag4 0 dc 0 ac 0
-Cgt gt agt 1
+Cgt gt agt 1m
 Vgt agt 0 dc 0 ac 0
-Cd1 d1 ad1 1
+Cd1 d1 ad1 1m
 Vd1 ad1 0 dc 0 ac 0
-Cd2 d2 ad2 1
+Cd2 d2 ad2 1m
 Vd2 ad2 0 dc 0 ac 0
-Cd3 d3 ad3 1
+Cd3 d3 ad3 1m
 Vd3 ad3 0 dc 0 ac 0
-Cd4 d4 ad4 1
+Cd4 d4 ad4 1m
 Vd4 ad4 0 dc 0 ac 0
-Cdt dt adt 1
+Cdt dt adt 1m
 Vdt adt 0 dc 0 ac 0
 
 * lone pads, as drawn
@@ -66,33 +66,21 @@ Vpadd padd 0 dc 0 ac 0
 
 .control
 set num_threads=1
-shell rm -f cell_currents.txt transfer.txt y_v* drain_*
+shell rm -f cell_currents.txt bias.txt y_v*
 
-* read the cells' currents
+* read the cells' currents and the bias that the first cell's sweeps hold
 op
 let current1 = i(vid1)
 let current2 = i(vid2)
 let current3 = i(vid3)
 let current4 = i(vid4)
 echo "$&current1 $&current2 $&current3 $&current4" > cell_currents.txt
+let vgb = v(vgb)
+let vcas = v(vcas)
+let pdb = v(pdb)
+set numdgt=12
+print vgb vcas pdb > bias.txt
 destroy all
-
-* sweep the first cell's gate
-dc vsweep -0.45 0.45 0.005
-let current = i(vid1)
-wrdata transfer.txt current
-destroy all
-
-* sweep the first cell's drain down from VDD at four gate steps
-foreach step 0 1 2 3
-  let offset = 0.15*$step
-  alter vsweep dc = offset
-  dc vid1 0 1 0.02
-  let current = i(vid1)
-  wrdata drain_$step current
-  destroy all
-end
-alter vsweep dc = 0
 
 * excite one port at a time
 foreach port vg1 vg2 vg3 vg4 vgt vd1 vd2 vd3 vd4 vdt vpadg vpadd

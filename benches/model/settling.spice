@@ -17,7 +17,9 @@ Xdut rf_in vdd vdd 0 pd trim0 trim1 trim2 trim3 almond_line
 
 .control
 set num_threads=1
-tran 0.5n 1u 0 0.5n
+
+* VGB settles within 1 % about 160 ns after the release, so 400 ns leaves a flat final 50 ns
+tran 0.5n 400n 0 0.5n
 linearize v(xdut.vgb)
 let vgb = v(xdut.vgb)
 wrdata settling.txt vgb
