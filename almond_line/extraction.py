@@ -203,22 +203,17 @@ def group_fingers(devices):
     return entries
 
 
-def check_perimeters(fingers):
-    """Refuse a group whose merged perimeters would differ from its fingers' own.
+def clipped(finger):
+    """Whether the kit's cards would clip a side's perimeter of this finger at zero.
 
-    The kit's cards subtract the gate edge from each side's perimeter and clip a finger at
-    zero, so a sum or mean is exact only while no finger of a biased junction is clipped.
+    The cards subtract the gate edge from each side's perimeter and clip the rest at zero, so
+    a sum or mean of perimeters is exact only over fingers that are not clipped. A finger whose
+    nets are all one carries no junction bias and cannot matter.
     """
-    if len(set(fingers[0].nodes)) == 1:
-        return
-    for finger in fingers:
-        width = finger.parameters["w"] / finger.parameters.get("nf", 1)
-        for side in ("pd", "ps"):
-            if finger.parameters[side] < width:
-                value = format_value(finger.parameters[side])
-                raise MeasurementError(
-                    f"{finger.where}: {finger.name} has {side}={value} below its width "
-                    f"{format_value(width)}, so its fingers cannot be merged exactly")
+    if len(set(finger.nodes)) == 1:
+        return False
+    width = finger.parameters["w"] / finger.parameters.get("nf", 1)
+    return finger.parameters["pd"] < width or finger.parameters["ps"] < width
 
 
 def merge_fingers(devices, form=MULTIPLIER):
@@ -237,11 +232,14 @@ def merge_fingers(devices, form=MULTIPLIER):
         if isinstance(entry, Device):
             merged.append(entry)
             continue
-        first = entry[0]
-        if len(entry) == 1:
-            merged.append(first)
+
+        # Keep a clipped finger as it is, beside the merged rest of its group
+        merged += [finger for finger in entry if clipped(finger)]
+        entry = [finger for finger in entry if not clipped(finger)]
+        if len(entry) <= 1:
+            merged += entry
             continue
-        check_perimeters(entry)
+        first = entry[0]
         count = len(entry)
         sums = {key: sum(finger.parameters[key] for finger in entry) for key in MOS_SIZES[2:]}
         sizes = {"l": first.parameters["l"]}

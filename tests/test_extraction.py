@@ -141,8 +141,6 @@ def test_total_form_reads_back_unchanged(tmp_path):
     ("w=2 l=0.15\nX1", "w=2 l=0.15 sa=0.3\nX1", "a size it cannot sum"),
     ("w=2 l=0.15\nX1", "w=2 l=0.15 w=3\nX1", "a size given twice"),
     ("X8 mid IN VSS VSS", "X8 mid IN VSS", "a transistor with three nodes"),
-    ("pd=4.62 as=0.33 ps=2.33 w=2 l=0.15\nX2", "pd=1.5 as=0.33 ps=2.33 w=2 l=0.15\nX2",
-     "a perimeter that the kit would clip"),
     ("13.8136f", "13.8x136f", "a garbled capacitance"),
     ("13.8136f", "-13.8136f", "a negative capacitance"),
     ("ad=0.33 pd=2.33 as=0.62", "ad=0.3.3 pd=2.33 as=0.62", "a garbled area"),
@@ -155,6 +153,22 @@ def test_garbled_netlist_fails(old, new, reason):
     assert old in text
     with pytest.raises(MeasurementError):
         convert(text.replace(old, new, 1))
+
+
+@pytest.mark.parametrize("form", extraction.FORMS)
+def test_clipped_finger_stays_apart(form):
+    print(f"checking a finger whose perimeter the kit would clip is kept as drawn ({form})")
+    text = FLAT.read_text().replace("X1 VSS IN mid VSS sky130_fd_pr__nfet_01v8 ad=0.62 pd=4.62",
+                                    "X1 VSS IN mid VSS sky130_fd_pr__nfet_01v8 ad=0.62 pd=1.5")
+    _, merged, _ = convert(text, form=form)
+    devices = by_name(merged)
+    assert devices["X1"].nodes == ["mid", "IN", "VSS", "VSS"]
+    assert devices["X1"].parameters["ps"] == pytest.approx(1.5)
+    assert devices["X1"].parameters["as"] == pytest.approx(0.62)
+    width = 4 if form == extraction.TOTAL else 2
+    assert devices["X0"].parameters["w"] == pytest.approx(width)
+    copies = devices["X0"].parameters.get("m", devices["X0"].parameters.get("nf"))
+    assert copies == 2
 
 
 def test_fingers_with_nf_fail_in_the_multiplier_form():
