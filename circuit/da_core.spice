@@ -29,12 +29,12 @@ XCG3 G3 VSS sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77
 XCG4 G4 VSS sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77
 
 * Pad the drain nodes
-* 343 fF brings each drain node to Cd = 522 fF at tt_27 with the cell, its route to the pin
+* 318 fF brings each drain node to Cd = 522 fF at tt_27 with the cell, its route to the pin
 * and its coupling to the VCAS column, as extracted
-XCD1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.90 l=12.90
-XCD2 D2 VSS sky130_fd_pr__cap_mim_m3_1 w=12.90 l=12.90
-XCD3 D3 VSS sky130_fd_pr__cap_mim_m3_1 w=12.90 l=12.90
-XCD4 D4 VSS sky130_fd_pr__cap_mim_m3_1 w=12.90 l=12.90
+XCD1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.42 l=12.42
+XCD2 D2 VSS sky130_fd_pr__cap_mim_m3_1 w=12.42 l=12.42
+XCD3 D3 VSS sky130_fd_pr__cap_mim_m3_1 w=12.42 l=12.42
+XCD4 D4 VSS sky130_fd_pr__cap_mim_m3_1 w=12.42 l=12.42
 
 * Terminate the gate line
 * Four 252 ohm devices give 63 ohm, chosen with the lines so that the two passive extremes

@@ -15,8 +15,8 @@ set replica_nf 20
 # Line padding
 set cg_w 3.77
 set cg_l 3.77
-set cd_w 12.90
-set cd_l 12.90
+set cd_w 12.42
+set cd_l 12.42
 
 # Gate termination and VGB decap
 set res_w 5.73
@@ -61,7 +61,8 @@ set stack_ma [expr {$cell_ma / 16}]
 set out build/layout
 
 # Current limits of the kit's tech LEF, at 90 C
-array set limit {metal1 2.8 metal2 2.8 metal3 6.8 metal4 6.8 mcon 0.36 via1 0.29 via2 0.48 via3 0.48}
+array set limit {metal1 2.8 metal2 2.8 metal3 6.8 metal4 6.8 metal5 10.17 mcon 0.36 via1 0.29 via2 0.48
+    via3 0.48 via4 2.49}
 
 # Read the sheet and cut resistances of Magic's extract section
 # The default style gives the nominal values and its (hrhc) variant the high-resistance
@@ -69,8 +70,8 @@ array set limit {metal1 2.8 metal2 2.8 metal3 6.8 metal4 6.8 mcon 0.36 via1 0.29
 proc read_resistance {path} {
     global sheet cut_ohm
     set names {(allpolynonres)/active poly (allli)/locali li (allm1)/metal1 metal1
-        (allm2)/metal2 metal2 (allm3)/metal3 metal3 (allm4)/metal4 metal4
-        pc,xpc licon mcon mcon m2c via1 m3c via2 via3 via3}
+        (allm2)/metal2 metal2 (allm3)/metal3 metal3 (allm4)/metal4 metal4 (allm5)/metal5 metal5
+        pc,xpc licon mcon mcon m2c via1 m3c via2 via3 via3 via4 via4}
     if {[catch {open $path} handle]} {
         puts "Error: cannot read the technology file $path"
         exit 1
@@ -126,7 +127,7 @@ proc rect {layer x0 y0 x1 y1} {
 # Each entry is the cut, its spacing and the metal that the drawn area already includes.
 proc cuts {type w h} {
     lassign [dict get {licon {0.17 0.17 0.0} mcon {0.17 0.19 0.0} via1 {0.15 0.17 0.055}
-        via2 {0.2 0.2 0.04} via3 {0.2 0.2 0.06}} $type] cut space enclosure
+        via2 {0.2 0.2 0.04} via3 {0.2 0.2 0.06} via4 {0.8 0.8 0.19}} $type] cut space enclosure
     set nx [expr {int(floor(($w - 2 * $enclosure + $space) / ($cut + $space) + 1e-6))}]
     set ny [expr {int(floor(($h - 2 * $enclosure + $space) / ($cut + $space) + 1e-6))}]
     return [expr {max($nx, 0) * max($ny, 0)}]
@@ -135,7 +136,7 @@ proc cuts {type w h} {
 # Paint a via array with both metals around it and return its cut count
 proc vias {type x0 y0 x1 y1 {m 0.06}} {
     set layers [dict get {mcon {locali metal1} via1 {metal1 metal2}
-        via2 {metal2 metal3} via3 {metal3 metal4}} $type]
+        via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}} $type]
     foreach layer $layers {
         rect $layer [expr {min($x0, $x1) - $m}] [expr {min($y0, $y1) - $m}] \
             [expr {max($x0, $x1) + $m}] [expr {max($y0, $y1) + $m}]
@@ -532,6 +533,11 @@ set cell_x1 [expr {$x_cell + $cell_east}]
 set x_rep [expr {$cell_x1 - [dict get $replica east]}]
 set ig_x0 [expr {$cell_x1 + 0.9}]
 set ig_x1 [expr {$ig_x0 + 4.0}]
+# The east column's capacitor strap runs west of its centre, so that it crosses the cells and
+# not the drain routes.
+set strap 5.0
+set strap_x(a) $slot_a
+set strap_x(b) [expr {$cell_x1 - 1.0 - $strap}]
 
 # Set the rows from south to north
 set rail0 0.0
@@ -628,27 +634,49 @@ for {set i 1} {$i <= 4} {incr i} {
 }
 
 # Route each drain east to its pad and pin
-# Metal3 and metal4 run together except where the VCAS column crosses, where metal3 and metal2
-# carry it, and the route drops to metal2 and metal1 to pass under the east spine.
-set d_drop [expr {$east0 - 3.0}]
+# Metal3, metal4 and metal5 run together from the cell's drain bar to the east spine, which
+# metal5 alone crosses to the pin. At the VCAS column metal4 gives way and metal2 joins under
+# the metal3. East of the column metal4 and metal5 widen to the south, where no other metal
+# lies, while the north side faces the VSS rail and the VCAS decap.
+# On the drain bar metal4 stops short of the capacitor strap that crosses rows 1 and 4, and
+# rows 2 and 3 are drawn the same.
+set bar_x0 [expr {$x_cell + $t_west - 0.1}]
+set bar_x1 [expr {$strap_x(b) - $strap - 0.4}]
+set route_x0 [expr {$cell_x1 + 0.3}]
+set route_x1 [expr {$vcas0 - 0.4}]
+set wide_x0 [expr {$vcas1 + 0.4}]
+set wide_x1 [expr {$east0 - 0.4}]
+set wide_south 3.0
 for {set i 1} {$i <= 4} {incr i} {
     set y $yc($i)
     set y0 [expr {$y - $m3_1}]
     set y1 [expr {$y - $m3_0}]
-    rect metal3 $cell_x1 $y0 [expr {$east0 - 0.4}] $y1
-    foreach {x0 x1} [list [expr {$cell_x1 + 0.3}] [expr {$vcas0 - 0.4}] [expr {$vcas1 + 0.4}] [expr {$east0 - 0.4}]] {
-        rect metal4 $x0 $y0 $x1 $y1
-        set d_via3 [vias via3 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] 0.0]
-    }
+    set w0 [expr {$y0 - $wide_south}]
+
+    # Cover the drain bar
+    # The via3 array stays south of the via2 rows that join the bar to the stripes.
+    set bar_via3 [vias via3 [expr {$bar_x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$bar_x1 - 0.1}] \
+        [expr {$y - $bar1 - 0.2}] 0.0]
+    rect metal4 $bar_x0 $y0 $bar_x1 $y1
+    set bar_via4 [vias via4 [expr {$bar_x0 + 0.12}] [expr {$y0 + 0.12}] [expr {$bar_x1 - 0.12}] [expr {$y1 - 0.12}] 0.12]
+
+    # Run the route to the spine
+    rect metal3 $cell_x1 $y0 $wide_x1 $y1
+    rect metal4 $route_x0 $y0 $route_x1 $y1
+    set d_via3 [vias via3 [expr {$route_x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$route_x1 - 0.1}] [expr {$y1 - 0.1}] 0.0]
+    set d_via4 [vias via4 [expr {$route_x0 + 0.12}] [expr {$y0 + 0.12}] [expr {$route_x1 - 0.12}] [expr {$y1 - 0.12}] 0.12]
+    rect metal4 $wide_x0 $w0 $wide_x1 $y1
+    set wide_via3 [vias via3 [expr {$wide_x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$wide_x1 - 0.1}] [expr {$y1 - 0.1}] 0.0]
+    set wide_via4 [vias via4 [expr {$wide_x0 + 0.12}] [expr {$w0 + 0.12}] [expr {$wide_x1 - 0.12}] [expr {$y1 - 0.12}] 0.12]
+    rect metal5 $bar_x0 $y0 $wide_x0 $y1
+    rect metal5 $wide_x0 $w0 $width $y1
+
+    # Pass under the VCAS column
     rect metal2 [expr {$vcas0 - 3.0}] $y0 [expr {$vcas1 + 3.0}] $y1
     foreach x0 [list [expr {$vcas0 - 3.0}] [expr {$vcas1 + 0.5}]] {
         vias via2 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x0 + 2.4}] [expr {$y1 - 0.1}] 0.0
     }
-    rect metal2 $d_drop $y0 $width $y1
-    rect metal1 $d_drop $y0 $width $y1
-    set d_via2 [vias via2 [expr {$d_drop + 0.1}] [expr {$y0 + 0.1}] [expr {$east0 - 0.5}] [expr {$y1 - 0.1}] 0.0]
-    set d_via1 [vias via1 [expr {$d_drop + 0.1}] [expr {$y0 + 0.1}] [expr {$width - 0.3}] [expr {$y1 - 0.1}] 0.0]
-    label_pin D$i metal2 [expr {$width - 0.5}] $y0 $width $y1
+    label_pin D$i metal5 [expr {$width - 0.5}] $y0 $width $y1
 
     # Pad the drain node beside its pin
     set yp [expr {$y + $cap_y + $cd_hh}]
@@ -698,11 +726,6 @@ for {set i 1} {$i <= 4} {incr i} {
             [expr {$yc($i) + $cap_y}] [expr {$x + $big_hw}] [expr {$yc($i) + $cap_y + 2 * $hh}]
     }
 }
-# The east column's strap runs west of its centre, so that it crosses the cells and not the
-# drain routes.
-set strap 5.0
-set strap_x(a) $slot_a
-set strap_x(b) [expr {$cell_x1 - 1.0 - $strap}]
 foreach column {a b} {
     set x $strap_x($column)
     for {set i 1} {$i < 3} {incr i} {
@@ -1054,17 +1077,23 @@ proc middle_node {name geometry ma} {
 }
 middle_node "cell middle node, bottom device to cascode" $cell $cell_ma
 set drain_rows {}
-lappend drain_rows [route "cell drain bar" [list metal3 [expr {$m3_1 - $m3_0}]] \
-    [expr {$fingers / 3.0 + $cell_east - $xt - $stripe_end}] $cell_ma "a third of the device, then the exit"]
-lappend drain_rows [route "drain route to the pad" [list metal3 [expr {$m3_1 - $m3_0}] metal4 [expr {$m3_1 - $m3_0}]] \
-    [expr {$east0 - 0.4 - $cell_x1 - $vcas_w - 0.8}] $cell_ma]
-lappend drain_rows [route "drain route at the VCAS column" [list metal3 [expr {$m3_1 - $m3_0}] metal2 [expr {$m3_1 - $m3_0}]] \
-    [expr {$vcas_w + 0.8}] $cell_ma]
-lappend drain_rows [cutrow "drain route via3" via3 $d_via3 $cell_ma]
-lappend drain_rows [cutrow "drain drop via2" via2 $d_via2 $cell_ma]
-lappend drain_rows [cutrow "drain drop via1" via1 $d_via1 $cell_ma]
-lappend drain_rows [route "drain under the east spine" [list metal1 [expr {$m3_1 - $m3_0}] metal2 [expr {$m3_1 - $m3_0}]] \
-    [expr {$width - $d_drop}] $cell_ma]
+set bar [expr {$m3_1 - $m3_0}]
+set wide [expr {$bar + $wide_south}]
+lappend drain_rows [route "cell drain bar" [list metal3 $bar metal4 $bar metal5 $bar] [expr {$fingers / 3.0}] \
+    $cell_ma "a third of the device"]
+lappend drain_rows [route "cell drain bar at the strap" [list metal3 $bar metal5 $bar] [expr {$route_x0 - $bar_x1}] \
+    $cell_ma "metal4 left out, the whole gap at the full current"]
+lappend drain_rows [cutrow "cell drain bar via3" via3 $bar_via3 $cell_ma]
+lappend drain_rows [cutrow "cell drain bar via4" via4 $bar_via4 $cell_ma]
+lappend drain_rows [route "drain route to the VCAS column" [list metal3 $bar metal4 $bar metal5 $bar] \
+    [expr {$route_x1 - $route_x0}] $cell_ma]
+lappend drain_rows [route "drain route at the VCAS column" [list metal2 $bar metal3 $bar metal5 $bar] \
+    [expr {$wide_x0 - $route_x1}] $cell_ma]
+lappend drain_rows [route "drain route past the VCAS column" [list metal3 $bar metal4 $wide metal5 $wide] \
+    [expr {$wide_x1 - $wide_x0}] $cell_ma]
+lappend drain_rows [cutrow "drain route via3" via3 [expr {min($d_via3, $wide_via3)}] $cell_ma "the smaller array"]
+lappend drain_rows [cutrow "drain route via4" via4 [expr {min($d_via4, $wide_via4)}] $cell_ma "the smaller array"]
+lappend drain_rows [route "drain route over the east spine" [list metal5 $wide] [expr {$width - $wide_x1}] $cell_ma]
 set drain_tap [plus {*}$drain_rows]
 
 # Add the VSS network

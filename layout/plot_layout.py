@@ -12,8 +12,9 @@ import klayout.lay as lay
 from floorplan import FloorplanError, read_floorplan
 
 # Layers drawn, as (layer, datatype, colour, filled)
-# The MIM plates and their metals are drawn as outlines so that the cells under them show.
+# The MIM plates, their metals and metal5 are drawn as outlines so that the cells under them show.
 LAYERS = [
+    (72, 20, 0xe06000, False),
     (89, 44, 0xc02080, False),
     (71, 20, 0x907050, False),
     (70, 20, 0x30a0a0, False),
