@@ -24,7 +24,7 @@ BENCH_FIGURES = {
     "headroom": ("nfet_margin_min_mv",),
     "wake": ("code", "wake_ns", "tone_gain_db"),
     "vss_spread": SOURCE_FIGURES + ("spread_mv", "cell1_ma", "cell2_ma", "cell3_ma", "cell4_ma",
-                                    "rgate_ohm", "rdrain_ohm"),
+                                    "rgate_ohm"),
 }
 
 # S21 across the band at the kept code and one code off it

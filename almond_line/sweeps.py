@@ -242,7 +242,7 @@ def headroom_corners(out):
             check_headroom(figures, summary, folder)
         except MeasurementError as error:
             failures += 1
-            print(f"| {corner} | not measured ({error}) | | | | |")
+            print(f"| {corner} | not measured ({error}) | | | |")
             continue
         print(f"| {corner} | {summary['nfet_margin_min_mv']:.0f} | {summary['nfet_code']} | "
               f"{summary['dac_margin_min_mv']:.0f} | {summary['dac_code']} | "
@@ -429,8 +429,8 @@ def vss_spread(out):
 
     failures = 0
     print("| Corner | Source nodes, cells 1 to 4 (mV) | Spread (mV) | "
-          "Drain currents, cells 1 to 4 (mA) | Gate path (ohm) | Drain route (ohm) |")
-    print("|---|---|---|---|---|---|")
+          "Drain currents, cells 1 to 4 (mA) | Gate path (ohm) |")
+    print("|---|---|---|---|---|")
     for corner in SPREAD_CORNERS:
         folder = out / "spec" / "vss_spread" / corner
         try:
@@ -438,12 +438,12 @@ def vss_spread(out):
             spread = records.source_spread(figures)
         except MeasurementError as error:
             failures += 1
-            print(f"| {corner} | not measured ({error}) | | | | |")
+            print(f"| {corner} | not measured ({error}) | | | |")
             continue
         sources = ", ".join(f"{figures[name]:.3f}" for name in records.SOURCE_FIGURES)
         currents = ", ".join(f"{figures[f'cell{cell}_ma']:.3f}" for cell in range(1, 5))
         print(f"| {corner} | {sources} | {spread:.3f} | {currents} | "
-              f"{figures['rgate_ohm']:.3f} | {figures['rdrain_ohm']:.3f} |")
+              f"{figures['rgate_ohm']:.3f} |")
     print()
     try:
         network = ", ".join(f"{name} {records.read_parameter(SPREAD_DECK, name):g}"
@@ -452,10 +452,9 @@ def vss_spread(out):
         failures += 1
         network = f"unknown ({error})"
     print(f"Schematic bias chain at code 15 and the cells of da_core, on the VSS network of "
-          f"{SPREAD_DECK} (in ohm: {network}), each cell behind the gate and drain estimates of "
+          f"{SPREAD_DECK} (in ohm: {network}), each cell behind the gate estimate of "
           "circuit/route_estimate.spice. The idle point is taken at the end of a transient. The "
-          "gate path and drain route are those estimates at each corner's own resistance corner "
-          "and temperature.")
+          "gate path is that estimate at each corner's own resistance corner and temperature.")
     return failures
 
 

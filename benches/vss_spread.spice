@@ -1,4 +1,4 @@
-almond-line source spread and route estimates at code 15
+almond-line source spread and gate estimate at code 15
 .include ../circuit/bias_ref.spice
 .include ../circuit/trim_dac.spice
 .include ../circuit/route_estimate.spice
@@ -54,7 +54,7 @@ XREF vdd 0 pd pdb vbp bias_ref
 XDAC vdd 0 vbp pd trim0 trim1 trim2 trim3 ig ic trim_dac
 XBIAS ig ic vgb vcas sr ss core_bias
 
-* cells on their gate paths and drain routes
+* cells on their gate paths and drain feeds
 Xgate1 vgb g1 gate_estimate
 Xgate2 vgb g2 gate_estimate
 Xgate3 vgb g3 gate_estimate
@@ -63,14 +63,10 @@ Vsense1 vdd f1 0
 Vsense2 vdd f2 0
 Vsense3 vdd f3 0
 Vsense4 vdd f4 0
-Rd1 f1 t1 {rdrain}
-Rd2 f2 t2 {rdrain}
-Rd3 f3 t3 {rdrain}
-Rd4 f4 t4 {rdrain}
-Xdrain1 t1 d1 drain_estimate
-Xdrain2 t2 d2 drain_estimate
-Xdrain3 t3 d3 drain_estimate
-Xdrain4 t4 d4 drain_estimate
+Rd1 f1 d1 {rdrain}
+Rd2 f2 d2 {rdrain}
+Rd3 f3 d3 {rdrain}
+Rd4 f4 d4 {rdrain}
 Xcell1 d1 g1 vcas s1 gain_cell
 Xcell2 d2 g2 vcas s2 gain_cell
 Xcell3 d3 g3 vcas s3 gain_cell
@@ -94,11 +90,9 @@ Rsouth n4 0 {rsouth} tc1={tcmetal}
 Rreplica sr 0 {rreplica} tc1={tcmetal}
 Rstack ss 0 {rstack} tc1={tcmetal}
 
-* probe the route estimates with 1 mA each
+* probe the gate estimate with 1 mA
 Igate_probe 0 gate_probe dc 1m
 Xgate_probe gate_probe 0 gate_estimate
-Idrain_probe 0 drain_probe dc 1m
-Xdrain_probe drain_probe 0 drain_estimate
 
 .control
 * settle by transient
@@ -131,10 +125,8 @@ echo "cell2_ma = $&cell2_ma"
 echo "cell3_ma = $&cell3_ma"
 echo "cell4_ma = $&cell4_ma"
 
-* print the route estimates at this corner
+* print the gate estimate at this corner
 let rgate_ohm = v(gate_probe)[last]/1m
-let rdrain_ohm = v(drain_probe)[last]/1m
 echo "rgate_ohm = $&rgate_ohm"
-echo "rdrain_ohm = $&rdrain_ohm"
 .endc
 .end

@@ -26,7 +26,7 @@ XLD3 D3 D4 line_inductor l={ld}
 XLD4 D4 RF_OUT line_inductor l={ld/2}
 
 * Place the blocks
-XCORE G1C G2C G3C G4C D1C D2C D3C D4C GT DT VGB VCAS IG IC PD PDB VSS da_core
+XCORE G1C G2C G3C G4C D1 D2 D3 D4 GT DT VGB VCAS IG IC PD PDB VSS da_core
 XREF VDD VSS PD PDB VBP bias_ref
 XDAC VDD VSS VBP PD TRIM0 TRIM1 TRIM2 TRIM3 IG IC trim_dac
 
@@ -53,17 +53,13 @@ CWPDB PDB VSS 20f
 
 
 * Add the resistance that the extraction leaves out
-* Each gate tap carries its cell's gate path, and each drain tap its route from the cell to
-* the pin, from the drawn core's resistance table. Every other route that the lines or the
-* cells' current pass meets 1 ohm at the high-resistance corner, except each cell's middle
-* node (1.2 ohm there), which lies between the cell's own devices.
+* Each gate tap carries its cell's gate path from the drawn core's resistance table. Every
+* other route that the lines or the cells' current pass meets 1 ohm at the high-resistance
+* corner, except each cell's middle node (1.2 ohm there), which lies between the cell's own
+* devices.
 XRGATE1 G1 G1C gate_estimate
 XRGATE2 G2 G2C gate_estimate
 XRGATE3 G3 G3C gate_estimate
 XRGATE4 G4 G4C gate_estimate
-XRDRAIN1 D1 D1C drain_estimate
-XRDRAIN2 D2 D2C drain_estimate
-XRDRAIN3 D3 D3C drain_estimate
-XRDRAIN4 D4 D4C drain_estimate
 
 .ends almond_line

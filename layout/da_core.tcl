@@ -1261,7 +1261,7 @@ dict for {joint ohms} $joints {
         [verdict $ohms 1.0]]
 }
 puts [format "cell gate estimate %.2f ohm nominal, %.2f ohm high" {*}$cell_gate]
-puts [format "cell drain tap estimate %.2f ohm nominal, %.2f ohm high" {*}$drain_tap]
+puts [format "cell drain tap %.2f ohm nominal, %.2f ohm high, left out of the netlist" {*}$drain_tap]
 set network {}
 foreach {name ohms} [list rsource $rsource rnorth $rnorth rspine $rspine rsouth $rsouth \
         rreplica [dict get $joints "replica sources to the west spine"] \

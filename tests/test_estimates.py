@@ -27,7 +27,6 @@ cell2_ma = 3.0617
 cell3_ma = 3.0636
 cell4_ma = 3.0642
 rgate_ohm = 2.31
-rdrain_ohm = 1.87
 """
 
 
