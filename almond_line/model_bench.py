@@ -30,7 +30,8 @@ TERMINATION_TOP = 4e9
 GDS_FREQUENCY = 100e6
 DRAIN_STEPS = 4
 RELEASE = 10.1e-9
-BIAS_NODES = ("vgb", "vcas", "pdb")
+CORE_INSTANCE = re.compile(r"^XCORE\s.*\bda_core\s*$", re.MULTILINE | re.IGNORECASE)
+SWEPT_NODES = ("g1", "d1")
 BIAS_AGREEMENT = 1e-4
 
 
@@ -81,6 +82,25 @@ def simulate(folder, name, deck_text):
                 or "timestep too small" in lowered:
             raise MeasurementError(f"{folder / (name + '.log')}: {line.strip()}")
     return text
+
+
+def core_instance(deck):
+    """Return the one XCORE line of a deck and its nodes other than ground."""
+    lines = CORE_INSTANCE.findall(deck)
+    if len(lines) != 1:
+        raise MeasurementError(f"expected one 'XCORE ... da_core' line in the fixture, "
+                               f"found {len(lines)}")
+    nodes = [node for node in lines[0].split()[1:-1] if node != "0"]
+    missing = [node for node in SWEPT_NODES if node not in nodes]
+    if missing:
+        raise MeasurementError(f"the fixture's core has no node {', '.join(missing)} to sweep")
+    return lines[0], nodes
+
+
+def held_sources(levels):
+    """Hold every core node but the swept ones at its level from the fixture."""
+    return "\n".join(f"Vheld_{node} {node} 0 dc {level}" for node, level in levels.items()
+                     if node not in SWEPT_NODES)
 
 
 def code_levels(code, vdd):
@@ -284,12 +304,19 @@ def main():
     pads = model_fit.pad_sizes(Path(netlist).read_text())
     values = dict(common, **code_levels(code, vdd), **pads)
     progress(f"characterising the core at code {code}")
-    simulate(folder, "fixture", fill(DECKS / "fixture.spice", values))
-    bias = model_fit.read_printed(folder / "bias.txt", BIAS_NODES)
-    levels = {name: f"{value:.12g}" for name, value in bias.items()}
-    progress("sweeping the first cell at " + ", ".join(f"{name} {value} V"
-                                                       for name, value in levels.items()))
-    simulate(folder, "cell", fill(DECKS / "cell.spice", dict(common, **levels)))
+    core, nodes = core_instance((DECKS / "fixture.spice").read_text())
+    probes = [f"v({node})" for node in nodes]
+
+    # Quote the node names, because ngspice reads a bare gt or lt as an operator
+    quoted = " ".join(f'v("{node}")' for node in nodes)
+    simulate(folder, "fixture", fill(DECKS / "fixture.spice", dict(values, core_nodes=quoted)))
+
+    # Sweep the first cell on the core alone, every other node held where the fixture put it
+    printed_levels = model_fit.read_printed(folder / "bias.txt", probes)
+    levels = {node: f"{printed_levels[probe]:.12g}" for node, probe in zip(nodes, probes)}
+    progress(f"sweeping the first cell with {len(levels) - len(SWEPT_NODES)} core nodes held")
+    simulate(folder, "cell", fill(DECKS / "cell.spice",
+                                  dict(common, core=core, held=held_sources(levels), **levels)))
     progress("recording the bias settling")
     simulate(folder, "settling", fill(DECKS / "settling.spice", values))
     parameters, report = extract(folder, netlist)

@@ -7,7 +7,7 @@ import pytest
 
 from almond_line import model_fit
 from almond_line.errors import MeasurementError
-from almond_line.model_bench import fill
+from almond_line.model_bench import core_instance, fill, held_sources
 
 CORE = """* core
 .subckt da_core G1 G2 G3 G4 D1 D2 D3 D4 GT DT VGB VCAS PD PDB VSS
@@ -288,6 +288,29 @@ def test_printed_bias(tmp_path):
             model_fit.read_printed(path, names)
     with pytest.raises(MeasurementError):
         model_fit.read_printed(tmp_path / "missing.txt", names)
+
+
+@pytest.mark.parametrize("ports", ["g1 g2 g3 g4 d1 d2 d3 d4 gt dt vgb vcas pd pdb 0",
+                                   "g1 g2 g3 g4 d1 d2 d3 d4 gt dt vgb vcas ig ic pd pdb 0"])
+def test_core_nodes_follow_the_fixture(ports):
+    print(f"checking the first cell's deck holds every core node of '{ports}' but g1 and d1")
+    deck = f"title\nXREF vdd 0 pd pdb vbp bias_ref\nXCORE {ports} da_core\nLg1 vgb g1 1\n"
+    line, nodes = core_instance(deck)
+    assert line == f"XCORE {ports} da_core"
+    assert nodes == ports.split()[:-1]
+    held = held_sources({node: "0.5" for node in nodes}).splitlines()
+    assert len(held) == len(nodes) - 2
+    assert "Vheld_vgb vgb 0 dc 0.5" in held
+    assert not any(" g1 " in line or " d1 " in line for line in held)
+
+
+@pytest.mark.parametrize("deck", ["title\nV1 a 0 1\n",
+                                  "XCORE g1 d1 0 da_core\nXCORE g1 d1 0 da_core\n",
+                                  "XCORE g2 d2 0 da_core\n"])
+def test_core_without_one_sweepable_instance_fails(deck):
+    print("checking a fixture with no core, two cores or no first cell is refused")
+    with pytest.raises(MeasurementError):
+        core_instance(deck)
 
 
 def test_deck_placeholders(tmp_path):

@@ -68,18 +68,15 @@ Vpadd padd 0 dc 0 ac 0
 set num_threads=1
 shell rm -f cell_currents.txt bias.txt y_v*
 
-* read the cells' currents and the bias that the first cell's sweeps hold
+* read the cells' currents and every core node, which the first cell's sweeps hold
 op
 let current1 = i(vid1)
 let current2 = i(vid2)
 let current3 = i(vid3)
 let current4 = i(vid4)
 echo "$&current1 $&current2 $&current3 $&current4" > cell_currents.txt
-let vgb = v(vgb)
-let vcas = v(vcas)
-let pdb = v(pdb)
 set numdgt=12
-print vgb vcas pdb > bias.txt
+print @core_nodes@ > bias.txt
 destroy all
 
 * excite one port at a time
