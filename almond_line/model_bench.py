@@ -78,7 +78,8 @@ def simulate(folder, name, deck_text):
     # Refuse a run that ngspice finished with an error it did not turn into an exit code
     for line in text.splitlines():
         lowered = line.lower()
-        if lowered.startswith("error") or "fatal" in lowered or "no convergence" in lowered \
+        if lowered.startswith(("error", "pperror")) or "fatal" in lowered \
+                or "no convergence" in lowered \
                 or "timestep too small" in lowered:
             raise MeasurementError(f"{folder / (name + '.log')}: {line.strip()}")
     return text
