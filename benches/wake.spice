@@ -25,11 +25,11 @@ Xdut rf_in rf_out vdd 0 pd trim0 trim1 trim2 trim3 almond_line
 
 * record length
 * The tone is flat within 0.01 dB about 100 ns after it wakes (158 to 199 ns after the release
-* over the corners), so 460 ns reads a part that wakes within about 280 ns. A slower part fails
-* in the post script, which refuses a final window that still moves or a final tone away from
-* the AC gain, so lengthen the record for it. A coupling capacitor larger than the bench's
-* 47 pF needs a longer record too.
-.param wake_stop=460n
+* over the corners), so 710 ns reads a part that wakes as late as the row's 500 ns limit. A
+* slower part fails in the post script, which refuses a final window that still moves or a
+* final tone away from the AC gain. A coupling capacitor larger than the bench's 47 pF needs
+* a longer record.
+.param wake_stop=710n
 .csparam wake_stop={wake_stop}
 
 .control
