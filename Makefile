@@ -47,9 +47,11 @@ headroom:
 	signoff sim benches/headroom.toml headroom --corner $(CORNER) --schematic
 	grep -E '^code |^[0-9]+ [0-9.e+-]+ ' build/signoff/headroom.sim.headroom/spec/headroom/$(CORNER)/run.log
 
-replica:
-	signoff sim benches/replica.toml replica --corner tt_27,ss_m40,ff_85,ss_85,ff_m40 --schematic -j 2 \
+replica: $(MERGED)
+	signoff sim benches/replica.toml replica --corner tt_27,ss_m40,ff_85,ss_85,ff_m40 -j 2 \
 	  --out $(RECORDS)/replica
+	signoff sim benches/replica.toml replica_vds --corner tt_27,ss_m40,ff_85,ss_85,ff_m40 --schematic -j 2 \
+	  --out $(RECORDS)/replica_vds
 
 crossings mismatch wake-coupling drift estimates ripple: $(MERGED)
 

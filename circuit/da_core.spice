@@ -104,11 +104,11 @@ XPC VCAS VLOW VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.
 * and orientation beside a dummy. A quarter rather than an eighth, because the replica's
 * offset against the cells was the largest mismatch term of the gain, and IG doubles for it.
 * The fingers are the cells' 2 um, because the kit bins its model by finger width.
-* A cell carries 4.12 to 4.25 times the replica's current at the trimmed codes of the five
-* corners (make replica, schematic), not 4. The replica's cascode drain sits at VGB, 0.42 to
-* 0.63 V above RX against the cells' 1.26 to 1.57 V, so the short cascode's drain-induced
-* barrier lowering holds RX 27 to 51 mV below the cells' middle node and the bottom device
-* draws less at the same VGB.
+* A cell carries 4.11 to 4.27 times the replica's current at the trimmed codes of the five
+* corners (make replica, extracted core), not 4. The replica's cascode drain sits at VGB, 0.42
+* to 0.63 V above RX against the cells' 1.26 to 1.57 V (schematic), so the short cascode's
+* drain-induced barrier lowering holds RX 27 to 51 mV below the cells' middle node and the
+* bottom device draws less at the same VGB. The trim takes up the difference.
 XRB RX VGB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=20 ad=6.6 as=7.18 pd=46.6 ps=51.18
 XRT IG VCAS RX VSS sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=20 ad=7.18 as=6.6 pd=51.18 ps=46.6
 
