@@ -46,7 +46,7 @@ STEPS = f"""\
   6. Reject the part if the kept code is 0 or 15, even inside the window. Its best
      code may lie outside the range, so its S21 at 27 C can sit anywhere in the
      window instead of within half a step of {TARGET_DB:g} dB, and a held code moves S21
-     by up to 0.27 dB from its 27 C value between -40 and 85 C at 1.8 V (fixed-code
+     by up to 0.21 dB from its 27 C value between -40 and 85 C at 1.8 V (fixed-code
      drift record, make drift, extracted), which such a part may not have to spare.
   7. Record the kept code with the part. The application drives TRIM[3:0] with it
      at every temperature."""
@@ -136,8 +136,8 @@ def print_procedure(corners, samples):
           f"{ends} samples at code 0 or 15.")
     print()
     print("At the ends of the trim range, the record Corners and crossings (section Mismatch")
-    print("at the ends of the trim range, make mismatch, extracted) gives codes 5 to 7 over 20")
-    print("samples at ff_m40 and 10 to 11 at ss_85.")
+    print("at the ends of the trim range, make mismatch, extracted) gives codes 6 to 8 over 20")
+    print("samples at ff_m40 and 9 to 10 at ss_85.")
     return outside
 
 

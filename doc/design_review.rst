@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work (R1 to R10), the first whole amplifier after it (R11 to R16), the trimmed part and its model after the core was drawn (R17 to R19), and the signed-off macro's drawn core and the revised plan (R20 to R24, R27, R31 and R32). Findings R25, R26 and R28 to R30 of the same reviews concern the bias over temperature and the power-down sequences, and are not in this table yet. This table keeps each finding with its failing case, its severity, the fix that the design carries, and the test or run in this repository that covers it. A run marked *not yet run* belongs to a part that does not exist yet.
+The plan was reviewed before design work (R1 to R10), the first whole amplifier after it (R11 to R16), the trimmed part and its model after the core was drawn (R17 to R19), the signed-off macro's drawn core and the revised plan (R20 to R24, R27, R31 and R32), and the redrawn core and the plan after it (R35 to R38, R41 and R43). Findings R25, R26, R28 to R30, R33, R34, R39, R40 and R42 of the same reviews concern the bias over temperature, the power-down sequences, the band's centring and the ground return, and are not in this table yet. This table keeps each finding with its failing case, its severity, the fix that the design carries, and the test or run in this repository that covers it. A run marked *not yet run* belongs to a part that does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -140,10 +140,40 @@ The plan was reviewed before design work (R1 to R10), the first whole amplifier 
    * - R31
      - A 5 Ω gate budget leaves out the poly contacts (about 145 Ω each), and scaled from the 36 Ω trial it would still take the ripple at ss_85 to about 1.9 dB
      - high
-     - At most 3 Ω a cell with fingers of 2 µm: 0.67 Ω of poly, 0.96 Ω of contacts, 0.45 Ω of buses and 0.25 Ω of route, 2.35 Ω in all. The ripple is at most 1.69 dB at the five corners with the estimate in the netlist
-     - sparams at the five corners in CI; ``make estimates`` (ripple at ss_85 with 2.35 and 4.7 Ω)
+     - At most 3 Ω a cell at the kit's high-resistance corner, with fingers of 2 µm on merged poly bars that carry two rows of contacts (see R35)
+     - sparams at the five corners in CI with the gate estimate of circuit/route_estimate.spice; ``make estimates`` (the ripple at ss_85 with the estimate and with twice it)
    * - R32
      - Electromigration was sized at the typical current, and at 3 µm fingers the metal2 bars over the device are about 1 µm wide, 2.8 mA at the limit
      - medium
      - Every route is sized at 5.4 mA a cell, twice the code-15 current at the hot corner. The current leaves each finger pair on a metal2 bar that rises to metal3 through via2 arrays along its whole length, so a bar carries one stripe's current at most (0.14 mA)
      - the resistance table of ``make layout``, whose budget line gives the highest density against its limit
+   * - R35
+     - The gate is 2.6 Ω at the kit's nominal values and 3.6 Ω at its high-resistance corner, while the netlist carried a fixed 2.35 Ω. The CG pad joint (1.50 Ω), RD to the DC block (1.24 Ω), the VCAS joints (2.11 Ω), the capacitors' bottom-plate ties (up to 2.06 Ω) and the VCAS feed (4.8 Ω) pass 1 Ω at the high corner, and the last two were in neither the table nor the netlist
+     - high
+     - The table reads the sheet, contact and via values of both corners from the kit's Magic technology file and holds every path of signal or current, and ``make layout`` stops on a budget missed at either corner. The gate's bars carry two rows of contacts and reach the bus through 476 via1 (1.94 Ω nominal, 2.48 Ω high). Every joint is at most 0.86 Ω at the high corner (the VCAS feed to cell 1), each bottom plate reaches its rail through a metal3 bridge as wide as the plate (at most 0.03 Ω), and each drain reaches its pin on metal3, metal4 and metal5 (0.76 Ω). circuit/route_estimate.spice carries the gate path as plain resistors built from the kit's corner parameters and temperature coefficients: 1.91 Ω at tt_27, 2.15 Ω at ss_m40, 1.60 Ω at ff_85, 2.57 Ω at ss_85 and 1.33 Ω at ff_m40. Each cell's middle node (1.22 Ω at the high corner) lies between the cell's own devices and is not carried
+     - the budget lines of ``make layout``; ``make estimates`` (the gate path at the five corners, and the ripple at ss_85 with it and with twice it); sparams at the five corners in CI
+   * - R36
+     - Only one of the twelve VSS labels was a port, and on that pin the sources spread 3.34 mV and the cell currents 3.5 % at code 15 (ff_85)
+     - medium
+     - All 14 VSS labels of the core are pins of the one VSS port. On that pin set, each pin taken as the board's ground, the sources spread 0.008 to 0.017 mV and the cell currents less than 0.02 % at code 15 at the five corners
+     - ``make estimates`` (benches/vss_spread.spice), doc/corners.md
+   * - R37
+     - The README said that a fast part held at its code leaves the window, named a commit whose circuit was not the tree's, and called every figure extracted although the line inductors are ideal, the bias blocks schematic and the gate a hand estimate. The sparams bench printed a negative supply current with no unit
+     - medium
+     - README and datasheet name the run and commit behind each figure and the view of each block (the core extracted with the gate estimated by hand, the reference and DAC as schematics, the line inductors as L with a fixed R). The sparams bench prints supply_ma, drawn from VDD, and the read-back says why it refuses a file
+     - reading README and datasheet against the last run; tests/test_touchstone.py and tests/test_sparams_deck.py
+   * - R38
+     - CI took 1,118 s on 8 cores, 545 s a corner for the wake bench and 602 s for the model fault, with more benches to come
+     - medium
+     - Every row simulates a merged extraction of da_core (49 devices in place of 712), in which each group of parallel fingers is one 2 µm finger with m and the kit's mult set to the finger count, so that the kit's width-dependent threshold terms and mismatch stay those of the drawn fingers. The wake record ends at 710 ns, the model bench sweeps the first cell on the core alone, and each fault reruns its own row. CI took @CI_TIME@
+     - the CI time in each closing note; tests/test_extraction.py
+   * - R41
+     - The kit's generic poly resistor narrows the poly by its own bias (5,128 Ω for a 3,213 Ω piece at tt_27), and neither generic model holds the contacts and vias, about 40 % of the gate
+     - medium
+     - The gate estimate is a chain of plain resistors, each the drawn geometry times the kit's corner parameter for its layer (sw_rp1, sw_rcp1, sw_rcl1, sw_rcvia and the metal2 sheet), with the layer's temperature coefficients. The channel's input resistance follows gm and belongs to the band's re-centring, so it is not in this estimate yet
+     - ``make estimates``, which prints the estimate at the five corners beside the table's nominal and high figures of ``make layout``
+   * - R43
+     - Drawing the replica into da_core after the re-centring would have moved the lines again
+     - medium
+     - The replica (a quarter cell beside a 20-finger dummy, in the cells' row and orientation) and the cascode stack are drawn into da_core now, and gate_bias and cascode_bias are gone. The CG and CD pads were trimmed to hold Cg at 346 fF and Cd at 522 fF at tt_27, and the stagger spans 0.671 to 0.744 over the five corners (core_lines bench). A cell carries 4.11 to 4.27 times the replica's current, because the replica's cascode runs at a lower VDS
+     - ``signoff run signoff/da_core.toml`` (DRC, LVS, the stagger row); ``make replica``

@@ -71,3 +71,30 @@ The redrawn core first gave 2.04 dB of ripple at ss_85, over the locked 2 dB, an
 3. The nodal model, refitted to the new core (gate device 271 fF, drain wiring 93 fF, a 2.35 Ω gate resistance and a 9.3 GHz cascode pole), was centred again with `make lines`. Its best design, held to S11 and S22 of −10 dB, still left 1.80 dB in the model (ss_85), so the built lines were chosen on the transistors instead: the gate spiral up 10 % to 2.055 nH and the drain spiral up 6 % to 2.701 nH. That gives 1.68 dB at ss_85 and 1.69 dB at ff_m40. The centred panel of doc/plots/stagger.png shows the model's own optimum, which was not built.
 
 The ripple therefore meets the architecture's 1.7 dB budget by about 0.01 dB at the two extreme corners, as the signed-off core did. The remaining tilt is the spread of the passives, which the nodal model also shows: moving 100 fF of each drain node's padding from MIM to a capacitance that does not follow the MIM corner would take 0.1 dB off both extremes, but the kit offers no capacitor for it whose spread its corners model.
+
+## Gate contacts drawn twice
+The first gate bars with two rows of poly contacts gave 1,248 to 1,840 licon.2 and ct.2 errors in KLayout's DRC, because the kit's generator still drew its own contact on every finger under the new rows. Generating with `topc 0 botc 0` alone still left one contact on alternate fingers. The cells and the replica are now generated with `min_allc 0 topc 0 botc 0`, and both rows are drawn in the cell script.
+
+## Line nodes loaded by the gate redraw
+The first redraw for the high-resistance corner added 11.5 fF to each gate node and 16.5 fF to each drain node (core_lines bench, extracted core, tt_27). The metal1 strap ran 0.25 µm from the tap metal1, the gate bus 0.15 µm from the rail, and the VCAS column crossed the drain routes on metal3. The strap now ends at 2.6 µm, the bus keeps its place, the column's metal3 stays 1.5 µm from the drains, and the CG and CD pads were trimmed. Cg is back to 346 fF and Cd to 522 fF at tt_27.
+
+## Joints over 1 Ω at the high corner
+During the redraw the VCAS feed came to 1.07 Ω and XRR's link to VGB to 1.07 Ω at the kit's high-resistance corner, both under 1 Ω at nominal values. The VCAS column was widened from 14 to 20 µm of metal4 (0.86 Ω) and the XRR link from 2 to 5.8 µm (0.60 Ω). The budget lines of `make layout` now judge both corners.
+
+## Replica gate open
+LVS found the replica's gate open after the VGB bus was narrowed. Its drop to VGB now follows the bus edge.
+
+## Drain route carried in front of its pad
+The drain tap's route (1.53 Ω nominal, 1.92 Ω high) was first carried as a netlist estimate in front of each drain pin. The extraction lumps the route, the pad and the cell's drain into one node, so the estimate also put the 343 fF pad behind the route, although the pad sits at the pin end, and the ripple at ss_85 rose from 1.68 to 1.89 dB (sparams bench, extracted core). The drains now run on metal3, metal4 and metal5 to metal5 pins (0.60 Ω nominal, 0.76 Ω high), so the route needs no estimate. The metal5 added 21 to 34 fF to each drain node, and the CD pads shrank from 12.90 to 12.42 µm to hold Cd at 522 fF.
+
+## Merged fingers of the total width
+A merged extraction written as one device of w=160 and nf=80 a cell did not reproduce the finger-by-finger extraction. The kit's threshold shift scales with (0.035·7/w + 0.965) of the instance's own w, and each instance gets its own body network, so at ss_85 the cells drew 7 % more current and S21 at code 10 rose from 6.81 to 7.26 dB, while the mismatch came out about a quarter smaller. Each group of fingers is now one 2 µm finger with m and the kit's mult set to the finger count, which gives the finger-by-finger figures to within 1e-5 dB at the five corners, and a drain-current mismatch of 1.60 % against the fingers' 1.49 % (120 seeds on one device). Magic's own `ext2spice merge conservative` was not used either, because it keeps one finger's junction areas or lumps a node's whole area on one device. The extraction is flat and the fingers are merged by almond_line/extraction.py.
+
+## Model sweeps stepping gmin
+At ff_m40 every DC point of the first cell's sweeps needed gmin stepping with the bias chain in the deck, and the model bench took 426 s there. The cell is now swept on the core alone, with the other core nodes held at the fixture's operating point (17 s).
+
+## Fixture couplings of 1 F
+The model fixture's 1 F couplings admitted so much more than the core at GHz that the port currents lost about 0.3 % to rounding. cgs moved by 0.4 %, cds by 3.6 % and the model's S21 by 0.016 dB between netlists that differ only in device order. The couplings are now 1 mF.
+
+## Replica ratio above 4
+A cell carries 4.11 to 4.27 times the replica's current at the trimmed codes (make replica, extracted core), not 4. The replica's cascode runs at 0.42 to 0.63 V of VDS against the cells' 1.26 to 1.57 V, so its source sits 27 to 51 mV below the cells' middle node. Three changes were tried on the schematic. A resistor between the replica's devices moved the ratio the wrong way (4.28 to 4.44), a wider replica cascode (52 or 60 µm) left ff_m40 over 2 % off, and the replica's cascode gate on the IC pin through about 500 Ω gave 3.96 to 4.04 but lifted IC by 39 to 65 mV and took the DAC's IC leg out of saturation at ss_85 and code 15. None was built, and the trim takes up the ratio.
