@@ -212,82 +212,153 @@ The model (dashed) follows the transistors (solid) at each corner's kept code to
 
 ![da_core layout](plots/da_core_layout.png)
 
-The drawn core (da_core) holds the four cells, the line pads, the terminations, the VGB and VCAS decoupling and the drain DC block in 231 × 346 µm (79,985 µm², of which 33,527 µm² is MIM), and passes DRC and LVS in `signoff run signoff/da_core.toml`. `make layout` draws it from layout/da_core.tcl and prints the resistance table below, and `make layout-plot` draws this picture. The line inductors, the bias blocks and the pads lie outside the core, and the bias blocks are simulated as their schematics, with no layout in this repository.
+The drawn core (da_core) holds the four cells, the replica and the cascode stack, the line pads, the terminations, the VGB and VCAS decoupling and the drain DC block in 247 × 361 µm (89,235 µm², of which 33,443 µm² is MIM), and passes DRC and LVS in `signoff run signoff/da_core.toml`. `make layout` draws it from layout/da_core.tcl and prints the resistance table below, and `make layout-plot` draws this picture. The line inductors, bias_ref, trim_dac and the pads lie outside the core. bias_ref and trim_dac are simulated as their schematics and have no layout in this repository.
 
-Each cell sits in a channel of its own row, with its gate end at the west edge beside its G pin and its drain routed east to its pad and D pin. The capacitors fill the band above each channel. Each device of a cell has 80 fingers of 2 µm, contacted at both ends, with a two-finger dummy at each end in the same row. The fingers' sources and drains leave on metal2 bars that rise to metal3 through via2 arrays along their whole length. VSS runs on two spines of metal3 and metal4 at the west and east edges, joined by a metal2 and metal3 rail over every cell, with VSS pins at the four corners and at both ends of every rail. Every bottom plate keeps 1.2 µm clear of other metal3, as the kit's MIM rules require, and joins the rail under its row through a via2 array.
+Each cell sits in a channel of its own row, with its gate end at the west edge beside its G pin and its drain routed east on metal3, metal4 and metal5 to its pad and its D pin on metal5. The capacitors fill the band above each channel. Each device of a cell has 80 fingers of 2 µm, contacted at both ends through merged poly bars that carry two rows of contacts, with a two-finger dummy at each end in the same row. The fingers' sources and drains leave on metal2 bars that rise to metal3 through via2 arrays along their whole length. The replica sits in a row of its own under cell 4, in the cells' fingers and orientation, beside a 20-finger dummy, and the cascode stack and the replica's two resistors sit beside its east end at the VCAS column. VSS runs on two spines of metal3 and metal4 at the west and east edges, joined by a metal2 and metal3 rail over every cell. All 14 VSS labels are pins of the one VSS port: the four corners, both ends of every rail, the end of the replica's source strip and the south edge under the stack. Every bottom plate keeps 1.2 µm clear of other metal3, as the kit's MIM rules require, and joins the rail under its row through a metal3 bridge as wide as the plate.
 
 ### Resistance
 
-The extraction holds capacitance only, and the kit's MOS model has no gate resistance, so the resistance of the drawn core is designed out and estimated by hand. The table is printed by `make layout` from the geometry that layout/da_core.tcl draws (here on commit 0f6101c). Resistance is the sheet resistance times the squares, or the kit's resistance of a cut over the cut count, with the sheet and EM figures of the kit's tech LEF at 90 °C. Current density is given at 5.4 mA a cell, twice the code-15 current at the hot corner, for the peaks of a compressed tone, and the VSS spines carry all four cells as if one pin took them.
+The extraction holds capacitance only, and the kit's MOS model has no gate resistance, so the resistance of the drawn core is designed out and estimated by hand. `make layout` prints the table below from the geometry that layout/da_core.tcl draws, at the kit's nominal values and at its high-resistance corner. Both sets of sheet, contact and via resistances are read from the extract section of the kit's Magic technology file (its default style and the (hrhc) variant), and the current limits are the kit's tech LEF figures at 90 °C. Current density is given at 5.4 mA a cell, twice the code-15 current at the hot corner, for the peaks of a compressed tone. The replica's rows carry a quarter of that and the stack's about a sixteenth.
 
-| Route | Layer | Width (um) | Length (um) | Cuts | Resistance (ohm) | Current (mA) | Density (mA/um, mA a cut) | Limit | Note |
-|---|---|---|---|---|---|---|---|---|---|
-| cell gate poly, 80 fingers contacted at both ends | poly | 0.15 | 2.0 | - | 0.667 | 0.00 | 0.00 | - | one finger, R/12 a finger, 80 in parallel |
-| cell gate poly contacts | licon | - | - | 160 | 0.906 | 0.00 | 0.000 | - | two a finger |
-| cell gate head mcon | mcon | - | - | 160 | 0.058 | 0.00 | 0.000 | 0.36 | two a finger |
-| cell gate straps to the buses | via1 | - | - | 238 | 0.019 | 0.00 | 0.000 | 0.29 |  |
-| cell gate buses, north and south | metal2 | 4.00 | 43.1 | - | 0.449 | 0.00 | 0.00 | 2.8 | fed from the west end, a third of the length |
-| gate route from the pin | metal2 | 7.60 | 14.7 | - | 0.242 | 0.00 | 0.00 | 2.8 | metal1 and metal2 together |
-| gate route via1 strip | via1 | - | - | 484 | 0.009 | 0.00 | 0.000 | 0.29 |  |
-| line pad CG strap | metal4 | 2.33 | 7.2 | - | 0.144 | 0.00 | 0.00 | 6.8 |  |
-| line pad CG via2 | via2 | - | - | 12 | 0.284 | 0.00 | 0.000 | 0.48 |  |
-| line pad CG via3 | via3 | - | - | 12 | 0.284 | 0.00 | 0.000 | 0.48 |  |
-| cell source and drain stripes | via1 | - | - | 2 | 2.250 | 0.14 | 0.068 | 0.29 | each stripe |
-| cell source and drain bars | metal2 | 0.80 | 0.5 | - | 0.075 | 0.14 | 0.17 | 2.8 | one stripe between via2 cuts |
-| cell bars to metal3 | via2 | - | - | 192 | 0.018 | 5.40 | 0.028 | 0.48 | each bar |
-| cell VSS bar to the west spine | metal3 | 3.40 | 22.1 | - | 0.306 | 5.40 | 1.59 | 6.8 | a third of the device, then the exit |
-| cell middle node, bottom device to cascode | metal3 | 0.95 | 44.0 | - | 1.033 | 5.40 | 5.68 | 6.8 | with the metal2 bars, a third of each device, full height across the gap |
-| cell drain bar | metal3 | 3.40 | 17.2 | - | 0.237 | 5.40 | 1.59 | 6.8 | a third of the device, then the exit |
-| drain route to the pad | metal3 | 6.80 | 118.8 | - | 0.821 | 5.40 | 0.79 | 6.8 | metal3 and metal4 together |
-| drain route at the VCAS column | metal3 | 3.40 | 3.8 | - | 0.053 | 5.40 | 1.59 | 6.8 | metal3 alone |
-| drain route via3 | via3 | - | - | 1432 | 0.002 | 5.40 | 0.004 | 0.48 |  |
-| drain drop via2 | via2 | - | - | 48 | 0.071 | 5.40 | 0.113 | 0.48 |  |
-| drain drop via1 | via1 | - | - | 330 | 0.014 | 5.40 | 0.016 | 0.29 |  |
-| drain under the east spine | metal1 | 6.80 | 11.0 | - | 0.202 | 5.40 | 0.79 | 2.8 | metal1 and metal2 together |
-| drain pad CD strap | metal4 | 13.43 | 11.0 | - | 0.038 | 0.00 | 0.00 | 6.8 |  |
-| VSS spine, south pins to row 4 | metal3 | 16.00 | 30.1 | - | 0.088 | 21.60 | 1.35 | 6.8 | metal3 and metal4 together |
-| VSS spine between rows | metal3 | 16.00 | 75.5 | - | 0.222 | 21.60 | 1.35 | 6.8 | metal3 and metal4 together |
-| VSS spine, row 1 to the north pins | metal3 | 16.00 | 85.7 | - | 0.252 | 21.60 | 1.35 | 6.8 | metal3 and metal4 together |
-| VSS spine via3 | via3 | - | - | 15534 | 0.000 | 21.60 | 0.001 | 0.48 |  |
-| VSS rail over a cell | metal3 | 4.00 | 215.3 | - | 2.529 | 0.00 | 0.00 | 6.8 | metal2 and metal3 together, joins the spines |
-| VSS rail via2 | via2 | - | - | 1728 | 0.002 | 0.00 | 0.000 | 0.48 |  |
-| cell taps to the rail | via1 | - | - | 285 | 0.016 | 0.00 | 0.000 | 0.29 |  |
-| GT route to RG | metal1 | 6.00 | 18.7 | - | 0.389 | 0.00 | 0.00 | 2.8 | metal1 and metal2 together, weighted |
-| RG heads at GT | via1 | - | - | 240 | 0.019 | 0.00 | 0.000 | 0.29 | four heads |
-| RG heads at VGB | via1 | - | - | 240 | 0.019 | 0.00 | 0.000 | 0.29 | four heads |
-| RG to the VGB bus via2 | via2 | - | - | 128 | 0.027 | 0.00 | 0.000 | 0.48 |  |
-| RG to the VGB bus via3 | via3 | - | - | 128 | 0.027 | 0.00 | 0.000 | 0.48 |  |
-| VGB bus to the far decap | metal3 | 10.00 | 61.2 | - | 0.288 | 0.00 | 0.00 | 6.8 | metal3 and metal4 together |
-| VGB decap straps | metal4 | 10.00 | 15.2 | - | 0.071 | 0.00 | 0.00 | 6.8 |  |
-| DT route from RD | metal1 | 3.60 | 15.3 | - | 0.532 | 0.00 | 0.00 | 2.8 | metal1 and metal2 together, weighted |
-| RD heads at DT | via1 | - | - | 240 | 0.019 | 0.00 | 0.000 | 0.29 | four heads |
-| RD heads at the DC block | via1 | - | - | 240 | 0.019 | 0.00 | 0.000 | 0.29 | four heads |
-| RD to the DC block bus via2 | via2 | - | - | 128 | 0.027 | 0.00 | 0.000 | 0.48 |  |
-| RD to the DC block bus via3 | via3 | - | - | 128 | 0.027 | 0.00 | 0.000 | 0.48 |  |
-| DC block bus to the far column | metal3 | 10.00 | 173.6 | - | 0.816 | 0.00 | 0.00 | 6.8 | metal3 and metal4 together |
-| DC block straps between rows | metal4 | 10.00 | 15.0 | - | 0.070 | 0.00 | 0.00 | 6.8 |  |
-| VCAS column joint via2 | via2 | - | - | 9 | 0.379 | 0.00 | 0.000 | 0.48 |  |
-| VCAS column joint via3 | via3 | - | - | 9 | 0.379 | 0.00 | 0.000 | 0.48 |  |
-| VCAS damping resistor heads | via1 | - | - | 45 | 0.100 | 0.00 | 0.000 | 0.29 |  |
-| VCAS decap joint via2 | via2 | - | - | 12 | 0.284 | 0.00 | 0.000 | 0.48 |  |
-| VCAS decap joint via3 | via3 | - | - | 12 | 0.284 | 0.00 | 0.000 | 0.48 |  |
+| Route | Layer | Width (um) | Length (um) | Cuts | Nominal (ohm) | High (ohm) | Current (mA) | Density (mA/um, mA a cut) | Limit | Note |
+|---|---|---|---|---|---|---|---|---|---|---|
+| cell gate poly, 80 fingers contacted at both ends | poly | 0.15 | 2.0 | - | 0.669 | 0.775 | 0.00 | 0.00 | - | one finger, R/12 a finger, 80 in parallel |
+| cell gate necks | poly | 0.15 | 0.1 | - | 0.161 | 0.186 | 0.00 | 0.00 | - | from the diffusion to the merged bar, 160 in parallel |
+| cell gate bar to the first contact row | poly | 0.48 | 0.2 | - | 0.122 | 0.142 | 0.00 | 0.00 | - | one finger's share of the bar, 160 in parallel |
+| cell gate poly contacts | licon | - | - | 448 | 0.386 | 0.619 | 0.00 | 0.000 | - | two rows of 112 on each bar, the second behind 0.34 um of bar |
+| cell gate mcon | mcon | - | - | 424 | 0.022 | 0.054 | 0.00 | 0.000 | 0.36 | two rows on each bar |
+| cell gate straps to the buses | via1 | - | - | 476 | 0.009 | 0.032 | 0.00 | 0.000 | 0.29 |  |
+| cell gate bus, C to the fingers | metal2 | 4.00 | 2.7 | - | 0.085 | 0.098 | 0.00 | 0.00 | 2.8 | north and south |
+| cell gate buses along the fingers | metal1+metal2 | 6.88 | 37.9 | - | 0.230 | 0.266 | 0.00 | 0.00 | 2.8 | straps and buses, north and south, fed from the west end |
+| gate route from the pin | metal1+metal2 | 7.60 | 14.7 | - | 0.242 | 0.280 | 0.00 | 0.00 | 2.8 |  |
+| gate route via1 strip | via1 | - | - | 484 | 0.009 | 0.031 | 0.00 | 0.000 | 0.29 |  |
+| line pad CG strap | metal4 | 2.21 | 6.9 | - | 0.146 | 0.174 | 0.00 | 0.00 | 6.8 |  |
+| line pad CG via2 | via2 | - | - | 28 | 0.122 | 0.286 | 0.00 | 0.000 | 0.48 |  |
+| line pad CG via3 | via3 | - | - | 24 | 0.142 | 0.333 | 0.00 | 0.000 | 0.48 |  |
+| drain pad CD strap | metal4 | 12.68 | 11.0 | - | 0.041 | 0.049 | 0.00 | 0.00 | 6.8 |  |
+| cg plate and bridge to the rail | metal3 | 5.63 | 2.8 | - | 0.023 | 0.028 | 0.00 | 0.00 | 6.8 | 1 in parallel |
+| cd plate and bridge to the rail | metal3 | 14.28 | 5.7 | - | 0.019 | 0.022 | 0.00 | 0.00 | 6.8 | 1 in parallel |
+| cb plate and bridge to the rail | metal3 | 63.96 | 22.2 | - | 0.008 | 0.010 | 0.00 | 0.00 | 6.8 | 2 in parallel |
+| ct plate and bridge to the rail | metal3 | 63.66 | 22.1 | - | 0.003 | 0.004 | 0.00 | 0.00 | 6.8 | 5 in parallel |
+| cc plate and bridge to the rail | metal3 | 40.46 | 14.4 | - | 0.017 | 0.020 | 0.00 | 0.00 | 6.8 | 1 in parallel |
+| cell source and drain stripes | via1 | - | - | 2 | 2.250 | 7.500 | 0.14 | 0.068 | 0.29 | each stripe |
+| cell source and drain bars | metal2 | 0.80 | 0.5 | - | 0.075 | 0.087 | 0.14 | 0.17 | 2.8 | one stripe between via2 cuts |
+| cell bars to metal3 | via2 | - | - | 192 | 0.018 | 0.042 | 5.40 | 0.028 | 0.48 | each bar |
+| cell VSS bar to the west spine | metal3 | 3.40 | 22.1 | - | 0.306 | 0.364 | 5.40 | 1.59 | 6.8 | a third of the device, then the exit |
+| cell middle node, bottom device to cascode | metal3 | 0.95 | 44.0 | - | 1.033 | 1.224 | 5.40 | 5.68 | 6.8 | with the metal2 bars, a third of each device, full height across the gap |
+| cell drain bar | metal3+metal4+metal5 | 10.20 | 12.8 | - | 0.049 | 0.059 | 5.40 | 0.71 | 10.17 | a third of the device |
+| cell drain bar at the strap | metal3+metal5 | 6.80 | 11.7 | - | 0.062 | 0.075 | 5.40 | 0.98 | 10.17 | metal4 left out, the whole gap at the full current |
+| cell drain bar via3 | via3 | - | - | 468 | 0.007 | 0.017 | 5.40 | 0.012 | 0.48 |  |
+| cell drain bar via4 | via4 | - | - | 38 | 0.010 | 0.023 | 5.40 | 0.142 | 2.49 |  |
+| drain route to the VCAS column | metal3+metal4+metal5 | 10.20 | 42.3 | - | 0.162 | 0.196 | 5.40 | 0.71 | 10.17 |  |
+| drain route at the VCAS column | metal2+metal3+metal5 | 10.20 | 20.8 | - | 0.096 | 0.116 | 5.40 | 0.86 | 10.17 |  |
+| drain route past the VCAS column | metal3+metal4+metal5 | 16.20 | 71.3 | - | 0.166 | 0.202 | 5.40 | 0.43 | 10.17 |  |
+| drain route via3 | via3 | - | - | 840 | 0.004 | 0.010 | 5.40 | 0.006 | 0.48 | the smaller array |
+| drain route via4 | via4 | - | - | 52 | 0.007 | 0.017 | 5.40 | 0.104 | 2.49 | the smaller array |
+| drain route over the east spine | metal5 | 6.40 | 8.4 | - | 0.038 | 0.047 | 5.40 | 0.84 | 10.17 |  |
+| VSS spine, cell bar to its rail's pin | metal3+metal4 | 16.00 | 6.1 | - | 0.018 | 0.021 | 5.40 | 0.34 | 6.8 |  |
+| VSS spine, cell bar to the rail pin below | metal3+metal4 | 16.00 | 69.4 | - | 0.204 | 0.243 | 5.40 | 0.34 | 6.8 |  |
+| VSS spine, cell 4's bar to the replica's pin | metal3+metal4 | 16.00 | 11.1 | - | 0.033 | 0.039 | 5.40 | 0.34 | 6.8 |  |
+| VSS spine between rows | metal3+metal4 | 16.00 | 75.5 | - | 0.222 | 0.264 | 21.60 | 1.35 | 6.8 | as if one pin took every cell |
+| VSS spine via3 | via3 | - | - | 16200 | 0.000 | 0.000 | 21.60 | 0.001 | 0.48 |  |
+| VSS rail over a cell | metal2+metal3 | 4.00 | 231.3 | - | 3.950 | 4.672 | 0.00 | 0.00 | 2.8 | joins the spines |
+| VSS rail via2 | via2 | - | - | 1851 | 0.002 | 0.004 | 0.00 | 0.000 | 0.48 |  |
+| cell taps to the rail | via1 | - | - | 285 | 0.016 | 0.053 | 0.00 | 0.000 | 0.29 |  |
+| GT route to RG | metal1+metal2 | 6.00 | 18.7 | - | 0.389 | 0.452 | 0.00 | 0.00 | 2.8 | weighted |
+| RG heads at GT | via1 | - | - | 240 | 0.019 | 0.062 | 0.00 | 0.000 | 0.29 | four heads |
+| RG heads at VGB | via1 | - | - | 240 | 0.019 | 0.062 | 0.00 | 0.000 | 0.29 | four heads |
+| RG to the VGB bus via2 | via2 | - | - | 128 | 0.027 | 0.062 | 0.00 | 0.000 | 0.48 |  |
+| RG to the VGB bus via3 | via3 | - | - | 128 | 0.027 | 0.062 | 0.00 | 0.000 | 0.48 |  |
+| VGB bus to the far decap | metal3+metal4 | 10.00 | 61.2 | - | 0.288 | 0.343 | 0.00 | 0.00 | 6.8 |  |
+| VGB decap straps | metal4 | 10.00 | 27.2 | - | 0.128 | 0.152 | 0.00 | 0.00 | 6.8 |  |
+| DT route from RD | metal1+metal2 | 3.60 | 15.3 | - | 0.532 | 0.617 | 0.00 | 0.00 | 2.8 | weighted |
+| RD heads at DT | via1 | - | - | 240 | 0.019 | 0.062 | 0.00 | 0.000 | 0.29 | four heads |
+| RD heads at the DC block | via1 | - | - | 240 | 0.019 | 0.062 | 0.00 | 0.000 | 0.29 | four heads |
+| RD to the DC block bus via2 | via2 | - | - | 128 | 0.027 | 0.062 | 0.00 | 0.000 | 0.48 |  |
+| RD to the DC block bus via3 | via3 | - | - | 128 | 0.027 | 0.062 | 0.00 | 0.000 | 0.48 |  |
+| DC block bus | metal3+metal4 | 16.00 | 157.6 | - | 0.463 | 0.551 | 0.00 | 0.00 | 6.8 | all five, then three of five, weighted |
+| DC block straps between rows | metal4 | 10.00 | 15.0 | - | 0.018 | 0.021 | 0.00 | 0.00 | 6.8 | two of five in each column, then one, weighted |
+| VCAS column joint via2 | via2 | - | - | 72 | 0.047 | 0.111 | 0.00 | 0.000 | 0.48 |  |
+| VCAS column joint via3 | via3 | - | - | 72 | 0.047 | 0.111 | 0.00 | 0.000 | 0.48 |  |
+| VCAS damping resistor heads | via1 | - | - | 90 | 0.050 | 0.167 | 0.00 | 0.000 | 0.29 | two heads |
+| VCAS damping resistor heads at the decap | via1 | - | - | 90 | 0.050 | 0.167 | 0.00 | 0.000 | 0.29 | two heads |
+| VCAS decap joint via2 | via2 | - | - | 36 | 0.095 | 0.222 | 0.00 | 0.000 | 0.48 |  |
+| VCAS decap joint via3 | via3 | - | - | 36 | 0.095 | 0.222 | 0.00 | 0.000 | 0.48 |  |
+| VCAS pin to the column | metal2 | 18.00 | 2.4 | - | 0.017 | 0.019 | 0.00 | 0.00 | 2.8 |  |
+| VCAS pin via2 | via2 | - | - | 132 | 0.026 | 0.061 | 0.00 | 0.000 | 0.48 |  |
+| VCAS column to cell 1, metal4 alone | metal4 | 20.00 | 34.0 | - | 0.080 | 0.095 | 0.00 | 0.00 | 6.8 |  |
+| VCAS column to cell 1, with metal3 | metal3+metal4 | 40.00 | 237.9 | - | 0.280 | 0.333 | 0.00 | 0.00 | 6.8 |  |
+| VCAS branch to the cascode gate of cell 1 | metal3+metal4 | 9.00 | 43.0 | - | 0.225 | 0.268 | 0.00 | 0.00 | 6.8 | metal2 under it left out |
+| VCAS branch via2 onto the gate bus of cell 1 | via2 | - | - | 96 | 0.036 | 0.083 | 0.00 | 0.000 | 0.48 |  |
+| VCAS pin to the column | metal2 | 18.00 | 2.4 | - | 0.017 | 0.019 | 0.00 | 0.00 | 2.8 |  |
+| VCAS pin via2 | via2 | - | - | 132 | 0.026 | 0.061 | 0.00 | 0.000 | 0.48 |  |
+| VCAS column to the replica, with metal3 | metal3+metal4 | 40.00 | 36.5 | - | 0.043 | 0.051 | 0.00 | 0.00 | 6.8 |  |
+| VCAS branch to the cascode gate of the replica | metal3+metal4 | 6.90 | 43.0 | - | 0.293 | 0.349 | 0.00 | 0.00 | 6.8 | metal2 under it left out |
+| VCAS branch via2 onto the gate bus of the replica | via2 | - | - | 96 | 0.036 | 0.083 | 0.00 | 0.000 | 0.48 |  |
+| IG pin | metal2 | 4.00 | 2.4 | - | 0.075 | 0.087 | 1.35 | 0.34 | 2.8 |  |
+| IG pin via2 | via2 | - | - | 117 | 0.029 | 0.068 | 1.35 | 0.012 | 0.48 |  |
+| IG riser | metal3+metal4 | 8.00 | 32.2 | - | 0.189 | 0.225 | 1.35 | 0.17 | 6.8 |  |
+| IG riser at the VCAS feed | metal3 | 4.00 | 2.0 | - | 0.024 | 0.028 | 1.35 | 0.34 | 6.8 | metal3 alone |
+| replica drain bar and exit | metal3 | 3.40 | 8.5 | - | 0.117 | 0.139 | 1.35 | 0.40 | 6.8 | a third of the device, then the exit |
+| replica bars to metal3 | via2 | - | - | 48 | 0.071 | 0.167 | 1.35 | 0.028 | 0.48 | each bar |
+| replica middle node | metal3 | 0.95 | 15.2 | - | 0.312 | 0.370 | 1.35 | 1.42 | 6.8 | with the metal2 bars, a third of each device, full height across the gap |
+| replica VSS bar | metal3 | 4.00 | 7.8 | - | 0.092 | 0.109 | 1.35 | 0.34 | 6.8 | a third of the device, then the exit |
+| replica VSS strip | metal3 | 7.80 | 62.3 | - | 0.375 | 0.447 | 1.35 | 0.17 | 6.8 |  |
+| replica gate via2 at the VGB bus | via2 | - | - | 108 | 0.032 | 0.074 | 0.00 | 0.000 | 0.48 |  |
+| replica gate drop | metal2 | 4.00 | 7.6 | - | 0.239 | 0.277 | 0.00 | 0.00 | 2.8 |  |
+| XRR heads | via1 | - | - | 48 | 0.094 | 0.312 | 0.00 | 0.000 | 0.29 | each head |
+| XRR to the IG riser via2 | via2 | - | - | 36 | 0.095 | 0.222 | 0.00 | 0.000 | 0.48 |  |
+| XRR to the IG riser | metal2 | 2.00 | 2.4 | - | 0.152 | 0.176 | 0.00 | 0.00 | 2.8 |  |
+| XRR heads at VGB | via1 | - | - | 48 | 0.094 | 0.312 | 0.00 | 0.000 | 0.29 | each head |
+| XRR to the VGB bus via2 | via2 | - | - | 66 | 0.052 | 0.121 | 0.00 | 0.000 | 0.48 |  |
+| XRR to the VGB bus | metal2 | 5.80 | 6.8 | - | 0.147 | 0.171 | 0.00 | 0.00 | 2.8 |  |
+| IC pin | metal1 | 2.00 | 1.0 | - | 0.062 | 0.072 | 0.34 | 0.17 | 2.8 |  |
+| IC strap to XSA's drain | metal1 | 2.89 | 3.3 | - | 0.144 | 0.167 | 0.34 | 0.12 | 2.8 |  |
+| IC strap into XSA's drain stripe | metal1 | 0.23 | 0.4 | - | 0.196 | 0.227 | 0.34 | 1.47 | 2.8 |  |
+| stack middle node | metal1 | 2.00 | 2.0 | - | 0.128 | 0.149 | 0.34 | 0.17 | 2.8 |  |
+| XSB source strap | metal1 | 2.00 | 1.1 | - | 0.071 | 0.082 | 0.34 | 0.17 | 2.8 |  |
+| XSB source via1 | via1 | - | - | 48 | 0.094 | 0.312 | 0.34 | 0.007 | 0.29 |  |
+| XSB source via2 | via2 | - | - | 30 | 0.114 | 0.267 | 0.34 | 0.011 | 0.48 |  |
+| XSB source drop to the rail | metal3 | 2.50 | 5.6 | - | 0.104 | 0.124 | 0.34 | 0.14 | 6.8 |  |
+| IC strap to XSR | metal1 | 2.89 | 3.5 | - | 0.151 | 0.175 | 0.00 | 0.00 | 2.8 |  |
+| XSR heads | via1 | - | - | 48 | 0.094 | 0.312 | 0.00 | 0.000 | 0.29 |  |
+| XSR to the VCAS column | metal2 | 2.00 | 2.4 | - | 0.152 | 0.176 | 0.00 | 0.00 | 2.8 |  |
+| XSR to the VCAS column via2 | via2 | - | - | 28 | 0.122 | 0.286 | 0.00 | 0.000 | 0.48 |  |
 
-`make layout` checks the table against the architecture's budgets and stops on a miss. This run printed:
+`make layout` checks the table against the architecture's budgets at both corners and stops on a miss. This run printed:
 
-- gate: 2.35 ohm a cell, at most 3 ohm, met
+- gate: 1.94 ohm nominal, 2.48 ohm high a cell, at most 3 ohm, met
 - current: highest density 84 % of its limit (cell middle node, bottom device to cascode), at most 100 %, met
-- joint: CG pad 0.71 ohm, at most 1 ohm, met
-- joint: CD pad 0.04 ohm, at most 1 ohm, met
-- joint: RG to GT 0.41 ohm, at most 1 ohm, met
-- joint: RG to VGB decap 0.43 ohm, at most 1 ohm, met
-- joint: RD to DT 0.55 ohm, at most 1 ohm, met
-- joint: RD to DC block 0.96 ohm, at most 1 ohm, met
-- joint: VCAS to damping resistors 0.86 ohm, at most 1 ohm, met
-- joint: damping resistors to VCAS decap 0.57 ohm, at most 1 ohm, met
+- joint: CG pad 0.41 ohm nominal, 0.79 ohm high, at most 1 ohm, met
+- joint: CD pad 0.04 ohm nominal, 0.05 ohm high, at most 1 ohm, met
+- joint: CG plate tie 0.02 ohm nominal, 0.03 ohm high, at most 1 ohm, met
+- joint: CD plate tie 0.02 ohm nominal, 0.02 ohm high, at most 1 ohm, met
+- joint: VGB decap plate ties 0.01 ohm nominal, 0.01 ohm high, at most 1 ohm, met
+- joint: DC block plate ties 0.00 ohm nominal, 0.00 ohm high, at most 1 ohm, met
+- joint: VCAS decap plate tie 0.02 ohm nominal, 0.02 ohm high, at most 1 ohm, met
+- joint: RG to GT 0.41 ohm nominal, 0.51 ohm high, at most 1 ohm, met
+- joint: RG to VGB decap 0.49 ohm nominal, 0.68 ohm high, at most 1 ohm, met
+- joint: RD to DT 0.55 ohm nominal, 0.68 ohm high, at most 1 ohm, met
+- joint: RD to DC block 0.55 ohm nominal, 0.76 ohm high, at most 1 ohm, met
+- joint: VCAS to damping resistors 0.14 ohm nominal, 0.39 ohm high, at most 1 ohm, met
+- joint: damping resistors to VCAS decap 0.24 ohm nominal, 0.61 ohm high, at most 1 ohm, met
+- joint: VCAS feed to cell 1 0.66 ohm nominal, 0.86 ohm high, at most 1 ohm, met
+- joint: VCAS feed to the replica 0.41 ohm nominal, 0.56 ohm high, at most 1 ohm, met
+- joint: IG pin to the replica 0.43 ohm nominal, 0.55 ohm high, at most 1 ohm, met
+- joint: replica sources to the west spine 0.47 ohm nominal, 0.56 ohm high, at most 1 ohm, met
+- joint: VGB bus to the replica gate 0.27 ohm nominal, 0.35 ohm high, at most 1 ohm, met
+- joint: XRR to IG 0.34 ohm nominal, 0.71 ohm high, at most 1 ohm, met
+- joint: XRR to VGB 0.29 ohm nominal, 0.60 ohm high, at most 1 ohm, met
+- joint: IC pin to the stack 0.40 ohm nominal, 0.47 ohm high, at most 1 ohm, met
+- joint: stack middle node 0.13 ohm nominal, 0.15 ohm high, at most 1 ohm, met
+- joint: stack sources to the south rail 0.38 ohm nominal, 0.79 ohm high, at most 1 ohm, met
+- joint: XSR to IC 0.15 ohm nominal, 0.17 ohm high, at most 1 ohm, met
+- joint: XSR to the VCAS column 0.37 ohm nominal, 0.77 ohm high, at most 1 ohm, met
 
 What the netlist carries:
 
-- Each cell's gate path (2.35 Ω: poly, contacts, buses and route) is the resistor rgate_cell in circuit/almond_line.spice, in series with each gate tap, so every row simulates it. Doubling it moves the ripple at ss_85 from 1.68 to 1.79 dB (`make estimates`, doc/corners.md).
-- The middle node of each cell (1.03 Ω from the bottom device's drains to the cascode's sources) is not carried. It lies inside the core between the cell's own devices, where the extracted netlist has no place for a resistor, and it only degenerates the cascode, whose current it does not change.
+- Each cell's gate path (1.94 Ω nominal and 2.48 Ω at the high corner in the table) is the subcircuit gate_estimate of circuit/route_estimate.spice, in series with each gate tap of circuit/almond_line.spice, so every row simulates it. Its resistors are the drawn geometry times the kit's own corner parameters (poly sheet, poly contact, mcon, via1 and metal2 sheet) with their temperature coefficients, so each run gets its own value: 1.91 Ω at tt_27, 2.15 Ω at ss_m40, 1.60 Ω at ff_85, 2.57 Ω at ss_85 and 1.33 Ω at ff_m40 (`make estimates`). The kit's ngspice corner values for contacts and vias are lower than those of its Magic technology file (for example 229 against 252 Ω for a poly contact at the high corner), which is why the table's high figure and the ss_85 estimate differ. Doubling every estimate moves the ripple at ss_85 from 1.69 to 1.81 dB (`make estimates`).
+- Each drain reaches its pin through 0.60 Ω (0.76 Ω at the high corner), under the 1 Ω at which a route is carried. The pad sits at the pin end of the route, so only the cell's own drain capacitance lies behind it.
+- The middle node of each cell (1.03 Ω, 1.22 Ω at the high corner, from the bottom device's drains to the cascode's sources) is not carried. It lies inside the core between the cell's own devices, where the extracted netlist has no place for a resistor, and it only degenerates the cascode.
 - The cascode gates' own poly, contacts and buses (about 2 Ω, as for the bottom device) are not carried either. Each cascode gate is decoupled through its own 50 Ω damping resistor, beside which they are small.
-- Every other route is below 1 Ω. The DC run of `make estimates` puts the four sources within 1.05 mV of each other at code 15 (ff_85), against the 5 mV budget, on a network that takes VSS only at the two corners of the west spine.
+- The VSS rails (3.95 Ω, 4.67 Ω at the high corner, end to end) carry none of the cells' current, because each cell returns through its own bar to the west spine and every rail end is a pin. With every VSS pin on the board's ground, the four sources sit within 0.017 mV of each other at code 15 at every corner (`make estimates`, doc/corners.md). That figure depends on the pins being ideal. The package's own return is not modelled here.
