@@ -2,7 +2,7 @@
 
 almond-line is signed off at five corners, each of which moves the transistors, the supply, the temperature and the passives (res_high_po and cap_mim_m3_1) together. The records below pull these apart inside the specification's ranges (1.7 to 1.9 V, −40 to 85 °C), press the trim range at its two ends with mismatch, follow the bias headroom over every code, and measure how the wake-up grows with the input coupling capacitor. They are too long or too many for CI, so you run them by hand with one make target each and paste the tables they print.
 
-Every figure here is from the amplifier as signed off: da_core is the netlist extracted from the drawn core (build/layout/da_core.gds, run `make layout` first), and the bias blocks are their schematics. The headroom records are the exception, because the headroom deck probes device names that only the schematic has, so they are from the schematic. Every bench finds its own trimmed code first, as in CI.
+Every figure here is from the amplifier as signed off: da_core, which holds the cells, the replica and the cascode stack, is the merged netlist extracted from the drawn core (build/pex/da_core.spice, which the Makefile writes from build/layout/da_core.gds), each gate tap carries the gate estimate of circuit/route_estimate.spice, bias_ref and trim_dac are their schematics, and the line inductors are L with a fixed series R. The headroom records and the replica's drain-source voltages are the exception, because their decks probe device names that only the schematic has, so they are from the schematic. Every bench finds its own trimmed code first, as in CI.
 
 ## Running the records
 
@@ -10,21 +10,23 @@ Each target runs `signoff sim` on the project's own benches, at most three simul
 
 | Target | What it runs | Wall time here |
 |---|---|---|
-| `make crossings` | sparams, startup, trim and powerdown at each crossing of benches/crossings.toml, then headroom at each | 223 s |
-| `make mismatch` | the trim bench with 20 mismatch samples at ff_m40 and at ss_85 | 264 s |
-| `make headroom-corners` | `make headroom` at tt_27, ss_m40, ff_85, ss_85 and ff_m40 | 7 s |
-| `make wake-coupling` | the wake bench with 47 pF, 220 pF and 1 nF of input coupling at the five corners, then a 6-step search at the worst corner | 65 min (before the redraw) |
-| `make drift` | the trim bench at 27 °C at the three corners of benches/drift.toml, then the drift bench at each corner's code from −40 to 85 °C | 68 s |
-| `make estimates` | the DC run of the four cells at code 15 on the drawn VSS network (benches/estimates.toml), then sparams at ss_85 with the gate estimate and with twice it | 44 s |
-| `make linearity` | the model bench and a 2 GHz tone sweep through the trimmed transistors (benches/linearity.toml) at the five corners | 56 min |
+| `make crossings` | sparams, startup, trim and powerdown at each crossing of benches/crossings.toml, then headroom at each | 80 s |
+| `make mismatch` | the trim bench with 20 mismatch samples at ff_m40 and at ss_85 | 44 s |
+| `make headroom-corners` | `make headroom` at tt_27, ss_m40, ff_85, ss_85 and ff_m40 | 6 s |
+| `make wake-coupling` | the wake bench with 47 pF, 220 pF and 1 nF of input coupling at the five corners, then a 6-step search at the worst corner | 25 min |
+| `make drift` | the trim bench at 27 °C at the three corners of benches/drift.toml, then the drift bench at each corner's code from −40 to 85 °C | 29 s |
+| `make estimates` | the DC run of the four cells at code 15 on the drawn VSS network at the five corners, with the gate estimate at each (benches/estimates.toml), then sparams at ss_85 with the gate estimate and with twice it | 22 s |
+| `make ripple` | sparams at the five corners, and at ss_85 and ff_m40 with the applied code one below and one above the kept one | 25 s |
+| `make replica` | a cell's current against the replica's at the five corners' trimmed codes, then the devices' drain-source voltages on the schematic | about 1 min |
+| `make linearity` | the model bench and a 2 GHz tone sweep through the trimmed transistors (benches/linearity.toml) at the five corners | 9.5 min |
 
-The redrawn core's extracted netlist has five times the devices of the earlier one, and these times were taken with other runs sharing the machine's eight cores, so they are longer than before. Start the targets with the project's venv first on PATH (the Makefile puts $(VENV)/bin there, so `make crossings VENV=/path/to/venv` also works).
+The times were taken on 8 cores with one record running at a time. Start the targets with the project's venv first on PATH (the Makefile puts $(VENV)/bin there, so `make crossings VENV=/path/to/venv` also works).
 
-Each table below says which circuit it was made on. The crossings, mismatch, headroom, drift and resistance-estimate tables were made on the redrawn core (commit 0f6101c), whose circuit is the one signed off in the README. The wake-up tables were made on the core before its redraw (commit ece837b), and the compression table on the circuit that its section names.
+Every table below was made on commit 98f06f9, whose circuit is the one signed off in the README.
 
 ## Crossings
 
-The crossings are [[corner]] entries of benches/crossings.toml, which includes the sign-off configuration, so that every locked row and the project's own rows are judged by `signoff sim` at each crossing. Each block is run once through its shortest bench: da_core through sparams, bias_ref through startup, trim_dac through trim, gate_bias and cascode_bias through headroom (codes 0 to 15) and powerdown, and the whole amplifier's PD through powerdown.
+The crossings are [[corner]] entries of benches/crossings.toml, which includes the sign-off configuration, so that every locked row and the project's own rows are judged by `signoff sim` at each crossing. Each block is run once through its shortest bench: da_core through sparams, bias_ref through startup, trim_dac through trim, the replica and stack of da_core through headroom (codes 0 to 15) and powerdown, and the whole amplifier's PD through powerdown.
 
 | Crossing | Process | VDD | Temperature | Passives | Why |
 |---|---|---|---|---|---|
@@ -39,44 +41,44 @@ The "Budgets" column compares the architecture's schematic budgets (Budgets): ri
 
 | Crossing | Corner | Bench | Figures | Budgets |
 |---|---|---|---|---|
-| ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | sparams | code 8, s21_min_db 6.53, s21_min_ghz 3.5, s21_max_ghz 2.3, s21_ripple_db 0.275, s11_max_db -11.6, s22_max_db -12.4, k_min 22.1, delta_max 0.113, supply_mw 10 | met |
+| ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | sparams | code 7, s21_min_db 6.6, s21_min_ghz 3.5, s21_max_ghz 2.2, s21_ripple_db 0.285, s11_max_db -11.7, s22_max_db -12.6, k_min 20.3, delta_max 0.116, supply_mw 10.1 | met |
 | ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | startup | iref_ua 647 |  |
-| ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | trim | code 8, s21_2g_db 6.79, s21_code0_db 2.59, s21_code15_db 10.2 | met |
-| ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | powerdown | code 8, ipd_ua 0.00119, rf_out_peak_mv 9.81, vdg_max_v 1.7 |  |
+| ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | trim | code 7, s21_2g_db 6.87, s21_code0_db 3.4, s21_code15_db 10.6 | met |
+| ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | powerdown | code 7, ipd_ua 0.00139, rf_out_peak_mv 10.1, vdg_max_v 1.7 |  |
 | ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | headroom | nfet_margin_min_mv 106, dac_margin_min_mv 213 |  |
-| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | sparams | code 7, s21_min_db 6.02, s21_min_ghz 0.7, s21_max_ghz 3, s21_ripple_db 1.19, s11_max_db -10.5, s22_max_db -10.6, k_min 14.9, delta_max 0.101, supply_mw 12.7 | met |
+| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | sparams | code 8, s21_min_db 6.01, s21_min_ghz 0.7, s21_max_ghz 3, s21_ripple_db 1.12, s11_max_db -10.5, s22_max_db -10.8, k_min 15.1, delta_max 0.105, supply_mw 12.7 | met |
 | ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | startup | iref_ua 745 |  |
-| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | trim | code 7, s21_2g_db 6.84, s21_code0_db 3.39, s21_code15_db 10.6 | met |
-| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | powerdown | code 7, ipd_ua 0.217, rf_out_peak_mv 7.9, vdg_max_v 1.7 |  |
+| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | trim | code 8, s21_2g_db 6.8, s21_code0_db 2.67, s21_code15_db 10.2 | met |
+| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | powerdown | code 8, ipd_ua 0.217, rf_out_peak_mv 8.22, vdg_max_v 1.7 |  |
 | ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | headroom | nfet_margin_min_mv 155, dac_margin_min_mv 89.8 |  |
-| ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | sparams | code 12, s21_min_db 6.49, s21_min_ghz 3.5, s21_max_ghz 0.5, s21_ripple_db 1.56, s11_max_db -10.4, s22_max_db -11.4, k_min 20.1, delta_max 0.124, supply_mw 12.9 | met |
+| ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | sparams | code 13, s21_min_db 6.35, s21_min_ghz 3.5, s21_max_ghz 0.5, s21_ripple_db 1.62, s11_max_db -10.4, s22_max_db -11.5, k_min 18.6, delta_max 0.123, supply_mw 12.9 | met |
 | ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | startup | iref_ua 504 |  |
-| ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | trim | code 12, s21_2g_db 7.07, s21_code0_db 0.458, s21_code15_db 8.31 | met |
-| ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | powerdown | code 12, ipd_ua 0.22, rf_out_peak_mv 7.34, vdg_max_v 1.7 |  |
+| ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | trim | code 13, s21_2g_db 6.97, s21_code0_db -0.366, s21_code15_db 7.8 | met |
+| ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | powerdown | code 13, ipd_ua 0.221, rf_out_peak_mv 7.6, vdg_max_v 1.7 |  |
 | ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | headroom | nfet_margin_min_mv 129, dac_margin_min_mv 251 |  |
-| ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | sparams | code 5, s21_min_db 5.9, s21_min_ghz 0.7, s21_max_ghz 3.1, s21_ripple_db 1.55, s11_max_db -9.94, s22_max_db -10.1, k_min 17.8, delta_max 0.104, supply_mw 11.7 | met |
+| ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | sparams | code 4, s21_min_db 6.08, s21_min_ghz 0.7, s21_max_ghz 3.1, s21_ripple_db 1.51, s11_max_db -9.99, s22_max_db -10.4, k_min 17.5, delta_max 0.109, supply_mw 12 | met |
 | ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | startup | iref_ua 814 |  |
-| ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | trim | code 5, s21_2g_db 6.95, s21_code0_db 4.28, s21_code15_db 11.4 | met |
-| ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | powerdown | code 5, ipd_ua 0.00142, rf_out_peak_mv 15.8, vdg_max_v 1.9 |  |
+| ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | trim | code 4, s21_2g_db 7.12, s21_code0_db 5, s21_code15_db 11.8 | met |
+| ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | powerdown | code 4, ipd_ua 0.00143, rf_out_peak_mv 16.3, vdg_max_v 1.9 |  |
 | ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | headroom | nfet_margin_min_mv 117, dac_margin_min_mv 332 |  |
-| tt_27_high | tt, 1.8 V, 27 C, passives high | sparams | code 10, s21_min_db 6.28, s21_min_ghz 3.5, s21_max_ghz 0.5, s21_ripple_db 1.42, s11_max_db -10.6, s22_max_db -11.6, k_min 22.8, delta_max 0.12, supply_mw 12.1 | met |
+| tt_27_high | tt, 1.8 V, 27 C, passives high | sparams | code 10, s21_min_db 6.22, s21_min_ghz 3.5, s21_max_ghz 0.5, s21_ripple_db 1.47, s11_max_db -10.6, s22_max_db -11.6, k_min 20.8, delta_max 0.12, supply_mw 12.1 | met |
 | tt_27_high | tt, 1.8 V, 27 C, passives high | startup | iref_ua 557 |  |
-| tt_27_high | tt, 1.8 V, 27 C, passives high | trim | code 10, s21_2g_db 6.86, s21_code0_db 1.43, s21_code15_db 9.03 | met |
-| tt_27_high | tt, 1.8 V, 27 C, passives high | powerdown | code 10, ipd_ua 0.00916, rf_out_peak_mv 8.57, vdg_max_v 1.8 |  |
+| tt_27_high | tt, 1.8 V, 27 C, passives high | trim | code 10, s21_2g_db 6.83, s21_code0_db 1.4, s21_code15_db 9 | met |
+| tt_27_high | tt, 1.8 V, 27 C, passives high | powerdown | code 10, ipd_ua 0.0097, rf_out_peak_mv 8.55, vdg_max_v 1.8 |  |
 | tt_27_high | tt, 1.8 V, 27 C, passives high | headroom | nfet_margin_min_mv 121, dac_margin_min_mv 331 |  |
-| tt_27_low | tt, 1.8 V, 27 C, passives low | sparams | code 5, s21_min_db 5.88, s21_min_ghz 0.7, s21_max_ghz 3.1, s21_ripple_db 1.39, s11_max_db -10.1, s22_max_db -10.3, k_min 16.6, delta_max 0.104, supply_mw 12.2 | met |
+| tt_27_low | tt, 1.8 V, 27 C, passives low | sparams | code 6, s21_min_db 6.25, s21_min_ghz 0.7, s21_max_ghz 3.1, s21_ripple_db 1.35, s11_max_db -10.2, s22_max_db -10.6, k_min 16.2, delta_max 0.108, supply_mw 13 | met |
 | tt_27_low | tt, 1.8 V, 27 C, passives low | startup | iref_ua 822 |  |
-| tt_27_low | tt, 1.8 V, 27 C, passives low | trim | code 5, s21_2g_db 6.82, s21_code0_db 4.25, s21_code15_db 11.1 | met |
-| tt_27_low | tt, 1.8 V, 27 C, passives low | powerdown | code 5, ipd_ua 0.0117, rf_out_peak_mv 10, vdg_max_v 1.8 |  |
+| tt_27_low | tt, 1.8 V, 27 C, passives low | trim | code 6, s21_2g_db 7.18, s21_code0_db 4.21, s21_code15_db 11.1 | met |
+| tt_27_low | tt, 1.8 V, 27 C, passives low | powerdown | code 6, ipd_ua 0.0114, rf_out_peak_mv 10.4, vdg_max_v 1.8 |  |
 | tt_27_low | tt, 1.8 V, 27 C, passives low | headroom | nfet_margin_min_mv 144, dac_margin_min_mv 177 |  |
 
-This table was made on the redrawn core (commit 0f6101c). What the crossings show:
+What the crossings show:
 
-- Every locked row and every budget is met at the six crossings. The worst ripple is 1.56 dB (ff_85_1v7_high) and the lowest S21 is 5.88 dB (tt_27_low).
-- ff_85_1v7_high trims at code 12, with S21 at code 0 of 0.46 dB. There the fast transistors meet the high resistor corner at 85 °C and 1.7 V, so the reference current is at its lowest and the trim uses the top of its range.
-- The DAC outputs keep 90 mV at ff_85_1v7_low and code 15, the least of the crossings, and code 15 is not used there (the crossing trims at code 7).
-- S11 reaches −9.94 dB at ss_m40_1v9_low, within the locked −7 dB but just above the architecture's −10 dB.
-- RF_OUT stays within 16 mV of VDD at PD entry, and the start-up draws at least 504 µA.
+- Every locked row and every budget is met at the six crossings. The worst ripple is 1.62 dB (ff_85_1v7_high) and the lowest S21 is 6.01 dB (ff_85_1v7_low).
+- ff_85_1v7_high trims at code 13, with S21 at code 0 of −0.37 dB. There the fast transistors meet the high resistor corner at 85 °C and 1.7 V, so the reference current is at its lowest and the trim uses the top of its range, one code from the architecture's limit of 14.
+- The DAC outputs keep 90 mV at ff_85_1v7_low and code 15, the least of the crossings, and code 15 is not used there (the crossing trims at code 8).
+- S11 reaches −9.99 dB at ss_m40_1v9_low, within the locked −7 dB but just above the architecture's −10 dB.
+- RF_OUT stays within 16.3 mV of VDD at PD entry, and the start-up draws at least 504 µA.
 
 ## Mismatch at the ends of the trim range
 
@@ -84,10 +86,10 @@ This table was made on the redrawn core (commit 0f6101c). What the crossings sho
 
 | Corner | Samples | Codes used | At code 0 or 15 | S21 at 2 GHz after trim (dB) | S21 at code 0 (dB) | Sigma at code 0 (dB) | Largest step (dB) |
 |---|---|---|---|---|---|---|---|
-| ff_m40 | 20 | 5 to 7 | 0 | 6.82 to 7.17 | 3.65 to 4.60 | 0.29 | 0.65 |
-| ss_85 | 20 | 10 to 11 | 0 | 6.76 to 7.22 | 0.98 to 1.83 | 0.25 | 0.72 |
+| ff_m40 | 20 | 6 to 8 | 0 | 6.81 to 7.26 | 2.72 to 3.96 | 0.34 | 0.67 |
+| ss_85 | 20 | 9 to 10 | 0 | 6.77 to 7.27 | 1.66 to 2.65 | 0.26 | 0.68 |
 
-This table was made on the redrawn core (commit 0f6101c). Both ends keep every sample inside codes 1 to 14: ff_m40 uses codes 5 to 7 and ss_85 codes 10 to 11, and S21 after trim stays within 6.76 to 7.22 dB, against 6.25 to 7.75 dB. The largest step of any sample's search is 0.72 dB (ss_85), under the 0.75 dB that the review asks for, with 0.03 dB to spare. The redrawn cells need about one code more than the signed-off ones at both ends (codes 4 to 6 and 9 to 10 before), because their gate resistance and slower cascode node take a little gain at 2 GHz. signoff judged trim_mismatch met at both corners.
+Both ends keep every sample inside codes 1 to 14: ff_m40 uses codes 6 to 8 and ss_85 codes 9 to 10, and S21 after trim stays within 6.77 to 7.27 dB, against 6.25 to 7.75 dB. The largest step of any sample's search is 0.68 dB (ss_85), under the 0.75 dB that the review asks for. With the replica drawn in the cells' array the corners trim closer together than before (codes 5 to 7 at ff_m40 and 10 to 11 at ss_85 on the previous core), because the replica now has the cells' drawn 2 µm fingers in the extraction, and so the kit's width-dependent threshold shift of the cells. signoff judged trim_mismatch met at both corners.
 
 ## Headroom at the five corners
 
@@ -101,36 +103,36 @@ This table was made on the redrawn core (commit 0f6101c). Both ends keep every s
 | ss_85 | 144 | 0 | 43 | 15 | 1.016 to 1.345 |
 | ff_m40 | 118 | 0 | 509 | 15 | 0.935 to 1.157 |
 
-This table was made on the redrawn cells (commit 0f6101c). Their smallest margins at code 0 are 14 to 29 mV below those of the cells of 10 µm fingers. The cells, replica and stack keep at least 99 mV (ss_m40, code 0). ss_m40 trims at code 10, where the margin is larger, so code 0 is not used there. The DAC outputs have their least headroom at code 15, and at ss_85 they keep only 43 mV there. ss_85 trims at code 10, and its mismatch samples use codes 10 and 11, so code 15 is not used at that corner either. VCAS stays between 0.94 and 1.35 V over every code and corner.
+The cells, replica and stack keep at least 99 mV (ss_m40, code 0). ss_m40 trims at code 9, where the margin is larger, so code 0 is not used there. The DAC outputs have their least headroom at code 15, and at ss_85 they keep only 43 mV there. ss_85 trims at code 10, and its mismatch samples use codes 9 and 10, so code 15 is not used at that corner either. VCAS stays between 0.94 and 1.35 V over every code and corner. These are the same figures as on the previous core, because the replica's and the stack's schematic did not change in any way that moves a DC point.
 
 ## Wake-up and the input coupling capacitor
 
-At PD release IG alone charges the input coupling capacitor through RG, together with the VGB decap, so the wake-up grows with the capacitor outside the chip. The board's coupling capacitor is the parameter cblock_in (benches/board.spice, 47 pF by default, which the locked wake row uses), and the wake bench's record length is the parameter wake_stop (1010 ns by default). `make wake-coupling` runs
+At PD release IG alone charges the input coupling capacitor through RG, together with the VGB decap, so the wake-up grows with the capacitor outside the chip. The board's coupling capacitor is the parameter cblock_in (benches/board.spice, 47 pF by default, which the locked wake row uses), and the wake bench's record length is the parameter wake_stop (710 ns by default). `make wake-coupling` runs
 
 ```
 signoff sim signoff/almond_line.toml wake --corner tt_27,ss_m40,ff_85,ss_85,ff_m40 --at cblock_in=C --at wake_stop=T
 ```
 
-for each capacitor, with a record of 1010 ns at 47 pF that grows by 5 ns for each further pF, so that the tone settles before the last 50 ns window that the wake measurement averages. It then takes the corner with the longest wake-up at 220 pF and searches it for the largest capacitor that meets 500 ns, by 6 geometric bisection steps between 47 pF and 1 nF, with every step rounded to three digits.
+for each capacitor, with the bench's own record of 710 ns at 47 pF that grows by 5 ns for each further pF, so that the tone settles before the last 50 ns window that the wake measurement averages. It then takes the corner with the longest wake-up at 220 pF and searches it for the largest capacitor that meets 500 ns, by 6 geometric bisection steps between 47 pF and 1 nF, with every step rounded to three digits.
 
 | Coupling | Record (ns) | tt_27 | ss_m40 | ff_85 | ss_85 | ff_m40 |
 |---|---|---|---|---|---|---|
-| 47 pF | 1010 | 172 | 202 | 142 | 174 | 206 |
-| 220 pF | 1880 | 641 (over) | 743 (over) | 536 (over) | 586 (over) | 821 (over) |
-| 1 nF | 5780 | 2751 (over) | 3181 (over) | 2306 (over) | 2444 (over) | 3596 (over) |
+| 47pF | 710 | 176 | 209 | 146 | 168 | 173 |
+| 220pF | 1580 | 656 (over) | 767 (over) | 555 (over) | 566 (over) | 698 (over) |
+| 1000pF | 5480 | 2812 (over) | 3280 (over) | 2387 (over) | 2359 (over) | 3063 (over) |
 
-The figures are wake_ns in ns, each at the corner's own trimmed code, and "over" marks a wake-up above 500 ns. The search at ff_m40 took these steps:
+The figures are wake_ns in ns, each at the corner's own trimmed code, and "over" marks a wake-up above 500 ns. The search at ss_m40 took these steps:
 
-| Step | Coupling at ff_m40 | wake_ns | Meets 500 ns |
+| Step | Coupling at ss_m40 | wake_ns | Meets 500 ns |
 |---|---|---|---|
-| 1 | 217 pF | 810 | no |
-| 2 | 101 pF | 398 | yes |
-| 3 | 148 pF | 565 | no |
-| 4 | 122 pF | 472 | yes |
-| 5 | 134 pF | 516 | no |
-| 6 | 128 pF | 494 | yes |
+| 1 | 217pF | 757 | no |
+| 2 | 101pF | 384 | yes |
+| 3 | 148pF | 535 | no |
+| 4 | 122pF | 451 | yes |
+| 5 | 134pF | 490 | yes |
+| 6 | 141pF | 512 | no |
 
-This record was made on the core before its redraw for resistance (commit ece837b) and was not run again; the redrawn core's wake-up with 47 pF is 158 to 199 ns (README). With the bench's 47 pF the earlier core woke within 142 to 206 ns. With 220 pF every corner misses 500 ns (536 to 821 ns), so the architecture's budget of 500 ns with 220 pF (Budgets) is not met, and 1 nF takes 2.3 to 3.6 µs. ff_m40 is the worst corner, because it trims at the lowest code, where IG is smallest. There the wake-up grows by about 3.6 ns for each pF, and the largest coupling capacitor that meets 500 ns is 128 pF (134 pF takes 516 ns). The quarter-cell replica doubled IG, which took this figure from 83 pF on the first amplifier. A fast charge of VGB at release is not built.
+With the bench's 47 pF the core wakes within 146 to 209 ns. With 220 pF every corner misses 500 ns (555 to 767 ns), so the architecture's budget of 500 ns with 220 pF (Budgets) is not met, and 1 nF takes 2.4 to 3.3 µs. ss_m40 is now the worst corner, because the corners trim closer together and its cold, slow bias settles slowest. The largest coupling capacitor that meets 500 ns is 134 pF (141 pF takes 512 ns). On the previous core the worst corner was ff_m40, at code 6, and the figure was 128 pF. A fast charge of VGB at release is not built.
 
 ## Fixed-code drift over temperature
 
@@ -145,11 +147,11 @@ The corners pair the transistors with the passives as the locked corners do (ss 
 
 | Corner | Process and passives | Code | S21 at -40 C (dB) | S21 at 0 C (dB) | S21 at 27 C (dB) | S21 at 55 C (dB) | S21 at 85 C (dB) | Largest excursion from 7 dB | Within 6.25 to 7.75 dB |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_1v8_typ | tt, passives typical | 8 | 6.83 | 6.90 | 6.89 | 6.83 | 6.73 | 0.27 at 85 C | yes |
-| ss_1v8_high | ss, passives high | 10 | 7.00 | 7.04 | 7.04 | 7.01 | 6.95 | 0.05 at 85 C | yes |
-| ff_1v8_low | ff, passives low | 6 | 6.91 | 6.95 | 6.89 | 6.77 | 6.62 | 0.38 at 85 C | yes |
+| tt_1v8_typ | tt, passives typical | 8 | 6.79 | 6.86 | 6.85 | 6.79 | 6.69 | 0.31 at 85 C | yes |
+| ss_1v8_high | ss, passives high | 9 | 7.03 | 7.00 | 6.97 | 6.91 | 6.82 | 0.18 at 85 C | yes |
+| ff_1v8_low | ff, passives low | 8 | 7.08 | 7.18 | 7.16 | 7.08 | 6.95 | 0.18 at 0 C | yes |
 
-This table was made on the redrawn core (commit 0f6101c). At a held code S21 falls as the part warms above 27 °C. From its 27 °C value the typical part moves by at most 0.16 dB, the ss part with high passives by 0.09 dB and the ff part with low passives by 0.27 dB, which falls to 6.62 dB at 85 °C. Every part stays within the window. On the signed-off core of 10 µm fingers the same ff part moved by 1.48 dB and left the window at 85 °C (6.09 dB), so most of that drift belonged to the long fingers' gm per current, which the kit models differently at 2 µm. The review table keeps R17 open, because only 1.8 V was run and S21 is measured at 2 GHz alone.
+At a held code S21 falls as the part warms above 27 °C. From its 27 °C value the typical part moves by at most 0.16 dB, the ss part with high passives by 0.14 dB and the ff part with low passives by 0.21 dB, which falls to 6.95 dB at 85 °C. Every part stays within 6.69 to 7.18 dB. The review table keeps R17 open, because only 1.8 V was run and S21 is measured at 2 GHz alone.
 
 ## Compression of the model and the transistors
 
@@ -157,34 +159,82 @@ The specification takes the input P1dB at 2 GHz on the Verilog-A model. `make li
 
 | Corner | Code | Model P1dB (dBm) | Transistors P1dB (dBm) | Model less transistors (dB) |
 |---|---|---|---|---|
-| tt_27 | 8 | −1.2 | −2.8 | +1.5 |
-| ss_m40 | 10 | −2.6 | −4.2 | +1.6 |
-| ff_85 | 7 | 0.4 | −1.0 | +1.4 |
-| ss_85 | 10 | −1.3 | −2.6 | +1.3 |
-| ff_m40 | 6 | −1.2 | −2.9 | +1.7 |
+| tt_27 | 8 | −1.2 | −3.0 | +1.8 |
+| ss_m40 | 9 | −3.8 | −5.6 | +1.8 |
+| ff_85 | 8 | 1.2 | −0.5 | +1.7 |
+| ss_85 | 10 | −2.2 | −3.6 | +1.4 |
+| ff_m40 | 8 | −0.3 | −2.3 | +2.0 |
 
-This table was made on the redrawn core (commit 0f6101c, 56 minutes with other runs sharing the machine). The model compresses later than the transistors by 1.3 to 1.7 dB at every corner, against 1.1 to 1.4 dB on the core before its redraw, and ss_m40 is the lowest corner on both. The redrawn transistors compress 2.0 to 4.0 dB earlier than the earlier ones at tt_27 and the fast corners, and 0.1 to 0.5 dB earlier at the slow corners. The cause was not separated. Every corner meets the specification's −12 dBm by 7.8 dB or more on both. The review table lists the gap as R19.
+The model compresses later than the transistors by 1.4 to 2.0 dB at every corner, against 1.3 to 1.7 dB on the previous core, and ss_m40 is the lowest corner on both. The transistors' P1dB is 1.4 dB lower than on the previous core at ss_m40, 1.0 dB lower at ss_85 and 0.2 dB lower at tt_27, while ff_85 and ff_m40, which now trim one and two codes higher, compress 0.5 and 0.6 dB later. The cause was not separated. Every corner meets the specification's −12 dBm by 6.4 dB or more on both. The review table lists the gap as R19.
 
 ## Hand estimates of resistance
 
-The extraction holds capacitance only, so the resistance of the drawn core is estimated from its geometry by layout/da_core.tcl (the datasheet's Layout section carries the table). `make estimates` checks two of the estimates once. The DC run (benches/vss_spread.spice) puts the four cells at code 15 on the VSS network of the table, with each cell's source bar to the west spine and the spine's segments between the rows and to its corner pins. It leaves out the east spine and the rails and takes no VSS pin along the west edge, so the spread is larger than drawn. The second part runs the sparams bench at ss_85, the corner of the worst ripple, with the gate estimate rgate_cell of circuit/almond_line.spice and with twice it.
+The extraction holds capacitance only, so the resistance of the drawn core is estimated from its geometry by layout/da_core.tcl (the datasheet's Layout section carries the table at the kit's nominal and high-resistance values). The one route above 1 Ω, each cell's gate path, is carried in the netlist by circuit/route_estimate.spice. `make estimates` checks both once. The DC run (benches/vss_spread.spice) puts the four cells, the replica and the stack at code 15 on the VSS network of the table, with every VSS pin of the core on the board's ground, and each cell behind its gate estimate. It prints the estimate itself at each corner's resistance corner and temperature. The second part runs the sparams bench at ss_85, the corner of the worst ripple, with the gate estimate and with twice it (the parameter gate_estimate_scale).
 
-| Corner | Source nodes, cells 1 to 4 (mV) | Spread (mV) | Drain currents, cells 1 to 4 (mA) |
-|---|---|---|---|
-| tt_27 | 1.825, 2.196, 2.017, 1.287 | 0.909 | 2.510, 2.499, 2.504, 2.526 |
-| ff_85 | 2.104, 2.531, 2.325, 1.484 | 1.047 | 2.893, 2.880, 2.886, 2.912 |
+| Corner | Source nodes, cells 1 to 4 (mV) | Spread (mV) | Drain currents, cells 1 to 4 (mA) | Gate path (ohm) |
+|---|---|---|---|---|
+| tt_27 | 0.822, 0.822, 0.822, 0.809 | 0.012 | 2.548, 2.548, 2.548, 2.548 | 1.906 |
+| ss_m40 | 0.518, 0.518, 0.518, 0.510 | 0.008 | 2.079, 2.079, 2.079, 2.079 | 2.149 |
+| ff_85 | 1.133, 1.133, 1.133, 1.116 | 0.017 | 2.934, 2.934, 2.934, 2.935 | 1.596 |
+| ss_85 | 1.027, 1.027, 1.027, 1.012 | 0.015 | 2.660, 2.660, 2.660, 2.661 | 2.568 |
+| ff_m40 | 0.569, 0.569, 0.569, 0.560 | 0.009 | 2.285, 2.285, 2.285, 2.285 | 1.334 |
 
-Schematic bias chain at code 15 and the cells of da_core, on the VSS network of benches/vss_spread.spice (in ohm: rsource 0.306, rsouth 0.088, rspine 0.222, rnorth 0.252). The idle point is taken at the end of a transient.
+Schematic bias chain at code 15 and the cells of da_core, on the VSS network of benches/vss_spread.spice (in ohm: rsource 0.306, rsouth 0.033, rspine 0.204, rnorth 0.018), each cell behind the gate estimate of circuit/route_estimate.spice. The idle point is taken at the end of a transient. The gate path is that estimate at each corner's own resistance corner and temperature.
 
-| Run | rgate_cell (ohm) | Ripple (dB) | S21 minimum (dB) | S11 maximum (dB) | Code |
+| Run | gate_estimate_scale | Ripple (dB) | S21 minimum (dB) | S11 maximum (dB) | Code |
 |---|---|---|---|---|---|
-| estimate | 2.35 | 1.680 | 6.150 | -10.407 | 10 |
-| doubled | 4.7 | 1.790 | 6.037 | -10.418 | 10 |
+| estimate | 1 | 1.692 | 6.559 | -10.418 | 10 |
+| doubled | 2 | 1.813 | 6.435 | -10.430 | 10 |
 
-Doubling rgate_cell moves the ripple at ss_85 by +0.110 dB. da_core is extracted and the bias blocks are schematic, and each run is at its own trimmed code.
+Doubling every gate estimate moves the ripple at ss_85 by +0.121 dB. da_core is extracted and the bias blocks are schematic, and each run is at its own trimmed code.
 
-This table was made on the redrawn core (commit 0f6101c). The four sources sit within 1.05 mV of each other at code 15 (ff_85), against the 5 mV budget, and the cells' currents differ by at most 1.1 %. Doubling the gate estimate to 4.7 Ω raises the ripple at ss_85 by 0.11 dB, to 1.79 dB, above the 1.7 dB budget but within the locked 2 dB. A gate estimate off by a factor of two would therefore leave about 0.2 dB of the ripple's margin to the limit.
+
+The four sources sit within 0.017 mV of each other at code 15 (ff_85), against the 5 mV budget, and the cells' currents differ by about 0.02 %. That assumes each of the 14 VSS pins is on the board's ground, and the network's resistances are the table's nominal ones with the metals' temperature coefficient. With one pin in the north-west corner, as the core was pinned before, the review measured 3.34 mV and 3.5 % at ff_85 on the previous core (R36 of the review table). The gate estimate runs from 1.33 Ω (ff_m40) to 2.57 Ω (ss_85), against the table's 1.94 Ω nominal and 2.48 Ω at the high corner at room temperature. Doubling every gate estimate raises the ripple at ss_85 by 0.12 dB, to 1.81 dB, above the 1.7 dB budget but within the locked 2 dB.
+
+## Ripple one code off the trim
+
+Mismatch can leave a part one code away from the code that its corner keeps. `make ripple` runs the sparams bench at the five corners, and again at ss_85 and ff_m40 with the applied code moved one below and one above the kept one (the trim search's parameter trim_offset, 0 in every signed-off bench).
+
+| Corner | Offset | Code | S21 ripple (dB) | S21 minimum (dB) | Budgets |
+|---|---|---|---|---|---|
+| tt_27 | 0 | 8 | 0.33 | 6.55 | met |
+| ss_m40 | 0 | 9 | 1.36 | 6.28 | met |
+| ff_85 | 0 | 8 | 1.16 | 6.28 | met |
+| ss_85 | -1 | 9 | 1.74 | 5.97 | missed: s21_ripple_db 1.74 above 1.7 |
+| ss_85 | 0 | 10 | 1.69 | 6.56 | met |
+| ss_85 | +1 | 11 | 1.65 | 7.08 | met |
+| ff_m40 | -1 | 7 | 1.61 | 5.62 | missed: s21_min_db 5.62 below 5.8 |
+| ff_m40 | 0 | 8 | 1.63 | 6.15 | met |
+| ff_m40 | +1 | 9 | 1.65 | 6.78 | met |
+
+S21 from 0.5 to 3.5 GHz, da_core extracted, the bias blocks schematic. Offset 0 is the code that each run's trim search kept, and the offsets move the applied code from it.
+Largest ripple: 1.74 dB at ss_85, code 9 (offset -1).
+Lowest minimum: 5.62 dB at ff_m40, code 7 (offset -1).
+
+At the kept codes the ripple meets the architecture's 1.7 dB budget at every corner, by 0.01 dB at ss_85. One code below the kept one, ss_85 reaches 1.74 dB and ff_m40 falls to 5.62 dB at its minimum, under the 5.8 dB budget, and both stay within the locked rows. The gate estimate here leaves out the channel's own input resistance, which the band's re-centring is to add.
+
+## Replica against a cell
+
+`make replica` reads one cell's drain current and the replica's (the current into IG) at each corner's trimmed code. The extracted core has no device names to probe, so benches/replica.spice places a second bias chain and core on the same trim pins beside the trimmed amplifier, with its gate taps on GT and its drains on VDD as the lines and choke leave them at DC, and reads the currents through sense sources. The drain-source voltages come from the schematic (benches/replica_vds.spice), where the devices can be probed.
+
+| Corner | Code | Cell (mA) | Replica (mA) | Ratio | VGB (V) | VCAS (V) |
+|---|---|---|---|---|---|---|
+| tt_27 | 8 | 1.488 | 0.356 | 4.18 | 0.794 | 1.102 |
+| ss_m40 | 9 | 1.334 | 0.322 | 4.15 | 0.862 | 1.095 |
+| ff_85 | 8 | 1.733 | 0.410 | 4.23 | 0.747 | 1.129 |
+| ss_85 | 10 | 1.869 | 0.455 | 4.11 | 0.814 | 1.221 |
+| ff_m40 | 8 | 1.340 | 0.314 | 4.27 | 0.790 | 1.033 |
+
+| Corner (schematic) | Code | Cell cascode VDS (V) | Replica cascode VDS (V) | Cell bottom VDS (V) | Replica bottom VDS (V) |
+|---|---|---|---|---|---|
+| tt_27 | 7 | 1.417 | 0.519 | 0.305 | 0.268 |
+| ss_m40 | 8 | 1.392 | 0.634 | 0.240 | 0.213 |
+| ff_85 | 7 | 1.438 | 0.425 | 0.372 | 0.321 |
+| ss_85 | 8 | 1.258 | 0.468 | 0.355 | 0.322 |
+| ff_m40 | 7 | 1.571 | 0.571 | 0.260 | 0.221 |
+
+A cell carries 4.11 to 4.27 times the replica's current, not the 4 of their sizes. The replica's cascode drain is closed onto VGB, so the cascode runs at 0.42 to 0.63 V where the cells' runs at 1.26 to 1.57 V, and its drain-induced barrier lowering holds the replica's middle node 27 to 51 mV below the cells'. The trim takes up the difference. The schematic trims one or two codes lower than the extraction, because its cells are single devices of w=160 and nf=80, which the kit's width-dependent threshold shift treats differently from the drawn 2 µm fingers.
 
 ## Cases that miss a row
 
-No record above misses a locked or project row, and no crossing misses a budget. The fixed-code drift record now stays within the trim window at every temperature at 1.8 V, but the supply range and the in-band minimum of a held part are not recorded yet (R17). The review table (doc/design_review.rst, R11, R14 and R31) lists what is left: the ripple at ss_85 and ff_m40 sits within 0.02 dB of the 1.7 dB budget on the extracted core with the estimated gate resistance, and the wake-up budget with 220 pF of coupling is discussed under wake-up, from a record made before the redraw.
+No record above misses a locked or project row, and no crossing misses a budget. A part one code below its kept code misses the architecture's ripple budget at ss_85 (1.74 dB) and its S21 minimum budget at ff_m40 (5.62 dB), within the locked rows (Ripple one code off the trim). The fixed-code drift record stays within the trim window at every temperature at 1.8 V, but the supply range and the in-band minimum of a held part are not recorded yet (R17). The wake-up budget with 220 pF of coupling is not met (Wake-up and the input coupling capacitor).
