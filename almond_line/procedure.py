@@ -32,7 +32,7 @@ The input level of -30 dBm is 18 dB below the specification's least input P1dB
 (-12 dBm), so the part is measured in small signal, as the benches simulate it,
 while its output (about -23 dBm) stays far above the analyser's noise floor. The
 wake bench drives the same level in transient, and its tone gain agrees with S21
-from the AC search within 0.04 dB at the five corners (signoff run, extracted)."""
+from the AC search within 0.05 dB at the five corners (signoff run, extracted)."""
 
 STEPS = f"""\
   1. Apply VDD with PD low and TRIM[3:0] at 0, and wait 1 us for the bias to settle.
