@@ -65,13 +65,13 @@ The plan was reviewed before design work (R1 to R10), the first whole amplifier 
    * - R11
      - The passive corners tilt the band: ripple 2.15 dB at ss_85, and S21 down to 5.74 dB at 0.6 GHz at ff_85, with 0.12 dB of ripple margin left at ss_m40
      - high
-     - The lines are centred over the five corners by the nodal model in ``make lines``, with the stagger held at 0.7: 73 and 70 Ω lines at 12.4 and 8.7 GHz, whose gate line is mostly cell and wiring capacitance, 63 and 64 Ω terminations, and the VGB decap (15.5 pF) and drain block (38.4 pF) as part of the low-band termination. The architecture's S11 and S22 budget of −12 dB was traded for −10 dB to do it. On the redrawn core the spirals were raised to 2.055 and 2.701 nH (78 and 72 Ω, 12.0 and 8.5 GHz) to re-centre the band with the cells' gate resistance. Ripple is at most 1.69 dB (ff_m40, 1.68 dB at ss_85) and S21 at least 5.95 dB (ff_m40) on the extracted core, so both keep 0.3 dB or more to the locked limits (doc/failures.md, Band tilt at the passive corners and Band tilted by the redrawn cells). The schematic of da_core carries no in-core wiring and is not the sign-off netlist
+     - The lines are centred over the five corners by the nodal model in ``make lines``, with the stagger held at 0.7: 73 and 70 Ω lines at 12.4 and 8.7 GHz, whose gate line is mostly cell and wiring capacitance, 63 and 64 Ω terminations, and the VGB decap (15.5 pF) and drain block (38.4 pF) as part of the low-band termination. The architecture's S11 and S22 budget of −12 dB was traded for −10 dB to do it. On the redrawn core the spirals were raised to 2.055 and 2.701 nH (78 and 72 Ω, 12.0 and 8.5 GHz) to re-centre the band with the cells' gate resistance. With the replica and stack drawn into the core and the gate estimated at each resistance corner, the ripple is at most 1.69 dB (ss_85, 1.63 dB at ff_m40) and S21 at least 6.15 dB (ff_m40) on the extracted core, so both keep 0.3 dB or more to the locked limits (doc/failures.md, Band tilt at the passive corners and Band tilted by the redrawn cells). The schematic of da_core carries no in-core wiring and is not the sign-off netlist
      - sparams bench at the five corners on the extracted core; ``make crossings``; doc/plots/stagger.png shows the model at both passive extremes
    * - R12
      - ff_m40 trims at code 0, and mismatch samples there reach 8.20 dB at code 0
      - high
-     - res_generic_nd reference resistor, a larger PMOS mirror and a quarter-cell replica (sigma of S21 at code 0 from 0.45 to 0.30 dB), and a two-segment DAC with half-unit bases, whose largest step over the mismatch samples is 0.72 dB on the redrawn core. The five corners trim at codes 6 to 10
-     - trim bench at the five corners and 20 samples at tt_27 in CI; ``make mismatch`` at ff_m40 and ss_85 (codes 5 to 7 and 10 to 11, largest step 0.72 dB)
+     - res_generic_nd reference resistor, a larger PMOS mirror and a quarter-cell replica (sigma of S21 at code 0 from 0.45 to 0.30 dB), and a two-segment DAC with half-unit bases, whose largest step over the mismatch samples is 0.68 dB on the present core. The five corners trim at codes 8 to 10
+     - trim bench at the five corners and 20 samples at tt_27 in CI; ``make mismatch`` at ff_m40 and ss_85 (codes 6 to 8 and 9 to 10, largest step 0.68 dB)
    * - R13
      - RF_OUT rises 57.6 to 68.3 mV above VDD at PD entry
      - medium
@@ -95,7 +95,7 @@ The plan was reviewed before design work (R1 to R10), the first whole amplifier 
    * - R17
      - A part trimmed at 27 °C keeps its code at every temperature. With ff transistors and low passives at 1.8 V it trims to code 7 and 6.74 dB, then falls to 6.09 dB at 85 °C, outside 6.25 to 7.75 dB, and rises to 7.56 dB at −40 °C. Typical parts stay within 6.59 to 7.25 dB and ss parts with high passives within 7.15 to 7.29 dB
      - high
-     - No bias change yet. The redrawn cells of 2 µm fingers drift much less, because the kit models their gm per current differently, and at 1.8 V the three parts now stay within 6.62 to 7.04 dB from −40 to 85 °C (the ff part falls 0.27 dB). The supply range and the in-band minimum of a held part are not covered, so the finding stays open. The trim procedure rejects a part that keeps code 0 or 15, whose S21 at 27 °C need not be near 7 dB
+     - No bias change yet. The redrawn cells of 2 µm fingers drift much less, because the kit models their gm per current differently, and at 1.8 V the three parts now stay within 6.69 to 7.18 dB from −40 to 85 °C (the ff part falls 0.21 dB). The supply range and the in-band minimum of a held part are not covered, so the finding stays open. The trim procedure rejects a part that keeps code 0 or 15, whose S21 at 27 °C need not be near 7 dB
      - ``make drift`` at 27 °C, then −40, 0, 27, 55 and 85 °C at the held code, on the extracted core (Corners and crossings, Fixed-code drift over temperature)
    * - R18
      - At PD release VGB overshoots to 1.26 V (ff_85) to 1.54 V (ss_m40) 62 to 107 ns after the edge, then settles. IG charges the VGB decap while VCAS is still low, so the replica's cascode is off and cannot hold VGB
@@ -110,12 +110,12 @@ The plan was reviewed before design work (R1 to R10), the first whole amplifier 
    * - R20
      - All four cells return their current through one 1.2 µm metal1 rail and single via1 cuts to one VSS pin, about 22 Ω in all. With these resistances a DC run gave 0.42 to 0.56 mA a cell against 1.30 mA, and each via1 carried 4.5 to 4.9 times its limit
      - high
-     - Each cell's sources rise through via2 arrays to a 3.4 µm metal3 bar that enters the west VSS spine (0.31 Ω at 5.4 mA). Two spines of 8 µm of metal3 and metal4 joined by via3 arrays, and a metal2 and metal3 rail over every cell, form the grid, with VSS pins at the four corners of the core
+     - Each cell's sources rise through via2 arrays to a 3.4 µm metal3 bar that enters the west VSS spine (0.31 Ω at 5.4 mA). Two spines of 8 µm of metal3 and metal4 joined by via3 arrays, and a metal2 and metal3 rail over every cell, form the grid, with VSS pins at the four corners of the core, and since R36 at every rail end, the replica's strip and the south edge
      - the resistance table of ``make layout`` (datasheet, Layout), and ``make estimates``, whose DC run of the four cells at code 15 gives the source spread (doc/corners.md, Hand estimates of resistance)
    * - R21
      - Each cell's gate sits behind about 36 Ω of route, contacts and 10 µm poly fingers that no netlist holds. With 36 Ω added, the ripple at ss_85 rose from 1.68 to 3.21 dB and the minimum fell to 5.31 dB
      - high
-     - 80 fingers of 2 µm, contacted at both ends, with via1 strips to two metal2 gate buses and a 3.8 µm metal1 and metal2 route from the pin: 2.35 Ω a cell, carried as rgate_cell in circuit/almond_line.spice, so that every row sees it. The lines were re-centred with it (doc/failures.md, Band tilted by the redrawn cells)
+     - 80 fingers of 2 µm, contacted at both ends, with via1 strips to two metal2 gate buses and a 3.8 µm metal1 and metal2 route from the pin, carried as the gate estimate of circuit/route_estimate.spice, so that every row sees it (see R35 for its present form). The lines were re-centred with it (doc/failures.md, Band tilted by the redrawn cells)
      - sparams and noise at the five corners in CI, with the estimate; ``make estimates`` runs ss_85 with twice the estimate
    * - R22
      - RG and RD reach their decap and DC block through single via2 and via3 cuts, about 12 Ω on RG's 63 Ω and 9 Ω on RD's 64 Ω, and the pads hang on single cuts too

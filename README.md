@@ -1,6 +1,6 @@
 # almond-line
 
-almond-line is a four-stage distributed amplifier hard macro for the receive front end of an ultra-wideband radio on SKY130. It gives 7 dB of trimmed, flat gain from 0.5 to 3.5 GHz between 50 Ω ports, ahead of an on-chip mixer, with a power-down pin, a defined wake-up and a 4-bit bias trim. Four nfet_01v8 cascode cells sit between an artificial gate line and an artificial drain line. The drain line's cutoff (8.5 GHz) is staggered to about 0.7 of the gate line's (12.0 GHz), so that the gain stays flat to the band edge instead of peaking near cutoff. The lines (78 and 72 Ω) and their terminations are centred between the kit's two passive extremes, because res_high_po and cap_mim_m3_1 move together and tilt the band. A constant-gm reference, a two-segment PMOS current DAC and a diode replica set the cells' current, and the trim code removes the spread of process, supply, temperature and mismatch. The core (da_core) is drawn in Magic and every row is simulated on its extraction. The extraction holds capacitance only, so the layout is drawn to keep resistance out of every route, and the resistance that remains in each cell's gate (2.35 Ω) is a hand estimate in the top-level netlist.
+almond-line is a four-stage distributed amplifier hard macro for the receive front end of an ultra-wideband radio on SKY130. It gives 7 dB of trimmed, flat gain from 0.5 to 3.5 GHz between 50 Ω ports, ahead of an on-chip mixer, with a power-down pin, a defined wake-up and a 4-bit bias trim. Four nfet_01v8 cascode cells sit between an artificial gate line and an artificial drain line. The drain line's cutoff (8.5 GHz) is staggered to about 0.7 of the gate line's (12.0 GHz), so that the gain stays flat to the band edge instead of peaking near cutoff. The lines (78 and 72 Ω) and their terminations are centred between the kit's two passive extremes, because res_high_po and cap_mim_m3_1 move together and tilt the band. A constant-gm reference, a two-segment PMOS current DAC and a diode replica set the cells' current, and the trim code removes the spread of process, supply, temperature and mismatch. The core (da_core), which holds the cells, the replica and the cascode stack, is drawn in Magic and every row is simulated on its extraction. The extraction holds capacitance only, so the layout is drawn to keep resistance out of every route. Each cell's gate path, the one route above 1 Ω at the kit's high-resistance corner, is carried in the top-level netlist as resistors built from the kit's own corner parameters (1.9 Ω at tt_27, 2.6 Ω at ss_85).
 
 ```
  RF_IN ─┬─ Lg/2 ─ G1 ─ Lg ─ G2 ─ Lg ─ G3 ─ Lg ─ G4 ─ Lg/2 ─ GT ── RG ── VGB
@@ -11,40 +11,54 @@ almond-line is a four-stage distributed amplifier hard macro for the receive fro
  │                                                          │
  RD + DC block ── VSS                                       └─ to the mixer
 
- PD, TRIM[3:0] ── bias_ref ── trim_dac ──┬─ IG ── gate_bias ──── VGB
-                                          └─ IC ── cascode_bias ─ VCAS
+ PD, TRIM[3:0] ── bias_ref ── trim_dac ──┬─ IG ── replica (in da_core) ── VGB
+                                          └─ IC ── stack (in da_core) ──── VCAS
 ```
 
 ## Results
 
-Every figure is from `signoff run signoff/almond_line.toml` on commit 0f6101c, whose circuit is the one on this tree, at the trimmed code that each bench finds itself. In this run da_core is the netlist that Magic extracts from build/layout/da_core.gds, each gate tap carries the estimated resistance rgate_cell of circuit/almond_line.spice, and the bias blocks are their schematics. The run ended with every row met (17 of 17).
+Every figure is from `signoff run signoff/almond_line.toml` on commit 4cb161f, whose circuit (last changed in 98f06f9) is the one on this tree, at the trimmed code that each bench finds itself. The run ended SIGNOFF PASS, with every row met (17 of 17) and both planted circuit faults caught. The views behind the figures are these:
+
+| Block | View in the run |
+|---|---|
+| da_core (cells, replica, stack, pads, terminations, decaps, PD switches) | extracted from build/layout/da_core.gds, capacitance only, with its parallel fingers merged (build/pex/da_core.spice) |
+| each cell's gate path | the hand estimate of circuit/route_estimate.spice, at each run's resistance corner and temperature |
+| bias_ref, trim_dac | schematic |
+| line inductors | L with a fixed series R (Q 8 at 3 GHz), as the specification sets them |
+| routes between the blocks | estimated wire loads of circuit/almond_line.spice |
+| Verilog-A model | its own parameters, taken by the model bench from the blocks above at the same corner and code |
 
 | Row | Limit | tt_27 | ss_m40 | ff_85 | ss_85 | ff_m40 |
 |---|---|---|---|---|---|---|
-| Trimmed code | | 8 | 10 | 7 | 10 | 6 |
-| S21 at 2 GHz after trim | 6.25 to 7.75 dB | 6.89 | 6.85 | 7.13 | 6.81 | 7.05 |
-| S21 minimum, 0.5 to 3.5 GHz | at least 5.5 dB | 6.62 | 6.27 | 6.30 | 6.15 | 5.95 |
-| S21 ripple, 0.5 to 3.5 GHz | at most 2 dB | 0.28 | 1.33 | 1.23 | 1.68 | 1.69 |
-| S11 maximum in band | at most −7 dB | −11.8 | −10.9 | −10.5 | −10.4 | −10.0 |
-| S22 maximum in band | at most −7 dB | −12.5 | −11.8 | −10.6 | −11.3 | −10.1 |
-| Noise figure at 2 GHz | at most 7.5 dB | 5.24 | 4.32 | 5.90 | 5.75 | 4.52 |
-| Rollett K, 0.1 to 10 GHz | above 1 | 20 | 25 | 14 | 24 | 15 |
-| \|Δ\|, 0.1 to 10 GHz | below 1 | 0.11 | 0.12 | 0.10 | 0.13 | 0.10 |
-| Wake-up (ns) | at most 500 ns | 176 | 192 | 158 | 168 | 199 |
-| Tone gain in transient | at least 5.5 dB | 6.90 | 6.90 | 7.12 | 6.83 | 7.05 |
-| VGB above its final value after wake-up (mV) | printed | 0.87 | 0.72 | 0.99 | 1.82 | 0.85 |
-| Supply current above its final value after wake-up (%) | printed | 0.05 | 0.04 | 0.04 | 0.29 | 0.00 |
+| Trimmed code | | 8 | 9 | 8 | 10 | 8 |
+| S21 at 2 GHz after trim | 6.25 to 7.75 dB | 6.85 | 6.88 | 7.09 | 7.23 | 7.22 |
+| S21 minimum, 0.5 to 3.5 GHz | at least 5.5 dB | 6.55 | 6.28 | 6.28 | 6.56 | 6.15 |
+| S21 ripple, 0.5 to 3.5 GHz | at most 2 dB | 0.33 | 1.36 | 1.16 | 1.69 | 1.63 |
+| S11 maximum in band | at most −7 dB | −11.9 | −10.9 | −10.5 | −10.4 | −10.1 |
+| S22 maximum in band | at most −7 dB | −12.6 | −11.9 | −10.8 | −11.4 | −10.3 |
+| Noise figure at 2 GHz | at most 7.5 dB | 5.22 | 4.30 | 5.85 | 5.63 | 4.43 |
+| Rollett K, 0.1 to 10 GHz | above 1 | 19 | 22 | 15 | 21 | 15 |
+| \|Δ\|, 0.1 to 10 GHz | below 1 | 0.12 | 0.12 | 0.11 | 0.12 | 0.11 |
+| Wake-up (ns) | at most 500 ns | 176 | 209 | 147 | 169 | 173 |
+| Tone gain in transient | at least 5.5 dB | 6.87 | 6.93 | 7.09 | 7.24 | 7.22 |
+| VGB above its final value after wake-up (mV) | printed | 0.94 | 0.72 | 1.17 | 2.03 | 0.86 |
+| Supply current above its final value after wake-up (%) | printed | 0.07 | 0.04 | 0.09 | 0.33 | 0.00 |
+| Supply current, drawn from VDD (mA) | printed | 6.70 | 5.98 | 7.79 | 8.37 | 6.02 |
 | Supply power (mW) | at most 50 mW at tt_27 | 12.1 |  |  |  |  |
-| Power-down current, stretch (µA) | at most 5 µA at ff_85 |  |  | 0.32 |  |  |
-| Bias start-up current (µA) | at least 10 µA | 668 | 545 | 769 | 706 | 589 |
+| Power-down current, stretch (µA) | at most 5 µA at ff_85 |  |  | 0.31 |  |  |
+| Bias start-up current (µA) | at least 10 µA | 668 | 545 | 770 | 706 | 589 |
 | Cascode drain to gate at PD entry (V) | at most 1.95 V | 1.80 | 1.70 | 1.90 | 1.69 | 1.90 |
-| RF_OUT above VDD at PD entry (mV) | at most 50 mV | 9.2 | 9.7 | 9.0 | 7.2 | 19.1 |
-| Model S21 error at 2 GHz (dB) | at most 0.5 dB | 0.022 | 0.002 | 0.002 | 0.003 | 0.002 |
-| Input P1dB at 2 GHz on the model, stretch (dBm) | at least −12 dBm | −1.2 | −2.6 | 0.4 | −1.3 | −1.2 |
+| RF_OUT above VDD at PD entry (mV) | at most 50 mV | 9.2 | 9.5 | 9.0 | 7.6 | 19.2 |
+| Model S21 error at 2 GHz (dB) | at most 0.5 dB | 0.018 | 0.034 | 0.010 | 0.038 | 0.011 |
+| Input P1dB at 2 GHz on the model, stretch (dBm) | at least −12 dBm | −1.2 | −3.8 | 1.2 | −2.2 | −0.3 |
 
-S21 at 2 GHz after trim over 20 fixed-seed mismatch samples at tt_27 is 6.69 to 7.31 dB, against 6.25 to 7.75 dB. `build/signoff/almond_line/spec/table.md` holds every figure of the run. The two model rows compare the Verilog-A model (model/almond_line.va), whose parameters the model bench extracts from the extracted core and the bias blocks at the same corner and code, with the transistors. Note that signoff labels these figures "on the schematic", because the bias blocks are simulated as their schematics, while da_core is its extraction. The ripple at the two passive extremes (1.68 dB at ss_85 and 1.69 dB at ff_m40) is within the architecture's 1.7 dB budget by about 0.01 dB (doc/failures.md, Band tilted by the redrawn cells).
+S21 at 2 GHz after trim over 20 fixed-seed mismatch samples at tt_27 is 6.69 to 7.31 dB, against 6.25 to 7.75 dB. `build/signoff/almond_line/spec/table.md` holds every figure of the run. Note that signoff labels these figures "on the schematic", because bias_ref and trim_dac are simulated as their schematics. The ripple at ss_85 (1.69 dB) is within the architecture's 1.7 dB budget by 0.01 dB, and one code below the kept code it reaches 1.74 dB (`make ripple`, doc/corners.md). The channel's own input resistance is not in the gate estimate yet.
 
-doc/datasheet.md carries the same figures with their margins, the model, the trim procedure, the drift of a trimmed part over temperature and the layout's resistance table. Note that a fast part with low passives, trimmed at 27 °C and held at its code, leaves the trim window at 85 °C (`make drift`), which the design review keeps open as R17. The drawn core passes `signoff run signoff/da_core.toml` (DRC, LVS, extraction, its area of 79,985 µm² and the stagger of its line nodes), and the records made outside CI are in doc/corners.md.
+The merged extraction keeps each finger's drawn width and carries the finger count in the instance's m and in the kit's mult. A single device of the schematic's w=160 and nf=80 would not reproduce the drawn fingers, because the kit's threshold shift at its corners scales with each instance's own width, and its mismatch with l·w·mult. On the five corners the merged netlist gives the finger-by-finger extraction's figures to within 1e-5 dB (doc/failures.md, Merged fingers of the total width).
+
+doc/datasheet.md carries the same figures with their margins, the model, the trim procedure, the drift of a trimmed part over temperature and the layout's resistance table. A part trimmed at 27 °C and 1.8 V and held at its code stays within 6.69 to 7.18 dB from −40 to 85 °C at 1.8 V for tt, ss and ff transistors with their passives (`make drift`), but the supply range is not covered by that record (R17). The drawn core passes `signoff run signoff/da_core.toml` (DRC, LVS, extraction, its area of 89,235 µm² and the stagger of its line nodes), and the records made outside CI are in doc/corners.md.
+
+CI (`bash .ci/run`) runs the tests, draws and extracts the core, and signs off both configurations. The sign-off run above took 2 minutes on 8 cores (spec check 71 s, faults 46 s). On fewer cores it takes longer in proportion.
 
 ## Set-up
 
@@ -71,15 +85,17 @@ The first command builds the Python environment and writes the S-parameters of t
 | `layout` | da_core drawn by layout/da_core.tcl in batch Magic, written to build/layout/da_core.gds, with the MIM area of every capacitor, the core size, and the resistance and current density of every route checked against the architecture's budgets |
 | `layout-plot` | doc/plots/da_core_layout.png, drawn from the GDS with KLayout, with the ports, the floorplan's blocks and a scale |
 | `drc`, `lvs` | the layout, then that check of signoff/da_core.toml |
-| `pex` | the layout, then build/extracted/da_core.spice, the netlist that every row simulates |
+| `pex` | the layout, then build/pex/da_core.spice, the merged extraction that every row simulates (almond_line/extraction.py over a flat Magic extraction), and signoff's own build/extracted/da_core.spice beside it |
 | `crossings` | each block's shortest bench at the six crossings of benches/crossings.toml, outside CI |
 | `mismatch` | the trim bench with 20 mismatch samples at ff_m40 and ss_85, outside CI |
 | `headroom-corners` | `make headroom` at the five corners, outside CI |
-| `wake-coupling` | wake-up with 47 pF, 220 pF and 1 nF of input coupling at the five corners, and the largest capacitor that meets 500 ns, outside CI (65 minutes on the core before its redraw, not run since) |
+| `wake-coupling` | wake-up with 47 pF, 220 pF and 1 nF of input coupling at the five corners, and the largest capacitor that meets 500 ns, outside CI (25 minutes) |
 | `drift` | a part trimmed at 27 °C held at its code from −40 to 85 °C, for tt, ss and ff transistors with their passives, outside CI |
-| `estimates` | the source nodes and drain currents of the four cells at code 15 on the VSS network of benches/vss_spread.spice at tt_27 and ff_85, then the ripple at ss_85 with the gate estimate rgate_cell of circuit/almond_line.spice and with twice it, outside CI |
-| `linearity` | input P1dB at 2 GHz of the model and of the trimmed transistors at the five corners, outside CI (about 56 minutes on the redrawn core) |
-| `plots` | the datasheet's plots in doc/plots, from their own runs at the five corners (about 30 minutes) |
+| `estimates` | the source nodes and drain currents of the four cells at code 15 on the drawn VSS network with every VSS pin (benches/vss_spread.spice), and the gate estimate of circuit/route_estimate.spice, at the five corners, then the ripple at ss_85 with the gate estimate and with twice it, outside CI |
+| `ripple` | S21's ripple and minimum at the five corners' kept codes, and one code below and above it at ss_85 and ff_m40, outside CI |
+| `replica` | a cell's current against the replica's at the five corners' trimmed codes on the extracted core, then the devices' drain-source voltages on the schematic, outside CI |
+| `linearity` | input P1dB at 2 GHz of the model and of the trimmed transistors at the five corners, outside CI (about 10 minutes) |
+| `plots` | the datasheet's plots in doc/plots, from their own runs at the five corners (about 3 minutes) |
 | `datasheet-table` | the datasheet's table of every row, from the last `signoff run` |
 | `test` | the Python tests |
 | `check` | the tests, the layout, then `signoff run` on every configuration, then the pending list |

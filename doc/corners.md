@@ -132,7 +132,7 @@ The figures are wake_ns in ns, each at the corner's own trimmed code, and "over"
 | 5 | 134pF | 490 | yes |
 | 6 | 141pF | 512 | no |
 
-With the bench's 47 pF the core wakes within 146 to 209 ns. With 220 pF every corner misses 500 ns (555 to 767 ns), so the architecture's budget of 500 ns with 220 pF (Budgets) is not met, and 1 nF takes 2.4 to 3.3 µs. ss_m40 is now the worst corner, because the corners trim closer together and its cold, slow bias settles slowest. The largest coupling capacitor that meets 500 ns is 134 pF (141 pF takes 512 ns). On the previous core the worst corner was ff_m40, at code 6, and the figure was 128 pF. A fast charge of VGB at release is not built.
+With the bench's 47 pF the core wakes within 146 to 209 ns. With 220 pF every corner misses 500 ns (555 to 767 ns), so the architecture's budget of 500 ns with 220 pF (Budgets) is not met, and 1 nF takes 2.4 to 3.3 µs. ss_m40 is now the worst corner, because the corners trim closer together and its VGB is the highest (0.86 V), so IG must put the most charge on the capacitor. The largest coupling capacitor that meets 500 ns is 134 pF (141 pF takes 512 ns). On the previous core the worst corner was ff_m40, at code 6, and the figure was 128 pF. A fast charge of VGB at release is not built.
 
 ## Fixed-code drift over temperature
 

@@ -4,7 +4,7 @@ almond-line is a four-stage distributed amplifier hard macro on SKY130. It gives
 
 The macro needs three parts on your board: a 100 nH bias choke from VDD to RF_OUT, which carries the drain current of the cells, and a coupling capacitor at each RF port.
 
-Every figure here comes from the extracted layout. In these runs da_core is simulated as the netlist that Magic extracts from the drawn core, and the bias blocks (bias_ref, trim_dac, gate_bias and cascode_bias) as their schematics. Every figure is at the trimmed code that each testbench finds for itself at its corner.
+Every figure here names the run that made it. In these runs da_core, which holds the cells, the replica and the cascode stack, is simulated as the netlist extracted from the drawn core (capacitance only, with its parallel fingers merged), each cell's gate path as the hand estimate of circuit/route_estimate.spice, bias_ref and trim_dac as their schematics, and the line inductors as L with a fixed series R. The routes between the blocks carry estimated wire loads. Every figure is at the trimmed code that each testbench finds for itself at its corner. The sign-off figures come from `signoff run signoff/almond_line.toml` on commit 4cb161f, whose circuit is the one on this tree.
 
 ## Pins
 
@@ -27,16 +27,16 @@ The self-biased reference starts by itself on a slow supply ramp with PD low. Th
 
 ## Power-down and wake-up
 
-When PD is asserted, the reference is cut, its mirror gate is pulled to VDD and its start-up is disabled. The DAC's unit currents fade over about 100 ns before its legs open, and VGB is discharged through a limited current before VCAS is pulled low. This slow ramp-down is deliberate, because a sudden stop of the drain current would let the off-chip choke kick RF_OUT well above VDD. With the slow ramp-down, RF_OUT rises at most 19.1 mV above VDD and the cascode drain-to-gate voltage stays at or below 1.90 V (rows rf_out_peak and vdg_max). In power-down the macro draws 0.32 µA at ff_85, against the specification's stretch limit of 5 µA (row pd_current, from the powerdown testbench, which reads the current 2 µs after PD rises).
+When PD is asserted, the reference is cut, its mirror gate is pulled to VDD and its start-up is disabled. The DAC's unit currents fade over about 100 ns before its legs open, and VGB is discharged through a limited current before VCAS is pulled low. This slow ramp-down is deliberate, because a sudden stop of the drain current would let the off-chip choke kick RF_OUT well above VDD. With the slow ramp-down, RF_OUT rises at most 19.2 mV above VDD and the cascode drain-to-gate voltage stays at or below 1.90 V (rows rf_out_peak and vdg_max). In power-down the macro draws 0.31 µA at ff_85, against the specification's stretch limit of 5 µA (row pd_current, from the powerdown testbench, which reads the current 2 µs after PD rises).
 
 When PD is released, the bias chain restarts and IG recharges the input coupling capacitor, together with the VGB decoupling capacitor, through the gate termination. The wake-up time is measured from the PD release (a 100 ps edge) until the 2 GHz output tone stays within 1 dB of its final level. The wake testbench applies a −30 dBm tone through the board's 47 pF input coupling capacitor. The table below gives the wake-up times that `signoff run signoff/almond_line.toml` measured on the extracted core.
 
 | Input coupling | tt_27 | ss_m40 | ff_85 | ss_85 | ff_m40 | Run |
 |---|---|---|---|---|---|---|
-| 47 pF | 176 ns | 192 ns | 158 ns | 168 ns | 199 ns | `signoff run signoff/almond_line.toml` |
-| 220 pF | 641 ns | 743 ns | 536 ns | 586 ns | 821 ns | `make wake-coupling`, on the core before its redraw |
+| 47 pF | 176 ns | 209 ns | 147 ns | 169 ns | 173 ns | `signoff run signoff/almond_line.toml` |
+| 220 pF | 656 ns | 767 ns | 555 ns | 566 ns | 698 ns | `make wake-coupling` |
 
-Note that the wake-up grows with the input coupling capacitor that you place on the board. ff_m40 is the slowest corner, because it trims at the lowest code and so has the smallest IG. There the wake-up grows by about 3.6 ns for each pF, and the largest input coupling capacitor that meets 500 ns is 128 pF (134 pF takes 516 ns). These figures are from `make wake-coupling` on the extracted core as it was before its redraw for resistance (commit ece837b), which runs the wake testbench with the board's capacitor set by `--at cblock_in=C` and then searches ff_m40 in six bisection steps (Corners and crossings, section Wake-up and the input coupling capacitor). The record was not run again on the redrawn core. Its wake-up with 47 pF moved by −10 to +16 ns against the earlier core's, and at ff_m40, the corner that sets the largest capacitor, it is 7 ns shorter. To keep the wake-up within 500 ns at every corner, use an input coupling capacitor of at most 128 pF. With 220 pF every corner misses 500 ns.
+Note that the wake-up grows with the input coupling capacitor that you place on the board. ss_m40 is the slowest corner, because its VGB is the highest (0.86 V against 0.75 to 0.81 V elsewhere, `make replica`), so IG must put the most charge on the capacitor. There the wake-up grows by about 3.2 ns for each pF, and the largest input coupling capacitor that meets 500 ns is 134 pF (141 pF takes 512 ns). These figures are from `make wake-coupling` on the extracted core, which runs the wake testbench with the board's capacitor set by `--at cblock_in=C` and then searches ss_m40 in six bisection steps (Corners and crossings, section Wake-up and the input coupling capacitor). To keep the wake-up within 500 ns at every corner, use an input coupling capacitor of at most 134 pF. With 220 pF every corner misses 500 ns.
 
 ## Board
 
@@ -54,29 +54,29 @@ The testbenches place the macro on the board model below, and every figure of th
 
 ## Results
 
-The table gives every row of the specification at the five corners, from `signoff run signoff/almond_line.toml` on commit 0f6101c, whose circuit is the one on this tree, followed by `make datasheet-table`, which generates the table from that run. Every row was met (17 of 17). Each gate tap carries the estimated gate resistance of the layout's resistance table (Layout, below). The worst margin is the distance from the worst figure to the nearer bound of its limit, and is positive when the row is met. The mismatch row (trim_mismatch) runs 20 fixed-seed samples at tt_27, and its cell gives their range. Stretch rows are printed and gate nothing. The two model rows (model_s21 and the stretch row p1db) come from the Verilog-A model, and every other row from the extracted core. Note that signoff's own table labels these figures "on the schematic", because the bias blocks are simulated as their schematics, while da_core is its extraction.
+The table gives every row of the specification at the five corners, from `signoff run signoff/almond_line.toml` on commit 4cb161f, whose circuit is the one on this tree, followed by `make datasheet-table`, which generates the table from that run. Every row was met (17 of 17). Each gate tap carries the gate estimate of the layout's resistance table (Layout, below) at the run's resistance corner and temperature. The worst margin is the distance from the worst figure to the nearer bound of its limit, and is positive when the row is met. The mismatch row (trim_mismatch) runs 20 fixed-seed samples at tt_27, and its cell gives their range. Stretch rows are printed and gate nothing. The two model rows (model_s21 and the stretch row p1db) come from the Verilog-A model, and every other row from the extracted core. Note that signoff's own table labels these figures "on the schematic", because bias_ref and trim_dac are simulated as their schematics, while da_core is its extraction.
 
 | Row | Limit | tt_27 | ss_m40 | ff_85 | ss_85 | ff_m40 | Worst margin |
 |---|---|---|---|---|---|---|---|
-| s21_min | at least 5.5 dB | 6.62 | 6.27 | 6.30 | 6.15 | 5.95 | 0.454 dB (ff_m40) |
-| s21_ripple | at most 2 dB | 0.278 | 1.33 | 1.23 | 1.68 | 1.69 | 0.313 dB (ff_m40) |
-| s11_max | at most −7 dB | −11.8 | −10.9 | −10.5 | −10.4 | −10.0 | 3.03 dB (ff_m40) |
-| s22_max | at most −7 dB | −12.5 | −11.8 | −10.6 | −11.3 | −10.1 | 3.05 dB (ff_m40) |
-| nf_2g | at most 7.5 dB | 5.24 | 4.32 | 5.90 | 5.75 | 4.52 | 1.60 dB (ff_85) |
-| k_min | at least 1 | 20.3 | 24.5 | 14.5 | 23.7 | 15.0 | 13.5 (ff_85) |
-| delta_max | at most 1 | 0.113 | 0.119 | 0.102 | 0.125 | 0.105 | 0.875 (ss_85) |
-| trim | 6.25 to 7.75 dB | 6.89 | 6.85 | 7.13 | 6.81 | 7.05 | 0.563 dB (ss_85) |
-| trim_mismatch | 6.25 to 7.75 dB | 6.69 to 7.31 (20 samples) |  |  |  |  | 0.439 dB (tt_27 sample 15) |
-| wake | at most 500 ns | 176 | 192 | 158 | 168 | 199 | 301 ns (ff_m40) |
-| gain_tt | at least 5.5 dB | 6.90 |  |  |  |  | 1.40 dB (tt_27) |
-| gain | at least 5.5 dB | 6.90 | 6.90 | 7.12 | 6.83 | 7.05 | 1.33 dB (ss_85) |
+| s21_min | at least 5.5 dB | 6.55 | 6.28 | 6.28 | 6.56 | 6.15 | 0.653 dB (ff_m40) |
+| s21_ripple | at most 2 dB | 0.331 | 1.36 | 1.16 | 1.69 | 1.63 | 0.308 dB (ss_85) |
+| s11_max | at most −7 dB | −11.9 | −10.9 | −10.5 | −10.4 | −10.1 | 3.06 dB (ff_m40) |
+| s22_max | at most −7 dB | −12.6 | −11.9 | −10.8 | −11.4 | −10.3 | 3.27 dB (ff_m40) |
+| nf_2g | at most 7.5 dB | 5.22 | 4.30 | 5.85 | 5.63 | 4.43 | 1.65 dB (ff_85) |
+| k_min | at least 1 | 18.9 | 22.2 | 14.7 | 20.9 | 14.6 | 13.6 (ff_m40) |
+| delta_max | at most 1 | 0.116 | 0.120 | 0.106 | 0.123 | 0.106 | 0.877 (ss_85) |
+| trim | 6.25 to 7.75 dB | 6.85 | 6.88 | 7.09 | 7.23 | 7.22 | 0.520 dB (ss_85) |
+| trim_mismatch | 6.25 to 7.75 dB | 6.69 to 7.31 (20 samples) |  |  |  |  | 0.436 dB (tt_27 sample 9) |
+| wake | at most 500 ns | 176 | 209 | 146 | 168 | 173 | 291 ns (ss_m40) |
+| gain_tt | at least 5.5 dB | 6.87 |  |  |  |  | 1.37 dB (tt_27) |
+| gain | at least 5.5 dB | 6.87 | 6.93 | 7.09 | 7.24 | 7.22 | 1.37 dB (tt_27) |
 | power | at most 50 mW | 12.1 |  |  |  |  | 37.9 mW (tt_27) |
-| startup | at least 10 uA | 668 | 545 | 769 | 706 | 589 | 535 uA (ss_m40) |
-| model_s21 | at most 0.5 dB | 0.0217 | 0.00210 | 0.00160 | 0.00310 | 0.00160 | 0.478 dB (tt_27) |
-| p1db (stretch) | at least −12 dBm | −1.25 | −2.64 | 0.441 | −1.32 | −1.20 | 9.36 dBm (ss_m40) |
-| pd_current (stretch) | at most 5 uA |  |  | 0.316 |  |  | 4.68 uA (ff_85) |
+| startup | at least 10 uA | 668 | 545 | 770 | 706 | 589 | 535 uA (ss_m40) |
+| model_s21 | at most 0.5 dB | 0.0176 | 0.0344 | 0.0100 | 0.0379 | 0.0114 | 0.462 dB (ss_85) |
+| p1db (stretch) | at least −12 dBm | −1.23 | −3.81 | 1.23 | −2.20 | −0.311 | 8.19 dBm (ss_m40) |
+| pd_current (stretch) | at most 5 uA |  |  | 0.314 |  |  | 4.69 uA (ff_85) |
 | vdg_max | at most 1.95 V | 1.80 | 1.70 | 1.90 | 1.69 | 1.90 | 0.0500 V (ff_m40) |
-| rf_out_peak | at most 50 mV | 9.18 | 9.73 | 8.98 | 7.20 | 19.1 | 30.9 mV (ff_m40) |
+| rf_out_peak | at most 50 mV | 9.17 | 9.45 | 9.02 | 7.58 | 19.2 | 30.8 mV (ff_m40) |
 
 | Row | What it measures |
 |---|---|
@@ -116,7 +116,7 @@ The −30 dBm input is 18 dB below the specification's least input P1dB (−12 d
 6. Reject the part if the kept code is 0 or 15, even inside the window. Its best code may lie outside the range, so its S21 at 27 °C need not be within half a step of 7 dB, and the drift at a held code (below) can then take it out of the window.
 7. Record the kept code with the part, and drive TRIM[3:0] with it at every temperature.
 
-The five corners keep codes 8, 10, 7, 10 and 6 (tt_27, ss_m40, ff_85, ss_85, ff_m40), and the 20 mismatch samples at tt_27 keep code 8 (15 samples) or 9 (5 samples), all from `make trim` on the extracted core. The records of `make mismatch` give codes 5 to 7 over 20 samples at ff_m40 and 10 to 11 at ss_85. No corner or sample keeps code 0 or 15, so the range has at least four codes to spare at each end.
+The five corners keep codes 8, 9, 8, 10 and 8 (tt_27, ss_m40, ff_85, ss_85, ff_m40), and the 20 mismatch samples at tt_27 keep code 7 (1 sample), 8 (16 samples) or 9 (3 samples), all from `make trim` on the extracted core. The records of `make mismatch` give codes 6 to 8 over 20 samples at ff_m40 and 9 to 10 at ss_85. No corner or sample keeps code 0 or 15, so the range has at least five codes to spare at each end. The crossing of fast transistors with high passives at 85 °C and 1.7 V trims at code 13, one code from the end of the usable range (Corners and crossings, section Crossings).
 
 ## Drift at a fixed code
 
@@ -124,11 +124,11 @@ A part keeps the code that it was trimmed to at 27 °C, while the signed-off tri
 
 | Transistors and passives | Code | −40 °C | 0 °C | 27 °C | 55 °C | 85 °C |
 |---|---|---|---|---|---|---|
-| tt, typical | 8 | 6.83 dB | 6.90 dB | 6.89 dB | 6.83 dB | 6.73 dB |
-| ss, high | 10 | 7.00 dB | 7.04 dB | 7.04 dB | 7.01 dB | 6.95 dB |
-| ff, low | 6 | 6.91 dB | 6.95 dB | 6.89 dB | 6.77 dB | 6.62 dB |
+| tt, typical | 8 | 6.79 dB | 6.86 dB | 6.85 dB | 6.79 dB | 6.69 dB |
+| ss, high | 9 | 7.03 dB | 7.00 dB | 6.97 dB | 6.91 dB | 6.82 dB |
+| ff, low | 8 | 7.08 dB | 7.18 dB | 7.16 dB | 7.08 dB | 6.95 dB |
 
-At a held code and 1.8 V, S21 at 2 GHz moves by at most 0.27 dB from its 27 °C value between −40 and 85 °C, and every part stays within 6.62 to 7.04 dB. The fast part with low passives moves most, and falls to 6.62 dB at 85 °C. The cells of 2 µm fingers drift much less than the earlier cells of 10 µm fingers, with which the same fast part fell to 6.09 dB. Only 1.8 V was run, and S21 was measured at 2 GHz alone, so the drift over the supply range and the in-band minimum of a held part are not covered here (design review, R17).
+At a held code and 1.8 V, S21 at 2 GHz moves by at most 0.21 dB from its 27 °C value between −40 and 85 °C, and every part stays within 6.69 to 7.18 dB. The fast part with low passives moves most, by 0.21 dB to 6.95 dB at 85 °C. Only 1.8 V was run, and S21 was measured at 2 GHz alone, so the drift over the supply range and the in-band minimum of a held part are not covered here (design review, R17).
 
 ## Verilog-A model
 
@@ -153,9 +153,9 @@ Every parameter comes from block simulations at the same corner and trimmed code
 | Parameters | Taken from |
 |---|---|
 | lg, ld, r_per_henry | circuit/almond_line.spice and circuit/line_inductor.spice |
-| cgs, r_gate, cgd, cds, tau_cell | admittances of the biased, extracted core at 2 GHz, less the pads and wiring |
-| lambda_0, lambda_1 | drain sweeps of the first cell at four gate levels, held to its gds from the admittances at 100 MHz |
-| i_spec, v_th, v_slope, i_max | the first cell's DC transfer over VGB ± 0.45 V, held to its current and gm at the bias |
+| cgs, r_gate, cgd, cds, tau_cell | admittances of the biased, extracted core at 2 GHz, less the pads and wiring (the top level's gate estimate is not in r_gate) |
+| lambda_0, lambda_1 | drain sweeps of the first cell at four gate levels, on the core alone with its other nodes held at the fixture's operating point, held to its gds from the admittances at 100 MHz |
+| i_spec, v_th, v_slope, i_max | the first cell's DC transfer over VGB ± 0.45 V on the core alone, held to its current and gm at the bias |
 | cpad_g, cpad_d | a lone MIM capacitor of each pad size in the same run |
 | cwire_* | the extracted core's wiring to VSS and the top level's estimated route loads |
 | rg, cvgb, g_bias, rd, cblock | fits to the admittances at the two line ends, up to 4 GHz |
@@ -168,33 +168,33 @@ The model is compared with the transistors on S21 at 2 GHz, at the same corner a
 
 | | tt_27 | ss_m40 | ff_85 | ss_85 | ff_m40 |
 |---|---|---|---|---|---|
-| Trimmed code | 8 | 10 | 7 | 10 | 6 |
-| S21 error at 2 GHz, limit 0.5 dB | 0.022 dB | 0.002 dB | 0.002 dB | 0.003 dB | 0.002 dB |
-| Input P1dB at 2 GHz, model | −1.2 dBm | −2.6 dBm | 0.4 dBm | −1.3 dBm | −1.2 dBm |
+| Trimmed code | 8 | 9 | 8 | 10 | 8 |
+| S21 error at 2 GHz, limit 0.5 dB | 0.018 dB | 0.034 dB | 0.010 dB | 0.038 dB | 0.011 dB |
+| Input P1dB at 2 GHz, model | −1.2 dBm | −3.8 dBm | 1.2 dBm | −2.2 dBm | −0.3 dBm |
 
-The specification takes P1dB on the model, because a tone sweep through the transistors is too long for every run. `make linearity` runs that sweep once at each corner outside CI (a 2 GHz tone stepped from −30 to +6 dBm through the trimmed amplifier, extracted core) and gives −2.8, −4.2, −1.0, −2.6 and −2.9 dBm at tt_27, ss_m40, ff_85, ss_85 and ff_m40. The model's P1dB is 1.3 to 1.7 dB higher than the transistors' at every corner, so subtract about 1.7 dB from the model's figure when you budget linearity. Both stay at least 7.8 dB above the specification's −12 dBm.
+The specification takes P1dB on the model, because a tone sweep through the transistors is too long for every run. `make linearity` runs that sweep once at each corner outside CI (a 2 GHz tone stepped from −30 to +6 dBm through the trimmed amplifier, extracted core) and gives −3.0, −5.6, −0.5, −3.6 and −2.3 dBm at tt_27, ss_m40, ff_85, ss_85 and ff_m40. The model's P1dB is 1.4 to 2.0 dB higher than the transistors' at every corner, so subtract about 2 dB from the model's figure when you budget linearity. Both stay at least 6.4 dB above the specification's −12 dBm.
 
-Note the model's limits. Its VGB rises smoothly to its final value. The transistors' VGB does the same on the board, where it peaks at most 1.8 mV above its final value (the wake testbench at each corner, extracted core), but in the model bench's own settling run, whose RF_IN is open, it overshoots by several hundred mV before it settles. The model's settling time is fitted to that run. The model has no noise and no temperature terms, and its drain's pull is fitted only down to 1 V below VDD.
+Note the model's limits. Its VGB rises smoothly to its final value. The transistors' VGB does the same on the board, where it peaks at most 2.0 mV above its final value (the wake testbench at each corner, extracted core), but in the model bench's own settling run, whose RF_IN is open, it overshoots by several hundred mV before it settles. The model's settling time is fitted to that run. The model has no noise and no temperature terms, and its drain's pull is fitted only down to 1 V below VDD.
 
 ## Plots
 
-`make plots` runs `signoff sim benches/datasheet.toml sparams noise noise_band trim wake model --corner tt_27,ss_m40,ff_85,ss_85,ff_m40 -j 2 --samples 0` into build/plots/runs and draws every plot below from those runs. All of them are on the extracted core, at each corner's own trimmed code, and the last also shows the model. The whole target took 30 minutes on the redrawn core, with other runs sharing the machine.
+`make plots` runs `signoff sim benches/datasheet.toml sparams noise noise_band trim wake model --corner tt_27,ss_m40,ff_85,ss_85,ff_m40 -j 2 --samples 0` into build/plots/runs and draws every plot below from those runs. All of them are on the extracted core, at each corner's own trimmed code, and the last also shows the model. The whole target took 3 minutes on 8 cores.
 
 ![S21 from 0.1 to 10 GHz](plots/sparams_s21.png)
 
-S21 stays between 5.95 dB (ff_m40) and 7.83 dB (ss_85) over the band. Below the band it rises, to 9.5 to 9.8 dB at 0.1 GHz, so your mixer sees more gain there than in the band.
+S21 stays between 6.15 dB (ff_m40) and 8.25 dB (ss_85) over the band. Below the band it rises, to 9.5 to 10.2 dB at 0.1 GHz, so your mixer sees more gain there than in the band.
 
 ![S11 from 0.1 to 10 GHz](plots/sparams_s11.png)
 
-S11 stays at or below −10.0 dB in the band, and rises to −3.3 to −3.8 dB at 0.1 GHz, below the band.
+S11 stays at or below −10.1 dB in the band, and rises to −3.4 to −3.8 dB at 0.1 GHz, below the band.
 
 ![S22 from 0.1 to 10 GHz](plots/sparams_s22.png)
 
-S22 stays at or below −10.1 dB in the band, and rises steeply above 8 GHz, near the drain line's cutoff.
+S22 stays at or below −10.3 dB in the band, and rises steeply above 8 GHz, near the drain line's cutoff.
 
 ![Noise figure from 0.5 to 3.5 GHz](plots/noise_figure.png)
 
-The noise figure is 3.7 to 6.7 dB over the band, highest at ff_85 at the low band edge. It comes from a swept copy of the noise testbench (benches/noise_band.spice) with the same noiseless source and load and the source's noise added at 290 K. At 2 GHz the sweep gives the noise testbench's own figure at every corner to within 0.0001 dB (the rings), which `make plots` checks and prints. The specification's limit of 7.5 dB applies at 2 GHz.
+The noise figure is 3.6 to 6.6 dB over the band, highest at ff_85 at the low band edge. It comes from a swept copy of the noise testbench (benches/noise_band.spice) with the same noiseless source and load and the source's noise added at 290 K. At 2 GHz the sweep gives the noise testbench's own figure at every corner to within 0.0001 dB (the rings), which `make plots` checks and prints. The specification's limit of 7.5 dB applies at 2 GHz.
 
 ![Wake-up envelope](plots/wake_envelope.png)
 
@@ -202,11 +202,11 @@ The plot gives the amplitude of the 2 GHz output tone, fitted over each period, 
 
 ![S21 at 2 GHz against the trim code](plots/trim_codes.png)
 
-S21 at 2 GHz rises with every code at every corner, by 0.34 to 0.71 dB a step, and each corner keeps the code nearest 7 dB (rings). The five corners keep codes 6 to 10, which leaves codes to spare at both ends of the range.
+S21 at 2 GHz rises with every code at every corner, by 0.33 to 0.67 dB a step, and each corner keeps the code nearest 7 dB (rings). The five corners keep codes 8 to 10, which leaves codes to spare at both ends of the range.
 
 ![S21 of the model against the transistors](plots/model_s21.png)
 
-The model (dashed) follows the transistors (solid) at each corner's kept code to within −0.14 to +0.13 dB from 0.5 to 3.5 GHz, and within 0.15 dB at 0.1 GHz. Above the band it departs from them, by 0.4 to 0.5 dB short at 5 GHz and by −1.2 to +0.5 dB at 8 GHz, near the drain line's cutoff, so use the model in the band and below it.
+The model (dashed) follows the transistors (solid) at each corner's kept code to within −0.11 to +0.18 dB from 0.5 to 3.5 GHz, and within 0.14 dB at 0.1 GHz. Above the band it departs from them, by 0.5 to 0.8 dB short at 5 GHz and by −4.3 to +1.9 dB at 8 GHz, near the drain line's cutoff, so use the model in the band and below it.
 
 ## Layout
 
