@@ -165,7 +165,7 @@ The plan was reviewed before design work (R1 to R10), the first whole amplifier 
    * - R38
      - CI took 1,118 s on 8 cores, 545 s a corner for the wake bench and 602 s for the model fault, with more benches to come
      - medium
-     - Every row simulates a merged extraction of da_core (49 devices in place of 712), in which each group of parallel fingers is one 2 µm finger with m and the kit's mult set to the finger count, so that the kit's width-dependent threshold terms and mismatch stay those of the drawn fingers. The wake record ends at 710 ns, the model bench sweeps the first cell on the core alone, and each fault reruns its own row. CI took @CI_TIME@
+     - Every row simulates a merged extraction of da_core (55 devices in place of 784), in which each group of parallel fingers is one 2 µm finger with m and the kit's mult set to the finger count, so that the kit's width-dependent threshold terms and mismatch stay those of the drawn fingers. The wake record ends at 710 ns, the model bench sweeps the first cell on the core alone, and each fault reruns its own row. The sign-off run of signoff/almond_line.toml took 2 minutes on 8 cores (spec check 71 s, faults 46 s)
      - the CI time in each closing note; tests/test_extraction.py
    * - R41
      - The kit's generic poly resistor narrows the poly by its own bias (5,128 Ω for a 3,213 Ω piece at tt_27), and neither generic model holds the contacts and vias, about 40 % of the gate
