@@ -1,6 +1,8 @@
 # Run folder writers for tests
 
 import os
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -50,4 +52,22 @@ def figures(result):
     for line in result.stdout.splitlines():
         name, value = line.split(" = ")
         values[name] = float(value)
+    return values
+
+
+def run_stand_in(folder, deck, names, pattern):
+    """Run a stand-in deck in ngspice and return {name: value or None} for each printed name.
+
+    pattern holds {name} and one group for the value.
+    """
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    path = Path(folder) / "stand_in.spice"
+    path.write_text(deck)
+    result = subprocess.run([ngspice, "-b", str(path)], cwd=folder, capture_output=True,
+                            text=True, timeout=120)
+    values = {}
+    for name in names:
+        match = re.search(pattern.format(name=name), result.stdout, re.MULTILINE)
+        values[name] = float(match.group(1)) if match else None
     return values

@@ -1,12 +1,8 @@
 # Supply figures of the sparams deck on a stand-in amplifier
 
-import re
-import shutil
-import subprocess
-
 import pytest
 
-from bench_files import ROOT
+from bench_files import ROOT, run_stand_in
 
 DECK = ROOT / "benches" / "sparams.spice"
 NAMES = ("supply_ma", "supply_mw")
@@ -29,17 +25,7 @@ Rshunt2 p2 0 1k
 
 
 def run_deck(folder, deck):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    path = folder / "stand_in.spice"
-    path.write_text(deck)
-    result = subprocess.run([ngspice, "-b", str(path)], cwd=folder, capture_output=True,
-                            text=True, timeout=120)
-    values = {}
-    for name in NAMES:
-        match = re.search(rf"^{name}[ \t]*=[ \t]*(\S+)", result.stdout, re.MULTILINE)
-        values[name] = float(match.group(1)) if match else None
-    return values
+    return run_stand_in(folder, deck, NAMES, r"^{name}[ \t]*=[ \t]*(\S+)")
 
 
 def test_drawn_current_is_positive_in_milliamps(tmp_path):

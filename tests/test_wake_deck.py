@@ -1,13 +1,9 @@
 # Wake deck figures on a stand-in amplifier
 
-import re
-import shutil
-import subprocess
-
 import pytest
 
 from almond_line import model_fit, sweeps
-from bench_files import ROOT
+from bench_files import ROOT, run_stand_in
 
 DECK = ROOT / "benches" / "wake.spice"
 NAMES = ("vgb_overshoot_mv", "supply_overshoot_pct")
@@ -37,17 +33,7 @@ Bout RF_OUT 0 v = '0.02*{TONE}'
 
 
 def run_deck(folder, deck):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    path = folder / "stand_in.spice"
-    path.write_text(deck)
-    result = subprocess.run([ngspice, "-b", str(path)], cwd=folder, capture_output=True,
-                            text=True, timeout=120)
-    values = {}
-    for name in NAMES:
-        match = re.search(rf"^{name} = (\S+)\s*$", result.stdout, re.MULTILINE)
-        values[name] = float(match.group(1)) if match else None
-    return values
+    return run_stand_in(folder, deck, NAMES, r"^{name} = (\S+)\s*$")
 
 
 def test_bump_on_tone(tmp_path):
