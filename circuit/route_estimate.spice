@@ -1,11 +1,13 @@
 * Route resistance estimates
 * The extraction holds capacitance only and the kit's MOS card has no gate resistance, so the
-* gate path, the one route above 1 ohm, is carried here piece by piece. Every value is the drawn geometry times
-* the kit's own corner parameter for its layer, so the run's resistance corner applies, and
-* every piece has the kit's temperature coefficients for its layer. The kit gives its sheets
-* at 30 C while the simulator refers tc1 and tc2 to 27 C, hence the (27 - 30) terms. Metal1
-* and metal2 have the same sheet in the kit, so a route of both is priced as metal2.
+* gate path, the one route above 1 ohm, is carried here piece by piece. Every value is the
+* drawn geometry times the kit's own corner parameter for its layer, so the run's resistance
+* corner applies, and every piece has the kit's temperature coefficients for its layer. The
+* kit gives its sheets at 30 C while the simulator refers tc1 and tc2 to 27 C, so each value
+* is scaled by at_27c. Metal1 and metal2 have the same sheet in the kit, so a route of both is
+* priced as metal2.
 .param gate_estimate_scale=1
+.func at_27c(tc1, tc2) {1 - 3*tc1 + 9*tc2}
 
 * Gate path of one cell, from its pin to its fingers
 * Poly squares are effective ones: a finger contacted at both ends counts R/12, and the necks
@@ -21,28 +23,28 @@
 
 * metal1 and metal2 route, C and buses
 RMETAL TAP M {gate_estimate_scale*metal2_squares*sw_sky130_fd_pr__res_generic_m2_rs
-+ *(1 - 3*tc1sky130_fd_pr__res_generic_m2 + 9*tc2sky130_fd_pr__res_generic_m2)}
++ *at_27c(tc1sky130_fd_pr__res_generic_m2, tc2sky130_fd_pr__res_generic_m2)}
 + tc1={tc1sky130_fd_pr__res_generic_m2} tc2={tc2sky130_fd_pr__res_generic_m2}
 
 * route and strap via1
 RVIA1 M V {gate_estimate_scale*sw_rcvia*(1/route_via1 + 1/strap_via1)
-+ *(1 - 3*tc1rvia + 9*tc2rvia)} tc1={tc1rvia} tc2={tc2rvia}
++ *at_27c(tc1rvia, tc2rvia)} tc1={tc1rvia} tc2={tc2rvia}
 
 * strap mcon
-RMCON V C {gate_estimate_scale*sw_rcl1/mcons*(1 - 3*tc1rcl1 + 9*tc2rcl1)}
+RMCON V C {gate_estimate_scale*sw_rcl1/mcons*at_27c(tc1rcl1, tc2rcl1)}
 + tc1={tc1rcl1} tc2={tc2rcl1}
 
 * two contact rows on each bar, the second behind one contact pitch of bar poly
-RROW1 C B {gate_estimate_scale*sw_rcp1/row_contacts*(1 - 3*tc1rcgp + 9*tc2rcgp)}
+RROW1 C B {gate_estimate_scale*sw_rcp1/row_contacts*at_27c(tc1rcgp, tc2rcgp)}
 + tc1={tc1rcgp} tc2={tc2rcgp}
-RROW2 C R {gate_estimate_scale*sw_rcp1/row_contacts*(1 - 3*tc1rcgp + 9*tc2rcgp)}
+RROW2 C R {gate_estimate_scale*sw_rcp1/row_contacts*at_27c(tc1rcgp, tc2rcgp)}
 + tc1={tc1rcgp} tc2={tc2rcgp}
 RBAR R B {gate_estimate_scale*row_squares*sw_rp1
-+ *(1 - 3*tc1sky130_fd_pr__res_generic_pobody + 9*tc2sky130_fd_pr__res_generic_pobody)}
++ *at_27c(tc1sky130_fd_pr__res_generic_pobody, tc2sky130_fd_pr__res_generic_pobody)}
 + tc1={tc1sky130_fd_pr__res_generic_pobody} tc2={tc2sky130_fd_pr__res_generic_pobody}
 
 * bar, necks and fingers
 RPOLY B GATE {gate_estimate_scale*poly_squares*sw_rp1
-+ *(1 - 3*tc1sky130_fd_pr__res_generic_pobody + 9*tc2sky130_fd_pr__res_generic_pobody)}
++ *at_27c(tc1sky130_fd_pr__res_generic_pobody, tc2sky130_fd_pr__res_generic_pobody)}
 + tc1={tc1sky130_fd_pr__res_generic_pobody} tc2={tc2sky130_fd_pr__res_generic_pobody}
 .ends gate_estimate
