@@ -17,15 +17,9 @@ Xboard p1 p2 rf_in rf_out vdd pd_drive pd trim0_drive trim1_drive trim2_drive tr
 Xdut rf_in rf_out vdd 0 pd trim0 trim1 trim2 trim3 almond_line
 
 .include trim_search.inc
+.include sparams_sweep.inc
 
 .control
-* sweep the two-port
-set sweep_points = 100
-sp lin $sweep_points 1e8 1e10
-wrdata sparams.txt s_1_1 s_2_1 s_1_2 s_2_2
-echo "$sweep_points 1e8 1e10" > sweep.txt
-destroy all
-
 * settle and read the supply
 * The current is printed as drawn from VDD, so it is positive, in mA.
 tran 2n 1u

@@ -2,6 +2,9 @@
 * The deck must hold the sources vtrim0 to vtrim3, the supply node vdd, an
 * ac 1 source behind 50 ohm at port 1 and a 50 ohm load at port 2 (node p2),
 * so that S21 is 2*v(p2). PD stays low because its source's dc value is 0.
+* A deck whose port 2 returns to a node other than ground names that node in
+* the variable port2_return, in a control section ahead of this file, and S21
+* is then read across the port.
 
 * offset of the applied code from the kept one
 * Every signed-off bench leaves it at 0. A record sets it to measure a part one code off its
@@ -33,7 +36,11 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vtrim2 dc = bit2*vdd_level
   alter vtrim3 dc = bit3*vdd_level
   ac lin 1 2e9 2e9
-  let s21_db = db(2*v(p2))
+  if $?port2_return
+    let s21_db = db(2*(v(p2) - v($port2_return)))
+  else
+    let s21_db = db(2*v(p2))
+  end
   let distance = abs(s21_db - 7)
   echo "$code $&s21_db" >> trim_search.txt
   if distance < $trim_distance
