@@ -78,3 +78,17 @@ def sparams_figures(freq, s):
         "k_min": lowest(freq, k, *STABILITY_BAND)[0],
         "delta_max": highest(freq, delta, *STABILITY_BAND)[0],
     }
+
+
+
+def ground_figures(freq, s):
+    """Return the sparams bench's figures, with the frequency of the lowest K after K."""
+    figures = sparams_figures(freq, s)
+    k, _ = rollett(np.asarray(s, dtype=complex))
+    k_min_freq = lowest(freq, k, *STABILITY_BAND)[1]
+    ordered = {}
+    for name, value in figures.items():
+        ordered[name] = value
+        if name == "k_min":
+            ordered["k_min_ghz"] = k_min_freq / 1e9
+    return ordered

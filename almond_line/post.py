@@ -15,6 +15,8 @@ from almond_line.wrdata import read_wrdata
 
 TOUCHSTONE_NAME = "almond_line.s2p"
 NOISE_FREQUENCY = 2e9
+TRIM_FREQUENCY = 2e9
+PORT_AGREEMENT_DB = 0.01
 TONE_AGREEMENT_DB = 0.25
 
 
@@ -70,8 +72,8 @@ def plot_sparams(path, freq, s):
     plt.close(figure)
 
 
-def run_sparams(folder, copy=None, plot=None):
-    check_trim(folder)
+def read_network(folder):
+    """Write the deck's sweep as a Touchstone file and return its checked read-back."""
 
     # Read the sweep and the deck's S-parameters
     points, fstart, fstop = touchstone.read_sweep(folder / "sweep.txt")
@@ -93,7 +95,14 @@ def run_sparams(folder, copy=None, plot=None):
     if not np.allclose(network.s, s, rtol=1e-12, atol=1e-15):
         raise MeasurementError(f"{path}: read-back differs from the data written")
     progress(f"wrote and read back {path}")
+    return network
+
+
+def run_sparams(folder, copy=None, plot=None):
+    check_trim(folder)
+    network = read_network(folder)
     figures = picks.sparams_figures(network.f, network.s)
+    path = folder / TOUCHSTONE_NAME
 
     if copy:
         Path(copy).parent.mkdir(parents=True, exist_ok=True)
@@ -103,6 +112,32 @@ def run_sparams(folder, copy=None, plot=None):
         plot_sparams(plot, network.f, network.s)
         progress(f"plotted S-parameters to {plot}")
     print_figures(figures)
+
+
+def check_port_reference(network, code, s21_db):
+    """Refuse a sweep whose S21 at the trim frequency differs from the trim search's.
+
+    The search reads S21 in AC across port 2 and the sp analysis from the ports themselves, so
+    the two agree only if both refer port 2 to the same return node.
+    """
+    index = int(np.argmin(np.abs(network.f - TRIM_FREQUENCY)))
+    if abs(network.f[index] - TRIM_FREQUENCY) > touchstone.END_TOLERANCE * TRIM_FREQUENCY:
+        raise MeasurementError(f"the sweep has no point at {TRIM_FREQUENCY / 1e9:g} GHz")
+    swept = float(picks.decibels(network.s[index, 1, 0]))
+    progress(f"S21 at {TRIM_FREQUENCY / 1e9:g} GHz is {swept:.4f} dB in the sweep and "
+             f"{s21_db:.4f} dB in the search at code {code}")
+    if abs(swept - s21_db) > PORT_AGREEMENT_DB:
+        raise MeasurementError(
+            f"S21 at {TRIM_FREQUENCY / 1e9:g} GHz is {swept:.4f} dB in the sweep but "
+            f"{s21_db:.4f} dB in the trim search at code {code}, so port 2 is read against "
+            f"another node than its own return, or the sweep ran at another code")
+
+
+def run_ground(folder):
+    code, s21_db = check_trim(folder)
+    network = read_network(folder)
+    check_port_reference(network, code, s21_db)
+    print_figures(picks.ground_figures(network.f, network.s))
 
 
 def run_noise(folder):
@@ -140,6 +175,7 @@ def parse_arguments(argv):
     sparams = benches.add_parser("sparams", help="Touchstone file, S-parameters and stability")
     sparams.add_argument("--copy", metavar="PATH", help="also copy the Touchstone file here")
     sparams.add_argument("--plot", metavar="PATH", help="write a PNG of S21, S11 and S22")
+    benches.add_parser("ground", help="S-parameters and stability behind the package ground")
     benches.add_parser("noise", help="noise figure at 2 GHz")
     wake_parser = benches.add_parser("wake", help="wake-up time and tone gain")
     wake_parser.add_argument("--release", type=float, default=10e-9, help="PD release time (s)")
@@ -157,6 +193,8 @@ def main(argv=None):
             check_trim(folder)
         elif arguments.bench == "sparams":
             run_sparams(folder, arguments.copy, arguments.plot)
+        elif arguments.bench == "ground":
+            run_ground(folder)
         elif arguments.bench == "noise":
             run_noise(folder)
         elif arguments.bench == "wake":
