@@ -2,6 +2,7 @@
 
 import math
 import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +24,7 @@ BENCH_FIGURES = {
     "powerdown": ("code", "ipd_ua", "rf_out_peak_mv", "vdg_max_v"),
     "headroom": ("nfet_margin_min_mv",),
     "wake": ("code", "wake_ns", "tone_gain_db"),
+    "ground": ("code", "k_min", "k_min_ghz", "delta_max", "s21_min_db", "s21_ripple_db"),
     "vss_spread": SOURCE_FIGURES + ("spread_mv", "cell1_ma", "cell2_ma", "cell3_ma", "cell4_ma",
                                     "rgate_ohm"),
 }
@@ -219,10 +221,17 @@ def round_picofarads(farads):
     return round(picofarads, digits) * 1e-12
 
 
-def bisect_largest(meets, low, high, steps):
+def round_nanohenries(henries):
+    """Round an inductance to three significant figures in nH."""
+    nanohenries = henries * 1e9
+    digits = 2 - int(math.floor(math.log10(nanohenries)))
+    return round(nanohenries, digits) * 1e-9
+
+
+def bisect_largest(meets, low, high, steps, rounding=round_picofarads):
     """Return (largest passing, smallest failing, trials) of a geometric bisection by count.
 
-    low must pass and high must fail; meets(capacitance) runs one trial.
+    low must pass and high must fail; meets(value) runs one trial on a value rounded by rounding.
     """
     if not 0 < low < high:
         raise MeasurementError(f"bisection bounds {low:g} and {high:g} are not increasing")
@@ -230,7 +239,7 @@ def bisect_largest(meets, low, high, steps):
         raise MeasurementError("a bisection needs at least one step")
     trials = []
     for _ in range(steps):
-        middle = round_picofarads(math.sqrt(low * high))
+        middle = rounding(math.sqrt(low * high))
         if not low < middle < high:
             break
         passed = bool(meets(middle))
@@ -403,3 +412,54 @@ def source_spread(figures, tolerance=1e-3):
             f"the deck printed spread_mv = {figures['spread_mv']:.6g}, but its source nodes "
             f"give {spread:.6g}")
     return spread
+
+
+def spice_henries(henries):
+    """Write an inductance as the ground bench's --at value, in nH (0.25n)."""
+    return f"{henries * 1e9:.4g}n"
+
+
+def ground_folder(root, corner, henries, load_on_macro):
+    """Return the ground run folder of one corner, inductance and load reference.
+
+    signoff sim names it after the corner and its --at values in name order, keeping a value
+    with a scale suffix as written and writing a plain number as a float
+    (ff_m40_ground_inductance_0.25n_load_on_macro_0.0).
+    """
+    name = (f"{corner}_ground_inductance_{spice_henries(henries)}"
+            f"_load_on_macro_{float(load_on_macro)}")
+    return Path(root) / "spec" / "ground" / name
+
+
+def bench_rows(config, bench):
+    """Return [(name, figure, min, max)] of the rows on one bench's figures in a configuration.
+
+    Only the file itself is read, not its includes.
+    """
+    path = Path(config)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file not found")
+    try:
+        specs = tomllib.loads(path.read_text()).get("spec", [])
+    except tomllib.TOMLDecodeError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    rows = []
+    for spec in specs:
+        figure = spec.get("figure", "")
+        if figure.startswith(f"{bench}.") and not spec.get("stretch", False):
+            rows.append((spec["name"], figure.split(".", 1)[1], spec.get("min"), spec.get("max")))
+    if not rows:
+        raise MeasurementError(f"{path}: no rows on the figures of {bench}")
+    return rows
+
+
+def row_misses(rows, figures):
+    """Return a description of each row that the figures miss, as '<name> <value>'."""
+    misses = []
+    for name, figure, low, high in rows:
+        if figure not in figures:
+            raise MeasurementError(f"row {name} needs the figure {figure}, which was not read")
+        value = figures[figure]
+        if (low is not None and value < low) or (high is not None and value > high):
+            misses.append(f"{name} {format_value(figure, value)}")
+    return misses

@@ -51,6 +51,14 @@ WAKE_DECK = "benches/wake.spice"
 RECORD_NS_PER_PF = 5.0
 
 
+# Package ground between the macro's VSS and the board
+GROUND_INDUCTANCES = (0.1e-9, 0.25e-9, 0.5e-9, 1e-9)
+GROUND_LOADS = ((1, "macro's VSS"), (0, "board"))
+GROUND_JOBS = 2
+GROUND_BISECTION_STEPS = 5
+GROUND_K_MIN = 1.0
+
+
 def progress(message):
     print(f"sweeps: {message}", file=sys.stderr, flush=True)
 
@@ -559,11 +567,143 @@ def ripple(out, corners=CORNERS, schematic=False):
     return failures
 
 
+def ground_runs(out, corners, inductances, load_on_macro):
+    """Run the ground bench; return {(inductance, corner): figures or None}."""
+    at = [("ground_inductance", ",".join(records.spice_henries(value) for value in inductances)),
+          ("load_on_macro", str(load_on_macro))]
+    command = signoff_command(CONFIG, ["ground"], corners, out, at=at, jobs=GROUND_JOBS)
+    run_signoff(command, Path(f"{out}.log"))
+    results = {}
+    for inductance in inductances:
+        for corner in corners:
+            folder = records.ground_folder(out, corner, inductance, load_on_macro)
+            try:
+                results[(inductance, corner)] = records.read_figures(
+                    folder, records.BENCH_FIGURES["ground"])
+            except MeasurementError as error:
+                progress(f"{corner} at {nanohenries(inductance)}: {error}")
+                results[(inductance, corner)] = None
+    return results
+
+
+def nanohenries(henries):
+    return f"{henries * 1e9:.3g} nH"
+
+
+def limit_text(figure, low, high):
+    bounds = []
+    if low is not None:
+        bounds.append(f"at least {low:g}")
+    if high is not None:
+        bounds.append(f"at most {high:g}")
+    return f"{figure} {' and '.join(bounds)}"
+
+
+def stable_everywhere(runs, inductance, corners):
+    """True if K is above 1 at every corner, None if a corner gave no figure."""
+    figures = [runs[(inductance, corner)] for corner in corners]
+    if any(entry is None for entry in figures):
+        return None
+    return all(entry["k_min"] > GROUND_K_MIN for entry in figures)
+
+
+def ground_record(out):
+    out = Path(out)
+    rows = records.bench_rows(CONFIG, "ground")
+
+    # Run both load references over the four inductances
+    tables = {}
+    for load_on_macro, _ in GROUND_LOADS:
+        tables[load_on_macro] = ground_runs(out / f"load_on_macro_{load_on_macro}", CORNERS,
+                                            GROUND_INDUCTANCES, load_on_macro)
+    failures = sum(figures is None for runs in tables.values() for figures in runs.values())
+
+    # Print one table
+    print("| Load on | Ground inductance | Corner | Code | K min | K min at (GHz) | "
+          "\\|delta\\| max | S21 min (dB) | Ripple (dB) | Ground rows |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
+    for load_on_macro, place in GROUND_LOADS:
+        for inductance in GROUND_INDUCTANCES:
+            for corner in CORNERS:
+                figures = tables[load_on_macro][(inductance, corner)]
+                head = f"| {place} | {nanohenries(inductance)} | {corner} |"
+                if figures is None:
+                    print(head + " not measured | | | | | | |")
+                    continue
+                misses = records.row_misses(rows, figures)
+                print(f"{head} {figures['code']:.0f} | {figures['k_min']:.3g} | "
+                      f"{figures['k_min_ghz']:.1f} | {figures['delta_max']:.3f} | "
+                      f"{figures['s21_min_db']:.2f} | {figures['s21_ripple_db']:.2f} | "
+                      f"{'missed: ' + ', '.join(misses) if misses else 'met'} |")
+    print()
+    limits = ", ".join(limit_text(figure, low, high) for _, figure, low, high in rows)
+    print(f"Each run is at its own trimmed code, with the trim search read across port 2. The "
+          f"ground rows of {CONFIG} ({limits}) are judged at every inductance, although they "
+          "are signed off at 0.5 nH with the load on the macro's VSS only. da_core is extracted "
+          "and the bias blocks are schematic.")
+
+    # Find the largest of the four that keeps K above 1 with the load on the board
+    board = tables[0]
+    verdicts = [(inductance, stable_everywhere(board, inductance, CORNERS))
+                for inductance in GROUND_INDUCTANCES]
+    print()
+    if any(verdict is None for _, verdict in verdicts):
+        print("With the load on the board, some runs gave no K, so the largest inductance is unknown.")
+        return failures
+    passing = [inductance for inductance, verdict in verdicts if verdict]
+    if not passing:
+        print(f"With the load on the board, K falls to {GROUND_K_MIN:g} or below at some corner "
+              f"even at {nanohenries(GROUND_INDUCTANCES[0])}.")
+        return failures
+    largest = max(passing)
+    print(f"With the load on the board, {nanohenries(largest)} is the largest of the "
+          f"four inductances that keeps K above {GROUND_K_MIN:g} at every corner.")
+    above = [inductance for inductance in GROUND_INDUCTANCES if inductance > largest]
+    if not above:
+        return failures
+    if any(verdict for inductance, verdict in verdicts if inductance > largest):
+        print("A larger inductance passes again, so the threshold is not bracketed and is not "
+              "searched.")
+        return failures
+
+    # Bisect between it and the next, every corner at each step
+    trials_k = []
+
+    def meets(inductance):
+        runs = ground_runs(out / f"bisect_{len(trials_k) + 1}", CORNERS, [inductance], 0)
+        verdict = stable_everywhere(runs, inductance, CORNERS)
+        if verdict is None:
+            raise MeasurementError(f"the ground bench failed at {nanohenries(inductance)}")
+        worst = min(CORNERS, key=lambda corner: runs[(inductance, corner)]["k_min"])
+        trials_k.append((runs[(inductance, worst)]["k_min"], worst))
+        return verdict
+
+    try:
+        low, high, trials = records.bisect_largest(meets, largest, min(above),
+                                                   GROUND_BISECTION_STEPS,
+                                                   rounding=records.round_nanohenries)
+    except MeasurementError as error:
+        progress(str(error))
+        return failures + 1
+    print()
+    print("| Step | Ground inductance | Lowest K over the corners | At | K above 1 everywhere |")
+    print("|---|---|---|---|---|")
+    for step, ((inductance, passed), (k_min, corner)) in enumerate(zip(trials, trials_k), start=1):
+        print(f"| {step} | {nanohenries(inductance)} | {k_min:.3f} | {corner} | "
+              f"{'yes' if passed else 'no'} |")
+    print()
+    print(f"With the load on the board, the largest ground inductance that keeps K above "
+          f"{GROUND_K_MIN:g} at every corner is {nanohenries(low)} "
+          f"({nanohenries(high)} does not), after {len(trials)} bisection steps.")
+    return failures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m almond_line.sweeps",
                                      description="Run a record outside CI and print its table.")
     parser.add_argument("record", choices=["crossings", "mismatch", "headroom-corners",
-                                           "wake-coupling", "drift", "estimates", "ripple"])
+                                           "wake-coupling", "drift", "estimates", "ripple",
+                                           "ground-record"])
     parser.add_argument("--out", required=True, help="folder for the runs, under build/")
     parser.add_argument("--corner", help="ripple only: some of the five corners, with commas")
     parser.add_argument("--schematic", action="store_true",
@@ -587,7 +727,8 @@ def main(argv=None):
     start = time.monotonic()
     run = {"crossings": crossings, "mismatch": mismatch, "headroom-corners": headroom_corners,
            "wake-coupling": wake_coupling, "drift": drift_record,
-           "estimates": estimates, "ripple": ripple}[arguments.record]
+           "estimates": estimates, "ripple": ripple,
+           "ground-record": ground_record}[arguments.record]
     try:
         failures = run(arguments.out, **options)
     except MeasurementError as error:

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from almond_line.noise import BOLTZMANN
-from bench_files import TRIM_TABLE, figures, run_post, write_trim, write_wrdata
+from bench_files import TRIM_CODE, TRIM_TABLE, figures, run_post, write_trim, write_wrdata
 
 SPARAMS_NAMES = ["s21_min_db", "s21_min_ghz", "s21_max_ghz", "s21_ripple_db",
                  "s11_max_db", "s22_max_db", "k_min", "delta_max"]
@@ -69,6 +69,52 @@ def test_sparams_cut_file_fails(tmp_path):
     result = run_post(tmp_path, "sparams")
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def ground_run_folder(folder, offset_db=0.0, points=100):
+    """Write a sweep whose S21 at 2 GHz is the search's at the kept code, plus offset_db."""
+    write_trim(folder)
+    freq = np.linspace(0.1e9, 10e9, points)
+    corner = 6e9
+    searched = dict(TRIM_TABLE)[TRIM_CODE]
+    gain = 10 ** ((searched + offset_db) / 20) * abs(1 + 1j * 2e9 / corner)
+    s21 = gain / (1 + 1j * freq / corner)
+    write_wrdata(folder / "sparams.txt", freq, np.full(points, 0.2 + 0.05j), s21,
+                 np.full(points, 0.01 + 0j), np.full(points, -0.25 + 0j))
+    (folder / "sweep.txt").write_text(f"{points} 1e8 1e10\n")
+    return freq, s21
+
+
+def test_ground_figures(tmp_path):
+    print("checking ground prints the sparams figures with the frequency of the lowest K")
+    ground_run_folder(tmp_path)
+    result = run_post(tmp_path, "ground")
+    assert result.returncode == 0
+    values = figures(result)
+    names = list(SPARAMS_NAMES)
+    names.insert(names.index("k_min") + 1, "k_min_ghz")
+    assert list(values) == names
+    assert values["k_min_ghz"] == pytest.approx(0.1)
+    assert values["s21_min_ghz"] == pytest.approx(3.5)
+    assert (tmp_path / "almond_line.s2p").is_file()
+
+
+@pytest.mark.parametrize("offset_db", [0.05, -0.3])
+def test_ground_sweep_off_the_search_fails(tmp_path, offset_db):
+    print(f"checking ground fails when the sweep's S21 at 2 GHz is {offset_db:+g} dB off the search")
+    ground_run_folder(tmp_path, offset_db)
+    result = run_post(tmp_path, "ground")
+    assert result.returncode != 0
+    assert "another node than its own return" in result.stderr
+    assert result.stdout == ""
+
+
+def test_ground_sweep_without_2_ghz_fails(tmp_path):
+    print("checking ground fails on a sweep with no point at 2 GHz")
+    ground_run_folder(tmp_path, points=98)
+    result = run_post(tmp_path, "ground")
+    assert result.returncode != 0
+    assert "no point at 2 GHz" in result.stderr
 
 
 def test_noise_figure(tmp_path):
@@ -144,7 +190,7 @@ def test_trim_alone(tmp_path):
     assert result.stdout == ""
 
 
-@pytest.mark.parametrize("bench", ["trim", "noise", "wake", "sparams"])
+@pytest.mark.parametrize("bench", ["trim", "noise", "wake", "sparams", "ground"])
 def test_bad_trim_fails_every_bench(tmp_path, bench):
     print(f"checking {bench} fails when the deck kept the wrong code")
     write_trim(tmp_path, code=8)
