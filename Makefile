@@ -14,7 +14,7 @@ MERGED := build/pex/da_core.spice
 
 .PHONY: sparams noise wake trim headroom lines test check venv layout layout-plot drc lvs pex model-check
 .PHONY: crossings mismatch headroom-corners wake-coupling drift estimates plots datasheet-table linearity
-.PHONY: replica ripple
+.PHONY: replica ripple channel
 
 venv:
 	python3 -m venv $(VENV)
@@ -53,9 +53,9 @@ replica: $(MERGED)
 	signoff sim benches/replica.toml replica_vds --corner tt_27,ss_m40,ff_85,ss_85,ff_m40 --schematic -j 2 \
 	  --out $(RECORDS)/replica_vds
 
-crossings mismatch wake-coupling drift estimates ripple: $(MERGED)
+crossings mismatch wake-coupling drift estimates ripple channel: $(MERGED)
 
-crossings mismatch headroom-corners wake-coupling drift estimates ripple:
+crossings mismatch headroom-corners wake-coupling drift estimates ripple channel:
 	mkdir -p $(RECORDS)
 	$(PYTHON) -m almond_line.sweeps $@ --out $(RECORDS)/$@ > $(RECORDS)/$@.md; \
 	  status=$$?; cat $(RECORDS)/$@.md; exit $$status

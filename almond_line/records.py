@@ -27,6 +27,15 @@ BENCH_FIGURES = {
                                     "rgate_ohm"),
 }
 
+# Channel input resistance of one bottom device
+CHANNEL_GHZ = (1, 2, 3)
+CHANNEL_RESISTANCES = tuple(f"{kind}_{ghz}g_ohm" for kind in ("re_rg0", "re_rg2", "r_rg2")
+                            for ghz in CHANNEL_GHZ)
+BENCH_FIGURES["channel"] = ("code", "vgs_v", "vcas_v", "vds_v", "cell_ma", "amp_cell_ma",
+                            "id_ma", "id2_ma", "gm_ms", "r_5gm_ohm", "rii_ohm") + CHANNEL_RESISTANCES
+CELL_CURRENT_TOLERANCE = 0.02
+RII_TOLERANCE = 0.02
+
 # S21 across the band at the kept code and one code off it
 OFFSET_PARAMETER = "trim_offset"
 RIPPLE_FIGURES = ("code", "s21_ripple_db", "s21_min_db")
@@ -403,3 +412,48 @@ def source_spread(figures, tolerance=1e-3):
             f"the deck printed spread_mv = {figures['spread_mv']:.6g}, but its source nodes "
             f"give {spread:.6g}")
     return spread
+
+
+def channel_summary(figures, tolerance=1e-3):
+    """Check a channel run against itself; return the added resistance at each frequency.
+
+    The copied cell must carry the amplifier's average cell current, both devices under test
+    the same current, and the resistance that rgatemod 2 adds must be the model's own 1/gcrg.
+    """
+    if not math.isclose(figures["cell_ma"], figures["amp_cell_ma"],
+                        rel_tol=CELL_CURRENT_TOLERANCE):
+        raise MeasurementError(
+            f"the copied cell carries {figures['cell_ma']:.4g} mA, but the amplifier's cells "
+            f"average {figures['amp_cell_ma']:.4g} mA, so its middle node is not theirs")
+    if not math.isclose(figures["id_ma"], figures["id2_ma"], rel_tol=1e-4):
+        raise MeasurementError(
+            f"the devices under test carry {figures['id_ma']:.6g} and {figures['id2_ma']:.6g} mA, "
+            "so they are not at one bias")
+    if figures["gm_ms"] <= 0:
+        raise MeasurementError(f"gm of {figures['gm_ms']:.4g} mS is not positive")
+    if not math.isclose(figures["r_5gm_ohm"], 1e3 / (5 * figures["gm_ms"]), rel_tol=1e-4):
+        raise MeasurementError(
+            f"the deck printed r_5gm_ohm = {figures['r_5gm_ohm']:.6g}, but gm gives "
+            f"{1e3 / (5 * figures['gm_ms']):.6g}")
+
+    # Take the added resistance from the two real parts
+    added = {}
+    for ghz in CHANNEL_GHZ:
+        value = figures[f"re_rg2_{ghz}g_ohm"] - figures[f"re_rg0_{ghz}g_ohm"]
+        printed = figures[f"r_rg2_{ghz}g_ohm"]
+        if not math.isclose(value, printed, abs_tol=tolerance):
+            raise MeasurementError(
+                f"the deck printed r_rg2_{ghz}g_ohm = {printed:.6g}, but its real parts give "
+                f"{value:.6g}")
+        if value <= 0:
+            raise MeasurementError(
+                f"rgatemod 2 changed Re(1/Y11) at {ghz} GHz by {value:.4g} ohm, so the override "
+                "did not take")
+        added[ghz] = value
+
+    # Compare with the model's own intrinsic input resistance
+    if not math.isclose(added[2], figures["rii_ohm"], rel_tol=RII_TOLERANCE):
+        raise MeasurementError(
+            f"rgatemod 2 adds {added[2]:.4g} ohm at 2 GHz, but the model's 1/gcrg is "
+            f"{figures['rii_ohm']:.4g} ohm")
+    return added

@@ -16,6 +16,7 @@ CROSSINGS = "benches/crossings.toml"
 HEADROOM = "benches/headroom.toml"
 DRIFT = "benches/drift.toml"
 ESTIMATES = "benches/estimates.toml"
+CHANNEL = "benches/channel.toml"
 CORNERS = ("tt_27", "ss_m40", "ff_85", "ss_85", "ff_m40")
 JOBS = 3
 
@@ -42,6 +43,9 @@ GATE_FIGURES = ("s21_ripple_db", "s21_min_db", "s11_max_db", "code")
 RIPPLE_OFFSET_CORNERS = ("ss_85", "ff_m40")
 RIPPLE_OFFSETS = (-1, 1)
 RIPPLE_JOBS = 2
+
+# Channel input resistance at each corner's trimmed code
+CHANNEL_JOBS = 2
 
 # Wake-up against the input coupling capacitor
 COUPLING = (47e-12, 220e-12, 1e-9)
@@ -559,11 +563,71 @@ def ripple(out, corners=CORNERS, schematic=False):
     return failures
 
 
+def channel(out):
+    """Print the bottom device's bias and input resistance at every corner's trimmed code."""
+    out = Path(out)
+    command = signoff_command(CHANNEL, ["channel"], CORNERS, out, schematic=True,
+                              jobs=CHANNEL_JOBS)
+    run_signoff(command, out.parent / f"{out.name}.log")
+
+    # Read and check every corner
+    failures = 0
+    runs = {}
+    for corner in CORNERS:
+        folder = out / "spec" / "channel" / corner
+        try:
+            figures = records.read_figures(folder, records.BENCH_FIGURES["channel"])
+            runs[corner] = (figures, records.channel_summary(figures))
+        except MeasurementError as error:
+            failures += 1
+            progress(f"{corner}: {error}")
+            runs[corner] = None
+
+    # Print the bias and the two figures
+    print("| Corner | Code | VGS (V) | VDS (V) | Id (mA) | gm (mS) | 1/(5 gm) (ohm) | "
+          "Added by rgatemod 2 at 2 GHz (ohm) | Model's 1/gcrg (ohm) | Added over 1/(5 gm) |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
+    for corner in CORNERS:
+        if runs[corner] is None:
+            print(f"| {corner} | not measured |" + " |" * 8)
+            continue
+        figures, added = runs[corner]
+        print(f"| {corner} | {figures['code']:.0f} | {figures['vgs_v']:.4f} | "
+              f"{figures['vds_v']:.4f} | {figures['id_ma']:.3f} | {figures['gm_ms']:.2f} | "
+              f"{figures['r_5gm_ohm']:.2f} | {added[2]:.3f} | {figures['rii_ohm']:.3f} | "
+              f"{added[2] / figures['r_5gm_ohm']:.2f} |")
+    print()
+
+    # Print Re(1/Y11) over frequency
+    columns = ("Re(1/Y11), rgatemod 0 (ohm)", "Re(1/Y11), rgatemod 2 (ohm)",
+               "Added (ohm)")
+    print("| Corner | " + " | ".join(f"{name} at {ghz} GHz" for name in columns
+                                     for ghz in records.CHANNEL_GHZ) + " |")
+    print("|---|" + "---|" * (len(columns) * len(records.CHANNEL_GHZ)))
+    for corner in CORNERS:
+        if runs[corner] is None:
+            print(f"| {corner} | not measured |" + " |" * (len(columns) * 3 - 1))
+            continue
+        figures, added = runs[corner]
+        cells = [f"{figures[f're_rg0_{ghz}g_ohm']:.3f}" for ghz in records.CHANNEL_GHZ]
+        cells += [f"{figures[f're_rg2_{ghz}g_ohm']:.3f}" for ghz in records.CHANNEL_GHZ]
+        cells += [f"{added[ghz]:.3f}" for ghz in records.CHANNEL_GHZ]
+        print(f"| {corner} | " + " | ".join(cells) + " |")
+    print()
+    print("One bottom device of a cell (w 160, nf 80, l 0.15) with its drain AC-shorted, at the "
+          "VGS of the amplifier's VGB and the middle-node VDS of a copied cell at the amplifier's "
+          "VCAS and drain voltage, after each corner's own trim search on the schematic. "
+          "rgatemod 2 is set on the device's own model copy in the run, and the added "
+          "resistance is the change in Re(1/Y11).")
+    return failures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m almond_line.sweeps",
                                      description="Run a record outside CI and print its table.")
     parser.add_argument("record", choices=["crossings", "mismatch", "headroom-corners",
-                                           "wake-coupling", "drift", "estimates", "ripple"])
+                                           "wake-coupling", "drift", "estimates", "ripple",
+                                           "channel"])
     parser.add_argument("--out", required=True, help="folder for the runs, under build/")
     parser.add_argument("--corner", help="ripple only: some of the five corners, with commas")
     parser.add_argument("--schematic", action="store_true",
@@ -587,7 +651,7 @@ def main(argv=None):
     start = time.monotonic()
     run = {"crossings": crossings, "mismatch": mismatch, "headroom-corners": headroom_corners,
            "wake-coupling": wake_coupling, "drift": drift_record,
-           "estimates": estimates, "ripple": ripple}[arguments.record]
+           "estimates": estimates, "ripple": ripple, "channel": channel}[arguments.record]
     try:
         failures = run(arguments.out, **options)
     except MeasurementError as error:

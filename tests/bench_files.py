@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 TRIM_TABLE = [(code, 4.6 + 0.33 * code) for code in range(16)]
 TRIM_CODE = 7
+SIZE_KEYS = ("l", "w", "nf", "ad", "as", "pd", "ps")
 
 
 def write_wrdata(path, scale, *vectors):
@@ -71,3 +72,23 @@ def run_stand_in(folder, deck, names, pattern):
         match = re.search(pattern.format(name=name), result.stdout, re.MULTILINE)
         values[name] = float(match.group(1)) if match else None
     return values
+
+
+def device_sizes(path, name):
+    """Return (model, sizes) of one device line, continuation lines joined."""
+    statements = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line)
+    for statement in statements:
+        fields = statement.split()
+        if fields[:1] != [name]:
+            continue
+        sizes = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+        missing = [key for key in SIZE_KEYS if key not in sizes]
+        if len(fields) < 6 or missing:
+            raise ValueError(f"{path}: {name} lacks its model or {', '.join(missing)}")
+        return fields[5], {key: float(sizes[key]) for key in SIZE_KEYS}
+    raise ValueError(f"{path}: no device {name}")

@@ -7,9 +7,9 @@ import pytest
 
 from almond_line import records, sweeps
 from almond_line.errors import MeasurementError
+from bench_files import device_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
-SIZE_KEYS = ("l", "w", "nf", "ad", "as", "pd", "ps")
 CELL_DEVICES = (("XB1", "XB"), ("XT1", "XT"), ("XRB", "XRB"), ("XRT", "XRT"), ("XSA", "XSA"),
                 ("XSB", "XSB"))
 RESISTORS = ("XRR", "XSR")
@@ -28,26 +28,6 @@ cell3_ma = 3.0636
 cell4_ma = 3.0642
 rgate_ohm = 2.31
 """
-
-
-def device_sizes(path, name):
-    """Return (model, sizes) of one device line, continuation lines joined."""
-    statements = []
-    for line in Path(path).read_text().splitlines():
-        if line.startswith("+") and statements:
-            statements[-1] += " " + line[1:]
-        else:
-            statements.append(line)
-    for statement in statements:
-        fields = statement.split()
-        if fields[:1] != [name]:
-            continue
-        sizes = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
-        missing = [key for key in SIZE_KEYS if key not in sizes]
-        if len(fields) < 6 or missing:
-            raise ValueError(f"{path}: {name} lacks its model or {', '.join(missing)}")
-        return fields[5], {key: float(sizes[key]) for key in SIZE_KEYS}
-    raise ValueError(f"{path}: no device {name}")
 
 
 @pytest.mark.parametrize("core_name, deck_name", CELL_DEVICES)
