@@ -40,7 +40,7 @@ GATE_CORNER = "ss_85"
 GATE_FIGURES = ("s21_ripple_db", "s21_min_db", "s11_max_db", "code")
 
 # S21 across the band one code off the trim
-RIPPLE_OFFSET_CORNERS = ("ss_85", "ff_m40")
+RIPPLE_OFFSET_CORNERS = CORNERS
 RIPPLE_OFFSETS = (-1, 1)
 RIPPLE_JOBS = 2
 

@@ -61,7 +61,7 @@ let vcas_v = v(xdut.vcas)
 let vdrain_v = v(xdut.d2)
 
 * average the four cells' current through the choke's DC resistance
-let amp_cell_ma = (v(vdd) - v(xboard.choke))/@r.xboard.rchoke_dc[resistance]/4*1e3
+let amp_cell_ma = (v(vdd) - v(xboard.xoutput.choke))/@r.xboard.xoutput.rchoke_dc[resistance]/4*1e3
 echo "vgs_v = $&vgs_v"
 echo "vcas_v = $&vcas_v"
 echo "vdrain_v = $&vdrain_v"

@@ -26,7 +26,7 @@ XLD3 D3 D4 line_inductor l={ld}
 XLD4 D4 RF_OUT line_inductor l={ld/2}
 
 * Place the blocks
-XCORE G1C G2C G3C G4C D1 D2 D3 D4 GT DT VGB VCAS IG IC PD PDB VSS da_core
+XCORE G1I G2I G3I G4I D1 D2 D3 D4 GT DT VGB VCAS IG IC PD PDB VSS da_core
 XREF VDD VSS PD PDB VBP bias_ref
 XDAC VDD VSS VBP PD TRIM0 TRIM1 TRIM2 TRIM3 IG IC trim_dac
 
@@ -52,14 +52,18 @@ CWPD PD VSS 30f
 CWPDB PDB VSS 20f
 
 
-* Add the resistance that the extraction leaves out
-* Each gate tap carries its cell's gate path from the drawn core's resistance table. Every
-* other route that the lines or the cells' current pass meets 1 ohm at the high-resistance
-* corner, except each cell's middle node (1.2 ohm there), which lies between the cell's own
-* devices.
+* Add the resistance that the extraction and the card leave out
+* Each gate tap carries its cell's gate path from the drawn core's resistance table and the
+* channel's input resistance. Every other route that the lines or the cells' current pass
+* meets 1 ohm at the high-resistance corner, except each cell's middle node (1.2 ohm there),
+* which lies between the cell's own devices.
 XRGATE1 G1 G1C gate_estimate
 XRGATE2 G2 G2C gate_estimate
 XRGATE3 G3 G3C gate_estimate
 XRGATE4 G4 G4C gate_estimate
+RCHANNEL1 G1C G1I {channel_resistance}
+RCHANNEL2 G2C G2I {channel_resistance}
+RCHANNEL3 G3C G3I {channel_resistance}
+RCHANNEL4 G4C G4I {channel_resistance}
 
 .ends almond_line

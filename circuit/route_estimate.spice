@@ -9,6 +9,18 @@
 .param gate_estimate_scale=1
 .func at_27c(tc1, tc2) {1 - 3*tc1 + 9*tc2}
 
+* Channel input resistance of each cell, referred to its gate node
+* The kit's card has rgatemod = 0, so no netlist holds the channel's own input resistance. It
+* sits behind the bottom device's 194 fF of input capacitance, not the whole 347 fF node (make
+* channel, core_lines), so it is carried as R*(194/347)^2 in series with the node. The card's
+* own rgatemod = 2 gives R = 3.4 ohm at tt_27's trimmed code and 3.8 ohm at ss_85's, which refer
+* to 1.1 and 1.2 ohm. Long-channel theory gives 1/(5*gm) = 10.4 and 10.6 ohm (3.2 and 3.4 ohm
+* referred), but at 0.15 um the carriers cross the channel at their saturated velocity, in
+* about a third of the long-channel transit time, which brings it to the card's figure. The
+* larger card figure, 1.2 ohm, is carried at every corner, because the trim holds gm nearly
+* constant.
+.param channel_resistance=1.2
+
 * Gate path of one cell, from its pin to its fingers
 * Poly squares are effective ones: a finger contacted at both ends counts R/12, and the necks
 * and the bar up to the first contact row are 160 in parallel. The buses along the fingers

@@ -117,8 +117,9 @@ def fake_signoff(commands, ripple):
 
 
 def test_record_runs_and_prints(tmp_path, monkeypatch, capsys):
-    print("checking the record runs five corners, then ss_85 and ff_m40 at -1 and +1")
+    print("checking the record runs five corners, then each of them at -1 and +1")
     ripple = {(corner, 0): 0.5 + 0.1 * index for index, corner in enumerate(sweeps.CORNERS)}
+    ripple.update({(corner, offset): 0.4 for corner in sweeps.CORNERS for offset in (-1, 1)})
     ripple.update({("ss_85", -1): 1.1, ("ss_85", 1): 0.7, ("ff_m40", -1): 1.3, ("ff_m40", 1): 0.6})
     commands = []
     monkeypatch.setattr(sweeps, "run_signoff", fake_signoff(commands, ripple))
@@ -126,12 +127,12 @@ def test_record_runs_and_prints(tmp_path, monkeypatch, capsys):
     assert len(commands) == 2 and all("--schematic" in command for command in commands)
     assert "--at" not in commands[0]
     assert commands[1][commands[1].index("--at") + 1] == "trim_offset=-1,1"
-    assert commands[1][commands[1].index("--corner") + 1] == "ss_85,ff_m40"
+    assert commands[1][commands[1].index("--corner") + 1] == ",".join(sweeps.CORNERS)
     printed = capsys.readouterr().out
     assert "| ff_m40 | -1 | 6 | 1.30 | 6.10 | met |" in printed
     assert "| tt_27 | 0 | 7 | 0.50 | 6.00 | met |" in printed
     assert "Largest ripple: 1.30 dB at ff_m40, code 6 (offset -1)." in printed
-    assert "Lowest minimum: 5.90 dB at ss_85, code 8 (offset +1)." in printed
+    assert "Lowest minimum: 5.90 dB at tt_27, code 8 (offset +1)." in printed
 
 
 def test_record_with_a_failed_run_names_no_worst(tmp_path, monkeypatch, capsys):
