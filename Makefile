@@ -67,7 +67,7 @@ datasheet-table:
 	$(PYTHON) -m almond_line.datasheet_table --values build/signoff/almond_line/spec/values.csv
 
 lines:
-	$(PYTHON) -m almond_line.stagger --centre --plot doc/plots/stagger.png
+	$(PYTHON) -m almond_line.stagger --centre --shares --plot doc/plots/stagger.png
 
 layout:
 	rm -f $(LAYOUT)

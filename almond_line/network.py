@@ -38,8 +38,8 @@ class Design:
     # Extracted in the drawn core, plus about 10 fF of route from its edge to each spiral
     gate_wire: float = 36e-15
     drain_wire: float = 93e-15
-    # Estimated series resistance from each gate-line node into the core
-    gate_resistance: float = 2.35
+    # Gate estimate at tt_27 and the channel's input resistance, from each gate-line node
+    gate_resistance: float = 3.1
     end_wire: float = 10e-15
     replica_resistance: float = 300.0
     output_resistance: float = 20e3

@@ -255,6 +255,95 @@ def centre_report(vector, design):
     return "\n".join(lines)
 
 
+# Trade the two lines' MIM shares against the band
+# The search sets each share and the gate cutoff, so every point meets the stagger. The
+# channel's input resistance sits behind the bottom device's 194 fF only, so it is referred to
+# the whole gate node as R*(194 fF/Cg)^2, with R the card's rgatemod = 2 figure at ss_85.
+SHARE_GAPS = (0.24, 0.39, 0.7)
+SHARE_BOUNDS = ((9e9, 14e9), (0.03, 0.6), (30.0, 150.0), (30.0, 150.0), (2e-12, 40e-12),
+                (2e-12, 50e-12), (0.35, 0.65), (0.35, 0.65))
+SHARE_GENERATIONS = 50
+SHARE_RIPPLE_TARGET_DB = 1.5
+SHARE_MINIMUM_TARGET_DB = 5.9
+MATCH_TARGET_DB = -10.5
+ROUTE_RESISTANCE = 1.91
+CHANNEL_RESISTANCE = 3.84
+CHANNEL_CAPACITANCE = 194e-15
+
+
+def shared_design(vector, gap):
+    """Core values for a gate share and a drain share gap above it; returns (design, Zg, Zd)."""
+    gate_cutoff, gate_share, gate_termination, drain_termination, decap, block, gate_end, \
+        drain_end = vector
+    cell = network.Design(0, 0, 0, 0, 0, 0, 0, 0)
+    gate_fixed = cell.gate_device + cell.gate_wire
+    drain_fixed = cell.drain_device + cell.drain_wire
+    drain_share = min(gate_share + gap, 0.9)
+    gate_node = gate_fixed / (1 - gate_share)
+    drain_node = drain_fixed / (1 - drain_share)
+    drain_cutoff = STAGGER * gate_cutoff
+    gate_z0 = 1 / (np.pi * gate_cutoff * gate_node)
+    drain_z0 = 1 / (np.pi * drain_cutoff * drain_node)
+    channel = CHANNEL_RESISTANCE * (CHANNEL_CAPACITANCE / gate_node) ** 2
+    design = network.Design(
+        gate_inductance=gate_z0 / (np.pi * gate_cutoff),
+        drain_inductance=drain_z0 / (np.pi * drain_cutoff),
+        gate_padding=gate_node - gate_fixed, drain_padding=drain_node - drain_fixed,
+        gate_termination=gate_termination, drain_termination=drain_termination,
+        gate_decap=decap, drain_block=block, gate_resistance=ROUTE_RESISTANCE + channel,
+        gate_end=gate_end, drain_end=drain_end)
+    return design, gate_z0, drain_z0
+
+
+def share_cost(vector, gap):
+    design = shared_design(vector, gap)[0]
+    worst = -np.inf
+    penalty = 0.0
+    for figure in corner_figures(design).values():
+        worst = max(worst, figure["ripple_db"] - SHARE_RIPPLE_TARGET_DB,
+                    SHARE_MINIMUM_TARGET_DB - figure["s21_min_db"])
+        penalty += max(0.0, figure["s11_max_db"] - MATCH_TARGET_DB)
+        penalty += max(0.0, figure["s22_max_db"] - MATCH_TARGET_DB)
+    return worst + penalty
+
+
+def share_sweep(gaps=SHARE_GAPS):
+    """Centre the core at each share gap; return [(gap, design, Zg, Zd, figures)]."""
+    from scipy.optimize import differential_evolution
+
+    rows = []
+    for gap in gaps:
+        print(f"centring with drain share {gap:.2f} above the gate share", flush=True)
+        result = differential_evolution(
+            share_cost, SHARE_BOUNDS, args=(gap,), seed=CENTRE_SEED,
+            maxiter=SHARE_GENERATIONS, popsize=14, tol=1e-7, polish=True)
+        design, gate_z0, drain_z0 = shared_design(result.x, gap)
+        rows.append((gap, design, gate_z0, drain_z0, corner_figures(design, points=61)))
+    return rows
+
+
+def share_report(rows):
+    lines = [f"{'gap':>5} {'gate':>5} {'drain':>6} {'Zg':>5} {'Zd':>5} {'Lg nH':>6} {'Ld nH':>6} "
+             f"{'RG':>5} {'RD':>5} {'worst ripple':>13} {'lowest S21':>11} {'worst S11':>10} "
+             f"{'worst S22':>10}"]
+    for gap, design, gate_z0, drain_z0, figures in rows:
+        cell = network.Design(0, 0, 0, 0, 0, 0, 0, 0)
+        gate_share = design.gate_padding / (design.gate_padding + cell.gate_device + cell.gate_wire)
+        drain_share = design.drain_padding / (design.drain_padding + cell.drain_device
+                                              + cell.drain_wire)
+        ripple = max(figures.items(), key=lambda item: item[1]["ripple_db"])
+        minimum = min(figures.items(), key=lambda item: item[1]["s21_min_db"])
+        s11 = max(figure["s11_max_db"] for figure in figures.values())
+        s22 = max(figure["s22_max_db"] for figure in figures.values())
+        lines.append(
+            f"{drain_share - gate_share:5.2f} {gate_share:5.2f} {drain_share:6.2f} "
+            f"{gate_z0:5.1f} {drain_z0:5.1f} {design.gate_inductance * 1e9:6.3f} "
+            f"{design.drain_inductance * 1e9:6.3f} {design.gate_termination:5.1f} "
+            f"{design.drain_termination:5.1f} {ripple[1]['ripple_db']:6.2f} {ripple[0]:>6} "
+            f"{minimum[1]['s21_min_db']:5.2f} {minimum[0]:>5} {s11:10.2f} {s22:10.2f}")
+    return "\n".join(lines)
+
+
 def plot(values, path, centred=None):
     import matplotlib
     matplotlib.use("Agg")
@@ -315,6 +404,8 @@ def main(argv=None):
     parser.add_argument("--plot", metavar="PNG", help="write the S21 comparison to this file")
     parser.add_argument("--centre", action="store_true",
                         help="also centre the core over the five corners (about a minute)")
+    parser.add_argument("--shares", action="store_true",
+                        help="also centre at three MIM share gaps (about ten minutes)")
     args = parser.parse_args(argv)
 
     values = derive()
@@ -325,6 +416,8 @@ def main(argv=None):
               flush=True)
         vector, centred = centre()
         print(centre_report(vector, centred))
+    if args.shares:
+        print(share_report(share_sweep()))
     if args.plot:
         plot(values, args.plot, centred)
         print(f"wrote {args.plot}")

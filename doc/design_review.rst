@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work (R1 to R10), the first whole amplifier after it (R11 to R16), the trimmed part and its model after the core was drawn (R17 to R19), the signed-off macro's drawn core and the revised plan (R20 to R24, R27, R31 and R32), and the redrawn core and the plan after it (R35 to R38, R41 and R43). Findings R25, R26, R28 to R30, R33, R34, R39, R40 and R42 of the same reviews concern the bias over temperature, the power-down sequences, the band's centring and the ground return, and are not in this table yet. This table keeps each finding with its failing case, its severity, the fix that the design carries, and the test or run in this repository that covers it. A run marked *not yet run* belongs to a part that does not exist yet.
+The plan was reviewed before design work (R1 to R10), the first whole amplifier after it (R11 to R16), the trimmed part and its model after the core was drawn (R17 to R19), the signed-off macro's drawn core and the revised plan (R20 to R24, R27, R31 and R32), and the redrawn core and the plan after it (R33 to R41 and R43). Findings R25, R26, R28 to R30 and R42 of the same reviews concern the bias over temperature and the power-down sequences, and are not in this table yet. This table keeps each finding with its failing case, its severity, the fix that the design carries, and the test or run in this repository that covers it. A run marked *not yet run* belongs to a part that does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -147,6 +147,16 @@ The plan was reviewed before design work (R1 to R10), the first whole amplifier 
      - medium
      - Every route is sized at 5.4 mA a cell, twice the code-15 current at the hot corner. The current leaves each finger pair on a metal2 bar that rises to metal3 through via2 arrays along its whole length, so a bar carries one stripe's current at most (0.14 mA)
      - the resistance table of ``make layout``, whose budget line gives the highest density against its limit
+   * - R33
+     - With 0.5 nH between VSS and the board and the load on the board, K fell to 0.39 at ff_m40, 1 nH oscillated, and with the load on the macro's VSS the in-band minimum fell to 5.55 dB at 0.5 nH
+     - high
+     - The fall with the load on the macro's VSS came from the trim search reading S21 against the board's ground. Read across port 2, the codes hold from 0 to 1 nH, and only the input loop carries current through the inductance. Moving the VGB decaps, the VCAS decaps or the drain block to the board made every case worse, so every return stays on the one VSS net. The ground bench holds K 13.9, \|Δ\| 0.413, the minimum 6.13 dB and the ripple 1.78 dB at 0.5 nH with the load on the macro's VSS (worst of the five corners)
+     - the ground bench and its four rows at the five corners in CI; ``make ground-record`` (0.1 to 1 nH, both load references)
+   * - R34
+     - The ripple was 1.68 dB at ss_85 and 1.69 dB at ff_m40 against the 1.7 dB budget, with no channel input resistance in the netlist, and one code off it reached 1.81 dB
+     - high
+     - The channel's input resistance is carried at every gate (R41). Closer MIM shares were tried three times and cost more ripple than they saved, because the terminations' resistance corner moves the band more than the stagger does (doc/failures.md, Band margin against the MIM shares). The built lines are unchanged, the ripple is 1.75 dB at ss_85 and 1.80 dB one code below its trim, within the 2 dB row but over the budget, which stands on signoff/pending
+     - sparams at the five corners in CI; ``make ripple`` (the trimmed code and one code either side at the five corners); ``make lines`` (the share table)
    * - R35
      - The gate is 2.6 Ω at the kit's nominal values and 3.6 Ω at its high-resistance corner, while the netlist carried a fixed 2.35 Ω. The CG pad joint (1.50 Ω), RD to the DC block (1.24 Ω), the VCAS joints (2.11 Ω), the capacitors' bottom-plate ties (up to 2.06 Ω) and the VCAS feed (4.8 Ω) pass 1 Ω at the high corner, and the last two were in neither the table nor the netlist
      - high
@@ -167,11 +177,21 @@ The plan was reviewed before design work (R1 to R10), the first whole amplifier 
      - medium
      - Every row simulates a merged extraction of da_core (55 devices in place of 784), in which each group of parallel fingers is one 2 µm finger with m and the kit's mult set to the finger count, so that the kit's width-dependent threshold terms and mismatch stay those of the drawn fingers. The wake record ends at 710 ns, the model bench sweeps the first cell on the core alone, and each fault reruns its own row. The sign-off run of signoff/almond_line.toml took 2 minutes on 8 cores (spec check 71 s, faults 46 s)
      - the CI time in each closing note; tests/test_extraction.py
+   * - R39
+     - Equal MIM shares force the drain line to about 2.7 times the gate line's impedance
+     - medium
+     - Shares 0.24 and 0.39 apart were centred by the nodal model and run on the extracted core. At 0.24 the worst ripple was 1.93 dB, the lowest S21 5.53 dB and the codes 11 to 14, at 0.39 the ripple 1.91 dB and the noise figure 6.19 dB at ff_85. The shares stay 0.10 and 0.68, and the stagger spans 0.683 to 0.744 at the trimmed codes, outside 0.7 within 3 % (signoff/pending)
+     - ``make lines`` (the share table); core_lines at the five corners in signoff/da_core.toml
+   * - R40
+     - No return inside the macro holds K at 0.5 nH with the load on the board
+     - medium
+     - The ground rows are held with the load and output pad on the macro's VSS, as the on-chip mixer is. With the load on the board, K stays above 1 up to 0.37 nH (bisected at the five corners), and the datasheet gives that limit
+     - ``make ground-record``, whose bisection gives the largest inductance for a load on the board
    * - R41
      - The kit's generic poly resistor narrows the poly by its own bias (5,128 Ω for a 3,213 Ω piece at tt_27), and neither generic model holds the contacts and vias, about 40 % of the gate
      - medium
-     - The gate estimate is a chain of plain resistors, each the drawn geometry times the kit's corner parameter for its layer (sw_rp1, sw_rcp1, sw_rcl1, sw_rcvia and the metal2 sheet), with the layer's temperature coefficients. The channel's input resistance follows gm and belongs to the band's re-centring, so it is not in this estimate yet
-     - ``make estimates``, which prints the estimate at the five corners beside the table's nominal and high figures of ``make layout``
+     - The gate estimate is a chain of plain resistors, each the drawn geometry times the kit's corner parameter for its layer (sw_rp1, sw_rcp1, sw_rcl1, sw_rcvia and the metal2 sheet), with the layer's temperature coefficients. The channel's input resistance follows gm, which the trim holds, so it is a fixed 1.2 Ω a cell in series with the estimate. That is the card's rgatemod = 2 figure at ss_85 (3.8 Ω at the device) referred to the gate node through the device's 194 fF of the node's 349 fF. Long-channel theory's 1/(5·gm) is about three times as large, because it leaves out velocity saturation (``make channel``)
+     - ``make estimates``, which prints the estimate at the five corners beside the table's nominal and high figures of ``make layout``; ``make channel`` (1/(5·gm) and the rgatemod = 2 figure at the five corners)
    * - R43
      - Drawing the replica into da_core after the re-centring would have moved the lines again
      - medium

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from almond_line import stagger
+from almond_line import network, stagger
 
 
 def test_staggered_reduces_to_uniform():
@@ -37,3 +37,20 @@ def test_derived_lines():
     assert gate.resistance == pytest.approx(2 * np.pi * 3e9 * gate.inductance / 8, rel=1e-9)
     assert values["ripple_db"] <= 0.4
     print(f"gate {gate.cutoff / 1e9:.2f} GHz, drain {drain.cutoff / 1e9:.2f} GHz")
+
+
+def test_shared_design_holds_the_stagger_and_the_shares():
+    print("checking a shared design keeps the stagger, the share gap and the referred channel")
+    vector = (12e9, 0.36, 55.0, 91.0, 15e-12, 38e-12, 0.5, 0.5)
+    design, gate_z0, drain_z0 = stagger.shared_design(vector, 0.24)
+    cell = network.Design(0, 0, 0, 0, 0, 0, 0, 0)
+    gate_node = design.gate_padding + cell.gate_device + cell.gate_wire
+    drain_node = design.drain_padding + cell.drain_device + cell.drain_wire
+    assert design.gate_padding / gate_node == pytest.approx(0.36)
+    assert design.drain_padding / drain_node == pytest.approx(0.60)
+    ratio = np.sqrt(design.drain_inductance * drain_node / (design.gate_inductance * gate_node))
+    assert 1 / ratio == pytest.approx(stagger.STAGGER)
+    assert gate_z0 == pytest.approx(np.sqrt(design.gate_inductance / gate_node))
+    assert drain_z0 == pytest.approx(np.sqrt(design.drain_inductance / drain_node))
+    channel = stagger.CHANNEL_RESISTANCE * (stagger.CHANNEL_CAPACITANCE / gate_node) ** 2
+    assert design.gate_resistance == pytest.approx(stagger.ROUTE_RESISTANCE + channel)

@@ -17,12 +17,12 @@ almond-line is a four-stage distributed amplifier hard macro for the receive fro
 
 ## Results
 
-Every figure is from `signoff run signoff/almond_line.toml` on commit 4cb161f, whose circuit (last changed in 98f06f9) is the one on this tree, at the trimmed code that each bench finds itself. The run ended SIGNOFF PASS, with every row met (17 of 17) and both planted circuit faults caught. The views behind the figures are these:
+Every figure is from `signoff run signoff/almond_line.toml` on the circuit of commit 8f1fb53, at the trimmed code that each bench finds itself, and the stagger from `signoff run signoff/da_core.toml` on the same tree. The run ended SIGNOFF PASS, with every row met (21 of 21, the four ground rows among them) and both planted circuit faults caught. The views behind the figures are these:
 
 | Block | View in the run |
 |---|---|
 | da_core (cells, replica, stack, pads, terminations, decaps, PD switches) | extracted from build/layout/da_core.gds, capacitance only, with its parallel fingers merged (build/pex/da_core.spice) |
-| each cell's gate path | the hand estimate of circuit/route_estimate.spice, at each run's resistance corner and temperature |
+| each cell's gate path | the hand estimate of circuit/route_estimate.spice, at each run's resistance corner and temperature, and the channel's input resistance, a fixed 1.2 Ω |
 | bias_ref, trim_dac | schematic |
 | line inductors | L with a fixed series R (Q 8 at 3 GHz), as the specification sets them |
 | routes between the blocks | estimated wire loads of circuit/almond_line.spice |
@@ -31,16 +31,16 @@ Every figure is from `signoff run signoff/almond_line.toml` on commit 4cb161f, w
 | Row | Limit | tt_27 | ss_m40 | ff_85 | ss_85 | ff_m40 |
 |---|---|---|---|---|---|---|
 | Trimmed code | | 8 | 9 | 8 | 10 | 8 |
-| S21 at 2 GHz after trim | 6.25 to 7.75 dB | 6.85 | 6.88 | 7.09 | 7.23 | 7.22 |
-| S21 minimum, 0.5 to 3.5 GHz | at least 5.5 dB | 6.55 | 6.28 | 6.28 | 6.56 | 6.15 |
-| S21 ripple, 0.5 to 3.5 GHz | at most 2 dB | 0.33 | 1.36 | 1.16 | 1.69 | 1.63 |
-| S11 maximum in band | at most −7 dB | −11.9 | −10.9 | −10.5 | −10.4 | −10.1 |
+| S21 at 2 GHz after trim | 6.25 to 7.75 dB | 6.83 | 6.86 | 7.07 | 7.21 | 7.20 |
+| S21 minimum, 0.5 to 3.5 GHz | at least 5.5 dB | 6.49 | 6.22 | 6.28 | 6.50 | 6.15 |
+| S21 ripple, 0.5 to 3.5 GHz | at most 2 dB | 0.39 | 1.42 | 1.12 | 1.75 | 1.58 |
+| S11 maximum in band | at most −7 dB | −11.9 | −10.9 | −10.6 | −10.4 | −10.1 |
 | S22 maximum in band | at most −7 dB | −12.6 | −11.9 | −10.8 | −11.4 | −10.3 |
-| Noise figure at 2 GHz | at most 7.5 dB | 5.22 | 4.30 | 5.85 | 5.63 | 4.43 |
+| Noise figure at 2 GHz | at most 7.5 dB | 5.26 | 4.34 | 5.89 | 5.67 | 4.47 |
 | Rollett K, 0.1 to 10 GHz | above 1 | 19 | 22 | 15 | 21 | 15 |
-| \|Δ\|, 0.1 to 10 GHz | below 1 | 0.12 | 0.12 | 0.11 | 0.12 | 0.11 |
+| \|Δ\|, 0.1 to 10 GHz | below 1 | 0.11 | 0.11 | 0.10 | 0.12 | 0.10 |
 | Wake-up (ns) | at most 500 ns | 176 | 209 | 147 | 169 | 173 |
-| Tone gain in transient | at least 5.5 dB | 6.87 | 6.93 | 7.09 | 7.24 | 7.22 |
+| Tone gain in transient | at least 5.5 dB | 6.84 | 6.90 | 7.07 | 7.22 | 7.20 |
 | VGB above its final value after wake-up (mV) | printed | 0.94 | 0.72 | 1.17 | 2.03 | 0.86 |
 | Supply current above its final value after wake-up (%) | printed | 0.07 | 0.04 | 0.09 | 0.33 | 0.00 |
 | Supply current, drawn from VDD (mA) | printed | 6.70 | 5.98 | 7.79 | 8.37 | 6.02 |
@@ -49,16 +49,25 @@ Every figure is from `signoff run signoff/almond_line.toml` on commit 4cb161f, w
 | Bias start-up current (µA) | at least 10 µA | 668 | 545 | 770 | 706 | 589 |
 | Cascode drain to gate at PD entry (V) | at most 1.95 V | 1.80 | 1.70 | 1.90 | 1.69 | 1.90 |
 | RF_OUT above VDD at PD entry (mV) | at most 50 mV | 9.2 | 9.5 | 9.0 | 7.6 | 19.2 |
-| Model S21 error at 2 GHz (dB) | at most 0.5 dB | 0.018 | 0.034 | 0.010 | 0.038 | 0.011 |
+| Model S21 error at 2 GHz (dB) | at most 0.5 dB | 0.040 | 0.057 | 0.032 | 0.061 | 0.033 |
 | Input P1dB at 2 GHz on the model, stretch (dBm) | at least −12 dBm | −1.2 | −3.8 | 1.2 | −2.2 | −0.3 |
+| Ground bench: Rollett K, 0.5 nH to the board, load on VSS | above 1 | 17.5 | 20.9 | 13.9 | 19.6 | 14.5 |
+| Ground bench: \|Δ\| | below 1 | 0.39 | 0.41 | 0.37 | 0.41 | 0.37 |
+| Ground bench: S21 minimum (dB) | at least 5.5 dB | 6.50 | 6.18 | 6.26 | 6.44 | 6.13 |
+| Ground bench: S21 ripple (dB) | at most 2 dB | 0.37 | 1.44 | 1.21 | 1.78 | 1.69 |
+| Stagger at the trimmed code (core_lines) | 0.63 to 0.77 | 0.711 | 0.689 | 0.740 | 0.683 | 0.744 |
 
-S21 at 2 GHz after trim over 20 fixed-seed mismatch samples at tt_27 is 6.69 to 7.31 dB, against 6.25 to 7.75 dB. `build/signoff/almond_line/spec/table.md` holds every figure of the run. Note that signoff labels these figures "on the schematic", because bias_ref and trim_dac are simulated as their schematics. The ripple at ss_85 (1.69 dB) is within the architecture's 1.7 dB budget by 0.01 dB, and one code below the kept code it reaches 1.74 dB (`make ripple`, doc/corners.md). The channel's own input resistance is not in the gate estimate yet.
+S21 at 2 GHz after trim over 20 fixed-seed mismatch samples at tt_27 is 6.70 to 7.31 dB, against 6.25 to 7.75 dB, and at ff_m40 and ss_85 the samples trim between codes 6 and 10 with no step above 0.68 dB (`make mismatch`). `build/signoff/almond_line/spec/table.md` holds every figure of the run. Note that signoff labels these figures "on the schematic", because bias_ref and trim_dac are simulated as their schematics.
+
+The band has less margin than the architecture budgets. The ripple at ss_85 is 1.75 dB against the 1.7 dB budget (the row's limit is 2 dB), 1.71 to 1.80 dB one code either side of the trim, and one code below the trim the in-band minimum falls to 5.54 dB at ss_m40 against the 5.8 dB budget (`make ripple`). The stagger spans 0.683 to 0.744 at the trimmed codes, outside 0.7 within 3 %, because MIM is 10 % of each gate node and 68 % of each drain node. Closer MIM shares were tried and cost more ripple than they saved, because the terminations' resistance corner moves the band more than the stagger does (doc/failures.md, Band margin against the MIM shares). Both budgets stand on signoff/pending.
+
+The macro's VSS reaches the board through the package. With 0.5 nH there, and the load and output pad on the macro's VSS as an on-chip mixer is, every ground row holds at the five corners (ground bench). With the load on the board, K stays above 1 up to 0.37 nH, and at 1 nH the amplifier oscillates (`make ground-record`, datasheet).
 
 The merged extraction keeps each finger's drawn width and carries the finger count in the instance's m and in the kit's mult. A single device of the schematic's w=160 and nf=80 would not reproduce the drawn fingers, because the kit's threshold shift at its corners scales with each instance's own width, and its mismatch with l·w·mult. On the five corners the merged netlist gives the finger-by-finger extraction's figures to within 1e-5 dB (doc/failures.md, Merged fingers of the total width).
 
 doc/datasheet.md carries the same figures with their margins, the model, the trim procedure, the drift of a trimmed part over temperature and the layout's resistance table. A part trimmed at 27 °C and 1.8 V and held at its code stays within 6.69 to 7.18 dB from −40 to 85 °C at 1.8 V for tt, ss and ff transistors with their passives (`make drift`), but the supply range is not covered by that record (R17). The drawn core passes `signoff run signoff/da_core.toml` (DRC, LVS, extraction, its area of 89,235 µm² and the stagger of its line nodes), and the records made outside CI are in doc/corners.md.
 
-CI (`bash .ci/run`) runs the tests, draws and extracts the core, and signs off both configurations. The sign-off run above took 2 minutes on 8 cores (spec check 71 s, faults 46 s). On fewer cores it takes longer in proportion.
+CI (`bash .ci/run`) runs the tests, draws and extracts the core, and signs off both configurations. The sign-off run above took about 2 minutes on 8 cores (spec check 62 s, faults 35 s). On fewer cores it takes longer in proportion.
 
 ## Set-up
 
@@ -81,7 +90,7 @@ The first command builds the Python environment and writes the S-parameters of t
 | `trim` | the code search at the five corners and over 20 mismatch samples at tt_27, then the procedure a tester follows |
 | `model-check CORNER=...` | the model bench at one corner, then S21 of the transistors and of the Verilog-A model side by side |
 | `headroom CORNER=...` | VCAS, VDD − VCAS and the smallest VDS − VDSAT of the cells, replica, stack and DAC outputs at codes 0 to 15 (schematic only, outside CI) |
-| `lines` | the stagger derivation, the centring of the lines and terminations over the five corners with the nodal model (about a minute), its printed values and doc/plots/stagger.png (the model's optimum, not the built lines, which were re-centred on the transistors) |
+| `lines` | the stagger derivation, the centring of the lines and terminations over the five corners with the nodal model, the same centring at three gaps between the two lines' MIM shares (about ten minutes in all), its printed values and doc/plots/stagger.png (the model's optimum, not the built lines, which were re-centred on the transistors) |
 | `layout` | da_core drawn by layout/da_core.tcl in batch Magic, written to build/layout/da_core.gds, with the MIM area of every capacitor, the core size, and the resistance and current density of every route checked against the architecture's budgets |
 | `layout-plot` | doc/plots/da_core_layout.png, drawn from the GDS with KLayout, with the ports, the floorplan's blocks and a scale |
 | `drc`, `lvs` | the layout, then that check of signoff/da_core.toml |
@@ -92,7 +101,9 @@ The first command builds the Python environment and writes the S-parameters of t
 | `wake-coupling` | wake-up with 47 pF, 220 pF and 1 nF of input coupling at the five corners, and the largest capacitor that meets 500 ns, outside CI (25 minutes) |
 | `drift` | a part trimmed at 27 °C held at its code from −40 to 85 °C, for tt, ss and ff transistors with their passives, outside CI |
 | `estimates` | the source nodes and drain currents of the four cells at code 15 on the drawn VSS network with every VSS pin (benches/vss_spread.spice), and the gate estimate of circuit/route_estimate.spice, at the five corners, then the ripple at ss_85 with the gate estimate and with twice it, outside CI |
-| `ripple` | S21's ripple and minimum at the five corners' kept codes, and one code below and above it at ss_85 and ff_m40, outside CI |
+| `ripple` | S21's ripple and minimum at the five corners' kept codes, and one code below and above it, outside CI |
+| `ground-record` | the ground bench with 0.1, 0.25, 0.5 and 1 nH between VSS and the board, for the load on the macro's VSS and on the board, at the five corners, and the largest inductance that keeps K above 1 with the load on the board, outside CI (2 minutes) |
+| `channel` | a cell's bottom device at each corner's trimmed code on the schematic, with 1/(5·gm) and the input resistance that the card's rgatemod = 2 adds, outside CI |
 | `replica` | a cell's current against the replica's at the five corners' trimmed codes on the extracted core, then the devices' drain-source voltages on the schematic, outside CI |
 | `linearity` | input P1dB at 2 GHz of the model and of the trimmed transistors at the five corners, outside CI (about 10 minutes) |
 | `plots` | the datasheet's plots in doc/plots, from their own runs at the five corners (about 3 minutes) |

@@ -54,29 +54,33 @@ The testbenches place the macro on the board model below, and every figure of th
 
 ## Results
 
-The table gives every row of the specification at the five corners, from `signoff run signoff/almond_line.toml` on commit 4cb161f, whose circuit is the one on this tree, followed by `make datasheet-table`, which generates the table from that run. Every row was met (17 of 17). Each gate tap carries the gate estimate of the layout's resistance table (Layout, below) at the run's resistance corner and temperature. The worst margin is the distance from the worst figure to the nearer bound of its limit, and is positive when the row is met. The mismatch row (trim_mismatch) runs 20 fixed-seed samples at tt_27, and its cell gives their range. Stretch rows are printed and gate nothing. The two model rows (model_s21 and the stretch row p1db) come from the Verilog-A model, and every other row from the extracted core. Note that signoff's own table labels these figures "on the schematic", because bias_ref and trim_dac are simulated as their schematics, while da_core is its extraction.
+The table gives every row of the specification at the five corners, from `signoff run signoff/almond_line.toml` on the circuit of commit 8f1fb53, followed by `make datasheet-table`, which generates the table from that run. Every row was met (21 of 21). Each gate tap carries the gate estimate of the layout's resistance table (Layout, below) at the run's resistance corner and temperature, and in series with it the channel's input resistance, 1.2 Ω, which the kit's card leaves out (the card's rgatemod = 2 figure at ss_85, referred to the gate node). The worst margin is the distance from the worst figure to the nearer bound of its limit, and is positive when the row is met. The mismatch row (trim_mismatch) runs 20 fixed-seed samples at tt_27, and its cell gives their range. Stretch rows are printed and gate nothing. The two model rows (model_s21 and the stretch row p1db) come from the Verilog-A model, and every other row from the extracted core. Note that signoff's own table labels these figures "on the schematic", because bias_ref and trim_dac are simulated as their schematics, while da_core is its extraction.
 
 | Row | Limit | tt_27 | ss_m40 | ff_85 | ss_85 | ff_m40 | Worst margin |
 |---|---|---|---|---|---|---|---|
-| s21_min | at least 5.5 dB | 6.55 | 6.28 | 6.28 | 6.56 | 6.15 | 0.653 dB (ff_m40) |
-| s21_ripple | at most 2 dB | 0.331 | 1.36 | 1.16 | 1.69 | 1.63 | 0.308 dB (ss_85) |
-| s11_max | at most −7 dB | −11.9 | −10.9 | −10.5 | −10.4 | −10.1 | 3.06 dB (ff_m40) |
+| s21_min | at least 5.5 dB | 6.49 | 6.22 | 6.28 | 6.50 | 6.15 | 0.650 dB (ff_m40) |
+| s21_ripple | at most 2 dB | 0.388 | 1.42 | 1.12 | 1.75 | 1.58 | 0.252 dB (ss_85) |
+| s11_max | at most −7 dB | −11.9 | −10.9 | −10.6 | −10.4 | −10.1 | 3.11 dB (ff_m40) |
 | s22_max | at most −7 dB | −12.6 | −11.9 | −10.8 | −11.4 | −10.3 | 3.27 dB (ff_m40) |
-| nf_2g | at most 7.5 dB | 5.22 | 4.30 | 5.85 | 5.63 | 4.43 | 1.65 dB (ff_85) |
-| k_min | at least 1 | 18.9 | 22.2 | 14.7 | 20.9 | 14.6 | 13.6 (ff_m40) |
-| delta_max | at most 1 | 0.116 | 0.120 | 0.106 | 0.123 | 0.106 | 0.877 (ss_85) |
-| trim | 6.25 to 7.75 dB | 6.85 | 6.88 | 7.09 | 7.23 | 7.22 | 0.520 dB (ss_85) |
-| trim_mismatch | 6.25 to 7.75 dB | 6.69 to 7.31 (20 samples) |  |  |  |  | 0.436 dB (tt_27 sample 9) |
+| nf_2g | at most 7.5 dB | 5.26 | 4.34 | 5.89 | 5.67 | 4.47 | 1.61 dB (ff_85) |
+| k_min | at least 1 | 19.4 | 22.7 | 15.5 | 21.3 | 15.7 | 14.5 (ff_85) |
+| delta_max | at most 1 | 0.110 | 0.114 | 0.0995 | 0.123 | 0.103 | 0.877 (ss_85) |
+| trim | 6.25 to 7.75 dB | 6.83 | 6.86 | 7.07 | 7.21 | 7.20 | 0.543 dB (ss_85) |
+| trim_mismatch | 6.25 to 7.75 dB | 6.70 to 7.31 (20 samples) |  |  |  |  | 0.442 dB (tt_27 sample 13) |
 | wake | at most 500 ns | 176 | 209 | 146 | 168 | 173 | 291 ns (ss_m40) |
-| gain_tt | at least 5.5 dB | 6.87 |  |  |  |  | 1.37 dB (tt_27) |
-| gain | at least 5.5 dB | 6.87 | 6.93 | 7.09 | 7.24 | 7.22 | 1.37 dB (tt_27) |
+| gain_tt | at least 5.5 dB | 6.84 |  |  |  |  | 1.34 dB (tt_27) |
+| gain | at least 5.5 dB | 6.84 | 6.90 | 7.07 | 7.22 | 7.20 | 1.34 dB (tt_27) |
 | power | at most 50 mW | 12.1 |  |  |  |  | 37.9 mW (tt_27) |
 | startup | at least 10 uA | 668 | 545 | 770 | 706 | 589 | 535 uA (ss_m40) |
-| model_s21 | at most 0.5 dB | 0.0176 | 0.0344 | 0.0100 | 0.0379 | 0.0114 | 0.462 dB (ss_85) |
+| model_s21 | at most 0.5 dB | 0.0400 | 0.0573 | 0.0322 | 0.0605 | 0.0334 | 0.440 dB (ss_85) |
 | p1db (stretch) | at least −12 dBm | −1.23 | −3.81 | 1.23 | −2.20 | −0.311 | 8.19 dBm (ss_m40) |
 | pd_current (stretch) | at most 5 uA |  |  | 0.314 |  |  | 4.69 uA (ff_85) |
 | vdg_max | at most 1.95 V | 1.80 | 1.70 | 1.90 | 1.69 | 1.90 | 0.0500 V (ff_m40) |
 | rf_out_peak | at most 50 mV | 9.17 | 9.45 | 9.02 | 7.58 | 19.2 | 30.8 mV (ff_m40) |
+| ground_k_min | at least 1 | 17.5 | 20.9 | 13.9 | 19.6 | 14.5 | 12.9 (ff_85) |
+| ground_delta_max | at most 1 | 0.391 | 0.409 | 0.371 | 0.413 | 0.368 | 0.587 (ss_85) |
+| ground_s21_min | at least 5.5 dB | 6.50 | 6.18 | 6.26 | 6.44 | 6.13 | 0.632 dB (ff_m40) |
+| ground_s21_ripple | at most 2 dB | 0.369 | 1.44 | 1.21 | 1.78 | 1.69 | 0.215 dB (ss_85) |
 
 | Row | What it measures |
 |---|---|
@@ -91,7 +95,30 @@ The table gives every row of the specification at the five corners, from `signof
 | startup | current drawn by the bias chain after a slow supply ramp with PD low |
 | model_s21, p1db | model S21 at 2 GHz against the transistors, and the input 1 dB compression point on the model |
 | pd_current | supply current with PD high |
+| ground_k_min, ground_delta_max, ground_s21_min, ground_s21_ripple | the same figures with 0.5 nH between the macro's VSS and the board, and the load and output pad on the macro's VSS (see Ground return) |
 | vdg_max, rf_out_peak | cascode drain-to-gate voltage, and RF_OUT above VDD, during PD entry |
+
+The drain line's cutoff over the gate line's, from the drawn core's node capacitances at each corner's trimmed code and the spirals' inductance (core_lines bench of `signoff run signoff/da_core.toml`), is 0.711 at tt_27, 0.689 at ss_m40, 0.740 at ff_85, 0.683 at ss_85 and 0.744 at ff_m40. The lines were derived for 0.7, and the spread comes from MIM, which is 10 % of each gate node and 68 % of each drain node. It is wider than the 3 % that the architecture budgets, and the ripple at ss_85 (1.75 dB) is over its 1.7 dB budget, both listed on signoff/pending (README).
+
+## Ground return
+
+The macro's VSS reaches the board's ground through the package, and at RF the macro is a three-terminal network, so that inductance appears in every path that returns to the board. Keep the load of RF_OUT (the mixer) and the RF_OUT pad on the macro's own VSS, as an on-chip mixer is. Then only the input loop (port 1, the gate line and the bias blocks' supply capacitance) returns through the package, and K stays above 13 at every inductance up to 1 nH. Read the trim's S21 across the load, not against the board's ground, because the board's ground moves with the input current and the code read against it falls by one or two steps at 0.5 nH. With the load on the board, the whole output current returns through the package and closes a loop through the cells' gate-to-source voltage, and K falls below 1 above 0.37 nH. Every decap, the drain line's DC block and the cells' sources must return to the one VSS net, because moving any of them to a separate return made every case worse.
+
+The table gives the worst of the five corners at each inductance, each at its own trimmed code, from one run of `make ground-record` on the circuit of commit 8f1fb53 (extracted core, bias blocks as schematics).
+
+| Ground inductance | Load on | Codes | Lowest K (at GHz) | Highest \|Δ\| | Lowest S21 in band (dB) | Highest ripple (dB) |
+|---|---|---|---|---|---|---|
+| 0.1 nH | macro's VSS | 8 to 10 | 15.1 (5.3) | 0.12 | 6.15 | 1.74 |
+| 0.25 nH | macro's VSS | 8 to 10 | 14.5 (5.5) | 0.19 | 6.14 | 1.74 |
+| 0.5 nH | macro's VSS | 8 to 10 | 13.9 (5.6) | 0.41 | 6.13 | 1.78 |
+| 1 nH | macro's VSS | 8 to 10 | 14.9 (5.3) | 0.48 | 5.83 | 2.14 (ss_85, over the 2 dB of the ground rows) |
+| 0.1 nH | board | 8 to 10 | 1.96 (9.6) | 0.14 | 6.11 | 1.65 |
+| 0.25 nH | board | 9 to 11 | 1.26 (8.6) | 0.31 | 6.66 | 1.75 |
+| 0.37 nH | board | | 1.01 | | | |
+| 0.5 nH | board | 10 to 12 | 0.41 (5.2) | 0.78 | 6.75 | 2.12 |
+| 1 nH | board | 14 to 15 | −0.23 (4.7), oscillates | 26.9 | 6.63 | 3.93 |
+
+The largest ground inductance that keeps K above 1 at every corner with the load on the board is 0.37 nH (five bisection steps, 0.378 nH gives 0.970 at ff_m40). The signed-off ground rows hold 0.5 nH with the load on the macro's VSS.
 
 ## Trim procedure
 

@@ -98,3 +98,26 @@ The model fixture's 1 F couplings admitted so much more than the core at GHz tha
 
 ## Replica ratio above 4
 A cell carries 4.11 to 4.27 times the replica's current at the trimmed codes (make replica, extracted core), not 4. The replica's cascode runs at 0.42 to 0.63 V of VDS against the cells' 1.26 to 1.57 V, so its source sits 27 to 51 mV below the cells' middle node. Three changes were tried on the schematic. A resistor between the replica's devices moved the ratio the wrong way (4.28 to 4.44), a wider replica cascode (52 or 60 µm) left ff_m40 over 2 % off, and the replica's cascode gate on the IC pin through about 500 Ω gave 3.96 to 4.04 but lifted IC by 39 to 65 mV and took the DAC's IC leg out of saturation at ss_85 and code 15. None was built, and the trim takes up the ratio.
+
+## Band margin against the MIM shares
+The stagger spans 0.683 to 0.744 over the five corners because MIM is 10 % of each gate node and 68 % of each drain node, and the plan was to bring the two shares within 0.24 of each other. Three attempts on the extracted core (trial copies with only the pad, termination and decap sizes changed, signoff sim sparams and noise at the five corners) all cost margin:
+
+| Attempt | Gate and drain share | Zg and Zd (Ω) | Worst ripple (dB) | Lowest S21 (dB) | Codes | NF at ff_85 (dB) |
+|---|---|---|---|---|---|---|
+| 1, centred by the nodal model at a gap of 0.24, before the channel resistance was carried | 0.40 and 0.64 | 45 and 71 | 1.93 (ff_m40) | 5.53 (ff_m40) | 11 to 14 | not run |
+| 2, centred at a gap of 0.39 | 0.28 and 0.67 | 54 and 66 | 1.91 (ff_m40) | 6.00 (ff_m40) | 11 to 13 | 6.19 |
+| 3, the built pads with Lg 1.95 to 2.165 nH and Ld 2.6 to 2.8 nH | 0.10 and 0.68 | 78 and 72 | 1.75 (ss_85) at Lg 2.055 nH, 1.68 (ss_85 and ff_m40) near Lg 2.09 nH, where S11 passes −10 dB at ff_m40 | 6.15 | 8 to 10 | 5.89 |
+
+The nodal model gives the reason (`make lines`, share table). The two terminations are res_high_po, and the kit's resistance corner moves them by +16 % at ss_85 and −15 % at ff_m40 while the MIM corner moves the padding the same way. Raising RG and RD by 16 % alone lifts the band's low end against its top by 0.4 and 0.6 dB, against 0.3 dB for the whole drain MIM swing, and closer shares lower the line impedances, which makes the terminations' share of the low-band gain larger. Junction padding is no cure either, because the kit moves n+ junction capacitance by +15 % at ss and −16 % at ff, with the MIM. A drain padding that moves with neither corner (a thick-oxide MOS capacitor) took the nodal model's worst ripple from 1.80 to 1.49 dB, and is the candidate for the next redraw. The built lines stay at Lg 2.055 nH and Ld 2.701 nH, and the stagger and ripple budgets stand on signoff/pending.
+
+## Channel resistance taken at 1/(5 gm)
+A first run carried 1/(5·gm) referred to the gate node, 3.4 Ω a cell, and the ripple at ss_85 rose to 1.85 dB and the noise figure at ff_85 to 5.97 dB. At 0.15 µm the channel's transit time is set by the saturated velocity, about a third of the long-channel figure, and the card's own rgatemod = 2 gives 0.28 to 0.36 of 1/(5·gm) at the five corners (make channel). The netlist carries the card's figure at ss_85, 1.2 Ω referred to the node.
+
+## Trim search read against the board
+A first run of the ground bench read the trim search's S21 against the board's ground while port 2 sat on the macro's VSS, so the code fell by one or two as the ground inductance rose and the in-band minimum with the load on the macro's VSS fell to 5.61 dB at 0.5 nH and 4.91 dB at 1 nH. Read across port 2, the codes stay put from 0 to 1 nH and the minimum is 6.13 dB at 0.5 nH. The ground bench's post refuses a run whose swept S21 at 2 GHz differs from the search's by more than 0.01 dB.
+
+## Conditional deck lines lose the kit's parameters
+A `.if` block in the ground deck made ngspice report the kit's own parameters as undefined (rrdl, cp1f), and a guard naming an undefined parameter failed even when its branch was not taken. The ground inductance is split at the load's return into two inductors, one of them zero, and the load reference is checked with `.csparam` and `quit 1`.
+
+## Channel record on the merged extraction
+The channel record first ran on the merged extraction, and its copied cell drew −10 % to +12 % of the amplifier's cell current at the non-typical corners, because a 2 µm finger with m gets a larger corner threshold shift than a w=160 nf=80 device. The record now runs the schematic, where the two agree. The same width dependence makes the extracted view's process spread wider than the schematic's (see Merged fingers of the total width).
