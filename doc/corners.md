@@ -16,13 +16,13 @@ Each target runs `signoff sim` on the project's own benches, at most three simul
 | `make wake-coupling` | the wake bench with 47 pF, 220 pF and 1 nF of input coupling at the five corners, then a 6-step search at the worst corner | 25 min |
 | `make drift` | the trim bench at 27 °C at the three corners of benches/drift.toml, then the drift bench at each corner's code from −40 to 85 °C | 29 s |
 | `make estimates` | the DC run of the four cells at code 15 on the drawn VSS network at the five corners, with the gate estimate at each (benches/estimates.toml), then sparams at ss_85 with the gate estimate and with twice it | 22 s |
-| `make ripple` | sparams at the five corners, and at ss_85 and ff_m40 with the applied code one below and one above the kept one | 25 s |
+| `make ripple` | sparams at the five corners, and at each with the applied code one below and one above the kept one | 25 s |
 | `make replica` | a cell's current against the replica's at the five corners' trimmed codes, then the devices' drain-source voltages on the schematic | about 1 min |
 | `make linearity` | the model bench and a 2 GHz tone sweep through the trimmed transistors (benches/linearity.toml) at the five corners | 9.5 min |
 
 The times were taken on 8 cores with one record running at a time. Start the targets with the project's venv first on PATH (the Makefile puts $(VENV)/bin there, so `make crossings VENV=/path/to/venv` also works).
 
-Every table below was made on commit 98f06f9, whose circuit is the one signed off in the README.
+The crossings, mismatch and ripple tables below were made on commit 18465c8, whose circuit is the one signed off in the README, with the drain pads as thick-oxide nfet capacitors and the channel's input resistance in each gate estimate. The other tables were made on commit 98f06f9, before both changes, and have not been rerun.
 
 ## Crossings
 
@@ -41,43 +41,43 @@ The "Budgets" column compares the architecture's schematic budgets (Budgets): ri
 
 | Crossing | Corner | Bench | Figures | Budgets |
 |---|---|---|---|---|
-| ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | sparams | code 7, s21_min_db 6.6, s21_min_ghz 3.5, s21_max_ghz 2.2, s21_ripple_db 0.285, s11_max_db -11.7, s22_max_db -12.6, k_min 20.3, delta_max 0.116, supply_mw 10.1 | met |
+| ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | sparams | code 7, s21_min_db 6.51, s21_min_ghz 3.5, s21_max_ghz 2.1, s21_ripple_db 0.335, s11_max_db -11.7, s22_max_db -12.6, k_min 21, delta_max 0.101, supply_mw 10.1 | met |
 | ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | startup | iref_ua 647 |  |
-| ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | trim | code 7, s21_2g_db 6.87, s21_code0_db 3.4, s21_code15_db 10.6 | met |
+| ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | trim | code 7, s21_2g_db 6.84, s21_code0_db 3.36, s21_code15_db 10.6 | met |
 | ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | powerdown | code 7, ipd_ua 0.00139, rf_out_peak_mv 10.1, vdg_max_v 1.7 |  |
 | ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | headroom | nfet_margin_min_mv 106, dac_margin_min_mv 213 |  |
-| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | sparams | code 8, s21_min_db 6.01, s21_min_ghz 0.7, s21_max_ghz 3, s21_ripple_db 1.12, s11_max_db -10.5, s22_max_db -10.8, k_min 15.1, delta_max 0.105, supply_mw 12.7 | met |
+| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | sparams | code 9, s21_min_db 6.62, s21_min_ghz 0.7, s21_max_ghz 2.8, s21_ripple_db 0.867, s11_max_db -10.6, s22_max_db -11.7, k_min 16.7, delta_max 0.0948, supply_mw 14 | met |
 | ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | startup | iref_ua 745 |  |
-| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | trim | code 8, s21_2g_db 6.8, s21_code0_db 2.67, s21_code15_db 10.2 | met |
-| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | powerdown | code 8, ipd_ua 0.217, rf_out_peak_mv 8.22, vdg_max_v 1.7 |  |
+| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | trim | code 9, s21_2g_db 7.28, s21_code0_db 2.51, s21_code15_db 10 | met |
+| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | powerdown | code 9, ipd_ua 0.216, rf_out_peak_mv 9.4, vdg_max_v 1.7 |  |
 | ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | headroom | nfet_margin_min_mv 155, dac_margin_min_mv 89.8 |  |
-| ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | sparams | code 13, s21_min_db 6.35, s21_min_ghz 3.5, s21_max_ghz 0.5, s21_ripple_db 1.62, s11_max_db -10.4, s22_max_db -11.5, k_min 18.6, delta_max 0.123, supply_mw 12.9 | met |
+| ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | sparams | code 13, s21_min_db 6.5, s21_min_ghz 3.5, s21_max_ghz 0.5, s21_ripple_db 1.49, s11_max_db -10.4, s22_max_db -11.4, k_min 17.3, delta_max 0.125, supply_mw 12.9 | met |
 | ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | startup | iref_ua 504 |  |
-| ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | trim | code 13, s21_2g_db 6.97, s21_code0_db -0.366, s21_code15_db 7.8 | met |
+| ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | trim | code 13, s21_2g_db 7.16, s21_code0_db -0.178, s21_code15_db 7.99 | met |
 | ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | powerdown | code 13, ipd_ua 0.221, rf_out_peak_mv 7.6, vdg_max_v 1.7 |  |
 | ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | headroom | nfet_margin_min_mv 129, dac_margin_min_mv 251 |  |
-| ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | sparams | code 4, s21_min_db 6.08, s21_min_ghz 0.7, s21_max_ghz 3.1, s21_ripple_db 1.51, s11_max_db -9.99, s22_max_db -10.4, k_min 17.5, delta_max 0.109, supply_mw 12 | met |
+| ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | sparams | code 4, s21_min_db 6.06, s21_min_ghz 0.7, s21_max_ghz 2.9, s21_ripple_db 1.2, s11_max_db -10, s22_max_db -11.2, k_min 20.6, delta_max 0.101, supply_mw 12 | met |
 | ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | startup | iref_ua 814 |  |
-| ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | trim | code 4, s21_2g_db 7.12, s21_code0_db 5, s21_code15_db 11.8 | met |
+| ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | trim | code 4, s21_2g_db 6.96, s21_code0_db 4.84, s21_code15_db 11.6 | met |
 | ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | powerdown | code 4, ipd_ua 0.00143, rf_out_peak_mv 16.3, vdg_max_v 1.9 |  |
 | ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | headroom | nfet_margin_min_mv 117, dac_margin_min_mv 332 |  |
-| tt_27_high | tt, 1.8 V, 27 C, passives high | sparams | code 10, s21_min_db 6.22, s21_min_ghz 3.5, s21_max_ghz 0.5, s21_ripple_db 1.47, s11_max_db -10.6, s22_max_db -11.6, k_min 20.8, delta_max 0.12, supply_mw 12.1 | met |
+| tt_27_high | tt, 1.8 V, 27 C, passives high | sparams | code 10, s21_min_db 6.38, s21_min_ghz 3.5, s21_max_ghz 0.5, s21_ripple_db 1.33, s11_max_db -10.6, s22_max_db -11.5, k_min 19.3, delta_max 0.12, supply_mw 12.1 | met |
 | tt_27_high | tt, 1.8 V, 27 C, passives high | startup | iref_ua 557 |  |
-| tt_27_high | tt, 1.8 V, 27 C, passives high | trim | code 10, s21_2g_db 6.83, s21_code0_db 1.4, s21_code15_db 9 | met |
+| tt_27_high | tt, 1.8 V, 27 C, passives high | trim | code 10, s21_2g_db 7.01, s21_code0_db 1.58, s21_code15_db 9.18 | met |
 | tt_27_high | tt, 1.8 V, 27 C, passives high | powerdown | code 10, ipd_ua 0.0097, rf_out_peak_mv 8.55, vdg_max_v 1.8 |  |
 | tt_27_high | tt, 1.8 V, 27 C, passives high | headroom | nfet_margin_min_mv 121, dac_margin_min_mv 331 |  |
-| tt_27_low | tt, 1.8 V, 27 C, passives low | sparams | code 6, s21_min_db 6.25, s21_min_ghz 0.7, s21_max_ghz 3.1, s21_ripple_db 1.35, s11_max_db -10.2, s22_max_db -10.6, k_min 16.2, delta_max 0.108, supply_mw 13 | met |
+| tt_27_low | tt, 1.8 V, 27 C, passives low | sparams | code 6, s21_min_db 6.22, s21_min_ghz 0.7, s21_max_ghz 2.8, s21_ripple_db 1.05, s11_max_db -10.2, s22_max_db -11.4, k_min 18.9, delta_max 0.0998, supply_mw 13 | met |
 | tt_27_low | tt, 1.8 V, 27 C, passives low | startup | iref_ua 822 |  |
-| tt_27_low | tt, 1.8 V, 27 C, passives low | trim | code 6, s21_2g_db 7.18, s21_code0_db 4.21, s21_code15_db 11.1 | met |
-| tt_27_low | tt, 1.8 V, 27 C, passives low | powerdown | code 6, ipd_ua 0.0114, rf_out_peak_mv 10.4, vdg_max_v 1.8 |  |
+| tt_27_low | tt, 1.8 V, 27 C, passives low | trim | code 6, s21_2g_db 7.01, s21_code0_db 4.05, s21_code15_db 10.9 | met |
+| tt_27_low | tt, 1.8 V, 27 C, passives low | powerdown | code 6, ipd_ua 0.0115, rf_out_peak_mv 10.4, vdg_max_v 1.8 |  |
 | tt_27_low | tt, 1.8 V, 27 C, passives low | headroom | nfet_margin_min_mv 144, dac_margin_min_mv 177 |  |
 
 What the crossings show:
 
-- Every locked row and every budget is met at the six crossings. The worst ripple is 1.62 dB (ff_85_1v7_high) and the lowest S21 is 6.01 dB (ff_85_1v7_low).
-- ff_85_1v7_high trims at code 13, with S21 at code 0 of −0.37 dB. There the fast transistors meet the high resistor corner at 85 °C and 1.7 V, so the reference current is at its lowest and the trim uses the top of its range, one code from the architecture's limit of 14.
-- The DAC outputs keep 90 mV at ff_85_1v7_low and code 15, the least of the crossings, and code 15 is not used there (the crossing trims at code 8).
-- S11 reaches −9.99 dB at ss_m40_1v9_low, within the locked −7 dB but just above the architecture's −10 dB.
+- Every locked row and every budget is met at the six crossings. The worst ripple is 1.49 dB (ff_85_1v7_high) and the lowest S21 is 6.06 dB (ss_m40_1v9_low).
+- ff_85_1v7_high trims at code 13, with S21 at code 0 of −0.18 dB. There the fast transistors meet the high resistor corner at 85 °C and 1.7 V, so the reference current is at its lowest and the trim uses the top of its range, one code from the architecture's limit of 14.
+- The DAC outputs keep 90 mV at ff_85_1v7_low and code 15, the least of the crossings, and code 15 is not used there (the crossing trims at code 9).
+- S11 reaches −10.0 dB at ss_m40_1v9_low, within the locked −7 dB and at the architecture's −10 dB.
 - RF_OUT stays within 16.3 mV of VDD at PD entry, and the start-up draws at least 504 µA.
 
 ## Mismatch at the ends of the trim range
@@ -86,10 +86,10 @@ What the crossings show:
 
 | Corner | Samples | Codes used | At code 0 or 15 | S21 at 2 GHz after trim (dB) | S21 at code 0 (dB) | Sigma at code 0 (dB) | Largest step (dB) |
 |---|---|---|---|---|---|---|---|
-| ff_m40 | 20 | 6 to 8 | 0 | 6.81 to 7.26 | 2.72 to 3.96 | 0.34 | 0.67 |
-| ss_85 | 20 | 9 to 10 | 0 | 6.77 to 7.27 | 1.66 to 2.65 | 0.26 | 0.68 |
+| ff_m40 | 20 | 7 to 9 | 0 | 6.69 to 7.33 | 2.50 to 3.57 | 0.33 | 0.67 |
+| ss_85 | 20 | 9 to 10 | 0 | 6.74 to 7.24 | 1.82 to 2.65 | 0.26 | 0.68 |
 
-Both ends keep every sample inside codes 1 to 14: ff_m40 uses codes 6 to 8 and ss_85 codes 9 to 10, and S21 after trim stays within 6.77 to 7.27 dB, against 6.25 to 7.75 dB. The largest step of any sample's search is 0.68 dB (ss_85), under the 0.75 dB that the review asks for. With the replica drawn in the cells' array the corners trim closer together than before (codes 5 to 7 at ff_m40 and 10 to 11 at ss_85 on the previous core), because the replica now has the cells' drawn 2 µm fingers in the extraction, and so the kit's width-dependent threshold shift of the cells. signoff judged trim_mismatch met at both corners.
+Both ends keep every sample inside codes 1 to 14: ff_m40 uses codes 7 to 9 and ss_85 codes 9 to 10, and S21 after trim stays within 6.69 to 7.33 dB, against 6.25 to 7.75 dB. The largest step of any sample's search is 0.68 dB (ss_85), under the 0.75 dB that the review asks for. With the replica drawn in the cells' array the corners trim closer together than before (codes 5 to 7 at ff_m40 and 10 to 11 at ss_85 on the previous core), because the replica now has the cells' drawn 2 µm fingers in the extraction, and so the kit's width-dependent threshold shift of the cells. signoff judged trim_mismatch met at both corners.
 
 ## Headroom at the five corners
 
@@ -193,25 +193,31 @@ The four sources sit within 0.017 mV of each other at code 15 (ff_85), against t
 
 ## Ripple one code off the trim
 
-Mismatch can leave a part one code away from the code that its corner keeps. `make ripple` runs the sparams bench at the five corners, and again at ss_85 and ff_m40 with the applied code moved one below and one above the kept one (the trim search's parameter trim_offset, 0 in every signed-off bench).
+Mismatch can leave a part one code away from the code that its corner keeps. `make ripple` runs the sparams bench at the five corners, and again at each with the applied code moved one below and one above the kept one (the trim search's parameter trim_offset, 0 in every signed-off bench).
 
 | Corner | Offset | Code | S21 ripple (dB) | S21 minimum (dB) | Budgets |
 |---|---|---|---|---|---|
-| tt_27 | 0 | 8 | 0.33 | 6.55 | met |
-| ss_m40 | 0 | 9 | 1.36 | 6.28 | met |
-| ff_85 | 0 | 8 | 1.16 | 6.28 | met |
-| ss_85 | -1 | 9 | 1.74 | 5.97 | missed: s21_ripple_db 1.74 above 1.7 |
-| ss_85 | 0 | 10 | 1.69 | 6.56 | met |
-| ss_85 | +1 | 11 | 1.65 | 7.08 | met |
-| ff_m40 | -1 | 7 | 1.61 | 5.62 | missed: s21_min_db 5.62 below 5.8 |
-| ff_m40 | 0 | 8 | 1.63 | 6.15 | met |
-| ff_m40 | +1 | 9 | 1.65 | 6.78 | met |
+| tt_27 | -1 | 7 | 0.46 | 5.91 | met |
+| tt_27 | 0 | 8 | 0.42 | 6.46 | met |
+| tt_27 | +1 | 9 | 0.38 | 7.12 | met |
+| ss_m40 | -1 | 8 | 1.27 | 5.76 | missed: s21_min_db 5.76 below 5.8 |
+| ss_m40 | 0 | 9 | 1.22 | 6.45 | met |
+| ss_m40 | +1 | 10 | 1.17 | 7.05 | met |
+| ff_85 | -1 | 7 | 0.85 | 5.73 | missed: s21_min_db 5.73 below 5.8 |
+| ff_85 | 0 | 8 | 0.87 | 6.25 | met |
+| ff_85 | +1 | 9 | 0.90 | 6.88 | met |
+| ss_85 | -1 | 8 | 1.66 | 5.48 | missed: s21_min_db 5.48 below 5.8 |
+| ss_85 | 0 | 9 | 1.60 | 6.14 | met |
+| ss_85 | +1 | 10 | 1.55 | 6.73 | met |
+| ff_m40 | -1 | 7 | 1.27 | 5.60 | missed: s21_min_db 5.6 below 5.8 |
+| ff_m40 | 0 | 8 | 1.29 | 6.12 | met |
+| ff_m40 | +1 | 9 | 1.31 | 6.76 | met |
 
 S21 from 0.5 to 3.5 GHz, da_core extracted, the bias blocks schematic. Offset 0 is the code that each run's trim search kept, and the offsets move the applied code from it.
-Largest ripple: 1.74 dB at ss_85, code 9 (offset -1).
-Lowest minimum: 5.62 dB at ff_m40, code 7 (offset -1).
+Largest ripple: 1.66 dB at ss_85, code 8 (offset -1).
+Lowest minimum: 5.48 dB at ss_85, code 8 (offset -1).
 
-At the kept codes the ripple meets the architecture's 1.7 dB budget at every corner, by 0.01 dB at ss_85. One code below the kept one, ss_85 reaches 1.74 dB and ff_m40 falls to 5.62 dB at its minimum, under the 5.8 dB budget, and both stay within the locked rows. The gate estimate here leaves out the channel's own input resistance, which the band's re-centring is to add.
+The ripple meets the architecture's 1.7 dB budget at every corner and code, by 0.04 dB at ss_85 one code below its trim. One code below the kept code the in-band minimum falls under the 5.8 dB budget at four corners (5.48 dB at ss_85), because a step moves S21 by about 0.6 dB and the band's lower edge sits 0.3 to 0.8 dB under the 2 GHz trim point. Every figure stays within the locked rows. This budget stands on signoff/pending.
 
 ## Replica against a cell
 

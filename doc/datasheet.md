@@ -54,33 +54,33 @@ The testbenches place the macro on the board model below, and every figure of th
 
 ## Results
 
-The table gives every row of the specification at the five corners, from `signoff run signoff/almond_line.toml` on the circuit of commit 8f1fb53, followed by `make datasheet-table`, which generates the table from that run. Every row was met (21 of 21). Each gate tap carries the gate estimate of the layout's resistance table (Layout, below) at the run's resistance corner and temperature, and in series with it the channel's input resistance, 1.2 Ω, which the kit's card leaves out (the card's rgatemod = 2 figure at ss_85, referred to the gate node). The worst margin is the distance from the worst figure to the nearer bound of its limit, and is positive when the row is met. The mismatch row (trim_mismatch) runs 20 fixed-seed samples at tt_27, and its cell gives their range. Stretch rows are printed and gate nothing. The two model rows (model_s21 and the stretch row p1db) come from the Verilog-A model, and every other row from the extracted core. Note that signoff's own table labels these figures "on the schematic", because bias_ref and trim_dac are simulated as their schematics, while da_core is its extraction.
+The table gives every row of the specification at the five corners, from `signoff run signoff/almond_line.toml` on the circuit of commit 18465c8, followed by `make datasheet-table`, which generates the table from that run. Every row was met (21 of 21). Each gate tap carries the gate estimate of the layout's resistance table (Layout, below) at the run's resistance corner and temperature, and in series with it the channel's input resistance, 1.2 Ω, which the kit's card leaves out (the card's rgatemod = 2 figure at ss_85, referred to the gate node). The worst margin is the distance from the worst figure to the nearer bound of its limit, and is positive when the row is met. The mismatch row (trim_mismatch) runs 20 fixed-seed samples at tt_27, and its cell gives their range. Stretch rows are printed and gate nothing. The two model rows (model_s21 and the stretch row p1db) come from the Verilog-A model, and every other row from the extracted core. Note that signoff's own table labels these figures "on the schematic", because bias_ref and trim_dac are simulated as their schematics, while da_core is its extraction.
 
 | Row | Limit | tt_27 | ss_m40 | ff_85 | ss_85 | ff_m40 | Worst margin |
 |---|---|---|---|---|---|---|---|
-| s21_min | at least 5.5 dB | 6.49 | 6.22 | 6.28 | 6.50 | 6.15 | 0.650 dB (ff_m40) |
-| s21_ripple | at most 2 dB | 0.388 | 1.42 | 1.12 | 1.75 | 1.58 | 0.252 dB (ss_85) |
-| s11_max | at most −7 dB | −11.9 | −10.9 | −10.6 | −10.4 | −10.1 | 3.11 dB (ff_m40) |
-| s22_max | at most −7 dB | −12.6 | −11.9 | −10.8 | −11.4 | −10.3 | 3.27 dB (ff_m40) |
-| nf_2g | at most 7.5 dB | 5.26 | 4.34 | 5.89 | 5.67 | 4.47 | 1.61 dB (ff_85) |
-| k_min | at least 1 | 19.4 | 22.7 | 15.5 | 21.3 | 15.7 | 14.5 (ff_85) |
-| delta_max | at most 1 | 0.110 | 0.114 | 0.0995 | 0.123 | 0.103 | 0.877 (ss_85) |
-| trim | 6.25 to 7.75 dB | 6.83 | 6.86 | 7.07 | 7.21 | 7.20 | 0.543 dB (ss_85) |
-| trim_mismatch | 6.25 to 7.75 dB | 6.70 to 7.31 (20 samples) |  |  |  |  | 0.442 dB (tt_27 sample 13) |
-| wake | at most 500 ns | 176 | 209 | 146 | 168 | 173 | 291 ns (ss_m40) |
-| gain_tt | at least 5.5 dB | 6.84 |  |  |  |  | 1.34 dB (tt_27) |
-| gain | at least 5.5 dB | 6.84 | 6.90 | 7.07 | 7.22 | 7.20 | 1.34 dB (tt_27) |
+| s21_min | at least 5.5 dB | 6.46 | 6.45 | 6.25 | 6.14 | 6.12 | 0.624 dB (ff_m40) |
+| s21_ripple | at most 2 dB | 0.418 | 1.22 | 0.873 | 1.60 | 1.29 | 0.404 dB (ss_85) |
+| s11_max | at most −7 dB | −11.9 | −10.9 | −10.5 | −10.4 | −10.1 | 3.10 dB (ff_m40) |
+| s22_max | at most −7 dB | −12.6 | −11.8 | −11.6 | −11.3 | −11.1 | 4.14 dB (ff_m40) |
+| nf_2g | at most 7.5 dB | 5.26 | 4.34 | 5.87 | 5.83 | 4.44 | 1.63 dB (ff_85) |
+| k_min | at least 1 | 19.6 | 20.6 | 17.6 | 20.3 | 18.5 | 16.6 (ff_85) |
+| delta_max | at most 1 | 0.101 | 0.114 | 0.0965 | 0.126 | 0.0952 | 0.874 (ss_85) |
+| trim | 6.25 to 7.75 dB | 6.82 | 7.06 | 6.92 | 6.88 | 7.06 | 0.566 dB (tt_27) |
+| trim_mismatch | 6.25 to 7.75 dB | 6.70 to 7.28 (20 samples) |  |  |  |  | 0.450 dB (tt_27 sample 12) |
+| wake | at most 500 ns | 176 | 209 | 146 | 180 | 173 | 291 ns (ss_m40) |
+| gain_tt | at least 5.5 dB | 6.83 |  |  |  |  | 1.33 dB (tt_27) |
+| gain | at least 5.5 dB | 6.83 | 7.10 | 6.93 | 6.89 | 7.07 | 1.33 dB (tt_27) |
 | power | at most 50 mW | 12.1 |  |  |  |  | 37.9 mW (tt_27) |
 | startup | at least 10 uA | 668 | 545 | 770 | 706 | 589 | 535 uA (ss_m40) |
-| model_s21 | at most 0.5 dB | 0.0400 | 0.0573 | 0.0322 | 0.0605 | 0.0334 | 0.440 dB (ss_85) |
-| p1db (stretch) | at least −12 dBm | −1.23 | −3.81 | 1.23 | −2.20 | −0.311 | 8.19 dBm (ss_m40) |
+| model_s21 | at most 0.5 dB | 0.0527 | 0.0644 | 0.0496 | 0.0635 | 0.0519 | 0.436 dB (ss_m40) |
+| p1db (stretch) | at least −12 dBm | −1.23 | −3.86 | 1.28 | −2.11 | −0.255 | 8.14 dBm (ss_m40) |
 | pd_current (stretch) | at most 5 uA |  |  | 0.314 |  |  | 4.69 uA (ff_85) |
 | vdg_max | at most 1.95 V | 1.80 | 1.70 | 1.90 | 1.69 | 1.90 | 0.0500 V (ff_m40) |
-| rf_out_peak | at most 50 mV | 9.17 | 9.45 | 9.02 | 7.58 | 19.2 | 30.8 mV (ff_m40) |
-| ground_k_min | at least 1 | 17.5 | 20.9 | 13.9 | 19.6 | 14.5 | 12.9 (ff_85) |
-| ground_delta_max | at most 1 | 0.391 | 0.409 | 0.371 | 0.413 | 0.368 | 0.587 (ss_85) |
-| ground_s21_min | at least 5.5 dB | 6.50 | 6.18 | 6.26 | 6.44 | 6.13 | 0.632 dB (ff_m40) |
-| ground_s21_ripple | at most 2 dB | 0.369 | 1.44 | 1.21 | 1.78 | 1.69 | 0.215 dB (ss_85) |
+| rf_out_peak | at most 50 mV | 9.17 | 9.44 | 9.03 | 6.70 | 19.2 | 30.8 mV (ff_m40) |
+| ground_k_min | at least 1 | 17.9 | 18.8 | 16.1 | 18.6 | 17.2 | 15.1 (ff_85) |
+| ground_delta_max | at most 1 | 0.382 | 0.395 | 0.368 | 0.402 | 0.364 | 0.598 (ss_85) |
+| ground_s21_min | at least 5.5 dB | 6.46 | 6.41 | 6.24 | 6.09 | 6.11 | 0.587 dB (ss_85) |
+| ground_s21_ripple | at most 2 dB | 0.399 | 1.23 | 0.955 | 1.63 | 1.40 | 0.367 dB (ss_85) |
 
 | Row | What it measures |
 |---|---|
@@ -98,27 +98,27 @@ The table gives every row of the specification at the five corners, from `signof
 | ground_k_min, ground_delta_max, ground_s21_min, ground_s21_ripple | the same figures with 0.5 nH between the macro's VSS and the board, and the load and output pad on the macro's VSS (see Ground return) |
 | vdg_max, rf_out_peak | cascode drain-to-gate voltage, and RF_OUT above VDD, during PD entry |
 
-The drain line's cutoff over the gate line's, from the drawn core's node capacitances at each corner's trimmed code and the spirals' inductance (core_lines bench of `signoff run signoff/da_core.toml`), is 0.711 at tt_27, 0.689 at ss_m40, 0.740 at ff_85, 0.683 at ss_85 and 0.744 at ff_m40. The lines were derived for 0.7, and the spread comes from MIM, which is 10 % of each gate node and 68 % of each drain node. It is wider than the 3 % that the architecture budgets, and the ripple at ss_85 (1.75 dB) is over its 1.7 dB budget, both listed on signoff/pending (README).
+The drain line's cutoff over the gate line's, from the drawn core's node capacitances at each corner's trimmed code and the spirals' inductance (core_lines bench of `signoff run signoff/da_core.toml`), is 0.711 at tt_27, 0.715 at ss_m40, 0.711 at ff_85, 0.710 at ss_85 and 0.713 at ff_m40. The drain pads are thick-oxide nfet capacitors, whose capacitance moves with neither the MIM corner nor the drain voltage, and MIM is 10 % of each gate node, so the passive corners leave the stagger where the lines put it. One code below the trim, the in-band minimum is 5.48 to 5.76 dB at four corners, under the 5.8 dB that the architecture budgets (signoff/pending).
 
 ## Ground return
 
-The macro's VSS reaches the board's ground through the package, and at RF the macro is a three-terminal network, so that inductance appears in every path that returns to the board. Keep the load of RF_OUT (the mixer) and the RF_OUT pad on the macro's own VSS, as an on-chip mixer is. Then only the input loop (port 1, the gate line and the bias blocks' supply capacitance) returns through the package, and K stays above 13 at every inductance up to 1 nH. Read the trim's S21 across the load, not against the board's ground, because the board's ground moves with the input current and the code read against it falls by one or two steps at 0.5 nH. With the load on the board, the whole output current returns through the package and closes a loop through the cells' gate-to-source voltage, and K falls below 1 above 0.37 nH. Every decap, the drain line's DC block and the cells' sources must return to the one VSS net, because moving any of them to a separate return made every case worse.
+The macro's VSS reaches the board's ground through the package, and at RF the macro is a three-terminal network, so that inductance appears in every path that returns to the board. Keep the load of RF_OUT (the mixer) and the RF_OUT pad on the macro's own VSS, as an on-chip mixer is. Then only the input loop (port 1, the gate line and the bias blocks' supply capacitance) returns through the package, and K stays above 16 at every inductance up to 1 nH. Read the trim's S21 across the load, not against the board's ground, because the board's ground moves with the input current and the code read against it falls by one or two steps at 0.5 nH. With the load on the board, the whole output current returns through the package and closes a loop through the cells' gate-to-source voltage, and K falls below 1 above 0.38 nH. Every decap, the drain line's DC block and the cells' sources must return to the one VSS net, because moving any of them to a separate return made every case worse.
 
-The table gives the worst of the five corners at each inductance, each at its own trimmed code, from one run of `make ground-record` on the circuit of commit 8f1fb53 (extracted core, bias blocks as schematics).
+The table gives the worst of the five corners at each inductance, each at its own trimmed code, from one run of `make ground-record` on the circuit of commit 18465c8 (extracted core, bias blocks as schematics).
 
 | Ground inductance | Load on | Codes | Lowest K (at GHz) | Highest \|Δ\| | Lowest S21 in band (dB) | Highest ripple (dB) |
 |---|---|---|---|---|---|---|
-| 0.1 nH | macro's VSS | 8 to 10 | 15.1 (5.3) | 0.12 | 6.15 | 1.74 |
-| 0.25 nH | macro's VSS | 8 to 10 | 14.5 (5.5) | 0.19 | 6.14 | 1.74 |
-| 0.5 nH | macro's VSS | 8 to 10 | 13.9 (5.6) | 0.41 | 6.13 | 1.78 |
-| 1 nH | macro's VSS | 8 to 10 | 14.9 (5.3) | 0.48 | 5.83 | 2.14 (ss_85, over the 2 dB of the ground rows) |
-| 0.1 nH | board | 8 to 10 | 1.96 (9.6) | 0.14 | 6.11 | 1.65 |
-| 0.25 nH | board | 9 to 11 | 1.26 (8.6) | 0.31 | 6.66 | 1.75 |
-| 0.37 nH | board | | 1.01 | | | |
-| 0.5 nH | board | 10 to 12 | 0.41 (5.2) | 0.78 | 6.75 | 2.12 |
-| 1 nH | board | 14 to 15 | −0.23 (4.7), oscillates | 26.9 | 6.63 | 3.93 |
+| 0.1 nH | macro's VSS | 8 to 9 | 17.4 (4.6) | 0.12 | 6.12 | 1.58 |
+| 0.25 nH | macro's VSS | 8 to 9 | 16.8 (5.0) | 0.18 | 6.12 | 1.58 |
+| 0.5 nH | macro's VSS | 8 to 9 | 16.1 (5.2) | 0.40 | 6.09 | 1.63 |
+| 1 nH | macro's VSS | 8 to 9 | 16.8 (5.1) | 0.47 | 5.72 | 1.98 |
+| 0.1 nH | board | 8 to 10 | 2.68 (9.6) | 0.13 | 6.08 | 1.46 |
+| 0.25 nH | board | 9 to 10 | 1.53 (9.5) | 0.25 | 6.63 | 1.56 |
+| 0.378 nH | board | | 1.02 | | | |
+| 0.5 nH | board | 10 to 11 | 0.47 (5.0), below 1 at every corner | 0.70 | 6.66 | 1.93 |
+| 1 nH | board | 14 to 15 | −0.21 (4.6), oscillates | 10.4 | 6.73 | 3.44 |
 
-The largest ground inductance that keeps K above 1 at every corner with the load on the board is 0.37 nH (five bisection steps, 0.378 nH gives 0.970 at ff_m40). The signed-off ground rows hold 0.5 nH with the load on the macro's VSS.
+The largest ground inductance that keeps K above 1 at every corner with the load on the board is 0.378 nH (five bisection steps, 0.386 nH does not). The signed-off ground rows hold 0.5 nH with the load on the macro's VSS.
 
 ## Trim procedure
 
@@ -180,10 +180,10 @@ Every parameter comes from block simulations at the same corner and trimmed code
 | Parameters | Taken from |
 |---|---|
 | lg, ld, r_per_henry | circuit/almond_line.spice and circuit/line_inductor.spice |
-| cgs, r_gate, cgd, cds, tau_cell | admittances of the biased, extracted core at 2 GHz, less the pads and wiring (the top level's gate estimate is not in r_gate) |
+| cgs, r_gate, cgd, cds, tau_cell | admittances of the biased, extracted core at 2 GHz, less the pads and wiring (the top level's gate estimate and the channel's input resistance are not in r_gate) |
 | lambda_0, lambda_1 | drain sweeps of the first cell at four gate levels, on the core alone with its other nodes held at the fixture's operating point, held to its gds from the admittances at 100 MHz |
 | i_spec, v_th, v_slope, i_max | the first cell's DC transfer over VGB ± 0.45 V on the core alone, held to its current and gm at the bias |
-| cpad_g, cpad_d | a lone MIM capacitor of each pad size in the same run |
+| cpad_g, cpad_d | a lone copy of each line's pad in the same run (MIM on the gate line, the thick-oxide nfet capacitor at the drain lines' DC level on the drain line) |
 | cwire_* | the extracted core's wiring to VSS and the top level's estimated route loads |
 | rg, cvgb, g_bias, rd, cblock | fits to the admittances at the two line ends, up to 4 GHz |
 | vgb_0 to vgb_15, i_bias | operating points of the whole amplifier at each code |
@@ -239,9 +239,9 @@ The model (dashed) follows the transistors (solid) at each corner's kept code to
 
 ![da_core layout](plots/da_core_layout.png)
 
-The drawn core (da_core) holds the four cells, the replica and the cascode stack, the line pads, the terminations, the VGB and VCAS decoupling and the drain DC block in 247 × 361 µm (89,235 µm², of which 33,443 µm² is MIM), and passes DRC and LVS in `signoff run signoff/da_core.toml`. `make layout` draws it from layout/da_core.tcl and prints the resistance table below, and `make layout-plot` draws this picture. The line inductors, bias_ref, trim_dac and the pads lie outside the core. bias_ref and trim_dac are simulated as their schematics and have no layout in this repository.
+The drawn core (da_core) holds the four cells, the replica and the cascode stack, the line pads (MIM on the gate line, thick-oxide nfet capacitors on the drain line), the terminations, the VGB and VCAS decoupling and the drain DC block in 244 × 361 µm (87,896 µm², of which 32,826 µm² is MIM), and passes DRC and LVS in `signoff run signoff/da_core.toml`. `make layout` draws it from layout/da_core.tcl and prints the resistance table below, and `make layout-plot` draws this picture. The line inductors, bias_ref, trim_dac and the pads lie outside the core. bias_ref and trim_dac are simulated as their schematics and have no layout in this repository.
 
-Each cell sits in a channel of its own row, with its gate end at the west edge beside its G pin and its drain routed east on metal3, metal4 and metal5 to its pad and its D pin on metal5. The capacitors fill the band above each channel. Each device of a cell has 80 fingers of 2 µm, contacted at both ends through merged poly bars that carry two rows of contacts, with a two-finger dummy at each end in the same row. The fingers' sources and drains leave on metal2 bars that rise to metal3 through via2 arrays along their whole length. The replica sits in a row of its own under cell 4, in the cells' fingers and orientation, beside a 20-finger dummy, and the cascode stack and the replica's two resistors sit beside its east end at the VCAS column. VSS runs on two spines of metal3 and metal4 at the west and east edges, joined by a metal2 and metal3 rail over every cell. All 14 VSS labels are pins of the one VSS port: the four corners, both ends of every rail, the end of the replica's source strip and the south edge under the stack. Every bottom plate keeps 1.2 µm clear of other metal3, as the kit's MIM rules require, and joins the rail under its row through a metal3 bridge as wide as the plate.
+Each cell sits in a channel of its own row, with its gate end at the west edge beside its G pin and its drain routed east on metal3, metal4 and metal5 to its pad and its D pin on metal5. The capacitors fill the band above each channel. Each device of a cell has 80 fingers of 2 µm, contacted at both ends through merged poly bars that carry two rows of contacts, with a two-finger dummy at each end in the same row. The fingers' sources and drains leave on metal2 bars that rise to metal3 through via2 arrays along their whole length. The replica sits in a row of its own under cell 4, in the cells' fingers and orientation, beside a 20-finger dummy, and the cascode stack and the replica's two resistors sit beside its east end at the VCAS column. VSS runs on two spines of metal3 and metal4 at the west and east edges, joined by a metal2 and metal3 rail over every cell. All 14 VSS labels are pins of the one VSS port: the four corners, both ends of every rail, the end of the replica's source strip and the south edge under the stack. Each drain pad is a thick-oxide nfet capacitor of two 13.6 × 4 µm fingers in its own guard ring, in the place that a MIM pad held before, with its gate contacts rising to the drain strap on metal4 and its channel and ring dropping to the VSS metal3 under it. Every bottom plate keeps 1.2 µm clear of other metal3, as the kit's MIM rules require, and joins the rail under its row through a metal3 bridge as wide as the plate.
 
 ### Resistance
 
@@ -262,9 +262,8 @@ The extraction holds capacitance only, and the kit's MOS model has no gate resis
 | line pad CG strap | metal4 | 2.21 | 6.9 | - | 0.146 | 0.174 | 0.00 | 0.00 | 6.8 |  |
 | line pad CG via2 | via2 | - | - | 28 | 0.122 | 0.286 | 0.00 | 0.000 | 0.48 |  |
 | line pad CG via3 | via3 | - | - | 24 | 0.142 | 0.333 | 0.00 | 0.000 | 0.48 |  |
-| drain pad CD strap | metal4 | 12.68 | 11.0 | - | 0.041 | 0.049 | 0.00 | 0.00 | 6.8 |  |
+| drain pad CD strap | metal4 | 6.00 | 27.2 | - | 0.213 | 0.254 | 0.00 | 0.00 | 6.8 |  |
 | cg plate and bridge to the rail | metal3 | 5.63 | 2.8 | - | 0.023 | 0.028 | 0.00 | 0.00 | 6.8 | 1 in parallel |
-| cd plate and bridge to the rail | metal3 | 14.28 | 5.7 | - | 0.019 | 0.022 | 0.00 | 0.00 | 6.8 | 1 in parallel |
 | cb plate and bridge to the rail | metal3 | 63.96 | 22.2 | - | 0.008 | 0.010 | 0.00 | 0.00 | 6.8 | 2 in parallel |
 | ct plate and bridge to the rail | metal3 | 63.66 | 22.1 | - | 0.003 | 0.004 | 0.00 | 0.00 | 6.8 | 5 in parallel |
 | cc plate and bridge to the rail | metal3 | 40.46 | 14.4 | - | 0.017 | 0.020 | 0.00 | 0.00 | 6.8 | 1 in parallel |
@@ -279,7 +278,7 @@ The extraction holds capacitance only, and the kit's MOS model has no gate resis
 | cell drain bar via4 | via4 | - | - | 38 | 0.010 | 0.023 | 5.40 | 0.142 | 2.49 |  |
 | drain route to the VCAS column | metal3+metal4+metal5 | 10.20 | 42.3 | - | 0.162 | 0.196 | 5.40 | 0.71 | 10.17 |  |
 | drain route at the VCAS column | metal2+metal3+metal5 | 10.20 | 20.8 | - | 0.096 | 0.116 | 5.40 | 0.86 | 10.17 |  |
-| drain route past the VCAS column | metal3+metal4+metal5 | 16.20 | 71.3 | - | 0.166 | 0.202 | 5.40 | 0.43 | 10.17 |  |
+| drain route past the VCAS column | metal3+metal4+metal5 | 16.20 | 67.6 | - | 0.158 | 0.192 | 5.40 | 0.43 | 10.17 |  |
 | drain route via3 | via3 | - | - | 840 | 0.004 | 0.010 | 5.40 | 0.006 | 0.48 | the smaller array |
 | drain route via4 | via4 | - | - | 52 | 0.007 | 0.017 | 5.40 | 0.104 | 2.49 | the smaller array |
 | drain route over the east spine | metal5 | 6.40 | 8.4 | - | 0.038 | 0.047 | 5.40 | 0.84 | 10.17 |  |
@@ -288,8 +287,8 @@ The extraction holds capacitance only, and the kit's MOS model has no gate resis
 | VSS spine, cell 4's bar to the replica's pin | metal3+metal4 | 16.00 | 11.1 | - | 0.033 | 0.039 | 5.40 | 0.34 | 6.8 |  |
 | VSS spine between rows | metal3+metal4 | 16.00 | 75.5 | - | 0.222 | 0.264 | 21.60 | 1.35 | 6.8 | as if one pin took every cell |
 | VSS spine via3 | via3 | - | - | 16200 | 0.000 | 0.000 | 21.60 | 0.001 | 0.48 |  |
-| VSS rail over a cell | metal2+metal3 | 4.00 | 231.3 | - | 3.950 | 4.672 | 0.00 | 0.00 | 2.8 | joins the spines |
-| VSS rail via2 | via2 | - | - | 1851 | 0.002 | 0.004 | 0.00 | 0.000 | 0.48 |  |
+| VSS rail over a cell | metal2+metal3 | 4.00 | 227.6 | - | 3.887 | 4.597 | 0.00 | 0.00 | 2.8 | joins the spines |
+| VSS rail via2 | via2 | - | - | 1821 | 0.002 | 0.004 | 0.00 | 0.000 | 0.48 |  |
 | cell taps to the rail | via1 | - | - | 285 | 0.016 | 0.053 | 0.00 | 0.000 | 0.29 |  |
 | GT route to RG | metal1+metal2 | 6.00 | 18.7 | - | 0.389 | 0.452 | 0.00 | 0.00 | 2.8 | weighted |
 | RG heads at GT | via1 | - | - | 240 | 0.019 | 0.062 | 0.00 | 0.000 | 0.29 | four heads |
@@ -303,7 +302,7 @@ The extraction holds capacitance only, and the kit's MOS model has no gate resis
 | RD heads at the DC block | via1 | - | - | 240 | 0.019 | 0.062 | 0.00 | 0.000 | 0.29 | four heads |
 | RD to the DC block bus via2 | via2 | - | - | 128 | 0.027 | 0.062 | 0.00 | 0.000 | 0.48 |  |
 | RD to the DC block bus via3 | via3 | - | - | 128 | 0.027 | 0.062 | 0.00 | 0.000 | 0.48 |  |
-| DC block bus | metal3+metal4 | 16.00 | 157.6 | - | 0.463 | 0.551 | 0.00 | 0.00 | 6.8 | all five, then three of five, weighted |
+| DC block bus | metal3+metal4 | 16.00 | 153.9 | - | 0.452 | 0.538 | 0.00 | 0.00 | 6.8 | all five, then three of five, weighted |
 | DC block straps between rows | metal4 | 10.00 | 15.0 | - | 0.018 | 0.021 | 0.00 | 0.00 | 6.8 | two of five in each column, then one, weighted |
 | VCAS column joint via2 | via2 | - | - | 72 | 0.047 | 0.111 | 0.00 | 0.000 | 0.48 |  |
 | VCAS column joint via3 | via3 | - | - | 72 | 0.047 | 0.111 | 0.00 | 0.000 | 0.48 |  |
@@ -357,16 +356,15 @@ The extraction holds capacitance only, and the kit's MOS model has no gate resis
 - gate: 1.94 ohm nominal, 2.48 ohm high a cell, at most 3 ohm, met
 - current: highest density 84 % of its limit (cell middle node, bottom device to cascode), at most 100 %, met
 - joint: CG pad 0.41 ohm nominal, 0.79 ohm high, at most 1 ohm, met
-- joint: CD pad 0.04 ohm nominal, 0.05 ohm high, at most 1 ohm, met
+- joint: CD pad 0.21 ohm nominal, 0.25 ohm high, at most 1 ohm, met
 - joint: CG plate tie 0.02 ohm nominal, 0.03 ohm high, at most 1 ohm, met
-- joint: CD plate tie 0.02 ohm nominal, 0.02 ohm high, at most 1 ohm, met
 - joint: VGB decap plate ties 0.01 ohm nominal, 0.01 ohm high, at most 1 ohm, met
 - joint: DC block plate ties 0.00 ohm nominal, 0.00 ohm high, at most 1 ohm, met
 - joint: VCAS decap plate tie 0.02 ohm nominal, 0.02 ohm high, at most 1 ohm, met
 - joint: RG to GT 0.41 ohm nominal, 0.51 ohm high, at most 1 ohm, met
 - joint: RG to VGB decap 0.49 ohm nominal, 0.68 ohm high, at most 1 ohm, met
 - joint: RD to DT 0.55 ohm nominal, 0.68 ohm high, at most 1 ohm, met
-- joint: RD to DC block 0.55 ohm nominal, 0.76 ohm high, at most 1 ohm, met
+- joint: RD to DC block 0.54 ohm nominal, 0.75 ohm high, at most 1 ohm, met
 - joint: VCAS to damping resistors 0.14 ohm nominal, 0.39 ohm high, at most 1 ohm, met
 - joint: damping resistors to VCAS decap 0.24 ohm nominal, 0.61 ohm high, at most 1 ohm, met
 - joint: VCAS feed to cell 1 0.66 ohm nominal, 0.86 ohm high, at most 1 ohm, met

@@ -100,7 +100,7 @@ The model fixture's 1 F couplings admitted so much more than the core at GHz tha
 A cell carries 4.11 to 4.27 times the replica's current at the trimmed codes (make replica, extracted core), not 4. The replica's cascode runs at 0.42 to 0.63 V of VDS against the cells' 1.26 to 1.57 V, so its source sits 27 to 51 mV below the cells' middle node. Three changes were tried on the schematic. A resistor between the replica's devices moved the ratio the wrong way (4.28 to 4.44), a wider replica cascode (52 or 60 µm) left ff_m40 over 2 % off, and the replica's cascode gate on the IC pin through about 500 Ω gave 3.96 to 4.04 but lifted IC by 39 to 65 mV and took the DAC's IC leg out of saturation at ss_85 and code 15. None was built, and the trim takes up the ratio.
 
 ## Band margin against the MIM shares
-The stagger spans 0.683 to 0.744 over the five corners because MIM is 10 % of each gate node and 68 % of each drain node, and the plan was to bring the two shares within 0.24 of each other. Three attempts on the extracted core (trial copies with only the pad, termination and decap sizes changed, signoff sim sparams and noise at the five corners) all cost margin:
+The stagger spanned 0.683 to 0.744 over the five corners because MIM was 10 % of each gate node and 68 % of each drain node, and the plan was to bring the two shares within 0.24 of each other. Three attempts on the extracted core (trial copies with only the pad, termination and decap sizes changed, signoff sim sparams and noise at the five corners) all cost margin:
 
 | Attempt | Gate and drain share | Zg and Zd (Ω) | Worst ripple (dB) | Lowest S21 (dB) | Codes | NF at ff_85 (dB) |
 |---|---|---|---|---|---|---|
@@ -108,7 +108,7 @@ The stagger spans 0.683 to 0.744 over the five corners because MIM is 10 % of ea
 | 2, centred at a gap of 0.39 | 0.28 and 0.67 | 54 and 66 | 1.91 (ff_m40) | 6.00 (ff_m40) | 11 to 13 | 6.19 |
 | 3, the built pads with Lg 1.95 to 2.165 nH and Ld 2.6 to 2.8 nH | 0.10 and 0.68 | 78 and 72 | 1.75 (ss_85) at Lg 2.055 nH, 1.68 (ss_85 and ff_m40) near Lg 2.09 nH, where S11 passes −10 dB at ff_m40 | 6.15 | 8 to 10 | 5.89 |
 
-The nodal model gives the reason (`make lines`, share table). The two terminations are res_high_po, and the kit's resistance corner moves them by +16 % at ss_85 and −15 % at ff_m40 while the MIM corner moves the padding the same way. Raising RG and RD by 16 % alone lifts the band's low end against its top by 0.4 and 0.6 dB, against 0.3 dB for the whole drain MIM swing, and closer shares lower the line impedances, which makes the terminations' share of the low-band gain larger. Junction padding is no cure either, because the kit moves n+ junction capacitance by +15 % at ss and −16 % at ff, with the MIM. A drain padding that moves with neither corner (a thick-oxide MOS capacitor) took the nodal model's worst ripple from 1.80 to 1.49 dB, and is the candidate for the next redraw. The built lines stay at Lg 2.055 nH and Ld 2.701 nH, and the stagger and ripple budgets stand on signoff/pending.
+The nodal model gives the reason. Centred with all-MIM pads and the channel resistance, its worst ripple over the five corners is 1.90, 1.83 and 1.67 dB at share gaps of 0.24, 0.39 and 0.70 (`make lines`, share table). The two terminations are res_high_po, and the kit's resistance corner moves them by +16 % at ss_85 and −15 % at ff_m40 while the MIM corner moves the padding the same way. Raising RG and RD by 16 % alone lifts the band's low end against its top by 0.4 and 0.6 dB, against 0.3 dB for the whole drain MIM swing, and closer shares lower the line impedances, which makes the terminations' share of the low-band gain larger. Junction padding is no cure either, because the kit moves n+ junction capacitance by +15 % at ss and −16 % at ff, with the MIM. A drain padding that moves with neither corner took the nodal model's worst ripple from 1.80 to 1.49 dB. The drain pads are now thick-oxide nfet capacitors (two fingers of 13.6 × 4 µm a node, gate on the drain), which hold 2.9 fF/µm² within 1 % from 1.3 to 2.1 V and over the process corners. With the same lines, the stagger holds 0.710 to 0.715 at the five corners' trimmed codes, and the worst ripple fell from 1.75 to 1.60 dB (ss_85), 1.66 dB one code off (signoff run and `make ripple`).
 
 ## Channel resistance taken at 1/(5 gm)
 A first run carried 1/(5·gm) referred to the gate node, 3.4 Ω a cell, and the ripple at ss_85 rose to 1.85 dB and the noise figure at ff_85 to 5.97 dB. At 0.15 µm the channel's transit time is set by the saturated velocity, about a third of the long-channel figure, and the card's own rgatemod = 2 gives 0.28 to 0.36 of 1/(5·gm) at the five corners (make channel). The netlist carries the card's figure at ss_85, 1.2 Ω referred to the node.
