@@ -440,18 +440,24 @@ def ground_folder(root, corner, henries, load_on_macro):
     return Path(root) / "spec" / "ground" / name
 
 
+def own_entries(path, key):
+    """Return the entries under key written in a configuration itself, not in its includes."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file not found")
+    try:
+        return tomllib.loads(path.read_text()).get(key, [])
+    except tomllib.TOMLDecodeError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+
 def bench_rows(config, bench):
     """Return [(name, figure, min, max)] of the rows on one bench's figures in a configuration.
 
     Only the file itself is read, not its includes.
     """
     path = Path(config)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: file not found")
-    try:
-        specs = tomllib.loads(path.read_text()).get("spec", [])
-    except tomllib.TOMLDecodeError as error:
-        raise MeasurementError(f"{path}: {error}") from None
+    specs = own_entries(path, "spec")
     rows = []
     for spec in specs:
         figure = spec.get("figure", "")

@@ -5,7 +5,6 @@ import math
 import subprocess
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 from almond_line import model_fit, records, trim
@@ -102,13 +101,7 @@ def run_signoff(command, log):
 
 def own_corners(path):
     """Return the [[corner]] entries written in the file itself, not in its includes."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: file not found")
-    try:
-        corners = tomllib.loads(path.read_text()).get("corner", [])
-    except tomllib.TOMLDecodeError as error:
-        raise MeasurementError(f"{path}: {error}") from None
+    corners = records.own_entries(path, "corner")
     if not corners:
         raise MeasurementError(f"{path}: no [[corner]] entries")
     return corners
