@@ -485,21 +485,24 @@ proc plate_tie {x hw row} {
 
 # Tie a drain pad's channel to VSS and its gate to the drain strap
 # The outer source and drain stripes join the guard ring on local interconnect, a metal1 bar
-# joins the middle stripe, and the ring's south side drops through metal1 and metal2 to the
-# VSS metal3 under the pad. The gate contacts on the north side rise to metal4.
+# joins the middle stripe, and the ring's south side, widened outward on local interconnect,
+# rises to a metal1 block that drops through metal2 to the VSS metal3 under the pad. The gate
+# contacts on the north side rise to metal4 through via arrays on a block north of the device,
+# kept under 3 um tall so that the wide-metal1 spacing does not reach the source stripes.
 proc pad_ties {x y} {
     foreach side {-1 1} {
         rect locali [expr {$x + $side * 5.045}] [expr {$y - 6.5}] [expr {$x + $side * 4.205}] [expr {$y + 6.5}]
     }
     rect metal1 [expr {$x - 4.405}] [expr {$y - 0.5}] [expr {$x + 4.405}] [expr {$y + 0.5}]
-    vias mcon [expr {$x - 4.6}] [expr {$y - 7.9}] [expr {$x + 4.6}] [expr {$y - 7.73}]
+    set cuts [list [vias mcon [expr {$x - 4.6}] [expr {$y - 8.85}] [expr {$x + 4.6}] [expr {$y - 7.73}]]]
     rect metal1 [expr {$x - 4.9}] [expr {$y - 8.9}] [expr {$x + 4.9}] [expr {$y - 7.67}]
-    vias via1 [expr {$x - 4.7}] [expr {$y - 8.8}] [expr {$x + 4.7}] [expr {$y - 8.2}]
-    vias via2 [expr {$x - 4.7}] [expr {$y - 8.8}] [expr {$x + 4.7}] [expr {$y - 8.2}]
-    rect metal1 [expr {$x - 4.125}] [expr {$y + 7.01}] [expr {$x + 4.125}] [expr {$y + 7.75}]
+    lappend cuts [vias via1 [expr {$x - 4.7}] [expr {$y - 8.8}] [expr {$x + 4.7}] [expr {$y - 7.75}]]
+    lappend cuts [vias via2 [expr {$x - 4.7}] [expr {$y - 8.8}] [expr {$x + 4.7}] [expr {$y - 7.75}]]
+    rect metal1 [expr {$x - 4.125}] [expr {$y + 7.01}] [expr {$x + 4.125}] [expr {$y + 9.9}]
     foreach type {via1 via2 via3} {
-        vias $type [expr {$x - 3.8}] [expr {$y + 7.1}] [expr {$x + 3.8}] [expr {$y + 7.65}]
+        lappend cuts [vias $type [expr {$x - 3.8}] [expr {$y + 7.1}] [expr {$x + 3.8}] [expr {$y + 9.8}]]
     }
+    return $cuts
 }
 
 puts "da_core: placing"
@@ -707,8 +710,8 @@ for {set i 1} {$i <= 4} {incr i} {
     set yp [expr {$y + $cap_y + $cd_hh}]
     place da_core_cd $cd_x $yp
     plate_tie $cd_x $cd_hw $y
-    pad_ties $cd_x $yp
-    rect metal4 [expr {$cd_x - 3.0}] $y0 [expr {$cd_x + 3.0}] [expr {$yp + 7.75}]
+    set pad_cuts [pad_ties $cd_x $yp]
+    rect metal4 [expr {$cd_x - 3.0}] $y0 [expr {$cd_x + 3.0}] [expr {$yp + 9.9}]
 }
 
 # Feed VCAS from each cascode gate east to the VCAS column
@@ -1065,6 +1068,13 @@ route "line pad CG strap" [list metal4 [expr {$cg_hw - 0.6}]] [expr {$cap_y - $i
 cutrow "line pad CG via2" via2 $pad_via2 0 "" "CG pad"
 cutrow "line pad CG via3" via3 $pad_via3 0 "" "CG pad"
 route "drain pad CD strap" [list metal4 6.0] [expr {$cap_y + $m3_1 + 2 * $cd_hh}] 0 "" "CD pad"
+lassign $pad_cuts ring_mcon ring_via1 ring_via2 gate_via1 gate_via2 gate_via3
+foreach {type count} [list via3 $gate_via3 via2 $gate_via2 via1 $gate_via1] {
+    cutrow "drain pad gate $type" $type $count 0 "" "CD pad"
+}
+foreach {type count} [list mcon $ring_mcon via1 $ring_via1 via2 $ring_via2] {
+    cutrow "drain pad channel tie $type" $type $count 0 "" "CD channel tie"
+}
 
 # Add the bottom-plate ties
 # Each plate's current spreads over it to its south edge, a third of the plate's squares, and
