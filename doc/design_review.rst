@@ -150,12 +150,12 @@ The plan was reviewed before design work (R1 to R10), the first whole amplifier 
    * - R33
      - With 0.5 nH between VSS and the board and the load on the board, K fell to 0.39 at ff_m40, 1 nH oscillated, and with the load on the macro's VSS the in-band minimum fell to 5.55 dB at 0.5 nH
      - high
-     - The fall with the load on the macro's VSS came from the trim search reading S21 against the board's ground. Read across port 2, the codes hold from 0 to 1 nH, and only the input loop carries current through the inductance. Moving the VGB decaps, the VCAS decaps or the drain block to the board made every case worse, so every return stays on the one VSS net. The ground bench holds K 16.1, \|Δ\| 0.402, the minimum 6.09 dB and the ripple 1.63 dB at 0.5 nH with the load on the macro's VSS (worst of the five corners)
+     - The fall with the load on the macro's VSS came from the trim search reading S21 against the board's ground. Read across port 2, the codes hold from 0 to 1 nH, and only the input loop carries current through the inductance. Moving the VGB decaps, the VCAS decaps or the drain block to the board made every case worse, so every return stays on the one VSS net. The ground bench holds K 16.2, \|Δ\| 0.402, the minimum 6.08 dB and the ripple 1.64 dB at 0.5 nH with the load on the macro's VSS (worst of the five corners)
      - the ground bench and its four rows at the five corners in CI; ``make ground-record`` (0.1 to 1 nH, both load references)
    * - R34
      - The ripple was 1.68 dB at ss_85 and 1.69 dB at ff_m40 against the 1.7 dB budget, with no channel input resistance in the netlist, and one code off it reached 1.81 dB
      - high
-     - The channel's input resistance is carried at every gate (R41). Closer MIM shares were tried three times and cost more ripple than they saved, because the terminations' resistance corner moves the band more than the stagger does. The drain pads are now thick-oxide nfet capacitors, which move with neither the MIM corner nor the drain voltage, so the drain line holds its cutoff while the MIM corner moves the terminations. The ripple is at most 1.60 dB at the trimmed codes and 1.66 dB one code off (ss_85). One code below the trim the in-band minimum is 5.48 to 5.76 dB at four corners against the 5.8 dB budget, which stands on signoff/pending (doc/failures.md, Band margin against the MIM shares)
+     - The channel's input resistance is carried at every gate (R41). Closer MIM shares were tried three times and cost more ripple than they saved, because the terminations' resistance corner moves the band more than the stagger does. The drain pads are now thick-oxide nfet capacitors, which move with neither the MIM corner nor the drain voltage, so the drain line holds its cutoff while the MIM corner moves the terminations. The ripple is at most 1.60 dB at the trimmed codes and 1.67 dB one code off (ss_85). One code below the trim the in-band minimum is 5.47 to 5.75 dB at four corners against the 5.8 dB budget, which stands on signoff/pending (doc/failures.md, Band margin against the MIM shares)
      - sparams at the five corners in CI; ``make ripple`` (the trimmed code and one code either side at the five corners); ``make lines`` (the share table)
    * - R35
      - The gate is 2.6 Ω at the kit's nominal values and 3.6 Ω at its high-resistance corner, while the netlist carried a fixed 2.35 Ω. The CG pad joint (1.50 Ω), RD to the DC block (1.24 Ω), the VCAS joints (2.11 Ω), the capacitors' bottom-plate ties (up to 2.06 Ω) and the VCAS feed (4.8 Ω) pass 1 Ω at the high corner, and the last two were in neither the table nor the netlist
@@ -180,7 +180,7 @@ The plan was reviewed before design work (R1 to R10), the first whole amplifier 
    * - R39
      - Equal MIM shares force the drain line to about 2.7 times the gate line's impedance
      - medium
-     - Shares 0.24 and 0.39 apart were centred by the nodal model and run on the extracted core. At 0.24 the worst ripple was 1.93 dB, the lowest S21 5.53 dB and the codes 11 to 14, at 0.39 the ripple 1.91 dB and the noise figure 6.19 dB at ff_85. The lines keep 78 and 72 Ω, the gate pads stay MIM (10 % of the node) and the drain pads are thick-oxide nfet capacitors, so no drain capacitance is MIM and the stagger holds 0.710 to 0.715 at the five corners' trimmed codes
+     - Shares 0.24 and 0.39 apart were centred by the nodal model and run on the extracted core. At 0.24 the worst ripple was 1.93 dB, the lowest S21 5.53 dB and the codes 11 to 14, at 0.39 the ripple 1.91 dB and the noise figure 6.19 dB at ff_85. The lines keep 78 and 72 Ω, the gate pads stay MIM (10 % of the node) and the drain pads are thick-oxide nfet capacitors, so no drain capacitance is MIM and the stagger holds 0.709 to 0.714 at the five corners' trimmed codes
      - ``make lines`` (the share table); core_lines at the five corners in signoff/da_core.toml
    * - R40
      - No return inside the macro holds K at 0.5 nH with the load on the board

@@ -17,7 +17,7 @@ almond-line is a four-stage distributed amplifier hard macro for the receive fro
 
 ## Results
 
-Every figure is from `signoff run signoff/almond_line.toml` on the circuit of commit 18465c8, at the trimmed code that each bench finds itself, and the stagger from `signoff run signoff/da_core.toml` on the same tree. The run ended SIGNOFF PASS, with every row met (21 of 21, the four ground rows among them) and both planted circuit faults caught. The views behind the figures are these:
+Every figure is from `signoff run signoff/almond_line.toml` on the circuit of commit 55332b3, at the trimmed code that each bench finds itself, and the stagger from `signoff run signoff/da_core.toml` on the same tree. The run ended SIGNOFF PASS, with every row met (21 of 21, the four ground rows among them) and both planted circuit faults caught. The views behind the figures are these:
 
 | Block | View in the run |
 |---|---|
@@ -31,16 +31,16 @@ Every figure is from `signoff run signoff/almond_line.toml` on the circuit of co
 | Row | Limit | tt_27 | ss_m40 | ff_85 | ss_85 | ff_m40 |
 |---|---|---|---|---|---|---|
 | Trimmed code | | 8 | 9 | 8 | 9 | 8 |
-| S21 at 2 GHz after trim | 6.25 to 7.75 dB | 6.82 | 7.06 | 6.92 | 6.88 | 7.06 |
-| S21 minimum, 0.5 to 3.5 GHz | at least 5.5 dB | 6.46 | 6.45 | 6.25 | 6.14 | 6.12 |
-| S21 ripple, 0.5 to 3.5 GHz | at most 2 dB | 0.42 | 1.22 | 0.87 | 1.60 | 1.29 |
+| S21 at 2 GHz after trim | 6.25 to 7.75 dB | 6.81 | 7.05 | 6.92 | 6.88 | 7.05 |
+| S21 minimum, 0.5 to 3.5 GHz | at least 5.5 dB | 6.45 | 6.44 | 6.25 | 6.13 | 6.12 |
+| S21 ripple, 0.5 to 3.5 GHz | at most 2 dB | 0.43 | 1.23 | 0.86 | 1.60 | 1.28 |
 | S11 maximum in band | at most −7 dB | −11.9 | −10.9 | −10.5 | −10.4 | −10.1 |
-| S22 maximum in band | at most −7 dB | −12.6 | −11.8 | −11.6 | −11.3 | −11.1 |
+| S22 maximum in band | at most −7 dB | −12.6 | −11.8 | −11.7 | −11.3 | −11.2 |
 | Noise figure at 2 GHz | at most 7.5 dB | 5.26 | 4.34 | 5.87 | 5.83 | 4.44 |
 | Rollett K, 0.1 to 10 GHz | above 1 | 20 | 21 | 18 | 20 | 18 |
 | \|Δ\|, 0.1 to 10 GHz | below 1 | 0.10 | 0.11 | 0.10 | 0.13 | 0.10 |
 | Wake-up (ns) | at most 500 ns | 176 | 209 | 146 | 180 | 173 |
-| Tone gain in transient | at least 5.5 dB | 6.83 | 7.10 | 6.93 | 6.89 | 7.07 |
+| Tone gain in transient | at least 5.5 dB | 6.82 | 7.09 | 6.92 | 6.88 | 7.07 |
 | VGB above its final value after wake-up (mV) | printed | 0.94 | 0.71 | 1.16 | 1.84 | 0.85 |
 | Supply current above its final value after wake-up (%) | printed | 0.07 | 0.04 | 0.09 | 0.30 | 0.00 |
 | Supply current, drawn from VDD (mA) | printed | 6.70 | 5.98 | 7.79 | 7.67 | 6.02 |
@@ -49,17 +49,17 @@ Every figure is from `signoff run signoff/almond_line.toml` on the circuit of co
 | Bias start-up current (µA) | at least 10 µA | 668 | 545 | 770 | 706 | 589 |
 | Cascode drain to gate at PD entry (V) | at most 1.95 V | 1.80 | 1.70 | 1.90 | 1.69 | 1.90 |
 | RF_OUT above VDD at PD entry (mV) | at most 50 mV | 9.2 | 9.4 | 9.0 | 6.7 | 19.2 |
-| Model S21 error at 2 GHz (dB) | at most 0.5 dB | 0.053 | 0.064 | 0.050 | 0.064 | 0.052 |
+| Model S21 error at 2 GHz (dB) | at most 0.5 dB | 0.053 | 0.065 | 0.050 | 0.064 | 0.052 |
 | Input P1dB at 2 GHz on the model, stretch (dBm) | at least −12 dBm | −1.2 | −3.9 | 1.3 | −2.1 | −0.3 |
-| Ground bench: Rollett K, 0.5 nH to the board, load on VSS | above 1 | 17.9 | 18.8 | 16.1 | 18.6 | 17.2 |
+| Ground bench: Rollett K, 0.5 nH to the board, load on VSS | above 1 | 18.0 | 18.9 | 16.2 | 18.7 | 17.3 |
 | Ground bench: \|Δ\| | below 1 | 0.38 | 0.40 | 0.37 | 0.40 | 0.36 |
-| Ground bench: S21 minimum (dB) | at least 5.5 dB | 6.46 | 6.41 | 6.24 | 6.09 | 6.11 |
-| Ground bench: S21 ripple (dB) | at most 2 dB | 0.40 | 1.23 | 0.96 | 1.63 | 1.40 |
-| Stagger at the trimmed code (core_lines) | 0.63 to 0.77 | 0.711 | 0.715 | 0.711 | 0.710 | 0.713 |
+| Ground bench: S21 minimum (dB) | at least 5.5 dB | 6.45 | 6.40 | 6.23 | 6.08 | 6.11 |
+| Ground bench: S21 ripple (dB) | at most 2 dB | 0.41 | 1.24 | 0.95 | 1.64 | 1.39 |
+| Stagger at the trimmed code (core_lines) | 0.63 to 0.77 | 0.710 | 0.714 | 0.710 | 0.709 | 0.712 |
 
-S21 at 2 GHz after trim over 20 fixed-seed mismatch samples at tt_27 is 6.70 to 7.28 dB, against 6.25 to 7.75 dB, and at ff_m40 and ss_85 the samples trim between codes 7 and 10 with no step above 0.68 dB (`make mismatch`). `build/signoff/almond_line/spec/table.md` holds every figure of the run. Note that signoff labels these figures "on the schematic", because bias_ref and trim_dac are simulated as their schematics.
+S21 at 2 GHz after trim over 20 fixed-seed mismatch samples at tt_27 is 6.69 to 7.28 dB, against 6.25 to 7.75 dB, and at ff_m40 and ss_85 the samples trim between codes 7 and 10 with no step above 0.68 dB (`make mismatch`). `build/signoff/almond_line/spec/table.md` holds every figure of the run. Note that signoff labels these figures "on the schematic", because bias_ref and trim_dac are simulated as their schematics.
 
-The drain pads are thick-oxide nfet capacitors, not MIM, so the drain line's cutoff does not move with the MIM corner, and the stagger holds 0.710 to 0.715 at the five corners' trimmed codes. The kit's resistance corner still moves both res_high_po terminations together with the MIM corner and tilts the band, and the ripple is at most 1.60 dB at the trimmed codes and 1.66 dB one code either side (ss_85, `make ripple`). One code below the trim the in-band minimum falls to 5.48 to 5.76 dB at four corners, under the architecture's 5.8 dB budget, which stands on signoff/pending.
+The drain pads are thick-oxide nfet capacitors, not MIM, so the drain line's cutoff does not move with the MIM corner, and the stagger holds 0.709 to 0.714 at the five corners' trimmed codes. The kit's resistance corner still moves both res_high_po terminations together with the MIM corner and tilts the band, and the ripple is at most 1.60 dB at the trimmed codes and 1.67 dB one code either side (ss_85, `make ripple`). One code below the trim the in-band minimum falls to 5.47 to 5.75 dB at four corners, under the architecture's 5.8 dB budget, which stands on signoff/pending.
 
 The macro's VSS reaches the board through the package. With 0.5 nH there, and the load and output pad on the macro's VSS as an on-chip mixer is, every ground row holds at the five corners (ground bench). With the load on the board, K stays above 1 up to 0.38 nH, and at 1 nH the amplifier oscillates (`make ground-record`, datasheet).
 
@@ -67,7 +67,7 @@ The merged extraction keeps each finger's drawn width and carries the finger cou
 
 doc/datasheet.md carries the same figures with their margins, the model, the trim procedure, the drift of a trimmed part over temperature and the layout's resistance table. A part trimmed at 27 °C and 1.8 V and held at its code stays within 6.69 to 7.18 dB from −40 to 85 °C at 1.8 V for tt, ss and ff transistors with their passives (`make drift`), but the supply range is not covered by that record (R17). That record, and the estimates, wake-coupling, linearity, headroom-corners and replica records, were run on the circuit before the drain pads became nfet capacitors and have not been rerun; the crossings, mismatch, ripple, ground and channel records were rerun on this circuit. The drawn core passes `signoff run signoff/da_core.toml` (DRC, LVS, extraction, its area of 87,896 µm² and the stagger of its line nodes), and the records made outside CI are in doc/corners.md.
 
-CI (`bash .ci/run`) runs the tests, draws and extracts the core, and signs off both configurations. The sign-off run above took about 2 minutes on 8 cores (spec check 70 s, faults 39 s). On fewer cores it takes longer in proportion.
+CI (`bash .ci/run`) runs the tests, draws and extracts the core, and signs off both configurations. The sign-off run above took about 2 minutes on 8 cores (spec check 65 s, faults 36 s). On fewer cores it takes longer in proportion.
 
 ## Set-up
 

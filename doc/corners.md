@@ -22,7 +22,7 @@ Each target runs `signoff sim` on the project's own benches, at most three simul
 
 The times were taken on 8 cores with one record running at a time. Start the targets with the project's venv first on PATH (the Makefile puts $(VENV)/bin there, so `make crossings VENV=/path/to/venv` also works).
 
-The crossings, mismatch and ripple tables below were made on commit 18465c8, whose circuit is the one signed off in the README, with the drain pads as thick-oxide nfet capacitors and the channel's input resistance in each gate estimate. The other tables were made on commit 98f06f9, before both changes, and have not been rerun.
+The crossings, mismatch and ripple tables below were made on commit 55332b3, whose circuit is the one signed off in the README, with the drain pads as thick-oxide nfet capacitors and the channel's input resistance in each gate estimate. The other tables were made on commit 98f06f9, before both changes, and have not been rerun.
 
 ## Crossings
 
@@ -41,41 +41,41 @@ The "Budgets" column compares the architecture's schematic budgets (Budgets): ri
 
 | Crossing | Corner | Bench | Figures | Budgets |
 |---|---|---|---|---|
-| ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | sparams | code 7, s21_min_db 6.51, s21_min_ghz 3.5, s21_max_ghz 2.1, s21_ripple_db 0.335, s11_max_db -11.7, s22_max_db -12.6, k_min 21, delta_max 0.101, supply_mw 10.1 | met |
+| ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | sparams | code 7, s21_min_db 6.49, s21_min_ghz 3.5, s21_max_ghz 2.1, s21_ripple_db 0.339, s11_max_db -11.7, s22_max_db -12.6, k_min 21.1, delta_max 0.101, supply_mw 10.1 | met |
 | ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | startup | iref_ua 647 |  |
-| ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | trim | code 7, s21_2g_db 6.84, s21_code0_db 3.36, s21_code15_db 10.6 | met |
+| ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | trim | code 7, s21_2g_db 6.83, s21_code0_db 3.35, s21_code15_db 10.6 | met |
 | ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | powerdown | code 7, ipd_ua 0.00139, rf_out_peak_mv 10.1, vdg_max_v 1.7 |  |
 | ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | headroom | nfet_margin_min_mv 106, dac_margin_min_mv 213 |  |
-| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | sparams | code 9, s21_min_db 6.62, s21_min_ghz 0.7, s21_max_ghz 2.8, s21_ripple_db 0.867, s11_max_db -10.6, s22_max_db -11.7, k_min 16.7, delta_max 0.0948, supply_mw 14 | met |
+| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | sparams | code 9, s21_min_db 6.61, s21_min_ghz 0.7, s21_max_ghz 2.8, s21_ripple_db 0.858, s11_max_db -10.6, s22_max_db -11.7, k_min 16.8, delta_max 0.0951, supply_mw 14 | met |
 | ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | startup | iref_ua 745 |  |
-| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | trim | code 9, s21_2g_db 7.28, s21_code0_db 2.51, s21_code15_db 10 | met |
+| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | trim | code 9, s21_2g_db 7.28, s21_code0_db 2.5, s21_code15_db 10 | met |
 | ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | powerdown | code 9, ipd_ua 0.216, rf_out_peak_mv 9.4, vdg_max_v 1.7 |  |
 | ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | headroom | nfet_margin_min_mv 155, dac_margin_min_mv 89.8 |  |
-| ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | sparams | code 13, s21_min_db 6.5, s21_min_ghz 3.5, s21_max_ghz 0.5, s21_ripple_db 1.49, s11_max_db -10.4, s22_max_db -11.4, k_min 17.3, delta_max 0.125, supply_mw 12.9 | met |
+| ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | sparams | code 13, s21_min_db 6.49, s21_min_ghz 3.5, s21_max_ghz 0.5, s21_ripple_db 1.5, s11_max_db -10.4, s22_max_db -11.4, k_min 17.4, delta_max 0.125, supply_mw 12.9 | met |
 | ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | startup | iref_ua 504 |  |
-| ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | trim | code 13, s21_2g_db 7.16, s21_code0_db -0.178, s21_code15_db 7.99 | met |
+| ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | trim | code 13, s21_2g_db 7.15, s21_code0_db -0.186, s21_code15_db 7.98 | met |
 | ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | powerdown | code 13, ipd_ua 0.221, rf_out_peak_mv 7.6, vdg_max_v 1.7 |  |
 | ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | headroom | nfet_margin_min_mv 129, dac_margin_min_mv 251 |  |
-| ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | sparams | code 4, s21_min_db 6.06, s21_min_ghz 0.7, s21_max_ghz 2.9, s21_ripple_db 1.2, s11_max_db -10, s22_max_db -11.2, k_min 20.6, delta_max 0.101, supply_mw 12 | met |
+| ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | sparams | code 4, s21_min_db 6.05, s21_min_ghz 0.7, s21_max_ghz 2.9, s21_ripple_db 1.19, s11_max_db -10, s22_max_db -11.2, k_min 20.7, delta_max 0.101, supply_mw 12 | met |
 | ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | startup | iref_ua 814 |  |
-| ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | trim | code 4, s21_2g_db 6.96, s21_code0_db 4.84, s21_code15_db 11.6 | met |
+| ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | trim | code 4, s21_2g_db 6.95, s21_code0_db 4.84, s21_code15_db 11.6 | met |
 | ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | powerdown | code 4, ipd_ua 0.00143, rf_out_peak_mv 16.3, vdg_max_v 1.9 |  |
 | ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | headroom | nfet_margin_min_mv 117, dac_margin_min_mv 332 |  |
-| tt_27_high | tt, 1.8 V, 27 C, passives high | sparams | code 10, s21_min_db 6.38, s21_min_ghz 3.5, s21_max_ghz 0.5, s21_ripple_db 1.33, s11_max_db -10.6, s22_max_db -11.5, k_min 19.3, delta_max 0.12, supply_mw 12.1 | met |
+| tt_27_high | tt, 1.8 V, 27 C, passives high | sparams | code 10, s21_min_db 6.37, s21_min_ghz 3.5, s21_max_ghz 0.5, s21_ripple_db 1.34, s11_max_db -10.6, s22_max_db -11.5, k_min 19.4, delta_max 0.12, supply_mw 12.1 | met |
 | tt_27_high | tt, 1.8 V, 27 C, passives high | startup | iref_ua 557 |  |
-| tt_27_high | tt, 1.8 V, 27 C, passives high | trim | code 10, s21_2g_db 7.01, s21_code0_db 1.58, s21_code15_db 9.18 | met |
+| tt_27_high | tt, 1.8 V, 27 C, passives high | trim | code 10, s21_2g_db 7, s21_code0_db 1.57, s21_code15_db 9.17 | met |
 | tt_27_high | tt, 1.8 V, 27 C, passives high | powerdown | code 10, ipd_ua 0.0097, rf_out_peak_mv 8.55, vdg_max_v 1.8 |  |
 | tt_27_high | tt, 1.8 V, 27 C, passives high | headroom | nfet_margin_min_mv 121, dac_margin_min_mv 331 |  |
-| tt_27_low | tt, 1.8 V, 27 C, passives low | sparams | code 6, s21_min_db 6.22, s21_min_ghz 0.7, s21_max_ghz 2.8, s21_ripple_db 1.05, s11_max_db -10.2, s22_max_db -11.4, k_min 18.9, delta_max 0.0998, supply_mw 13 | met |
+| tt_27_low | tt, 1.8 V, 27 C, passives low | sparams | code 6, s21_min_db 6.22, s21_min_ghz 0.7, s21_max_ghz 2.8, s21_ripple_db 1.04, s11_max_db -10.2, s22_max_db -11.4, k_min 19, delta_max 0.1, supply_mw 13 | met |
 | tt_27_low | tt, 1.8 V, 27 C, passives low | startup | iref_ua 822 |  |
-| tt_27_low | tt, 1.8 V, 27 C, passives low | trim | code 6, s21_2g_db 7.01, s21_code0_db 4.05, s21_code15_db 10.9 | met |
+| tt_27_low | tt, 1.8 V, 27 C, passives low | trim | code 6, s21_2g_db 7.01, s21_code0_db 4.04, s21_code15_db 10.9 | met |
 | tt_27_low | tt, 1.8 V, 27 C, passives low | powerdown | code 6, ipd_ua 0.0115, rf_out_peak_mv 10.4, vdg_max_v 1.8 |  |
 | tt_27_low | tt, 1.8 V, 27 C, passives low | headroom | nfet_margin_min_mv 144, dac_margin_min_mv 177 |  |
 
 What the crossings show:
 
-- Every locked row and every budget is met at the six crossings. The worst ripple is 1.49 dB (ff_85_1v7_high) and the lowest S21 is 6.06 dB (ss_m40_1v9_low).
-- ff_85_1v7_high trims at code 13, with S21 at code 0 of −0.18 dB. There the fast transistors meet the high resistor corner at 85 °C and 1.7 V, so the reference current is at its lowest and the trim uses the top of its range, one code from the architecture's limit of 14.
+- Every locked row and every budget is met at the six crossings. The worst ripple is 1.50 dB (ff_85_1v7_high) and the lowest S21 is 6.05 dB (ss_m40_1v9_low).
+- ff_85_1v7_high trims at code 13, with S21 at code 0 of −0.19 dB. There the fast transistors meet the high resistor corner at 85 °C and 1.7 V, so the reference current is at its lowest and the trim uses the top of its range, one code from the architecture's limit of 14.
 - The DAC outputs keep 90 mV at ff_85_1v7_low and code 15, the least of the crossings, and code 15 is not used there (the crossing trims at code 9).
 - S11 reaches −10.0 dB at ss_m40_1v9_low, within the locked −7 dB and at the architecture's −10 dB.
 - RF_OUT stays within 16.3 mV of VDD at PD entry, and the start-up draws at least 504 µA.
@@ -86,10 +86,10 @@ What the crossings show:
 
 | Corner | Samples | Codes used | At code 0 or 15 | S21 at 2 GHz after trim (dB) | S21 at code 0 (dB) | Sigma at code 0 (dB) | Largest step (dB) |
 |---|---|---|---|---|---|---|---|
-| ff_m40 | 20 | 7 to 9 | 0 | 6.69 to 7.33 | 2.50 to 3.57 | 0.33 | 0.67 |
-| ss_85 | 20 | 9 to 10 | 0 | 6.74 to 7.24 | 1.82 to 2.65 | 0.26 | 0.68 |
+| ff_m40 | 20 | 7 to 9 | 0 | 6.69 to 7.32 | 2.49 to 3.56 | 0.33 | 0.67 |
+| ss_85 | 20 | 9 to 10 | 0 | 6.73 to 7.23 | 1.81 to 2.64 | 0.26 | 0.68 |
 
-Both ends keep every sample inside codes 1 to 14: ff_m40 uses codes 7 to 9 and ss_85 codes 9 to 10, and S21 after trim stays within 6.69 to 7.33 dB, against 6.25 to 7.75 dB. The largest step of any sample's search is 0.68 dB (ss_85), under the 0.75 dB that the review asks for. With the replica drawn in the cells' array the corners trim closer together than before (codes 5 to 7 at ff_m40 and 10 to 11 at ss_85 on the previous core), because the replica now has the cells' drawn 2 µm fingers in the extraction, and so the kit's width-dependent threshold shift of the cells. signoff judged trim_mismatch met at both corners.
+Both ends keep every sample inside codes 1 to 14: ff_m40 uses codes 7 to 9 and ss_85 codes 9 to 10, and S21 after trim stays within 6.69 to 7.32 dB, against 6.25 to 7.75 dB. The largest step of any sample's search is 0.68 dB (ss_85), under the 0.75 dB that the review asks for. With the replica drawn in the cells' array the corners trim closer together than before (codes 5 to 7 at ff_m40 and 10 to 11 at ss_85 on the previous core), because the replica now has the cells' drawn 2 µm fingers in the extraction, and so the kit's width-dependent threshold shift of the cells. signoff judged trim_mismatch met at both corners.
 
 ## Headroom at the five corners
 
@@ -197,27 +197,27 @@ Mismatch can leave a part one code away from the code that its corner keeps. `ma
 
 | Corner | Offset | Code | S21 ripple (dB) | S21 minimum (dB) | Budgets |
 |---|---|---|---|---|---|
-| tt_27 | -1 | 7 | 0.46 | 5.91 | met |
-| tt_27 | 0 | 8 | 0.42 | 6.46 | met |
-| tt_27 | +1 | 9 | 0.38 | 7.12 | met |
-| ss_m40 | -1 | 8 | 1.27 | 5.76 | missed: s21_min_db 5.76 below 5.8 |
-| ss_m40 | 0 | 9 | 1.22 | 6.45 | met |
-| ss_m40 | +1 | 10 | 1.17 | 7.05 | met |
-| ff_85 | -1 | 7 | 0.85 | 5.73 | missed: s21_min_db 5.73 below 5.8 |
-| ff_85 | 0 | 8 | 0.87 | 6.25 | met |
-| ff_85 | +1 | 9 | 0.90 | 6.88 | met |
-| ss_85 | -1 | 8 | 1.66 | 5.48 | missed: s21_min_db 5.48 below 5.8 |
-| ss_85 | 0 | 9 | 1.60 | 6.14 | met |
-| ss_85 | +1 | 10 | 1.55 | 6.73 | met |
-| ff_m40 | -1 | 7 | 1.27 | 5.60 | missed: s21_min_db 5.6 below 5.8 |
-| ff_m40 | 0 | 8 | 1.29 | 6.12 | met |
-| ff_m40 | +1 | 9 | 1.31 | 6.76 | met |
+| tt_27 | -1 | 7 | 0.47 | 5.89 | met |
+| tt_27 | 0 | 8 | 0.43 | 6.45 | met |
+| tt_27 | +1 | 9 | 0.39 | 7.11 | met |
+| ss_m40 | -1 | 8 | 1.28 | 5.75 | missed: s21_min_db 5.75 below 5.8 |
+| ss_m40 | 0 | 9 | 1.23 | 6.44 | met |
+| ss_m40 | +1 | 10 | 1.18 | 7.04 | met |
+| ff_85 | -1 | 7 | 0.84 | 5.73 | missed: s21_min_db 5.73 below 5.8 |
+| ff_85 | 0 | 8 | 0.86 | 6.25 | met |
+| ff_85 | +1 | 9 | 0.89 | 6.88 | met |
+| ss_85 | -1 | 8 | 1.67 | 5.47 | missed: s21_min_db 5.47 below 5.8 |
+| ss_85 | 0 | 9 | 1.60 | 6.13 | met |
+| ss_85 | +1 | 10 | 1.56 | 6.72 | met |
+| ff_m40 | -1 | 7 | 1.26 | 5.59 | missed: s21_min_db 5.59 below 5.8 |
+| ff_m40 | 0 | 8 | 1.28 | 6.12 | met |
+| ff_m40 | +1 | 9 | 1.30 | 6.75 | met |
 
 S21 from 0.5 to 3.5 GHz, da_core extracted, the bias blocks schematic. Offset 0 is the code that each run's trim search kept, and the offsets move the applied code from it.
-Largest ripple: 1.66 dB at ss_85, code 8 (offset -1).
-Lowest minimum: 5.48 dB at ss_85, code 8 (offset -1).
+Largest ripple: 1.67 dB at ss_85, code 8 (offset -1).
+Lowest minimum: 5.47 dB at ss_85, code 8 (offset -1).
 
-The ripple meets the architecture's 1.7 dB budget at every corner and code, by 0.04 dB at ss_85 one code below its trim. One code below the kept code the in-band minimum falls under the 5.8 dB budget at four corners (5.48 dB at ss_85), because a step moves S21 by about 0.6 dB and the band's lower edge sits 0.3 to 0.8 dB under the 2 GHz trim point. Every figure stays within the locked rows. This budget stands on signoff/pending.
+The ripple meets the architecture's 1.7 dB budget at every corner and code, by 0.03 dB at ss_85 one code below its trim. One code below the kept code the in-band minimum falls under the 5.8 dB budget at four corners (5.47 dB at ss_85), because a step moves S21 by about 0.6 dB and the band's lower edge sits 0.3 to 0.8 dB under the 2 GHz trim point. Every figure stays within the locked rows. This budget stands on signoff/pending.
 
 ## Replica against a cell
 

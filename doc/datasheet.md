@@ -54,33 +54,33 @@ The testbenches place the macro on the board model below, and every figure of th
 
 ## Results
 
-The table gives every row of the specification at the five corners, from `signoff run signoff/almond_line.toml` on the circuit of commit 18465c8, followed by `make datasheet-table`, which generates the table from that run. Every row was met (21 of 21). Each gate tap carries the gate estimate of the layout's resistance table (Layout, below) at the run's resistance corner and temperature, and in series with it the channel's input resistance, 1.2 Ω, which the kit's card leaves out (the card's rgatemod = 2 figure at ss_85, referred to the gate node). The worst margin is the distance from the worst figure to the nearer bound of its limit, and is positive when the row is met. The mismatch row (trim_mismatch) runs 20 fixed-seed samples at tt_27, and its cell gives their range. Stretch rows are printed and gate nothing. The two model rows (model_s21 and the stretch row p1db) come from the Verilog-A model, and every other row from the extracted core. Note that signoff's own table labels these figures "on the schematic", because bias_ref and trim_dac are simulated as their schematics, while da_core is its extraction.
+The table gives every row of the specification at the five corners, from `signoff run signoff/almond_line.toml` on the circuit of commit 55332b3, followed by `make datasheet-table`, which generates the table from that run. Every row was met (21 of 21). Each gate tap carries the gate estimate of the layout's resistance table (Layout, below) at the run's resistance corner and temperature, and in series with it the channel's input resistance, 1.2 Ω, which the kit's card leaves out (the card's rgatemod = 2 figure at ss_85, referred to the gate node). The worst margin is the distance from the worst figure to the nearer bound of its limit, and is positive when the row is met. The mismatch row (trim_mismatch) runs 20 fixed-seed samples at tt_27, and its cell gives their range. Stretch rows are printed and gate nothing. The two model rows (model_s21 and the stretch row p1db) come from the Verilog-A model, and every other row from the extracted core. Note that signoff's own table labels these figures "on the schematic", because bias_ref and trim_dac are simulated as their schematics, while da_core is its extraction.
 
 | Row | Limit | tt_27 | ss_m40 | ff_85 | ss_85 | ff_m40 | Worst margin |
 |---|---|---|---|---|---|---|---|
-| s21_min | at least 5.5 dB | 6.46 | 6.45 | 6.25 | 6.14 | 6.12 | 0.624 dB (ff_m40) |
-| s21_ripple | at most 2 dB | 0.418 | 1.22 | 0.873 | 1.60 | 1.29 | 0.404 dB (ss_85) |
+| s21_min | at least 5.5 dB | 6.45 | 6.44 | 6.25 | 6.13 | 6.12 | 0.623 dB (ff_m40) |
+| s21_ripple | at most 2 dB | 0.429 | 1.23 | 0.864 | 1.60 | 1.28 | 0.395 dB (ss_85) |
 | s11_max | at most −7 dB | −11.9 | −10.9 | −10.5 | −10.4 | −10.1 | 3.10 dB (ff_m40) |
-| s22_max | at most −7 dB | −12.6 | −11.8 | −11.6 | −11.3 | −11.1 | 4.14 dB (ff_m40) |
+| s22_max | at most −7 dB | −12.6 | −11.8 | −11.7 | −11.3 | −11.2 | 4.17 dB (ff_m40) |
 | nf_2g | at most 7.5 dB | 5.26 | 4.34 | 5.87 | 5.83 | 4.44 | 1.63 dB (ff_85) |
-| k_min | at least 1 | 19.6 | 20.6 | 17.6 | 20.3 | 18.5 | 16.6 (ff_85) |
-| delta_max | at most 1 | 0.101 | 0.114 | 0.0965 | 0.126 | 0.0952 | 0.874 (ss_85) |
-| trim | 6.25 to 7.75 dB | 6.82 | 7.06 | 6.92 | 6.88 | 7.06 | 0.566 dB (tt_27) |
-| trim_mismatch | 6.25 to 7.75 dB | 6.70 to 7.28 (20 samples) |  |  |  |  | 0.450 dB (tt_27 sample 12) |
+| k_min | at least 1 | 19.7 | 20.7 | 17.7 | 20.4 | 18.6 | 16.7 (ff_85) |
+| delta_max | at most 1 | 0.101 | 0.114 | 0.0968 | 0.126 | 0.0956 | 0.874 (ss_85) |
+| trim | 6.25 to 7.75 dB | 6.81 | 7.05 | 6.92 | 6.88 | 7.05 | 0.559 dB (tt_27) |
+| trim_mismatch | 6.25 to 7.75 dB | 6.69 to 7.28 (20 samples) |  |  |  |  | 0.443 dB (tt_27 sample 12) |
 | wake | at most 500 ns | 176 | 209 | 146 | 180 | 173 | 291 ns (ss_m40) |
-| gain_tt | at least 5.5 dB | 6.83 |  |  |  |  | 1.33 dB (tt_27) |
-| gain | at least 5.5 dB | 6.83 | 7.10 | 6.93 | 6.89 | 7.07 | 1.33 dB (tt_27) |
+| gain_tt | at least 5.5 dB | 6.82 |  |  |  |  | 1.32 dB (tt_27) |
+| gain | at least 5.5 dB | 6.82 | 7.09 | 6.92 | 6.88 | 7.07 | 1.32 dB (tt_27) |
 | power | at most 50 mW | 12.1 |  |  |  |  | 37.9 mW (tt_27) |
 | startup | at least 10 uA | 668 | 545 | 770 | 706 | 589 | 535 uA (ss_m40) |
-| model_s21 | at most 0.5 dB | 0.0527 | 0.0644 | 0.0496 | 0.0635 | 0.0519 | 0.436 dB (ss_m40) |
-| p1db (stretch) | at least −12 dBm | −1.23 | −3.86 | 1.28 | −2.11 | −0.255 | 8.14 dBm (ss_m40) |
+| model_s21 | at most 0.5 dB | 0.0529 | 0.0646 | 0.0498 | 0.0637 | 0.0520 | 0.435 dB (ss_m40) |
+| p1db (stretch) | at least −12 dBm | −1.23 | −3.86 | 1.28 | −2.11 | −0.253 | 8.14 dBm (ss_m40) |
 | pd_current (stretch) | at most 5 uA |  |  | 0.314 |  |  | 4.69 uA (ff_85) |
 | vdg_max | at most 1.95 V | 1.80 | 1.70 | 1.90 | 1.69 | 1.90 | 0.0500 V (ff_m40) |
 | rf_out_peak | at most 50 mV | 9.17 | 9.44 | 9.03 | 6.70 | 19.2 | 30.8 mV (ff_m40) |
-| ground_k_min | at least 1 | 17.9 | 18.8 | 16.1 | 18.6 | 17.2 | 15.1 (ff_85) |
+| ground_k_min | at least 1 | 18.0 | 18.9 | 16.2 | 18.7 | 17.3 | 15.2 (ff_85) |
 | ground_delta_max | at most 1 | 0.382 | 0.395 | 0.368 | 0.402 | 0.364 | 0.598 (ss_85) |
-| ground_s21_min | at least 5.5 dB | 6.46 | 6.41 | 6.24 | 6.09 | 6.11 | 0.587 dB (ss_85) |
-| ground_s21_ripple | at most 2 dB | 0.399 | 1.23 | 0.955 | 1.63 | 1.40 | 0.367 dB (ss_85) |
+| ground_s21_min | at least 5.5 dB | 6.45 | 6.40 | 6.23 | 6.08 | 6.11 | 0.577 dB (ss_85) |
+| ground_s21_ripple | at most 2 dB | 0.410 | 1.24 | 0.946 | 1.64 | 1.39 | 0.358 dB (ss_85) |
 
 | Row | What it measures |
 |---|---|
@@ -98,25 +98,25 @@ The table gives every row of the specification at the five corners, from `signof
 | ground_k_min, ground_delta_max, ground_s21_min, ground_s21_ripple | the same figures with 0.5 nH between the macro's VSS and the board, and the load and output pad on the macro's VSS (see Ground return) |
 | vdg_max, rf_out_peak | cascode drain-to-gate voltage, and RF_OUT above VDD, during PD entry |
 
-The drain line's cutoff over the gate line's, from the drawn core's node capacitances at each corner's trimmed code and the spirals' inductance (core_lines bench of `signoff run signoff/da_core.toml`), is 0.711 at tt_27, 0.715 at ss_m40, 0.711 at ff_85, 0.710 at ss_85 and 0.713 at ff_m40. The drain pads are thick-oxide nfet capacitors, whose capacitance moves with neither the MIM corner nor the drain voltage, and MIM is 10 % of each gate node, so the passive corners leave the stagger where the lines put it. One code below the trim, the in-band minimum is 5.48 to 5.76 dB at four corners, under the 5.8 dB that the architecture budgets (signoff/pending).
+The drain line's cutoff over the gate line's, from the drawn core's node capacitances at each corner's trimmed code and the spirals' inductance (core_lines bench of `signoff run signoff/da_core.toml`), is 0.710 at tt_27, 0.714 at ss_m40, 0.710 at ff_85, 0.709 at ss_85 and 0.712 at ff_m40. The drain pads are thick-oxide nfet capacitors, whose capacitance moves with neither the MIM corner nor the drain voltage, and MIM is 10 % of each gate node, so the passive corners leave the stagger where the lines put it. One code below the trim, the in-band minimum is 5.47 to 5.75 dB at four corners, under the 5.8 dB that the architecture budgets (signoff/pending).
 
 ## Ground return
 
 The macro's VSS reaches the board's ground through the package, and at RF the macro is a three-terminal network, so that inductance appears in every path that returns to the board. Keep the load of RF_OUT (the mixer) and the RF_OUT pad on the macro's own VSS, as an on-chip mixer is. Then only the input loop (port 1, the gate line and the bias blocks' supply capacitance) returns through the package, and K stays above 16 at every inductance up to 1 nH. Read the trim's S21 across the load, not against the board's ground, because the board's ground moves with the input current and the code read against it falls by one or two steps at 0.5 nH. With the load on the board, the whole output current returns through the package and closes a loop through the cells' gate-to-source voltage, and K falls below 1 above 0.38 nH. Every decap, the drain line's DC block and the cells' sources must return to the one VSS net, because moving any of them to a separate return made every case worse.
 
-The table gives the worst of the five corners at each inductance, each at its own trimmed code, from one run of `make ground-record` on the circuit of commit 18465c8 (extracted core, bias blocks as schematics).
+The table gives the worst of the five corners at each inductance, each at its own trimmed code, from one run of `make ground-record` on the circuit of commit 55332b3 (extracted core, bias blocks as schematics).
 
 | Ground inductance | Load on | Codes | Lowest K (at GHz) | Highest \|Δ\| | Lowest S21 in band (dB) | Highest ripple (dB) |
 |---|---|---|---|---|---|---|
-| 0.1 nH | macro's VSS | 8 to 9 | 17.4 (4.6) | 0.12 | 6.12 | 1.58 |
-| 0.25 nH | macro's VSS | 8 to 9 | 16.8 (5.0) | 0.18 | 6.12 | 1.58 |
-| 0.5 nH | macro's VSS | 8 to 9 | 16.1 (5.2) | 0.40 | 6.09 | 1.63 |
-| 1 nH | macro's VSS | 8 to 9 | 16.8 (5.1) | 0.47 | 5.72 | 1.98 |
-| 0.1 nH | board | 8 to 10 | 2.68 (9.6) | 0.13 | 6.08 | 1.46 |
-| 0.25 nH | board | 9 to 10 | 1.53 (9.5) | 0.25 | 6.63 | 1.56 |
-| 0.378 nH | board | | 1.02 | | | |
-| 0.5 nH | board | 10 to 11 | 0.47 (5.0), below 1 at every corner | 0.70 | 6.66 | 1.93 |
-| 1 nH | board | 14 to 15 | −0.21 (4.6), oscillates | 10.4 | 6.73 | 3.44 |
+| 0.1 nH | macro's VSS | 8 to 9 | 17.4 (4.6) | 0.12 | 6.12 | 1.59 |
+| 0.25 nH | macro's VSS | 8 to 9 | 16.9 (4.9) | 0.18 | 6.11 | 1.59 |
+| 0.5 nH | macro's VSS | 8 to 9 | 16.2 (5.2) | 0.40 | 6.08 | 1.64 |
+| 1 nH | macro's VSS | 8 to 9 | 16.8 (5.1) | 0.47 | 5.71 | 1.99 |
+| 0.1 nH | board | 8 to 10 | 2.68 (9.6) | 0.13 | 6.08 | 1.47 |
+| 0.25 nH | board | 9 to 10 | 1.53 (9.5) | 0.25 | 6.63 | 1.57 |
+| 0.378 nH | board | | 1.03 | | | |
+| 0.5 nH | board | 10 to 11 | 0.47 (5.0), below 1 at every corner | 0.70 | 6.65 | 1.94 |
+| 1 nH | board | 14 to 15 | −0.21 (4.6), oscillates | 10.2 | 6.72 | 3.46 |
 
 The largest ground inductance that keeps K above 1 at every corner with the load on the board is 0.378 nH (five bisection steps, 0.386 nH does not). The signed-off ground rows hold 0.5 nH with the load on the macro's VSS.
 
@@ -263,6 +263,12 @@ The extraction holds capacitance only, and the kit's MOS model has no gate resis
 | line pad CG via2 | via2 | - | - | 28 | 0.122 | 0.286 | 0.00 | 0.000 | 0.48 |  |
 | line pad CG via3 | via3 | - | - | 24 | 0.142 | 0.333 | 0.00 | 0.000 | 0.48 |  |
 | drain pad CD strap | metal4 | 6.00 | 27.2 | - | 0.213 | 0.254 | 0.00 | 0.00 | 6.8 |  |
+| drain pad gate via3 | via3 | - | - | 114 | 0.030 | 0.070 | 0.00 | 0.000 | 0.48 |  |
+| drain pad gate via2 | via2 | - | - | 133 | 0.026 | 0.060 | 0.00 | 0.000 | 0.48 |  |
+| drain pad gate via1 | via1 | - | - | 184 | 0.024 | 0.082 | 0.00 | 0.000 | 0.29 |  |
+| drain pad channel tie mcon | mcon | - | - | 78 | 0.119 | 0.295 | 0.00 | 0.000 | 0.36 |  |
+| drain pad channel tie via1 | via1 | - | - | 87 | 0.052 | 0.172 | 0.00 | 0.000 | 0.29 |  |
+| drain pad channel tie via2 | via2 | - | - | 46 | 0.074 | 0.174 | 0.00 | 0.000 | 0.48 |  |
 | cg plate and bridge to the rail | metal3 | 5.63 | 2.8 | - | 0.023 | 0.028 | 0.00 | 0.00 | 6.8 | 1 in parallel |
 | cb plate and bridge to the rail | metal3 | 63.96 | 22.2 | - | 0.008 | 0.010 | 0.00 | 0.00 | 6.8 | 2 in parallel |
 | ct plate and bridge to the rail | metal3 | 63.66 | 22.1 | - | 0.003 | 0.004 | 0.00 | 0.00 | 6.8 | 5 in parallel |
@@ -356,7 +362,8 @@ The extraction holds capacitance only, and the kit's MOS model has no gate resis
 - gate: 1.94 ohm nominal, 2.48 ohm high a cell, at most 3 ohm, met
 - current: highest density 84 % of its limit (cell middle node, bottom device to cascode), at most 100 %, met
 - joint: CG pad 0.41 ohm nominal, 0.79 ohm high, at most 1 ohm, met
-- joint: CD pad 0.21 ohm nominal, 0.25 ohm high, at most 1 ohm, met
+- joint: CD pad 0.29 ohm nominal, 0.47 ohm high, at most 1 ohm, met
+- joint: CD channel tie 0.25 ohm nominal, 0.64 ohm high, at most 1 ohm, met
 - joint: CG plate tie 0.02 ohm nominal, 0.03 ohm high, at most 1 ohm, met
 - joint: VGB decap plate ties 0.01 ohm nominal, 0.01 ohm high, at most 1 ohm, met
 - joint: DC block plate ties 0.00 ohm nominal, 0.00 ohm high, at most 1 ohm, met

@@ -108,7 +108,7 @@ The stagger spanned 0.683 to 0.744 over the five corners because MIM was 10 % of
 | 2, centred at a gap of 0.39 | 0.28 and 0.67 | 54 and 66 | 1.91 (ff_m40) | 6.00 (ff_m40) | 11 to 13 | 6.19 |
 | 3, the built pads with Lg 1.95 to 2.165 nH and Ld 2.6 to 2.8 nH | 0.10 and 0.68 | 78 and 72 | 1.75 (ss_85) at Lg 2.055 nH, 1.68 (ss_85 and ff_m40) near Lg 2.09 nH, where S11 passes −10 dB at ff_m40 | 6.15 | 8 to 10 | 5.89 |
 
-The nodal model gives the reason. Centred with all-MIM pads and the channel resistance, its worst ripple over the five corners is 1.90, 1.83 and 1.67 dB at share gaps of 0.24, 0.39 and 0.70 (`make lines`, share table). The two terminations are res_high_po, and the kit's resistance corner moves them by +16 % at ss_85 and −15 % at ff_m40 while the MIM corner moves the padding the same way. Raising RG and RD by 16 % alone lifts the band's low end against its top by 0.4 and 0.6 dB, against 0.3 dB for the whole drain MIM swing, and closer shares lower the line impedances, which makes the terminations' share of the low-band gain larger. Junction padding is no cure either, because the kit moves n+ junction capacitance by +15 % at ss and −16 % at ff, with the MIM. A drain padding that moves with neither corner took the nodal model's worst ripple from 1.80 to 1.49 dB. The drain pads are now thick-oxide nfet capacitors (two fingers of 13.6 × 4 µm a node, gate on the drain), which hold 2.9 fF/µm² within 1 % from 1.3 to 2.1 V and over the process corners. With the same lines, the stagger holds 0.710 to 0.715 at the five corners' trimmed codes, and the worst ripple fell from 1.75 to 1.60 dB (ss_85), 1.66 dB one code off (signoff run and `make ripple`).
+The nodal model gives the reason. Centred with all-MIM pads and the channel resistance, its worst ripple over the five corners is 1.90, 1.83 and 1.67 dB at share gaps of 0.24, 0.39 and 0.70 (`make lines`, share table). The two terminations are res_high_po, and the kit's resistance corner moves them by +16 % at ss_85 and −15 % at ff_m40 while the MIM corner moves the padding the same way. Raising RG and RD by 16 % alone lifts the band's low end against its top by 0.4 and 0.6 dB, against 0.3 dB for the whole drain MIM swing, and closer shares lower the line impedances, which makes the terminations' share of the low-band gain larger. Junction padding is no cure either, because the kit moves n+ junction capacitance by +15 % at ss and −16 % at ff, with the MIM. A drain padding that moves with neither corner took the nodal model's worst ripple from 1.80 to 1.49 dB. The drain pads are now thick-oxide nfet capacitors (two fingers of 13.6 × 4 µm a node, gate on the drain), which hold 2.9 fF/µm² within 1 % from 1.3 to 2.1 V and over the process corners. With the same lines, the stagger holds 0.709 to 0.714 at the five corners' trimmed codes, and the worst ripple fell from 1.75 to 1.60 dB (ss_85), 1.67 dB one code off (signoff run and `make ripple` on commit 55332b3, extracted core).
 
 ## Channel resistance taken at 1/(5 gm)
 A first run carried 1/(5·gm) referred to the gate node, 3.4 Ω a cell, and the ripple at ss_85 rose to 1.85 dB and the noise figure at ff_85 to 5.97 dB. At 0.15 µm the channel's transit time is set by the saturated velocity, about a third of the long-channel figure, and the card's own rgatemod = 2 gives 0.28 to 0.36 of 1/(5·gm) at the five corners (make channel). The netlist carries the card's figure at ss_85, 1.2 Ω referred to the node.
@@ -121,3 +121,6 @@ A `.if` block in the ground deck made ngspice report the kit's own parameters as
 
 ## Channel record on the merged extraction
 The channel record first ran on the merged extraction, and its copied cell drew −10 % to +12 % of the amplifier's cell current at the non-typical corners, because a 2 µm finger with m gets a larger corner threshold shift than a w=160 nf=80 device. The record now runs the schematic, where the two agree. The same width dependence makes the extracted view's process spread wider than the schematic's (see Merged fingers of the total width).
+
+## Drain pad ties over 1 Ω
+The first drawing of the nfet drain pads joined each pad's gate to the drain strap through one row of 19 to 23 cuts, and its channel to VSS through one row of 26 mcon on the guard ring, and neither tie was in the resistance table. Once tabulated, the pad joint was 1.75 Ω and the channel tie 1.49 Ω at the high-resistance corner, against 1 Ω. A via block north of each pad (133 via2, 114 via3, 184 via1) and three rows of mcon on the guard ring's south strip, widened outward on local interconnect, brought them to 0.47 and 0.64 Ω. A first try with mcon columns on the ring's sides broke the local interconnect and wide-metal1 spacing rules and was dropped.
