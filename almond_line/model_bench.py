@@ -302,7 +302,7 @@ def main():
     code = trim.check_search(table, trim.read_kept(folder / "trim_code.txt"))
 
     # Characterise the core at the kept code
-    pads = model_fit.pad_devices(Path(netlist).read_text())
+    pads = model_fit.pad_sizes(Path(netlist).read_text())
     values = dict(common, **code_levels(code, vdd), **pads)
     progress(f"characterising the core at code {code}")
     core, nodes = core_instance((DECKS / "fixture.spice").read_text())

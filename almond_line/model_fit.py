@@ -12,7 +12,6 @@ from almond_line.records import param_assignment, parse_number
 
 CORE = "da_core"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-MOS_PAD = "sky130_fd_pr__nfet_g5v0d10v5"
 
 
 def subcircuit_lines(netlist, name=CORE):
@@ -30,49 +29,36 @@ def subcircuit_lines(netlist, name=CORE):
     raise MeasurementError(f"netlist: .subckt {name} has no .ends")
 
 
-def pad_devices(netlist):
-    """Return the lone gate and drain pads as fixture lines, on the nodes padg and padd.
-
-    A pad is every MIM capacitor, or thick-oxide nfet capacitor with its gate on the node and
-    its other terminals on VSS, that hangs on a line node. All four nodes of a line must hold
-    the same pads, compared by model, w, l and nf.
-    """
-    devices = {}
+def mim_sizes(netlist):
+    """Return {node: [(w, l), ...]} for every MIM capacitor of the core."""
+    sizes = {}
     for line in subcircuit_lines(netlist):
         fields = line.split()
-        if len(fields) < 3 or not fields[0].upper().startswith("X"):
+        if len(fields) < 4 or fields[3] != MIM:
             continue
-        nodes = [field for field in fields[1:] if "=" not in field]
-        model = nodes.pop()
-        options = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
-        if model == MIM and len(nodes) == 2 and "VSS" in nodes:
-            node = nodes[0] if nodes[1] == "VSS" else nodes[1]
-        elif model == MOS_PAD and len(nodes) == 4 and nodes[0] == nodes[2] == nodes[3] == "VSS":
-            node = nodes[1]
-        else:
-            continue
+        options = dict(field.split("=", 1) for field in fields[4:] if "=" in field)
         try:
-            key = (model, *(float(options[name]) if name in options else None
-                            for name in ("w", "l", "nf")))
-        except ValueError:
-            raise MeasurementError(f"netlist: pad without a readable w, l or nf: {line}") from None
-        if key[1] is None or key[2] is None:
-            raise MeasurementError(f"netlist: pad without a w and l: {line}")
-        devices.setdefault(node, []).append((key, nodes, model, options))
+            size = (float(options["w"]), float(options["l"]))
+        except (KeyError, ValueError):
+            raise MeasurementError(f"netlist: MIM capacitor without a readable w and l: {line}") \
+                from None
+        for node in fields[1:3]:
+            if node != "VSS":
+                sizes.setdefault(node, []).append(size)
+    return sizes
 
+
+def pad_sizes(netlist):
+    """Return the gate and drain pad sizes, which every line node must share."""
+    sizes = mim_sizes(netlist)
     pads = {}
-    for kind, port, lines in (("gate", "padg", ("G1", "G2", "G3", "G4")),
-                              ("drain", "padd", ("D1", "D2", "D3", "D4"))):
-        found = {tuple(sorted(entry[0] for entry in devices.get(node, [])))
-                 for node in lines}
-        if len(found) != 1 or not next(iter(found)):
-            raise MeasurementError(f"netlist: the {kind} nodes do not each hold equal pads: {found}")
-        text = []
-        for number, (_, nodes, model, options) in enumerate(devices[lines[0]]):
-            wired = " ".join(port if node == lines[0] else "0" for node in nodes)
-            sizes = " ".join(f"{name}={value}" for name, value in options.items())
-            text.append(f"XPAD{kind.upper()}{number} {wired} {model} {sizes}")
-        pads[f"{kind}_pad"] = "\n".join(text)
+    for kind, nodes in (("gate", ("G1", "G2", "G3", "G4")), ("drain", ("D1", "D2", "D3", "D4"))):
+        found = {tuple(sizes.get(node, [])) for node in nodes}
+        if len(found) != 1 or len(next(iter(found))) != 1:
+            raise MeasurementError(f"netlist: the {kind} nodes do not each hold one equal pad: {found}")
+        width, length = next(iter(found))[0]
+        pads[f"{kind}_pad_w"] = f"{width:g}"
+        pads[f"{kind}_pad_l"] = f"{length:g}"
     return pads
 
 

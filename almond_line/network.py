@@ -46,8 +46,6 @@ class Design:
     cascode_pole: float = 9.3e9
     gate_end: float = 0.5
     drain_end: float = 0.5
-    # Share of the drain padding that is MIM; the built pads are thick-oxide nfet capacitors
-    drain_mim: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -104,7 +102,7 @@ def at_corner(design, corner):
     return replace(
         design,
         gate_padding=design.gate_padding * corner.capacitor,
-        drain_padding=design.drain_padding * (1 + design.drain_mim * (corner.capacitor - 1)),
+        drain_padding=design.drain_padding * corner.capacitor,
         gate_termination=design.gate_termination * corner.resistor,
         drain_termination=design.drain_termination * corner.resistor,
         gate_decap=design.gate_decap * corner.capacitor,

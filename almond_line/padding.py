@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from almond_line.errors import MeasurementError
+from almond_line.model_fit import subcircuit_lines
 
 CORE = "da_core"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -31,36 +32,22 @@ class Element:
         return f"{self.name} {' '.join(self.nodes)} {self.model}".rstrip()
 
 
-def subcircuit_body(netlist, name=CORE):
-    """Return one subcircuit's element lines, with continuation lines joined."""
+def elements(netlist, name=CORE):
+    """Return every element of one subcircuit with its nodes, model and options."""
     lines = []
-    inside = None
-    for raw in netlist.splitlines():
-        text = raw.strip()
+    for text in subcircuit_lines(netlist, name):
+        text = text.strip()
         if not text or text.startswith("*"):
             continue
-        words = text.lower().split()
-        if inside is None:
-            if words[:2] == [".subckt", name]:
-                inside = True
-            continue
-        if words[0] == ".ends":
-            return lines
         if text.startswith("+"):
             if not lines:
                 raise MeasurementError(f"netlist: continuation with no line before it: {text}")
             lines[-1] += " " + text[1:]
         else:
             lines.append(text)
-    if inside is None:
-        raise MeasurementError(f"netlist has no .subckt {name}")
-    raise MeasurementError(f"netlist: .subckt {name} has no .ends")
 
-
-def elements(netlist, name=CORE):
-    """Return every element of one subcircuit with its nodes, model and options."""
     found = []
-    for line in subcircuit_body(netlist, name):
+    for line in lines:
         fields = line.split()
         letter = fields[0][0].upper()
         if letter == ".":

@@ -291,7 +291,7 @@ def shared_design(vector, gap):
         gate_padding=gate_node - gate_fixed, drain_padding=drain_node - drain_fixed,
         gate_termination=gate_termination, drain_termination=drain_termination,
         gate_decap=decap, drain_block=block, gate_resistance=ROUTE_RESISTANCE + channel,
-        gate_end=gate_end, drain_end=drain_end, drain_mim=1.0)
+        gate_end=gate_end, drain_end=drain_end)
     return design, gate_z0, drain_z0
 
 

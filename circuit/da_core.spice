@@ -29,14 +29,12 @@ XCG3 G3 VSS sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77
 XCG4 G4 VSS sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77
 
 * Pad the drain nodes
-* Thick-oxide nfet capacitors, gate on the drain node and source, drain and body on VSS. They
-* hold 2.9 fF/um2 within 1 % from 1.3 to 2.1 V and over the process corners, so the drain node
-* no longer moves with the MIM corner while the gate node moves with it by only its pad's
-* share. 2 fingers of 13.6 x 4 um give about 320 fF, which the drain's 318 fF of MIM held.
-XCD1 VSS D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=4 w=27.2 nf=2 ad=3.944 as=3.944 pd=27.78 ps=27.78
-XCD2 VSS D2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=4 w=27.2 nf=2 ad=3.944 as=3.944 pd=27.78 ps=27.78
-XCD3 VSS D3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=4 w=27.2 nf=2 ad=3.944 as=3.944 pd=27.78 ps=27.78
-XCD4 VSS D4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=4 w=27.2 nf=2 ad=3.944 as=3.944 pd=27.78 ps=27.78
+* 318 fF brings each drain node to Cd = 522 fF at tt_27 with the cell, its route to the pin
+* and its coupling to the VCAS column, as extracted
+XCD1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.42 l=12.42
+XCD2 D2 VSS sky130_fd_pr__cap_mim_m3_1 w=12.42 l=12.42
+XCD3 D3 VSS sky130_fd_pr__cap_mim_m3_1 w=12.42 l=12.42
+XCD4 D4 VSS sky130_fd_pr__cap_mim_m3_1 w=12.42 l=12.42
 
 * Terminate the gate line
 * Four 252 ohm devices give 63 ohm, chosen with the lines so that the two passive extremes

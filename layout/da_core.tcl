@@ -15,13 +15,8 @@ set replica_nf 20
 # Line padding
 set cg_w 3.77
 set cg_l 3.77
-
-# Drain padding
-# Thick-oxide nfet capacitors, gate on the drain node and channel on VSS, because their
-# capacitance follows neither the MIM corner nor the drain's 1.5 to 2.1 V
-set cd_w 13.6
-set cd_l 4
-set cd_nf 2
+set cd_w 12.42
+set cd_l 12.42
 
 # Gate termination and VGB decap
 set res_w 5.73
@@ -270,12 +265,11 @@ foreach {name nf ends} [list fet $cell_nf $bare replica_fet $replica_nf $bare \
     set fet($name) [generate da_core_$name sky130_fd_pr__nfet_01v8 [concat [list w $finger l $cell_l nf $nf] $ends]]
 }
 lassign $fet(dummy_fet) dummy_hw dummy_hh
-foreach {name w l} [list cg $cg_w $cg_l cb $cb_w $cb_l ct $ct_w $ct_l cc $cc_w $cc_l] {
+foreach {name w l} [list cg $cg_w $cg_l cd $cd_w $cd_l cb $cb_w $cb_l ct $ct_w $ct_l cc $cc_w $cc_l] {
     set cap($name) [generate da_core_$name sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]]
     set cap($name,w) $w
     set cap($name,l) $l
 }
-set cap(cd) [generate da_core_cd sky130_fd_pr__nfet_g5v0d10v5 [list w $cd_w l $cd_l nf $cd_nf guard 1]]
 set res_type sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $res_w]]
 foreach {name l} [list rg $rg_l rd $rd_l rc $rc_l] {
     set res($name) [generate da_core_$name $res_type [list w $res_w l $l guard 0]]
@@ -483,28 +477,6 @@ proc plate_tie {x hw row} {
     rect metal3 [expr {$x - $hw}] [expr {$row + 5.5}] [expr {$x + $hw}] [expr {$row + $cap_y + 0.1}]
 }
 
-# Tie a drain pad's channel to VSS and its gate to the drain strap
-# The outer source and drain stripes join the guard ring on local interconnect, a metal1 bar
-# joins the middle stripe, and the ring's south side, widened outward on local interconnect,
-# rises to a metal1 block that drops through metal2 to the VSS metal3 under the pad. The gate
-# contacts on the north side rise to metal4 through via arrays on a block north of the device,
-# kept under 3 um tall so that the wide-metal1 spacing does not reach the source stripes.
-proc pad_ties {x y} {
-    foreach side {-1 1} {
-        rect locali [expr {$x + $side * 5.045}] [expr {$y - 6.5}] [expr {$x + $side * 4.205}] [expr {$y + 6.5}]
-    }
-    rect metal1 [expr {$x - 4.405}] [expr {$y - 0.5}] [expr {$x + 4.405}] [expr {$y + 0.5}]
-    set cuts [list [vias mcon [expr {$x - 4.6}] [expr {$y - 8.85}] [expr {$x + 4.6}] [expr {$y - 7.73}]]]
-    rect metal1 [expr {$x - 4.9}] [expr {$y - 8.9}] [expr {$x + 4.9}] [expr {$y - 7.67}]
-    lappend cuts [vias via1 [expr {$x - 4.7}] [expr {$y - 8.8}] [expr {$x + 4.7}] [expr {$y - 7.75}]]
-    lappend cuts [vias via2 [expr {$x - 4.7}] [expr {$y - 8.8}] [expr {$x + 4.7}] [expr {$y - 7.75}]]
-    rect metal1 [expr {$x - 4.125}] [expr {$y + 7.01}] [expr {$x + 4.125}] [expr {$y + 9.9}]
-    foreach type {via1 via2 via3} {
-        lappend cuts [vias $type [expr {$x - 3.8}] [expr {$y + 7.1}] [expr {$x + 3.8}] [expr {$y + 9.8}]]
-    }
-    return $cuts
-}
-
 puts "da_core: placing"
 
 # Build the dummy beside the replica
@@ -710,8 +682,7 @@ for {set i 1} {$i <= 4} {incr i} {
     set yp [expr {$y + $cap_y + $cd_hh}]
     place da_core_cd $cd_x $yp
     plate_tie $cd_x $cd_hw $y
-    set pad_cuts [pad_ties $cd_x $yp]
-    rect metal4 [expr {$cd_x - 3.0}] $y0 [expr {$cd_x + 3.0}] [expr {$yp + 9.9}]
+    rect metal4 [expr {$cd_x - $cd_hw + 0.6}] $y0 [expr {$cd_x - 1.0}] [expr {$yp - $cd_hh + 1.0}]
 }
 
 # Feed VCAS from each cascode gate east to the VCAS column
@@ -1067,19 +1038,12 @@ set cell_gate [plus {*}$gate_rows]
 route "line pad CG strap" [list metal4 [expr {$cg_hw - 0.6}]] [expr {$cap_y - $island_y0}] 0 "" "CG pad"
 cutrow "line pad CG via2" via2 $pad_via2 0 "" "CG pad"
 cutrow "line pad CG via3" via3 $pad_via3 0 "" "CG pad"
-route "drain pad CD strap" [list metal4 6.0] [expr {$cap_y + $m3_1 + 2 * $cd_hh}] 0 "" "CD pad"
-lassign $pad_cuts ring_mcon ring_via1 ring_via2 gate_via1 gate_via2 gate_via3
-foreach {type count} [list via3 $gate_via3 via2 $gate_via2 via1 $gate_via1] {
-    cutrow "drain pad gate $type" $type $count 0 "" "CD pad"
-}
-foreach {type count} [list mcon $ring_mcon via1 $ring_via1 via2 $ring_via2] {
-    cutrow "drain pad channel tie $type" $type $count 0 "" "CD channel tie"
-}
+route "drain pad CD strap" [list metal4 [expr {2 * $cd_hw - 1.6}]] [expr {$cap_y + $m3_1}] 0 "" "CD pad"
 
 # Add the bottom-plate ties
 # Each plate's current spreads over it to its south edge, a third of the plate's squares, and
 # crosses the bridge to the rail.
-foreach {name count joint} {cg 1 "CG plate tie" cb 2 "VGB decap plate ties"
+foreach {name count joint} {cg 1 "CG plate tie" cd 1 "CD plate tie" cb 2 "VGB decap plate ties"
         ct 5 "DC block plate ties" cc 1 "VCAS decap plate tie"} {
     lassign $cap($name) hw hh
     route "$name plate and bridge to the rail" [list metal3 [expr {2 * $hw}]] \
@@ -1308,7 +1272,7 @@ puts "cell source network, nominal (benches/vss_spread.spice): [join $network]"
 
 # Report areas and write the layout
 set total 0
-foreach {prefix name count} [list XCG cg 4 XCB cb 2 XCT ct 5 XCC cc 4] {
+foreach {prefix name count} [list XCG cg 4 XCD cd 4 XCB cb 2 XCT ct 5 XCC cc 4] {
     set area [expr {$cap($name,w) * $cap($name,l)}]
     for {set n 1} {$n <= $count} {incr n} {
         puts [format "MIM %-5s %6.2f x %6.2f um  %8.1f um2" $prefix$n $cap($name,w) $cap($name,l) $area]

@@ -19,7 +19,6 @@ X5 D1 VSS sky130_fd_pr__cap_mim_m3_1 l=13.46 w=13.46
 X6 D2 VSS sky130_fd_pr__cap_mim_m3_1 l=13.46 w=13.46
 X7 D3 VSS sky130_fd_pr__cap_mim_m3_1 l=13.46 w=13.46
 X8 D4 VSS sky130_fd_pr__cap_mim_m3_1 l=13.46 w=13.46
-X9 VSS G1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2
 Cw0 G1 VSS 2e-14
 Cw1 VSS G1 5f
 Cw2 G1 D1 1e-15
@@ -30,44 +29,28 @@ Cw3 D1 VSS 4.5e-14
 
 def test_pad_sizes_and_wires():
     print("checking pad sizes and wiring read from a core netlist")
-    pads = model_fit.pad_devices(CORE)
-    assert pads == {"gate_pad": "XPADGATE0 padg 0 sky130_fd_pr__cap_mim_m3_1 l=5.84 w=5.84",
-                    "drain_pad": "XPADDRAIN0 padd 0 sky130_fd_pr__cap_mim_m3_1 l=13.46 w=13.46"}
+    pads = model_fit.pad_sizes(CORE)
+    assert pads == {"gate_pad_w": "5.84", "gate_pad_l": "5.84",
+                    "drain_pad_w": "13.46", "drain_pad_l": "13.46"}
     wires = model_fit.wire_caps(CORE, ("G1", "D1", "G2"))
     assert wires["G1"] == pytest.approx(25e-15)
     assert wires["D1"] == pytest.approx(45e-15)
     assert wires["G2"] == 0.0
 
 
-def test_nfet_pads_keep_their_fingers():
-    print("checking thick-oxide nfet pads are copied finger by finger onto padd")
-    core = CORE
-    for node in ("D1", "D2", "D3", "D4"):
-        core = core.replace(f" {node} VSS sky130_fd_pr__cap_mim_m3_1 l=13.46 w=13.46",
-                            f" VSS {node} VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=1.9 w=13.6 l=4\n"
-                            f"X{node}B VSS {node} VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=3.9 w=13.6 l=4")
-    pads = model_fit.pad_devices(core)
-    assert pads["drain_pad"] == (
-        "XPADDRAIN0 0 padd 0 0 sky130_fd_pr__nfet_g5v0d10v5 ad=1.9 w=13.6 l=4\n"
-        "XPADDRAIN1 0 padd 0 0 sky130_fd_pr__nfet_g5v0d10v5 ad=3.9 w=13.6 l=4")
-    with pytest.raises(MeasurementError):
-        model_fit.pad_devices(core.replace("XD4B VSS D4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=3.9 w=13.6 l=4",
-                                           "XD4B VSS D4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=3.9 w=10 l=4"))
-
-
 def test_unequal_pads_fail():
     print("checking a gate node with a different pad is refused")
     with pytest.raises(MeasurementError):
-        model_fit.pad_devices(CORE.replace("X3 G3 VSS sky130_fd_pr__cap_mim_m3_1 l=5.84 w=5.84",
+        model_fit.pad_sizes(CORE.replace("X3 G3 VSS sky130_fd_pr__cap_mim_m3_1 l=5.84 w=5.84",
                                          "X3 G3 VSS sky130_fd_pr__cap_mim_m3_1 l=5.84 w=11.68"))
 
 
 def test_garbled_netlist_fails():
     print("checking a missing subcircuit, a garbled pad and a garbled capacitor fail")
     with pytest.raises(MeasurementError):
-        model_fit.pad_devices(CORE.replace("da_core", "other_core"))
+        model_fit.pad_sizes(CORE.replace("da_core", "other_core"))
     with pytest.raises(MeasurementError):
-        model_fit.pad_devices(CORE.replace("w=13.46", "w=x", 1))
+        model_fit.pad_sizes(CORE.replace("w=13.46", "w=x", 1))
     with pytest.raises(MeasurementError):
         model_fit.wire_caps(CORE.replace("4.5e-14", "4.5q-14"), ("D1",))
     with pytest.raises(MeasurementError):

@@ -96,13 +96,3 @@ def test_gate_resistance_filters_the_cell_drive():
     assert s21 == pytest.approx(expected, rel=0.05)
     plain = abs(network.sparameters(replace(short, gate_resistance=0.0), freq)[0, 1, 0])
     assert s21 < 0.8 * plain
-
-
-def test_corner_moves_only_the_mim_share_of_the_drain_padding():
-    print("checking the MIM corner scales the drain padding by its MIM share only")
-    corner = network.Corner("high", 1.16, 1.15)
-    mos = network.at_corner(CORE, corner)
-    assert mos.drain_padding == pytest.approx(CORE.drain_padding)
-    assert mos.gate_padding == pytest.approx(CORE.gate_padding * 1.15)
-    mim = network.at_corner(replace(CORE, drain_mim=1.0), corner)
-    assert mim.drain_padding == pytest.approx(CORE.drain_padding * 1.15)

@@ -57,11 +57,10 @@ Cdt dt adt 1m
 Vdt adt 0 dc 0 ac 0
 
 * lone pads, as drawn
-* The drain pad sits at the drain lines' DC level, because a nfet capacitor needs its bias.
-@gate_pad@
+XPADG padg 0 sky130_fd_pr__cap_mim_m3_1 w=@gate_pad_w@ l=@gate_pad_l@
 Vpadg padg 0 dc 0 ac 0
-@drain_pad@
-Vpadd padd 0 dc {vdd} ac 0
+XPADD padd 0 sky130_fd_pr__cap_mim_m3_1 w=@drain_pad_w@ l=@drain_pad_l@
+Vpadd padd 0 dc 0 ac 0
 
 .control
 set num_threads=1
