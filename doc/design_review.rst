@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work (R1 to R10), the first whole amplifier after it (R11 to R16), the trimmed part and its model after the core was drawn (R17 to R19), the signed-off macro's drawn core and the revised plan (R20 to R24, R27, R31 and R32), and the redrawn core and the plan after it (R33 to R41 and R43). Findings R25, R26, R28 to R30 and R42 of the same reviews concern the bias over temperature and the power-down sequences, and are not in this table yet. This table keeps each finding with its failing case, its severity, the fix that the design carries, and the test or run in this repository that covers it. A run marked *not yet run* belongs to a part that does not exist yet.
+The plan was reviewed before design work (R1 to R10), the first whole amplifier after it (R11 to R16), the trimmed part and its model after the core was drawn (R17 to R19), the signed-off macro's drawn core and the revised plan (R20 to R24, R27, R31 and R32), and the redrawn core and the plan after it (R33 to R41 and R43), and one fault found later in the line padding (R44). Findings R25, R26, R28 to R30 and R42 of the same reviews concern the bias over temperature and the power-down sequences, and are not in this table yet. This table keeps each finding with its failing case, its severity, the fix that the design carries, and the test or run in this repository that covers it. A run marked *not yet run* belongs to a part that does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -150,12 +150,12 @@ The plan was reviewed before design work (R1 to R10), the first whole amplifier 
    * - R33
      - With 0.5 nH between VSS and the board and the load on the board, K fell to 0.39 at ff_m40, 1 nH oscillated, and with the load on the macro's VSS the in-band minimum fell to 5.55 dB at 0.5 nH
      - high
-     - The fall with the load on the macro's VSS came from the trim search reading S21 against the board's ground. Read across port 2, the codes hold from 0 to 1 nH, and only the input loop carries current through the inductance. Moving the VGB decaps, the VCAS decaps or the drain block to the board made every case worse, so every return stays on the one VSS net. The ground bench holds K 16.2, \|Δ\| 0.402, the minimum 6.08 dB and the ripple 1.64 dB at 0.5 nH with the load on the macro's VSS (worst of the five corners)
+     - The fall with the load on the macro's VSS came from the trim search reading S21 against the board's ground. Read across port 2, the codes hold from 0 to 1 nH, and only the input loop carries current through the inductance. Moving the VGB decaps, the VCAS decaps or the drain block to the board made every case worse, so every return stays on the one VSS net. The ground bench holds K 13.9, \|Δ\| 0.413, the minimum 6.13 dB and the ripple 1.78 dB at 0.5 nH with the load on the macro's VSS (worst of the five corners)
      - the ground bench and its four rows at the five corners in CI; ``make ground-record`` (0.1 to 1 nH, both load references)
    * - R34
      - The ripple was 1.68 dB at ss_85 and 1.69 dB at ff_m40 against the 1.7 dB budget, with no channel input resistance in the netlist, and one code off it reached 1.81 dB
      - high
-     - The channel's input resistance is carried at every gate (R41). Closer MIM shares were tried three times and cost more ripple than they saved, because the terminations' resistance corner moves the band more than the stagger does. The drain pads are now thick-oxide nfet capacitors, which move with neither the MIM corner nor the drain voltage, so the drain line holds its cutoff while the MIM corner moves the terminations. The ripple is at most 1.60 dB at the trimmed codes and 1.67 dB one code off (ss_85). One code below the trim the in-band minimum is 5.47 to 5.75 dB at four corners against the 5.8 dB budget, which stands on signoff/pending (doc/failures.md, Band margin against the MIM shares)
+     - The channel's input resistance is carried at every gate (R41). Closer MIM shares were tried three times and cost more ripple than they saved, because the terminations' resistance corner moves the band more than the stagger does. The ripple is 1.75 dB at the trimmed codes and 1.80 dB one code below (ss_85), over the 1.7 dB budget and within the locked 2 dB, and one code below the trim the in-band minimum is 5.54 to 5.75 dB at three corners against the 5.8 dB budget. Both stand on signoff/pending (doc/failures.md, Band margin against the MIM shares)
      - sparams at the five corners in CI; ``make ripple`` (the trimmed code and one code either side at the five corners); ``make lines`` (the share table)
    * - R35
      - The gate is 2.6 Ω at the kit's nominal values and 3.6 Ω at its high-resistance corner, while the netlist carried a fixed 2.35 Ω. The CG pad joint (1.50 Ω), RD to the DC block (1.24 Ω), the VCAS joints (2.11 Ω), the capacitors' bottom-plate ties (up to 2.06 Ω) and the VCAS feed (4.8 Ω) pass 1 Ω at the high corner, and the last two were in neither the table nor the netlist
@@ -175,17 +175,17 @@ The plan was reviewed before design work (R1 to R10), the first whole amplifier 
    * - R38
      - CI took 1,118 s on 8 cores, 545 s a corner for the wake bench and 602 s for the model fault, with more benches to come
      - medium
-     - Every row simulates a merged extraction of da_core (55 devices in place of 784), in which each group of parallel fingers is one 2 µm finger with m and the kit's mult set to the finger count, so that the kit's width-dependent threshold terms and mismatch stay those of the drawn fingers. The wake record ends at 710 ns, the model bench sweeps the first cell on the core alone, and each fault reruns its own row. The sign-off run of signoff/almond_line.toml took 2 minutes on 8 cores (spec check 71 s, faults 46 s)
+     - Every row simulates a merged extraction of da_core (55 devices in place of 784), in which each group of parallel fingers is one 2 µm finger with m and the kit's mult set to the finger count, so that the kit's width-dependent threshold terms and mismatch stay those of the drawn fingers. The wake record ends at 710 ns, the model bench sweeps the first cell on the core alone, and each fault reruns its own row. The sign-off run of signoff/almond_line.toml took 2 minutes 25 seconds on 8 cores (spec check 90 s, faults 54 s)
      - the CI time in each closing note; tests/test_extraction.py
    * - R39
      - Equal MIM shares force the drain line to about 2.7 times the gate line's impedance
      - medium
-     - Shares 0.24 and 0.39 apart were centred by the nodal model and run on the extracted core. At 0.24 the worst ripple was 1.93 dB, the lowest S21 5.53 dB and the codes 11 to 14, at 0.39 the ripple 1.91 dB and the noise figure 6.19 dB at ff_85. The lines keep 78 and 72 Ω, the gate pads stay MIM (10 % of the node) and the drain pads are thick-oxide nfet capacitors, so no drain capacitance is MIM and the stagger holds 0.709 to 0.714 at the five corners' trimmed codes
+     - Shares 0.24 and 0.39 apart were centred by the nodal model and run on the extracted core. At 0.24 the worst ripple was 1.93 dB, the lowest S21 5.53 dB and the codes 11 to 14, at 0.39 the ripple 1.91 dB and the noise figure 6.19 dB at ff_85. The lines keep 78 and 72 Ω with the MIM pads that the specification names (31 fF on each gate node of 347 fF, 318 fF on each drain node of 522 fF), so the stagger spans 0.683 to 0.744 at the five corners' trimmed codes, outside the 0.7 ± 3 % budget, which stands on signoff/pending
      - ``make lines`` (the share table); core_lines at the five corners in signoff/da_core.toml
    * - R40
      - No return inside the macro holds K at 0.5 nH with the load on the board
      - medium
-     - The ground rows are held with the load and output pad on the macro's VSS, as the on-chip mixer is. With the load on the board, K stays above 1 up to 0.38 nH (bisected at the five corners), and the datasheet gives that limit
+     - The ground rows are held with the load and output pad on the macro's VSS, as the on-chip mixer is. With the load on the board, K stays above 1 up to 0.37 nH (bisected at the five corners), and the datasheet gives that limit
      - ``make ground-record``, whose bisection gives the largest inductance for a load on the board
    * - R41
      - The kit's generic poly resistor narrows the poly by its own bias (5,128 Ω for a 3,213 Ω piece at tt_27), and neither generic model holds the contacts and vias, about 40 % of the gate
@@ -195,5 +195,10 @@ The plan was reviewed before design work (R1 to R10), the first whole amplifier 
    * - R43
      - Drawing the replica into da_core after the re-centring would have moved the lines again
      - medium
-     - The replica (a quarter cell beside a 20-finger dummy, in the cells' row and orientation) and the cascode stack are drawn into da_core now, and gate_bias and cascode_bias are gone. The CG and CD pads were trimmed to hold Cg at 346 fF and Cd at 522 fF at tt_27, and the stagger spans 0.671 to 0.744 over the five corners (core_lines bench). A cell carries 4.11 to 4.27 times the replica's current, because the replica's cascode runs at a lower VDS
+     - The replica (a quarter cell beside a 20-finger dummy, in the cells' row and orientation) and the cascode stack are drawn into da_core now, and gate_bias and cascode_bias are gone. The CG and CD pads were trimmed to hold Cg at 346 fF and Cd at 522 fF at tt_27, and the stagger spans 0.683 to 0.744 over the five corners' trimmed codes (core_lines bench). A cell carries 4.11 to 4.27 times the replica's current, because the replica's cascode runs at a lower VDS
      - ``signoff run signoff/da_core.toml`` (DRC, LVS, the stagger row); ``make replica``
+   * - R44
+     - Drain pads were nfet_g5v0d10v5, not the specified cap_mim_m3_1, and their channel loss, unseen by the quasi-static card, raised the ripple to 2.81 dB (ss_85)
+     - high
+     - MIM drain pads restored
+     - tests/test_padding.py; row line_padding of signoff/da_core.toml

@@ -1,6 +1,6 @@
 # almond-line
 
-almond-line is a four-stage distributed amplifier hard macro for the receive front end of an ultra-wideband radio on SKY130. It gives 7 dB of trimmed, flat gain from 0.5 to 3.5 GHz between 50 Ω ports, ahead of an on-chip mixer, with a power-down pin, a defined wake-up and a 4-bit bias trim. Four nfet_01v8 cascode cells sit between an artificial gate line and an artificial drain line. The drain line's cutoff (8.5 GHz) is staggered to about 0.7 of the gate line's (12.0 GHz), so that the gain stays flat to the band edge instead of peaking near cutoff. The lines (78 and 72 Ω) and their terminations are centred between the kit's two passive extremes, because res_high_po and cap_mim_m3_1 move together and tilt the band. The drain pads are thick-oxide nfet capacitors, so the stagger does not move with the MIM corner. A constant-gm reference, a two-segment PMOS current DAC and a diode replica set the cells' current, and the trim code removes the spread of process, supply, temperature and mismatch. The core (da_core), which holds the cells, the replica and the cascode stack, is drawn in Magic and every row is simulated on its extraction. The extraction holds capacitance only, so the layout is drawn to keep resistance out of every route. Each cell's gate path, the one route above 1 Ω at the kit's high-resistance corner, is carried in the top-level netlist as resistors built from the kit's own corner parameters (1.9 Ω at tt_27, 2.6 Ω at ss_85), with the channel's own input resistance (1.2 Ω) in series.
+almond-line is a four-stage distributed amplifier hard macro for the receive front end of an ultra-wideband radio on SKY130. It gives 7 dB of trimmed, flat gain from 0.5 to 3.5 GHz between 50 Ω ports, ahead of an on-chip mixer, with a power-down pin, a defined wake-up and a 4-bit bias trim. Four nfet_01v8 cascode cells sit between an artificial gate line and an artificial drain line. The drain line's cutoff (8.5 GHz) is staggered to about 0.7 of the gate line's (12.0 GHz), so that the gain stays flat to the band edge instead of peaking near cutoff. The lines (78 and 72 Ω) and their terminations are centred between the kit's two passive extremes, because res_high_po and cap_mim_m3_1 move together and tilt the band. Both lines are padded with cap_mim_m3_1 and terminated in res_high_po. A constant-gm reference, a two-segment PMOS current DAC and a diode replica set the cells' current, and the trim code removes the spread of process, supply, temperature and mismatch. The core (da_core), which holds the cells, the replica and the cascode stack, is drawn in Magic and every row is simulated on its extraction. The extraction holds capacitance only, so the layout is drawn to keep resistance out of every route. Each cell's gate path, the one route above 1 Ω at the kit's high-resistance corner, is carried in the top-level netlist as resistors built from the kit's own corner parameters (1.9 Ω at tt_27, 2.6 Ω at ss_85), with the channel's own input resistance (1.2 Ω) in series.
 
 ```
  RF_IN ─┬─ Lg/2 ─ G1 ─ Lg ─ G2 ─ Lg ─ G3 ─ Lg ─ G4 ─ Lg/2 ─ GT ── RG ── VGB
@@ -17,7 +17,7 @@ almond-line is a four-stage distributed amplifier hard macro for the receive fro
 
 ## Results
 
-Every figure is from `signoff run signoff/almond_line.toml` on the circuit of commit 55332b3, at the trimmed code that each bench finds itself, and the stagger from `signoff run signoff/da_core.toml` on the same tree. The run ended SIGNOFF PASS, with every row met (21 of 21, the four ground rows among them) and both planted circuit faults caught. The views behind the figures are these:
+Every figure is from `signoff run signoff/almond_line.toml` on the circuit of commit 7b1be6e, at the trimmed code that each bench finds itself, and the stagger from `signoff run signoff/da_core.toml` on the same tree. The run ended SIGNOFF PASS, with every row met (21 of 21, the four ground rows among them) and both planted circuit faults caught. The views behind the figures are these:
 
 | Block | View in the run |
 |---|---|
@@ -30,44 +30,44 @@ Every figure is from `signoff run signoff/almond_line.toml` on the circuit of co
 
 | Row | Limit | tt_27 | ss_m40 | ff_85 | ss_85 | ff_m40 |
 |---|---|---|---|---|---|---|
-| Trimmed code | | 8 | 9 | 8 | 9 | 8 |
-| S21 at 2 GHz after trim | 6.25 to 7.75 dB | 6.81 | 7.05 | 6.92 | 6.88 | 7.05 |
-| S21 minimum, 0.5 to 3.5 GHz | at least 5.5 dB | 6.45 | 6.44 | 6.25 | 6.13 | 6.12 |
-| S21 ripple, 0.5 to 3.5 GHz | at most 2 dB | 0.43 | 1.23 | 0.86 | 1.60 | 1.28 |
-| S11 maximum in band | at most −7 dB | −11.9 | −10.9 | −10.5 | −10.4 | −10.1 |
-| S22 maximum in band | at most −7 dB | −12.6 | −11.8 | −11.7 | −11.3 | −11.2 |
-| Noise figure at 2 GHz | at most 7.5 dB | 5.26 | 4.34 | 5.87 | 5.83 | 4.44 |
-| Rollett K, 0.1 to 10 GHz | above 1 | 20 | 21 | 18 | 20 | 18 |
-| \|Δ\|, 0.1 to 10 GHz | below 1 | 0.10 | 0.11 | 0.10 | 0.13 | 0.10 |
-| Wake-up (ns) | at most 500 ns | 176 | 209 | 146 | 180 | 173 |
-| Tone gain in transient | at least 5.5 dB | 6.82 | 7.09 | 6.92 | 6.88 | 7.07 |
-| VGB above its final value after wake-up (mV) | printed | 0.94 | 0.71 | 1.16 | 1.84 | 0.85 |
-| Supply current above its final value after wake-up (%) | printed | 0.07 | 0.04 | 0.09 | 0.30 | 0.00 |
-| Supply current, drawn from VDD (mA) | printed | 6.70 | 5.98 | 7.79 | 7.67 | 6.02 |
+| Trimmed code | | 8 | 9 | 8 | 10 | 8 |
+| S21 at 2 GHz after trim | 6.25 to 7.75 dB | 6.83 | 6.86 | 7.07 | 7.21 | 7.20 |
+| S21 minimum, 0.5 to 3.5 GHz | at least 5.5 dB | 6.49 | 6.22 | 6.28 | 6.50 | 6.15 |
+| S21 ripple, 0.5 to 3.5 GHz | at most 2 dB | 0.39 | 1.42 | 1.12 | 1.75 | 1.58 |
+| S11 maximum in band | at most −7 dB | −11.9 | −10.9 | −10.6 | −10.4 | −10.1 |
+| S22 maximum in band | at most −7 dB | −12.6 | −11.9 | −10.8 | −11.4 | −10.3 |
+| Noise figure at 2 GHz | at most 7.5 dB | 5.26 | 4.34 | 5.89 | 5.67 | 4.47 |
+| Rollett K, 0.1 to 10 GHz | above 1 | 19 | 23 | 15 | 21 | 16 |
+| \|Δ\|, 0.1 to 10 GHz | below 1 | 0.11 | 0.11 | 0.10 | 0.12 | 0.10 |
+| Wake-up (ns) | at most 500 ns | 176 | 209 | 146 | 168 | 173 |
+| Tone gain in transient | at least 5.5 dB | 6.84 | 6.90 | 7.07 | 7.22 | 7.20 |
+| VGB above its final value after wake-up (mV) | printed | 0.94 | 0.71 | 1.16 | 2.03 | 0.86 |
+| Supply current above its final value after wake-up (%) | printed | 0.07 | 0.04 | 0.09 | 0.33 | 0.00 |
+| Supply current, drawn from VDD (mA) | printed | 6.70 | 5.98 | 7.79 | 8.37 | 6.02 |
 | Supply power (mW) | at most 50 mW at tt_27 | 12.1 |  |  |  |  |
 | Power-down current, stretch (µA) | at most 5 µA at ff_85 |  |  | 0.31 |  |  |
 | Bias start-up current (µA) | at least 10 µA | 668 | 545 | 770 | 706 | 589 |
 | Cascode drain to gate at PD entry (V) | at most 1.95 V | 1.80 | 1.70 | 1.90 | 1.69 | 1.90 |
-| RF_OUT above VDD at PD entry (mV) | at most 50 mV | 9.2 | 9.4 | 9.0 | 6.7 | 19.2 |
-| Model S21 error at 2 GHz (dB) | at most 0.5 dB | 0.053 | 0.065 | 0.050 | 0.064 | 0.052 |
-| Input P1dB at 2 GHz on the model, stretch (dBm) | at least −12 dBm | −1.2 | −3.9 | 1.3 | −2.1 | −0.3 |
-| Ground bench: Rollett K, 0.5 nH to the board, load on VSS | above 1 | 18.0 | 18.9 | 16.2 | 18.7 | 17.3 |
-| Ground bench: \|Δ\| | below 1 | 0.38 | 0.40 | 0.37 | 0.40 | 0.36 |
-| Ground bench: S21 minimum (dB) | at least 5.5 dB | 6.45 | 6.40 | 6.23 | 6.08 | 6.11 |
-| Ground bench: S21 ripple (dB) | at most 2 dB | 0.41 | 1.24 | 0.95 | 1.64 | 1.39 |
-| Stagger at the trimmed code (core_lines) | 0.63 to 0.77 | 0.710 | 0.714 | 0.710 | 0.709 | 0.712 |
+| RF_OUT above VDD at PD entry (mV) | at most 50 mV | 9.2 | 9.5 | 9.0 | 7.6 | 19.2 |
+| Model S21 error at 2 GHz (dB) | at most 0.5 dB | 0.040 | 0.057 | 0.032 | 0.061 | 0.033 |
+| Input P1dB at 2 GHz on the model, stretch (dBm) | at least −12 dBm | −1.2 | −3.8 | 1.2 | −2.2 | −0.3 |
+| Ground bench: Rollett K, 0.5 nH to the board, load on VSS | above 1 | 17.5 | 20.9 | 13.9 | 19.6 | 14.5 |
+| Ground bench: \|Δ\| | below 1 | 0.39 | 0.41 | 0.37 | 0.41 | 0.37 |
+| Ground bench: S21 minimum (dB) | at least 5.5 dB | 6.50 | 6.18 | 6.26 | 6.44 | 6.13 |
+| Ground bench: S21 ripple (dB) | at most 2 dB | 0.37 | 1.44 | 1.21 | 1.78 | 1.69 |
+| Stagger at the trimmed code (core_lines) | 0.63 to 0.77 | 0.711 | 0.689 | 0.740 | 0.683 | 0.744 |
 
-S21 at 2 GHz after trim over 20 fixed-seed mismatch samples at tt_27 is 6.69 to 7.28 dB, against 6.25 to 7.75 dB, and at ff_m40 and ss_85 the samples trim between codes 7 and 10 with no step above 0.68 dB (`make mismatch`). `build/signoff/almond_line/spec/table.md` holds every figure of the run. Note that signoff labels these figures "on the schematic", because bias_ref and trim_dac are simulated as their schematics.
+S21 at 2 GHz after trim over 20 fixed-seed mismatch samples at tt_27 is 6.70 to 7.31 dB, against 6.25 to 7.75 dB, and at ff_m40 and ss_85 the samples trim between codes 6 and 10 with no step above 0.68 dB (`make mismatch`). `build/signoff/almond_line/spec/table.md` holds every figure of the run. Note that signoff labels these figures "on the schematic", because bias_ref and trim_dac are simulated as their schematics.
 
-The drain pads are thick-oxide nfet capacitors, not MIM, so the drain line's cutoff does not move with the MIM corner, and the stagger holds 0.709 to 0.714 at the five corners' trimmed codes. The kit's resistance corner still moves both res_high_po terminations together with the MIM corner and tilts the band, and the ripple is at most 1.60 dB at the trimmed codes and 1.67 dB one code either side (ss_85, `make ripple`). One code below the trim the in-band minimum falls to 5.47 to 5.75 dB at four corners, under the architecture's 5.8 dB budget, which stands on signoff/pending.
+Every gate-line and drain-line pad is cap_mim_m3_1 and every termination res_high_po, on the schematic (tests/test_padding.py) and on the extraction (row line_padding of signoff/da_core.toml). The drain pad's 318 fF is most of a drain node's 522 fF, while the gate pad's 31 fF is a small part of a gate node's 347 fF (core_lines at tt_27), so the MIM corner moves the drain line's cutoff more than the gate line's, and the stagger spans 0.683 (ss_85) to 0.744 (ff_m40) at the trimmed codes. The kit's resistance corner moves both res_high_po terminations together with the MIM corner, and together they tilt the band. The ripple is at most 1.75 dB at the trimmed codes and 1.80 dB one code below (ss_85, `make ripple`), within the locked 2 dB but above the architecture's 1.7 dB budget. That budget, the stagger's budget of 0.7 ± 3 %, and the 5.8 dB in-band minimum one code below the trim (5.54 to 5.75 dB at three corners) stand on signoff/pending. The list also holds the other budgets of the architecture that the macro misses while it meets the locked rows: the noise figure (5.89 dB at ff_85 against 5.5 dB), S21 after trim within 0.3 dB of 7 dB (7.31 dB in one mismatch sample), and the wake-up with 220 pF of coupling (554 to 767 ns against 500 ns). It also says that a held part's gain over the supply range has no record yet.
 
-The macro's VSS reaches the board through the package. With 0.5 nH there, and the load and output pad on the macro's VSS as an on-chip mixer is, every ground row holds at the five corners (ground bench). With the load on the board, K stays above 1 up to 0.38 nH, and at 1 nH the amplifier oscillates (`make ground-record`, datasheet).
+The macro's VSS reaches the board through the package. With 0.5 nH there, and the load and output pad on the macro's VSS as an on-chip mixer is, every ground row holds at the five corners (ground bench). With the load on the board, K stays above 1 up to 0.37 nH, and at 1 nH the amplifier oscillates (`make ground-record`, datasheet).
 
 The merged extraction keeps each finger's drawn width and carries the finger count in the instance's m and in the kit's mult. A single device of the schematic's w=160 and nf=80 would not reproduce the drawn fingers, because the kit's threshold shift at its corners scales with each instance's own width, and its mismatch with l·w·mult. On the five corners the merged netlist gives the finger-by-finger extraction's figures to within 1e-5 dB (doc/failures.md, Merged fingers of the total width).
 
-doc/datasheet.md carries the same figures with their margins, the model, the trim procedure, the drift of a trimmed part over temperature and the layout's resistance table. A part trimmed at 27 °C and 1.8 V and held at its code stays within 6.69 to 7.18 dB from −40 to 85 °C at 1.8 V for tt, ss and ff transistors with their passives (`make drift`), but the supply range is not covered by that record (R17). That record, and the estimates, wake-coupling, linearity, headroom-corners and replica records, were run on the circuit before the drain pads became nfet capacitors and have not been rerun; the crossings, mismatch, ripple, ground and channel records were rerun on this circuit. The drawn core passes `signoff run signoff/da_core.toml` (DRC, LVS, extraction, its area of 87,896 µm² and the stagger of its line nodes), and the records made outside CI are in doc/corners.md.
+doc/datasheet.md carries the same figures with their margins, the model, the trim procedure, the drift of a trimmed part over temperature and the layout's resistance table. A part trimmed at 27 °C and 1.8 V and held at its code stays within 6.66 to 7.16 dB from −40 to 85 °C at 1.8 V for tt, ss and ff transistors with their passives (`make drift`), but the supply range is not covered by that record (R17). Every record of doc/corners.md was run on this circuit. The drawn core passes `signoff run signoff/da_core.toml` (DRC, LVS, extraction, its area of 89,235 µm², the stagger of its line nodes and the line padding check), and the records made outside CI are in doc/corners.md.
 
-CI (`bash .ci/run`) runs the tests, draws and extracts the core, and signs off both configurations. The sign-off run above took about 2 minutes on 8 cores (spec check 65 s, faults 36 s). On fewer cores it takes longer in proportion.
+CI (`bash .ci/run`) runs the tests, draws and extracts the core, and signs off both configurations. The sign-off run above took 2 minutes 25 seconds on 8 cores (spec check 90 s, faults 54 s). On fewer cores it takes longer in proportion.
 
 ## Set-up
 

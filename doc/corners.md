@@ -22,7 +22,7 @@ Each target runs `signoff sim` on the project's own benches, at most three simul
 
 The times were taken on 8 cores with one record running at a time. Start the targets with the project's venv first on PATH (the Makefile puts $(VENV)/bin there, so `make crossings VENV=/path/to/venv` also works).
 
-The crossings, mismatch and ripple tables below were made on commit 55332b3, whose circuit is the one signed off in the README, with the drain pads as thick-oxide nfet capacitors and the channel's input resistance in each gate estimate. The other tables were made on commit 98f06f9, before both changes, and have not been rerun.
+Every table below was made on commit 7b1be6e, whose circuit is the one signed off in the README: both lines padded with cap_mim_m3_1, and the channel's input resistance in each gate estimate.
 
 ## Crossings
 
@@ -41,42 +41,42 @@ The "Budgets" column compares the architecture's schematic budgets (Budgets): ri
 
 | Crossing | Corner | Bench | Figures | Budgets |
 |---|---|---|---|---|
-| ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | sparams | code 7, s21_min_db 6.49, s21_min_ghz 3.5, s21_max_ghz 2.1, s21_ripple_db 0.339, s11_max_db -11.7, s22_max_db -12.6, k_min 21.1, delta_max 0.101, supply_mw 10.1 | met |
+| ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | sparams | code 7, s21_min_db 6.54, s21_min_ghz 3.5, s21_max_ghz 2.2, s21_ripple_db 0.317, s11_max_db -11.7, s22_max_db -12.6, k_min 20.7, delta_max 0.11, supply_mw 10.1 | met |
 | ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | startup | iref_ua 647 |  |
-| ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | trim | code 7, s21_2g_db 6.83, s21_code0_db 3.35, s21_code15_db 10.6 | met |
+| ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | trim | code 7, s21_2g_db 6.85, s21_code0_db 3.37, s21_code15_db 10.6 | met |
 | ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | powerdown | code 7, ipd_ua 0.00139, rf_out_peak_mv 10.1, vdg_max_v 1.7 |  |
 | ss_m40_1v7_typ | ss, 1.7 V, -40 C, passives typical | headroom | nfet_margin_min_mv 106, dac_margin_min_mv 213 |  |
-| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | sparams | code 9, s21_min_db 6.61, s21_min_ghz 0.7, s21_max_ghz 2.8, s21_ripple_db 0.858, s11_max_db -10.6, s22_max_db -11.7, k_min 16.8, delta_max 0.0951, supply_mw 14 | met |
+| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | sparams | code 8, s21_min_db 6.01, s21_min_ghz 0.7, s21_max_ghz 3, s21_ripple_db 1.07, s11_max_db -10.6, s22_max_db -10.8, k_min 15.7, delta_max 0.0988, supply_mw 12.7 | met |
 | ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | startup | iref_ua 745 |  |
-| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | trim | code 9, s21_2g_db 7.28, s21_code0_db 2.5, s21_code15_db 10 | met |
-| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | powerdown | code 9, ipd_ua 0.216, rf_out_peak_mv 9.4, vdg_max_v 1.7 |  |
+| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | trim | code 8, s21_2g_db 6.78, s21_code0_db 2.65, s21_code15_db 10.2 | met |
+| ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | powerdown | code 8, ipd_ua 0.217, rf_out_peak_mv 8.22, vdg_max_v 1.7 |  |
 | ff_85_1v7_low | ff, 1.7 V, 85 C, passives low | headroom | nfet_margin_min_mv 155, dac_margin_min_mv 89.8 |  |
-| ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | sparams | code 13, s21_min_db 6.49, s21_min_ghz 3.5, s21_max_ghz 0.5, s21_ripple_db 1.5, s11_max_db -10.4, s22_max_db -11.4, k_min 17.4, delta_max 0.125, supply_mw 12.9 | met |
+| ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | sparams | code 13, s21_min_db 6.29, s21_min_ghz 3.5, s21_max_ghz 0.5, s21_ripple_db 1.68, s11_max_db -10.4, s22_max_db -11.5, k_min 19, delta_max 0.123, supply_mw 12.9 | met |
 | ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | startup | iref_ua 504 |  |
-| ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | trim | code 13, s21_2g_db 7.15, s21_code0_db -0.186, s21_code15_db 7.98 | met |
+| ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | trim | code 13, s21_2g_db 6.95, s21_code0_db -0.388, s21_code15_db 7.78 | met |
 | ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | powerdown | code 13, ipd_ua 0.221, rf_out_peak_mv 7.6, vdg_max_v 1.7 |  |
 | ff_85_1v7_high | ff, 1.7 V, 85 C, passives high | headroom | nfet_margin_min_mv 129, dac_margin_min_mv 251 |  |
-| ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | sparams | code 4, s21_min_db 6.05, s21_min_ghz 0.7, s21_max_ghz 2.9, s21_ripple_db 1.19, s11_max_db -10, s22_max_db -11.2, k_min 20.7, delta_max 0.101, supply_mw 12 | met |
+| ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | sparams | code 4, s21_min_db 6.08, s21_min_ghz 0.7, s21_max_ghz 3, s21_ripple_db 1.47, s11_max_db -10, s22_max_db -10.4, k_min 18.2, delta_max 0.103, supply_mw 12 | met |
 | ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | startup | iref_ua 814 |  |
-| ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | trim | code 4, s21_2g_db 6.95, s21_code0_db 4.84, s21_code15_db 11.6 | met |
+| ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | trim | code 4, s21_2g_db 7.1, s21_code0_db 4.98, s21_code15_db 11.7 | met |
 | ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | powerdown | code 4, ipd_ua 0.00143, rf_out_peak_mv 16.3, vdg_max_v 1.9 |  |
 | ss_m40_1v9_low | ss, 1.9 V, -40 C, passives low | headroom | nfet_margin_min_mv 117, dac_margin_min_mv 332 |  |
-| tt_27_high | tt, 1.8 V, 27 C, passives high | sparams | code 10, s21_min_db 6.37, s21_min_ghz 3.5, s21_max_ghz 0.5, s21_ripple_db 1.34, s11_max_db -10.6, s22_max_db -11.5, k_min 19.4, delta_max 0.12, supply_mw 12.1 | met |
+| tt_27_high | tt, 1.8 V, 27 C, passives high | sparams | code 10, s21_min_db 6.16, s21_min_ghz 3.5, s21_max_ghz 0.5, s21_ripple_db 1.53, s11_max_db -10.6, s22_max_db -11.6, k_min 21.3, delta_max 0.118, supply_mw 12.1 | met |
 | tt_27_high | tt, 1.8 V, 27 C, passives high | startup | iref_ua 557 |  |
-| tt_27_high | tt, 1.8 V, 27 C, passives high | trim | code 10, s21_2g_db 7, s21_code0_db 1.57, s21_code15_db 9.17 | met |
+| tt_27_high | tt, 1.8 V, 27 C, passives high | trim | code 10, s21_2g_db 6.81, s21_code0_db 1.38, s21_code15_db 8.98 | met |
 | tt_27_high | tt, 1.8 V, 27 C, passives high | powerdown | code 10, ipd_ua 0.0097, rf_out_peak_mv 8.55, vdg_max_v 1.8 |  |
 | tt_27_high | tt, 1.8 V, 27 C, passives high | headroom | nfet_margin_min_mv 121, dac_margin_min_mv 331 |  |
-| tt_27_low | tt, 1.8 V, 27 C, passives low | sparams | code 6, s21_min_db 6.22, s21_min_ghz 0.7, s21_max_ghz 2.8, s21_ripple_db 1.04, s11_max_db -10.2, s22_max_db -11.4, k_min 19, delta_max 0.1, supply_mw 13 | met |
+| tt_27_low | tt, 1.8 V, 27 C, passives low | sparams | code 6, s21_min_db 6.25, s21_min_ghz 0.7, s21_max_ghz 3, s21_ripple_db 1.3, s11_max_db -10.2, s22_max_db -10.6, k_min 16.7, delta_max 0.102, supply_mw 13 | met |
 | tt_27_low | tt, 1.8 V, 27 C, passives low | startup | iref_ua 822 |  |
-| tt_27_low | tt, 1.8 V, 27 C, passives low | trim | code 6, s21_2g_db 7.01, s21_code0_db 4.04, s21_code15_db 10.9 | met |
-| tt_27_low | tt, 1.8 V, 27 C, passives low | powerdown | code 6, ipd_ua 0.0115, rf_out_peak_mv 10.4, vdg_max_v 1.8 |  |
+| tt_27_low | tt, 1.8 V, 27 C, passives low | trim | code 6, s21_2g_db 7.15, s21_code0_db 4.18, s21_code15_db 11.1 | met |
+| tt_27_low | tt, 1.8 V, 27 C, passives low | powerdown | code 6, ipd_ua 0.0114, rf_out_peak_mv 10.4, vdg_max_v 1.8 |  |
 | tt_27_low | tt, 1.8 V, 27 C, passives low | headroom | nfet_margin_min_mv 144, dac_margin_min_mv 177 |  |
 
 What the crossings show:
 
-- Every locked row and every budget is met at the six crossings. The worst ripple is 1.50 dB (ff_85_1v7_high) and the lowest S21 is 6.05 dB (ss_m40_1v9_low).
-- ff_85_1v7_high trims at code 13, with S21 at code 0 of −0.19 dB. There the fast transistors meet the high resistor corner at 85 °C and 1.7 V, so the reference current is at its lowest and the trim uses the top of its range, one code from the architecture's limit of 14.
-- The DAC outputs keep 90 mV at ff_85_1v7_low and code 15, the least of the crossings, and code 15 is not used there (the crossing trims at code 9).
+- Every locked row and every budget is met at the six crossings. The worst ripple is 1.68 dB (ff_85_1v7_high) and the lowest S21 is 6.01 dB (ff_85_1v7_low).
+- ff_85_1v7_high trims at code 13, with S21 at code 0 of −0.39 dB. There the fast transistors meet the high resistor corner at 85 °C and 1.7 V, so the reference current is at its lowest and the trim uses the top of its range, one code from the architecture's limit of 14.
+- The DAC outputs keep 90 mV at ff_85_1v7_low and code 15, the least of the crossings, and code 15 is not used there (the crossing trims at code 8).
 - S11 reaches −10.0 dB at ss_m40_1v9_low, within the locked −7 dB and at the architecture's −10 dB.
 - RF_OUT stays within 16.3 mV of VDD at PD entry, and the start-up draws at least 504 µA.
 
@@ -86,10 +86,10 @@ What the crossings show:
 
 | Corner | Samples | Codes used | At code 0 or 15 | S21 at 2 GHz after trim (dB) | S21 at code 0 (dB) | Sigma at code 0 (dB) | Largest step (dB) |
 |---|---|---|---|---|---|---|---|
-| ff_m40 | 20 | 7 to 9 | 0 | 6.69 to 7.32 | 2.49 to 3.56 | 0.33 | 0.67 |
-| ss_85 | 20 | 9 to 10 | 0 | 6.73 to 7.23 | 1.81 to 2.64 | 0.26 | 0.68 |
+| ff_m40 | 20 | 6 to 8 | 0 | 6.79 to 7.24 | 2.70 to 3.94 | 0.34 | 0.67 |
+| ss_85 | 20 | 9 to 10 | 0 | 6.75 to 7.24 | 1.64 to 2.63 | 0.26 | 0.68 |
 
-Both ends keep every sample inside codes 1 to 14: ff_m40 uses codes 7 to 9 and ss_85 codes 9 to 10, and S21 after trim stays within 6.69 to 7.32 dB, against 6.25 to 7.75 dB. The largest step of any sample's search is 0.68 dB (ss_85), under the 0.75 dB that the review asks for. With the replica drawn in the cells' array the corners trim closer together than before (codes 5 to 7 at ff_m40 and 10 to 11 at ss_85 on the previous core), because the replica now has the cells' drawn 2 µm fingers in the extraction, and so the kit's width-dependent threshold shift of the cells. signoff judged trim_mismatch met at both corners.
+Both ends keep every sample inside codes 1 to 14: ff_m40 uses codes 6 to 8 and ss_85 codes 9 to 10, and S21 after trim stays within 6.75 to 7.24 dB, against 6.25 to 7.75 dB. The largest step of any sample's search is 0.68 dB (ss_85), under the 0.75 dB that the review asks for. With the replica drawn in the cells' array the corners trim closer together than before (codes 5 to 7 at ff_m40 and 10 to 11 at ss_85 on the previous core), because the replica now has the cells' drawn 2 µm fingers in the extraction, and so the kit's width-dependent threshold shift of the cells. signoff judged trim_mismatch met at both corners.
 
 ## Headroom at the five corners
 
@@ -118,7 +118,7 @@ for each capacitor, with the bench's own record of 710 ns at 47 pF that grows by
 | Coupling | Record (ns) | tt_27 | ss_m40 | ff_85 | ss_85 | ff_m40 |
 |---|---|---|---|---|---|---|
 | 47pF | 710 | 176 | 209 | 146 | 168 | 173 |
-| 220pF | 1580 | 656 (over) | 767 (over) | 555 (over) | 566 (over) | 698 (over) |
+| 220pF | 1580 | 656 (over) | 767 (over) | 554 (over) | 566 (over) | 698 (over) |
 | 1000pF | 5480 | 2812 (over) | 3280 (over) | 2387 (over) | 2359 (over) | 3063 (over) |
 
 The figures are wake_ns in ns, each at the corner's own trimmed code, and "over" marks a wake-up above 500 ns. The search at ss_m40 took these steps:
@@ -132,7 +132,7 @@ The figures are wake_ns in ns, each at the corner's own trimmed code, and "over"
 | 5 | 134pF | 490 | yes |
 | 6 | 141pF | 512 | no |
 
-With the bench's 47 pF the core wakes within 146 to 209 ns. With 220 pF every corner misses 500 ns (555 to 767 ns), so the architecture's budget of 500 ns with 220 pF (Budgets) is not met, and 1 nF takes 2.4 to 3.3 µs. ss_m40 is now the worst corner, because the corners trim closer together and its VGB is the highest (0.86 V), so IG must put the most charge on the capacitor. The largest coupling capacitor that meets 500 ns is 134 pF (141 pF takes 512 ns). On the previous core the worst corner was ff_m40, at code 6, and the figure was 128 pF. A fast charge of VGB at release is not built.
+With the bench's 47 pF the core wakes within 146 to 209 ns. With 220 pF every corner misses 500 ns (554 to 767 ns), so the architecture's budget of 500 ns with 220 pF (Budgets) is not met, and 1 nF takes 2.4 to 3.3 µs. ss_m40 is now the worst corner, because the corners trim closer together and its VGB is the highest (0.86 V), so IG must put the most charge on the capacitor. The largest coupling capacitor that meets 500 ns is 134 pF (141 pF takes 512 ns). On the previous core the worst corner was ff_m40, at code 6, and the figure was 128 pF. A fast charge of VGB at release is not built.
 
 ## Fixed-code drift over temperature
 
@@ -147,11 +147,11 @@ The corners pair the transistors with the passives as the locked corners do (ss 
 
 | Corner | Process and passives | Code | S21 at -40 C (dB) | S21 at 0 C (dB) | S21 at 27 C (dB) | S21 at 55 C (dB) | S21 at 85 C (dB) | Largest excursion from 7 dB | Within 6.25 to 7.75 dB |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_1v8_typ | tt, passives typical | 8 | 6.79 | 6.86 | 6.85 | 6.79 | 6.69 | 0.31 at 85 C | yes |
-| ss_1v8_high | ss, passives high | 9 | 7.03 | 7.00 | 6.97 | 6.91 | 6.82 | 0.18 at 85 C | yes |
-| ff_1v8_low | ff, passives low | 8 | 7.08 | 7.18 | 7.16 | 7.08 | 6.95 | 0.18 at 0 C | yes |
+| tt_1v8_typ | tt, passives typical | 8 | 6.77 | 6.84 | 6.83 | 6.77 | 6.66 | 0.34 at 85 C | yes |
+| ss_1v8_high | ss, passives high | 9 | 7.01 | 6.98 | 6.94 | 6.89 | 6.80 | 0.20 at 85 C | yes |
+| ff_1v8_low | ff, passives low | 8 | 7.06 | 7.16 | 7.14 | 7.06 | 6.93 | 0.16 at 0 C | yes |
 
-At a held code S21 falls as the part warms above 27 °C. From its 27 °C value the typical part moves by at most 0.16 dB, the ss part with high passives by 0.14 dB and the ff part with low passives by 0.21 dB, which falls to 6.95 dB at 85 °C. Every part stays within 6.69 to 7.18 dB. The review table keeps R17 open, because only 1.8 V was run and S21 is measured at 2 GHz alone.
+At a held code S21 falls as the part warms above 27 °C. From its 27 °C value the typical part moves by at most 0.16 dB, the ss part with high passives by 0.14 dB and the ff part with low passives by 0.21 dB, which falls to 6.93 dB at 85 °C. Every part stays within 6.66 to 7.16 dB. The review table keeps R17 open, because only 1.8 V was run and S21 is measured at 2 GHz alone.
 
 ## Compression of the model and the transistors
 
@@ -160,12 +160,12 @@ The specification takes the input P1dB at 2 GHz on the Verilog-A model. `make li
 | Corner | Code | Model P1dB (dBm) | Transistors P1dB (dBm) | Model less transistors (dB) |
 |---|---|---|---|---|
 | tt_27 | 8 | −1.2 | −3.0 | +1.8 |
-| ss_m40 | 9 | −3.8 | −5.6 | +1.8 |
+| ss_m40 | 9 | −3.8 | −5.5 | +1.7 |
 | ff_85 | 8 | 1.2 | −0.5 | +1.7 |
 | ss_85 | 10 | −2.2 | −3.6 | +1.4 |
-| ff_m40 | 8 | −0.3 | −2.3 | +2.0 |
+| ff_m40 | 8 | −0.3 | −2.2 | +1.9 |
 
-The model compresses later than the transistors by 1.4 to 2.0 dB at every corner, against 1.3 to 1.7 dB on the previous core, and ss_m40 is the lowest corner on both. The transistors' P1dB is 1.4 dB lower than on the previous core at ss_m40, 1.0 dB lower at ss_85 and 0.2 dB lower at tt_27, while ff_85 and ff_m40, which now trim one and two codes higher, compress 0.5 and 0.6 dB later. The cause was not separated. Every corner meets the specification's −12 dBm by 6.4 dB or more on both. The review table lists the gap as R19.
+The model compresses later than the transistors by 1.4 to 1.9 dB at every corner, and ss_m40 is the lowest corner on both, at −3.8 dBm on the model and −5.5 dBm on the transistors. Every corner meets the specification's −12 dBm by 6.5 dB or more on both. The review table lists the gap as R19.
 
 ## Hand estimates of resistance
 
@@ -183,13 +183,13 @@ Schematic bias chain at code 15 and the cells of da_core, on the VSS network of 
 
 | Run | gate_estimate_scale | Ripple (dB) | S21 minimum (dB) | S11 maximum (dB) | Code |
 |---|---|---|---|---|---|
-| estimate | 1 | 1.692 | 6.559 | -10.418 | 10 |
-| doubled | 2 | 1.813 | 6.435 | -10.430 | 10 |
+| estimate | 1 | 1.748 | 6.501 | -10.423 | 10 |
+| doubled | 2 | 1.870 | 6.376 | -10.435 | 10 |
 
 Doubling every gate estimate moves the ripple at ss_85 by +0.121 dB. da_core is extracted and the bias blocks are schematic, and each run is at its own trimmed code.
 
 
-The four sources sit within 0.017 mV of each other at code 15 (ff_85), against the 5 mV budget, and the cells' currents differ by about 0.02 %. That assumes each of the 14 VSS pins is on the board's ground, and the network's resistances are the table's nominal ones with the metals' temperature coefficient. With one pin in the north-west corner, as the core was pinned before, the review measured 3.34 mV and 3.5 % at ff_85 on the previous core (R36 of the review table). The gate estimate runs from 1.33 Ω (ff_m40) to 2.57 Ω (ss_85), against the table's 1.94 Ω nominal and 2.48 Ω at the high corner at room temperature. Doubling every gate estimate raises the ripple at ss_85 by 0.12 dB, to 1.81 dB, above the 1.7 dB budget but within the locked 2 dB.
+The four sources sit within 0.017 mV of each other at code 15 (ff_85), against the 5 mV budget, and the cells' currents differ by about 0.02 %. That assumes each of the 14 VSS pins is on the board's ground, and the network's resistances are the table's nominal ones with the metals' temperature coefficient. With one pin in the north-west corner, as the core was pinned before, the review measured 3.34 mV and 3.5 % at ff_85 on the previous core (R36 of the review table). The gate estimate runs from 1.33 Ω (ff_m40) to 2.57 Ω (ss_85), against the table's 1.94 Ω nominal and 2.48 Ω at the high corner at room temperature. Doubling every gate estimate raises the ripple at ss_85 by 0.12 dB, from 1.75 to 1.87 dB, within the locked 2 dB.
 
 ## Ripple one code off the trim
 
@@ -197,27 +197,27 @@ Mismatch can leave a part one code away from the code that its corner keeps. `ma
 
 | Corner | Offset | Code | S21 ripple (dB) | S21 minimum (dB) | Budgets |
 |---|---|---|---|---|---|
-| tt_27 | -1 | 7 | 0.47 | 5.89 | met |
-| tt_27 | 0 | 8 | 0.43 | 6.45 | met |
-| tt_27 | +1 | 9 | 0.39 | 7.11 | met |
-| ss_m40 | -1 | 8 | 1.28 | 5.75 | missed: s21_min_db 5.75 below 5.8 |
-| ss_m40 | 0 | 9 | 1.23 | 6.44 | met |
-| ss_m40 | +1 | 10 | 1.18 | 7.04 | met |
-| ff_85 | -1 | 7 | 0.84 | 5.73 | missed: s21_min_db 5.73 below 5.8 |
-| ff_85 | 0 | 8 | 0.86 | 6.25 | met |
-| ff_85 | +1 | 9 | 0.89 | 6.88 | met |
-| ss_85 | -1 | 8 | 1.67 | 5.47 | missed: s21_min_db 5.47 below 5.8 |
-| ss_85 | 0 | 9 | 1.60 | 6.13 | met |
-| ss_85 | +1 | 10 | 1.56 | 6.72 | met |
-| ff_m40 | -1 | 7 | 1.26 | 5.59 | missed: s21_min_db 5.59 below 5.8 |
-| ff_m40 | 0 | 8 | 1.28 | 6.12 | met |
-| ff_m40 | +1 | 9 | 1.30 | 6.75 | met |
+| tt_27 | -1 | 7 | 0.43 | 5.94 | met |
+| tt_27 | 0 | 8 | 0.39 | 6.49 | met |
+| tt_27 | +1 | 9 | 0.35 | 7.15 | met |
+| ss_m40 | -1 | 8 | 1.47 | 5.54 | missed: s21_min_db 5.54 below 5.8 |
+| ss_m40 | 0 | 9 | 1.42 | 6.22 | met |
+| ss_m40 | +1 | 10 | 1.37 | 6.83 | met |
+| ff_85 | -1 | 7 | 1.09 | 5.75 | missed: s21_min_db 5.75 below 5.8 |
+| ff_85 | 0 | 8 | 1.12 | 6.28 | met |
+| ff_85 | +1 | 9 | 1.14 | 6.91 | met |
+| ss_85 | -1 | 9 | 1.80 | 5.92 | missed: s21_ripple_db 1.8 above 1.7 |
+| ss_85 | 0 | 10 | 1.75 | 6.50 | missed: s21_ripple_db 1.75 above 1.7 |
+| ss_85 | +1 | 11 | 1.71 | 7.02 | missed: s21_ripple_db 1.71 above 1.7 |
+| ff_m40 | -1 | 7 | 1.56 | 5.62 | missed: s21_min_db 5.62 below 5.8 |
+| ff_m40 | 0 | 8 | 1.58 | 6.15 | met |
+| ff_m40 | +1 | 9 | 1.60 | 6.78 | met |
 
 S21 from 0.5 to 3.5 GHz, da_core extracted, the bias blocks schematic. Offset 0 is the code that each run's trim search kept, and the offsets move the applied code from it.
-Largest ripple: 1.67 dB at ss_85, code 8 (offset -1).
-Lowest minimum: 5.47 dB at ss_85, code 8 (offset -1).
+Largest ripple: 1.80 dB at ss_85, code 9 (offset -1).
+Lowest minimum: 5.54 dB at ss_m40, code 8 (offset -1).
 
-The ripple meets the architecture's 1.7 dB budget at every corner and code, by 0.03 dB at ss_85 one code below its trim. One code below the kept code the in-band minimum falls under the 5.8 dB budget at four corners (5.47 dB at ss_85), because a step moves S21 by about 0.6 dB and the band's lower edge sits 0.3 to 0.8 dB under the 2 GHz trim point. Every figure stays within the locked rows. This budget stands on signoff/pending.
+The ripple misses the architecture's 1.7 dB budget at ss_85 at every code, with 1.75 dB at the kept code and 1.80 dB one code below, and meets it at the other corners. One code below the kept code the in-band minimum falls under the 5.8 dB budget at ss_m40, ff_85 and ff_m40 (5.54 dB at ss_m40), because a step moves S21 by about 0.6 dB and the band's minimum sits 0.3 to 1.1 dB under S21 at the 2 GHz trim point. Every figure stays within the locked rows. Both budgets stand on signoff/pending.
 
 ## Replica against a cell
 
@@ -243,4 +243,4 @@ A cell carries 4.11 to 4.27 times the replica's current, not the 4 of their size
 
 ## Cases that miss a row
 
-No record above misses a locked or project row, and no crossing misses a budget. A part one code below its kept code misses the architecture's ripple budget at ss_85 (1.74 dB) and its S21 minimum budget at ff_m40 (5.62 dB), within the locked rows (Ripple one code off the trim). The fixed-code drift record stays within the trim window at every temperature at 1.8 V, but the supply range and the in-band minimum of a held part are not recorded yet (R17). The wake-up budget with 220 pF of coupling is not met (Wake-up and the input coupling capacitor).
+No record above misses a locked or project row at the signed-off conditions, and no crossing misses a budget. The five corners miss the architecture's ripple budget at ss_85 (1.75 dB at the trimmed code, 1.80 dB one code below), and a part one code below its kept code misses the S21 minimum budget at three corners (5.54 dB at ss_m40), within the locked rows (Ripple one code off the trim). The fixed-code drift record stays within the trim window at every temperature at 1.8 V, but the supply range and the in-band minimum of a held part are not recorded yet (R17). The wake-up budget with 220 pF of coupling is not met (Wake-up and the input coupling capacitor).

@@ -108,7 +108,7 @@ The stagger spanned 0.683 to 0.744 over the five corners because MIM was 10 % of
 | 2, centred at a gap of 0.39 | 0.28 and 0.67 | 54 and 66 | 1.91 (ff_m40) | 6.00 (ff_m40) | 11 to 13 | 6.19 |
 | 3, the built pads with Lg 1.95 to 2.165 nH and Ld 2.6 to 2.8 nH | 0.10 and 0.68 | 78 and 72 | 1.75 (ss_85) at Lg 2.055 nH, 1.68 (ss_85 and ff_m40) near Lg 2.09 nH, where S11 passes −10 dB at ff_m40 | 6.15 | 8 to 10 | 5.89 |
 
-The nodal model gives the reason. Centred with all-MIM pads and the channel resistance, its worst ripple over the five corners is 1.90, 1.83 and 1.67 dB at share gaps of 0.24, 0.39 and 0.70 (`make lines`, share table). The two terminations are res_high_po, and the kit's resistance corner moves them by +16 % at ss_85 and −15 % at ff_m40 while the MIM corner moves the padding the same way. Raising RG and RD by 16 % alone lifts the band's low end against its top by 0.4 and 0.6 dB, against 0.3 dB for the whole drain MIM swing, and closer shares lower the line impedances, which makes the terminations' share of the low-band gain larger. Junction padding is no cure either, because the kit moves n+ junction capacitance by +15 % at ss and −16 % at ff, with the MIM. A drain padding that moves with neither corner took the nodal model's worst ripple from 1.80 to 1.49 dB. The drain pads are now thick-oxide nfet capacitors (two fingers of 13.6 × 4 µm a node, gate on the drain), which hold 2.9 fF/µm² within 1 % from 1.3 to 2.1 V and over the process corners. With the same lines, the stagger holds 0.709 to 0.714 at the five corners' trimmed codes, and the worst ripple fell from 1.75 to 1.60 dB (ss_85), 1.67 dB one code off (signoff run and `make ripple` on commit 55332b3, extracted core).
+The nodal model gives the reason. Centred with all-MIM pads and the channel resistance, its worst ripple over the five corners is 1.90, 1.83 and 1.67 dB at share gaps of 0.24, 0.39 and 0.70 (`make lines`, share table). The two terminations are res_high_po, and the kit's resistance corner moves them by +16 % at ss_85 and −15 % at ff_m40 while the MIM corner moves the padding the same way. Raising RG and RD by 16 % alone lifts the band's low end against its top by 0.4 and 0.6 dB, against 0.3 dB for the whole drain MIM swing, and closer shares lower the line impedances, which makes the terminations' share of the low-band gain larger. Junction padding is no cure either, because the kit moves n+ junction capacitance by +15 % at ss and −16 % at ff, with the MIM. A drain padding that moves with neither corner took the nodal model's worst ripple from 1.80 to 1.49 dB, but the kit offers no such capacitor that the specification allows (see Drain line padded with thick-oxide nfet capacitors). The ripple stays at 1.75 dB at ss_85 with the MIM pads (signoff run on commit 7b1be6e, extracted core), over the 1.7 dB budget, which stands on signoff/pending.
 
 ## Channel resistance taken at 1/(5 gm)
 A first run carried 1/(5·gm) referred to the gate node, 3.4 Ω a cell, and the ripple at ss_85 rose to 1.85 dB and the noise figure at ff_85 to 5.97 dB. At 0.15 µm the channel's transit time is set by the saturated velocity, about a third of the long-channel figure, and the card's own rgatemod = 2 gives 0.28 to 0.36 of 1/(5·gm) at the five corners (make channel). The netlist carries the card's figure at ss_85, 1.2 Ω referred to the node.
@@ -122,5 +122,9 @@ A `.if` block in the ground deck made ngspice report the kit's own parameters as
 ## Channel record on the merged extraction
 The channel record first ran on the merged extraction, and its copied cell drew −10 % to +12 % of the amplifier's cell current at the non-typical corners, because a 2 µm finger with m gets a larger corner threshold shift than a w=160 nf=80 device. The record now runs the schematic, where the two agree. The same width dependence makes the extracted view's process spread wider than the schematic's (see Merged fingers of the total width).
 
-## Drain pad ties over 1 Ω
-The first drawing of the nfet drain pads joined each pad's gate to the drain strap through one row of 19 to 23 cuts, and its channel to VSS through one row of 26 mcon on the guard ring, and neither tie was in the resistance table. Once tabulated, the pad joint was 1.75 Ω and the channel tie 1.49 Ω at the high-resistance corner, against 1 Ω. A via block north of each pad (133 via2, 114 via3, 184 via1) and three rows of mcon on the guard ring's south strip, widened outward on local interconnect, brought them to 0.47 and 0.64 Ω. A first try with mcon columns on the ring's sides broke the local interconnect and wide-metal1 spacing rules and was dropped.
+## Drain line padded with thick-oxide nfet capacitors
+For a while the four drain pads were nfet_g5v0d10v5 capacitors (two fingers of 13.6 × 4 µm a node, gate on the drain node, channel on VSS), because their capacitance follows neither the MIM corner nor the drain voltage. That held the stagger at 0.709 to 0.714 and the ripple at 1.60 dB (ss_85), but the specification pads the lines with cap_mim_m3_1, and the substitute is lossy on silicon. A 4 µm inversion channel is a distributed RC whose series resistance is about a twelfth of the channel's own. The kit's card is quasi-static (acnqsmod = 0) and the extraction holds capacitance only, so every bench saw the pad as lossless. A fault report that modelled the channel with the card's own acnqsmod = 1 gave about 190 Ω and Q 1.6 a finger at 3.5 GHz, and 2.81 dB of ripple at ss_85 on the extracted core. That run was not repeated here.
+
+The drain pads are cap_mim_m3_1 again (12.42 × 12.42 µm, 318 fF), in the schematic and the layout, with their plate tie and metal4 strap as before. A padding check (almond_line/padding.py) now runs on the schematic in tests/test_padding.py and on the extraction as the row line_padding of signoff/da_core.toml. It found 8 faults on the schematic and 12 on the extraction of the nfet-padded core (commit b8fdbe0), and none on the MIM-padded core. Every locked row holds with the MIM pads and unchanged lines (signoff run on commit 7b1be6e, extracted core): the ripple is 1.75 dB at ss_85 and the lowest S21 6.15 dB (ff_m40). The architecture's 1.7 dB ripple budget and its stagger budget of 0.7 ± 3 % are missed again (0.683 to 0.744), and both stand on signoff/pending.
+
+While the nfet pads were drawn, their gate and channel ties were first left out of the resistance table, and once tabulated they were 1.75 Ω and 1.49 Ω at the high-resistance corner. They were widened to 0.47 and 0.64 Ω before the pads were taken out.
