@@ -133,7 +133,7 @@ Every part must be trimmed once on the tester, and the kept code is then driven 
 | Stimulus | 2 GHz continuous wave, −30 dBm available at RF_IN |
 | Measured | S21 at 2 GHz, referred to the package pins |
 
-The −30 dBm input is 18 dB below the specification's least input P1dB (−12 dBm) and about 26 dB below the transistors' lowest (−4.2 dBm at ss_m40, `make linearity`), so the part is measured in small signal.
+The −30 dBm input is 18 dB below the specification's least input P1dB (−12 dBm) and 24.5 dB below the transistors' lowest (−5.5 dBm at ss_m40, `make linearity` on commit 7b1be6e, extracted core), so the part is measured in small signal.
 
 1. Apply VDD with PD low and TRIM[3:0] at 0, and wait 1 µs for the bias to settle.
 2. Step TRIM[3:0] from code 0 to 15 (TRIM3 is the MSB). After each step, wait 1 µs and measure S21 at 2 GHz.
