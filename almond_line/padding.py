@@ -7,10 +7,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from almond_line.errors import MeasurementError
-from almond_line.model_fit import subcircuit_lines
+from almond_line.model_fit import CORE, MIM, subcircuit_lines
 
-CORE = "da_core"
-MIM = "sky130_fd_pr__cap_mim_m3_1"
 CELL_FET = "sky130_fd_pr__nfet_01v8"
 HIGH_PO = re.compile(r"^sky130_fd_pr__res_high_po(_\d+p\d+)?$")
 GROUND = "VSS"
@@ -90,18 +88,17 @@ def line_faults(netlist, extracted=False):
     ends = {node: 0 for node in LINE_ENDS}
     faults = []
     for element in elements(netlist):
-        ideal = element.name[0].upper() == "C"
+        if extracted and element.name[0].upper() == "C":
+            continue
         for node in pads:
             if node not in element.nodes or is_cell_device(element, node):
-                continue
-            if ideal and extracted:
                 continue
             if element.model == MIM and sorted(element.nodes) == sorted([node, GROUND]):
                 pads[node] += 1
             else:
                 faults.append(f"{node}: {element.describe()} is not a {MIM} pad to {GROUND}")
         for node in ends:
-            if node not in element.nodes or (ideal and extracted):
+            if node not in element.nodes:
                 continue
             if HIGH_PO.match(element.model):
                 ends[node] += 1
