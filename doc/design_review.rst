@@ -95,7 +95,7 @@ The plan was reviewed before design work (R1 to R10), the first whole amplifier 
    * - R17
      - A part trimmed at 27 °C keeps its code at every temperature. With ff transistors and low passives at 1.8 V it trims to code 7 and 6.74 dB, then falls to 6.09 dB at 85 °C, outside 6.25 to 7.75 dB, and rises to 7.56 dB at −40 °C. Typical parts stay within 6.59 to 7.25 dB and ss parts with high passives within 7.15 to 7.29 dB
      - high
-     - No bias change yet. The redrawn cells of 2 µm fingers drift much less, because the kit models their gm per current differently, and at 1.8 V the three parts now stay within 6.69 to 7.18 dB from −40 to 85 °C (the ff part falls 0.21 dB). The supply range and the in-band minimum of a held part are not covered, so the finding stays open. The trim procedure rejects a part that keeps code 0 or 15, whose S21 at 27 °C need not be near 7 dB
+     - No bias change yet. The redrawn cells of 2 µm fingers drift much less, because the kit models their gm per current differently, and at 1.8 V the three parts now stay within 6.69 to 7.18 dB from −40 to 85 °C (the ff part falls 0.21 dB). A held part with fast transistors, low passives and mismatch falls below the 5.5 dB in-band minimum at 1.7 V and −40 °C, so the finding stays open. The trim procedure rejects a part that keeps code 0 or 15, whose S21 at 27 °C need not be near 7 dB
      - ``make drift`` at 27 °C, then −40, 0, 27, 55 and 85 °C at the held code, on the extracted core (Corners and crossings, Fixed-code drift over temperature)
    * - R18
      - At PD release VGB overshoots to 1.26 V (ff_85) to 1.54 V (ss_m40) 62 to 107 ns after the edge, then settles. IG charges the VGB decap while VCAS is still low, so the replica's cascode is off and cannot hold VGB

@@ -1,6 +1,6 @@
 # almond-line
 
-almond-line is a four-stage distributed amplifier hard macro for the receive front end of an ultra-wideband radio on SKY130. It gives 7 dB of trimmed, flat gain from 0.5 to 3.5 GHz between 50 Ω ports, ahead of an on-chip mixer, with a power-down pin, a defined wake-up and a 4-bit bias trim. Four nfet_01v8 cascode cells sit between an artificial gate line and an artificial drain line. The drain line's cutoff (8.5 GHz) is staggered to about 0.7 of the gate line's (12.0 GHz), so that the gain stays flat to the band edge instead of peaking near cutoff. The lines (78 and 72 Ω) and their terminations are centred between the kit's two passive extremes, because res_high_po and cap_mim_m3_1 move together and tilt the band. Both lines are padded with cap_mim_m3_1 and terminated in res_high_po. A constant-gm reference, a two-segment PMOS current DAC and a diode replica set the cells' current, and the trim code removes the spread of process, supply, temperature and mismatch. The core (da_core), which holds the cells, the replica and the cascode stack, is drawn in Magic and every row is simulated on its extraction. The extraction holds capacitance only, so the layout is drawn to keep resistance out of every route. Each cell's gate path, the one route above 1 Ω at the kit's high-resistance corner, is carried in the top-level netlist as resistors built from the kit's own corner parameters (1.9 Ω at tt_27, 2.6 Ω at ss_85), with the channel's own input resistance (1.2 Ω) in series.
+almond-line is a four-stage distributed amplifier hard macro for the receive front end of an ultra-wideband radio on SKY130. It gives 7 dB of trimmed, flat gain from 0.5 to 3.5 GHz between 50 Ω ports, ahead of an on-chip mixer, with a power-down pin, a defined wake-up and a 4-bit bias trim. Four nfet_01v8 cascode cells sit between an artificial gate line and an artificial drain line. The drain line's cutoff (8.5 GHz) is staggered to about 0.7 of the gate line's (12.0 GHz), so that the gain stays flat to the band edge instead of peaking near cutoff. The lines (78 and 72 Ω) and their terminations are centred between the kit's two passive extremes, because res_high_po and cap_mim_m3_1 move together and tilt the band. Both lines are padded with cap_mim_m3_1 and terminated in res_high_po. A constant-gm reference, a two-segment PMOS current DAC and a diode replica set the cells' current, and the trim code, set once on the tester, removes the spread of process and mismatch. The core (da_core), which holds the cells, the replica and the cascode stack, is drawn in Magic and every row is simulated on its extraction. The extraction holds capacitance only, so the layout is drawn to keep resistance out of every route. Each cell's gate path, the one route above 1 Ω at the kit's high-resistance corner, is carried in the top-level netlist as resistors built from the kit's own corner parameters (1.9 Ω at tt_27, 2.6 Ω at ss_85), with the channel's own input resistance (1.2 Ω) in series.
 
 ```
  RF_IN ─┬─ Lg/2 ─ G1 ─ Lg ─ G2 ─ Lg ─ G3 ─ Lg ─ G4 ─ Lg/2 ─ GT ── RG ── VGB
@@ -59,13 +59,13 @@ Every figure is from `signoff run signoff/almond_line.toml` on the circuit of co
 
 S21 at 2 GHz after trim over 20 fixed-seed mismatch samples at tt_27 is 6.70 to 7.31 dB, against 6.25 to 7.75 dB, and at ff_m40 and ss_85 the samples trim between codes 6 and 10 with no step above 0.68 dB (`make mismatch`). `build/signoff/almond_line/spec/table.md` holds every figure of the run. Note that signoff labels these figures "on the schematic", because bias_ref and trim_dac are simulated as their schematics.
 
-Every gate-line and drain-line pad is cap_mim_m3_1 and every termination res_high_po, on the schematic (tests/test_padding.py) and on the extraction (row line_padding of signoff/da_core.toml). The drain pad's 318 fF is most of a drain node's 522 fF, while the gate pad's 31 fF is a small part of a gate node's 347 fF (core_lines at tt_27), so the MIM corner moves the drain line's cutoff more than the gate line's, and the stagger spans 0.683 (ss_85) to 0.744 (ff_m40) at the trimmed codes. The kit's resistance corner moves both res_high_po terminations together with the MIM corner, and together they tilt the band. The ripple is at most 1.75 dB at the trimmed codes and 1.80 dB one code below (ss_85, `make ripple`), within the locked 2 dB but above the architecture's 1.7 dB budget. That budget, the stagger's budget of 0.7 ± 3 %, and the 5.8 dB in-band minimum one code below the trim (5.54 to 5.75 dB at three corners) stand on signoff/pending. The list also holds the other budgets of the architecture that the macro misses while it meets the locked rows: the noise figure (5.89 dB at ff_85 against 5.5 dB), S21 after trim within 0.3 dB of 7 dB (7.31 dB in one mismatch sample), and the wake-up with 220 pF of coupling (554 to 767 ns against 500 ns). It also says that a held part's gain over the supply range has no record yet.
+Every gate-line and drain-line pad is cap_mim_m3_1 and every termination res_high_po, on the schematic (tests/test_padding.py) and on the extraction (row line_padding of signoff/da_core.toml). The drain pad's 318 fF is most of a drain node's 522 fF, while the gate pad's 31 fF is a small part of a gate node's 347 fF (core_lines at tt_27), so the MIM corner moves the drain line's cutoff more than the gate line's, and the stagger spans 0.683 (ss_85) to 0.744 (ff_m40) at the trimmed codes. The kit's resistance corner moves both res_high_po terminations together with the MIM corner, and together they tilt the band. The ripple is at most 1.75 dB at the trimmed codes and 1.80 dB one code below (ss_85, `make ripple`), within the locked 2 dB but above the architecture's 1.7 dB budget. That budget, the stagger's budget of 0.7 ± 3 %, and the 5.8 dB in-band minimum one code below the trim (5.54 to 5.75 dB at three corners) stand on signoff/pending. The list also holds the other budgets of the architecture that the macro misses while it meets the locked rows: the noise figure (5.89 dB at ff_85 against 5.5 dB), S21 after trim within 0.3 dB of 7 dB (7.31 dB in one mismatch sample), and the wake-up with 220 pF of coupling (554 to 767 ns against 500 ns). It also lists the held part's in-band minimum, which fails at 1.7 V and −40 °C.
 
 The macro's VSS reaches the board through the package. With 0.5 nH there, and the load and output pad on the macro's VSS as an on-chip mixer is, every ground row holds at the five corners (ground bench). With the load on the board, K stays above 1 up to 0.37 nH, and at 1 nH the amplifier oscillates (`make ground-record`, datasheet).
 
 The merged extraction keeps each finger's drawn width and carries the finger count in the instance's m and in the kit's mult. A single device of the schematic's w=160 and nf=80 would not reproduce the drawn fingers, because the kit's threshold shift at its corners scales with each instance's own width, and its mismatch with l·w·mult. On the five corners the merged netlist gives the finger-by-finger extraction's figures to within 1e-5 dB (doc/failures.md, Merged fingers of the total width).
 
-doc/datasheet.md carries the same figures with their margins, the model, the trim procedure, the drift of a trimmed part over temperature and the layout's resistance table. A part trimmed at 27 °C and 1.8 V and held at its code stays within 6.66 to 7.16 dB from −40 to 85 °C at 1.8 V for tt, ss and ff transistors with their passives (`make drift`), but the supply range is not covered by that record (R17). Every record of doc/corners.md was run on this circuit. The drawn core passes `signoff run signoff/da_core.toml` (DRC, LVS, extraction, its area of 89,235 µm², the stagger of its line nodes and the line padding check), and the records made outside CI are in doc/corners.md.
+doc/datasheet.md carries the same figures with their margins, the model, the trim procedure, the drift of a trimmed part over temperature and the layout's resistance table. A part trimmed at 27 °C and 1.8 V and held at its code stays within 6.66 to 7.16 dB from −40 to 85 °C at 1.8 V for tt, ss and ff transistors with their passives (`make drift`), but at 1.7 V and −40 °C a held part with fast transistors, low passives and mismatch can fall below the 5.5 dB in-band minimum (R17). Every record of doc/corners.md was run on this circuit. The drawn core passes `signoff run signoff/da_core.toml` (DRC, LVS, extraction, its area of 89,235 µm², the stagger of its line nodes and the line padding check), and the records made outside CI are in doc/corners.md.
 
 CI (`bash .ci/run`) runs the tests, draws and extracts the core, and signs off both configurations. The sign-off run above took 2 minutes 25 seconds on 8 cores (spec check 90 s, faults 54 s). On fewer cores it takes longer in proportion.
 

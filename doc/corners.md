@@ -151,7 +151,7 @@ The corners pair the transistors with the passives as the locked corners do (ss 
 | ss_1v8_high | ss, passives high | 9 | 7.01 | 6.98 | 6.94 | 6.89 | 6.80 | 0.20 at 85 C | yes |
 | ff_1v8_low | ff, passives low | 8 | 7.06 | 7.16 | 7.14 | 7.06 | 6.93 | 0.16 at 0 C | yes |
 
-At a held code S21 falls as the part warms above 27 °C. From its 27 °C value the typical part moves by at most 0.16 dB, the ss part with high passives by 0.14 dB and the ff part with low passives by 0.21 dB, which falls to 6.93 dB at 85 °C. Every part stays within 6.66 to 7.16 dB. The review table keeps R17 open, because only 1.8 V was run and S21 is measured at 2 GHz alone.
+At a held code S21 falls as the part warms above 27 °C. From its 27 °C value the typical part moves by at most 0.16 dB, the ss part with high passives by 0.14 dB and the ff part with low passives by 0.21 dB, which falls to 6.93 dB at 85 °C. Every part stays within 6.66 to 7.16 dB. This record runs 1.8 V alone and reads S21 at 2 GHz. The review table keeps R17 open because a held part fails at 1.7 V and −40 °C (Cases that miss a row).
 
 ## Compression of the model and the transistors
 
@@ -243,4 +243,4 @@ A cell carries 4.11 to 4.27 times the replica's current, not the 4 of their size
 
 ## Cases that miss a row
 
-No record above misses a locked or project row at the signed-off conditions, and no crossing misses a budget. The five corners miss the architecture's ripple budget at ss_85 (1.75 dB at the trimmed code, 1.80 dB one code below), and a part one code below its kept code misses the S21 minimum budget at three corners (5.54 dB at ss_m40), within the locked rows (Ripple one code off the trim). The fixed-code drift record stays within the trim window at every temperature at 1.8 V, but the supply range and the in-band minimum of a held part are not recorded yet (R17). The wake-up budget with 220 pF of coupling is not met (Wake-up and the input coupling capacitor).
+No record above misses a locked or project row at the signed-off conditions, and no crossing misses a budget. The five corners miss the architecture's ripple budget at ss_85 (1.75 dB at the trimmed code, 1.80 dB one code below), and a part one code below its kept code misses the S21 minimum budget at three corners (5.54 dB at ss_m40), within the locked rows (Ripple one code off the trim). The fixed-code drift record stays within the trim window at every temperature at 1.8 V, but a held part with fast transistors, low passives and mismatch falls below the 5.5 dB in-band minimum at 1.7 V and −40 °C (R17). The wake-up budget with 220 pF of coupling is not met (Wake-up and the input coupling capacitor).

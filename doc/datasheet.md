@@ -1,6 +1,6 @@
 # almond-line datasheet
 
-almond-line is a four-stage distributed amplifier hard macro on SKY130. It gives 7 dB of trimmed, flat gain from 0.5 to 3.5 GHz between 50 Ω ports, and is meant to sit ahead of an on-chip mixer in the receive front end of an ultra-wideband radio. The input signal travels down an artificial gate line, four nfet_01v8 cascode cells add their currents to an artificial drain line, and the forward waves add in phase at RF_OUT. The drain line's cutoff is staggered to 0.7 of the gate line's, so the gain stays flat up to the band edge instead of peaking near cutoff. A constant-gm reference, a 4-bit PMOS current DAC and a diode replica set the cells' current, and the trim code TRIM[3:0] removes the spread of process, supply, temperature and mismatch. A power-down pin cuts every bias branch.
+almond-line is a four-stage distributed amplifier hard macro on SKY130. It gives 7 dB of trimmed, flat gain from 0.5 to 3.5 GHz between 50 Ω ports, and is meant to sit ahead of an on-chip mixer in the receive front end of an ultra-wideband radio. The input signal travels down an artificial gate line, four nfet_01v8 cascode cells add their currents to an artificial drain line, and the forward waves add in phase at RF_OUT. The drain line's cutoff is staggered to 0.7 of the gate line's, so the gain stays flat up to the band edge instead of peaking near cutoff. A constant-gm reference, a 4-bit PMOS current DAC and a diode replica set the cells' current, and the trim code TRIM[3:0], set once on the tester, removes the spread of process and mismatch. A power-down pin cuts every bias branch.
 
 The macro needs three parts on your board: a 100 nH bias choke from VDD to RF_OUT, which carries the drain current of the cells, and a coupling capacitor at each RF port.
 
@@ -155,7 +155,7 @@ A part keeps the code that it was trimmed to at 27 °C, while the signed-off tri
 | ss, high | 9 | 7.01 dB | 6.98 dB | 6.94 dB | 6.89 dB | 6.80 dB |
 | ff, low | 8 | 7.06 dB | 7.16 dB | 7.14 dB | 7.06 dB | 6.93 dB |
 
-At a held code and 1.8 V, S21 at 2 GHz moves by at most 0.21 dB from its 27 °C value between −40 and 85 °C, and every part stays within 6.66 to 7.16 dB. The fast part with low passives moves most, by 0.21 dB to 6.93 dB at 85 °C. Only 1.8 V was run, and S21 was measured at 2 GHz alone, so the drift over the supply range and the in-band minimum of a held part are not covered here (design review, R17).
+At a held code and 1.8 V, S21 at 2 GHz moves by at most 0.21 dB from its 27 °C value between −40 and 85 °C, and every part stays within 6.66 to 7.16 dB. The fast part with low passives moves most, by 0.21 dB to 6.93 dB at 85 °C. `make drift` runs 1.8 V alone and reads S21 at 2 GHz. A held part with fast transistors, low passives and mismatch can fall below the specification's 5.5 dB in-band minimum at 1.7 V and −40 °C (design review, R17).
 
 ## Verilog-A model
 
