@@ -2,6 +2,7 @@
 
 import math
 import re
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +13,8 @@ from almond_line.records import param_assignment, parse_number
 
 CORE = "da_core"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+TERMINALS = {"C": 2, "R": 2, "L": 2, "D": 2, "V": 2, "I": 2, "E": 4, "G": 4, "F": 2, "H": 2,
+             "M": 4, "Q": 3, "J": 3, "K": 0, "B": 2}
 
 
 def subcircuit_lines(netlist, name=CORE):
@@ -29,20 +32,65 @@ def subcircuit_lines(netlist, name=CORE):
     raise MeasurementError(f"netlist: .subckt {name} has no .ends")
 
 
+@dataclass
+class Element:
+    name: str
+    nodes: list
+    model: str = ""
+    options: dict = field(default_factory=dict)
+
+    def describe(self):
+        return f"{self.name} {' '.join(self.nodes)} {self.model}".rstrip()
+
+
+def elements(netlist, name=CORE):
+    """Return every element of one subcircuit with its nodes, model and options."""
+    lines = []
+    for text in subcircuit_lines(netlist, name):
+        text = text.strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            if not lines:
+                raise MeasurementError(f"netlist: continuation with no line before it: {text}")
+            lines[-1] += " " + text[1:]
+        else:
+            lines.append(text)
+
+    found = []
+    for line in lines:
+        fields = line.split()
+        letter = fields[0][0].upper()
+        if letter == ".":
+            continue
+        options = dict(word.split("=", 1) for word in fields[1:] if "=" in word)
+        words = [word for word in fields[1:] if "=" not in word]
+        if letter == "X":
+            if len(words) < 2:
+                raise MeasurementError(f"netlist: subcircuit instance without nodes and model: {line}")
+            found.append(Element(fields[0], words[:-1], words[-1], options))
+        elif letter in TERMINALS:
+            count = TERMINALS[letter]
+            if len(words) < count:
+                raise MeasurementError(f"netlist: element with too few nodes: {line}")
+            found.append(Element(fields[0], words[:count], " ".join(words[count:]), options))
+        else:
+            raise MeasurementError(f"netlist: unknown element: {line}")
+    return found
+
+
 def mim_sizes(netlist):
     """Return {node: [(w, l), ...]} for every MIM capacitor of the core."""
     sizes = {}
-    for line in subcircuit_lines(netlist):
-        fields = line.split()
-        if len(fields) < 4 or fields[3] != MIM:
+    for element in elements(netlist):
+        if element.model != MIM:
             continue
-        options = dict(field.split("=", 1) for field in fields[4:] if "=" in field)
         try:
-            size = (float(options["w"]), float(options["l"]))
+            size = (float(element.options["w"]), float(element.options["l"]))
         except (KeyError, ValueError):
-            raise MeasurementError(f"netlist: MIM capacitor without a readable w and l: {line}") \
-                from None
-        for node in fields[1:3]:
+            raise MeasurementError(
+                f"netlist: MIM capacitor without a readable w and l: {element.describe()}") from None
+        for node in element.nodes:
             if node != "VSS":
                 sizes.setdefault(node, []).append(size)
     return sizes

@@ -3,11 +3,10 @@
 import argparse
 import re
 import sys
-from dataclasses import dataclass, field
 from pathlib import Path
 
 from almond_line.errors import MeasurementError
-from almond_line.model_fit import CORE, MIM, subcircuit_lines
+from almond_line.model_fit import MIM, elements
 
 CELL_FET = "sky130_fd_pr__nfet_01v8"
 HIGH_PO = re.compile(r"^sky130_fd_pr__res_high_po(_\d+p\d+)?$")
@@ -15,55 +14,6 @@ GROUND = "VSS"
 GATE_LINE = ("G1", "G2", "G3", "G4")
 DRAIN_LINE = ("D1", "D2", "D3", "D4")
 LINE_ENDS = ("GT", "DT")
-TERMINALS = {"C": 2, "R": 2, "L": 2, "D": 2, "V": 2, "I": 2, "E": 4, "G": 4, "F": 2, "H": 2,
-             "M": 4, "Q": 3, "J": 3, "K": 0, "B": 2}
-
-
-@dataclass
-class Element:
-    name: str
-    nodes: list
-    model: str = ""
-    options: dict = field(default_factory=dict)
-
-    def describe(self):
-        return f"{self.name} {' '.join(self.nodes)} {self.model}".rstrip()
-
-
-def elements(netlist, name=CORE):
-    """Return every element of one subcircuit with its nodes, model and options."""
-    lines = []
-    for text in subcircuit_lines(netlist, name):
-        text = text.strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+"):
-            if not lines:
-                raise MeasurementError(f"netlist: continuation with no line before it: {text}")
-            lines[-1] += " " + text[1:]
-        else:
-            lines.append(text)
-
-    found = []
-    for line in lines:
-        fields = line.split()
-        letter = fields[0][0].upper()
-        if letter == ".":
-            continue
-        options = dict(word.split("=", 1) for word in fields[1:] if "=" in word)
-        words = [word for word in fields[1:] if "=" not in word]
-        if letter == "X":
-            if len(words) < 2:
-                raise MeasurementError(f"netlist: subcircuit instance without nodes and model: {line}")
-            found.append(Element(fields[0], words[:-1], words[-1], options))
-        elif letter in TERMINALS:
-            count = TERMINALS[letter]
-            if len(words) < count:
-                raise MeasurementError(f"netlist: element with too few nodes: {line}")
-            found.append(Element(fields[0], words[:count], " ".join(words[count:]), options))
-        else:
-            raise MeasurementError(f"netlist: unknown element: {line}")
-    return found
 
 
 def is_cell_device(element, node):
